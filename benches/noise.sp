@@ -1,0 +1,35 @@
+* UMBAR noise figure in both ranges
+.include ../spice/umbar.sp
+
+.param vrange={vdd}
+
+* SUPPLY AND RANGE
+Vsupply supply 0 {vdd}
+Lbond supply bond 1n
+Rbond bond vdd 0.5
+Vrange drive 0 {vrange}
+Rrange drive range 1k
+
+* PORTS
+* Both port resistors are silent: the source's noise is added back at 290 K by the post.
+Vsource source 0 dc 0 ac 1
+Rsource source rf_in 50 noisy=0
+Cpad rf_in 0 100f
+Xdut rf_in rf_out range vdd 0 umbar
+Cload rf_out 0 100f
+Rload rf_out 0 50 noisy=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(rf_out) Vsource lin 31 6e9 7.5e9
+setplot noise1
+wrdata noise_high.dat onoise_spectrum inoise_spectrum
+
+alterparam vrange=0
+reset
+noise v(rf_out) Vsource lin 31 6e9 7.5e9
+setplot noise3
+wrdata noise_low.dat onoise_spectrum inoise_spectrum
+.endc
+.end

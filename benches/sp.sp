@@ -1,0 +1,41 @@
+* UMBAR S-parameters in both ranges
+.include ../spice/umbar.sp
+
+.param vrange={vdd}
+
+* SUPPLY AND RANGE
+Vsupply supply 0 {vdd}
+Lbond supply bond 1n
+Rbond bond vdd 0.5
+Vrange drive 0 {vrange}
+Rrange drive range 1k
+
+* PORTS
+Vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+Cpad rf_in 0 100f
+Xdut rf_in rf_out range vdd 0 umbar
+Cload rf_out 0 100f
+Vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Dense below 2 GHz, where the supply resonance sits, and across the band
+sp lin 151 0.5e9 2e9
+wrdata sp_high_low.dat S_1_1 S_2_1 S_1_2 S_2_2
+sp lin 61 6e9 7.5e9
+wrdata sp_high_band.dat S_1_1 S_2_1 S_1_2 S_2_2
+sp dec 100 0.5e9 20e9
+wrdata sp_high_wide.dat S_1_1 S_2_1 S_1_2 S_2_2
+
+alterparam vrange=0
+reset
+sp lin 151 0.5e9 2e9
+wrdata sp_low_low.dat S_1_1 S_2_1 S_1_2 S_2_2
+sp lin 61 6e9 7.5e9
+wrdata sp_low_band.dat S_1_1 S_2_1 S_1_2 S_2_2
+sp dec 100 0.5e9 20e9
+wrdata sp_low_wide.dat S_1_1 S_2_1 S_1_2 S_2_2
+.endc
+.end

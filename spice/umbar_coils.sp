@@ -1,0 +1,46 @@
+.subckt umbar_peak supply feed inductance=1n
+* Q of 10 at 6.75 GHz
+Lpeak supply coil {inductance}
+Rpeak coil feed {2*3.14159265*6.75e9*inductance/10}
+.ends umbar_peak
+
+.subckt umbar_coils pad gate source drain load peak_input peak_gain vdd vss
+
+* Series resistors give the coil Q at 6.75 GHz (R = 2 pi f L / Q): Q of 15 for
+* the gate coil, 10 for the others.
+
+* GATE COIL
+Lgate pad gate_coil 1.8n
+Rgate gate_coil gate 5.09
+
+* DEGENERATION AND SECONDARY
+* The secondary is written from its dotted end at vss. Reversing it turns the
+* boost into extra degeneration.
+Ldegen source degen_coil 50p
+Rdegen degen_coil secondary_top 0.212
+Lsecondary vss secondary_coil 200p
+Rsecondary secondary_coil secondary_top 0.848
+
+* TRANSFORMER PRIMARY
+* L_sec/4, so n = 2 and k/n = 0.4
+Lprimary load primary_coil 50p
+Rprimary primary_coil drain 0.212
+
+Ktransformer Lprimary Lsecondary 0.8
+
+* SHUNT PEAKING
+* In series with R1 and R_L on their supply side, sized for the least in-band
+* gain at slow_cold. Each sits in its own subcircuit so that a block testbench
+* can take its coil along.
+Xpeak_input vdd peak_input umbar_peak inductance=1.5n
+Xpeak_gain vdd peak_gain umbar_peak inductance=1.8n
+
+* WIRE LOADS
+XCwire_pad pad vss cparasitic c=10f
+XCwire_gate gate vss cparasitic c=10f
+XCwire_source source vss cparasitic c=10f
+XCwire_drain drain vss cparasitic c=10f
+XCwire_peak_input peak_input vss cparasitic c=10f
+XCwire_peak_gain peak_gain vss cparasitic c=10f
+
+.ends umbar_coils

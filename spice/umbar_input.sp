@@ -1,0 +1,63 @@
+.subckt umbar_input gate source drain load peak bias vdd vss
+
+* INPUT DEVICE
+XCblock gate gate_m1 cap_cmim w=40u l=40u     $ 2.4 pF, about 10x Cgs of M1
+XRfeed bias gate_m1 vss rhigh w=0.5u l=5u b=0  $ 16.5 kohm, 12.4 kohm at bcs
+
+* M1 is 192u in 48 fingers of 4u, 30 uA/um at 6 mA. The RF model puts a fixed
+* 40 ohm gate offset on every instance whatever its finger count, so M1 is
+* split into 16 cells to bring the gate resistance near 3 ohm.
+XM1_1 cascode gate_m1 source vss sg13_lv_nmos w=12u l=0.13u ng=3 rfmode=1
+XM1_2 cascode gate_m1 source vss sg13_lv_nmos w=12u l=0.13u ng=3 rfmode=1
+XM1_3 cascode gate_m1 source vss sg13_lv_nmos w=12u l=0.13u ng=3 rfmode=1
+XM1_4 cascode gate_m1 source vss sg13_lv_nmos w=12u l=0.13u ng=3 rfmode=1
+XM1_5 cascode gate_m1 source vss sg13_lv_nmos w=12u l=0.13u ng=3 rfmode=1
+XM1_6 cascode gate_m1 source vss sg13_lv_nmos w=12u l=0.13u ng=3 rfmode=1
+XM1_7 cascode gate_m1 source vss sg13_lv_nmos w=12u l=0.13u ng=3 rfmode=1
+XM1_8 cascode gate_m1 source vss sg13_lv_nmos w=12u l=0.13u ng=3 rfmode=1
+XM1_9 cascode gate_m1 source vss sg13_lv_nmos w=12u l=0.13u ng=3 rfmode=1
+XM1_10 cascode gate_m1 source vss sg13_lv_nmos w=12u l=0.13u ng=3 rfmode=1
+XM1_11 cascode gate_m1 source vss sg13_lv_nmos w=12u l=0.13u ng=3 rfmode=1
+XM1_12 cascode gate_m1 source vss sg13_lv_nmos w=12u l=0.13u ng=3 rfmode=1
+XM1_13 cascode gate_m1 source vss sg13_lv_nmos w=12u l=0.13u ng=3 rfmode=1
+XM1_14 cascode gate_m1 source vss sg13_lv_nmos w=12u l=0.13u ng=3 rfmode=1
+XM1_15 cascode gate_m1 source vss sg13_lv_nmos w=12u l=0.13u ng=3 rfmode=1
+XM1_16 cascode gate_m1 source vss sg13_lv_nmos w=12u l=0.13u ng=3 rfmode=1
+
+* CASCODE
+* 128u keeps the capacitance on load low. The RF model's gate offset is split
+* over 8 cells as for M1.
+XM2_1 drain gate_m2 cascode vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
+XM2_2 drain gate_m2 cascode vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
+XM2_3 drain gate_m2 cascode vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
+XM2_4 drain gate_m2 cascode vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
+XM2_5 drain gate_m2 cascode vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
+XM2_6 drain gate_m2 cascode vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
+XM2_7 drain gate_m2 cascode vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
+XM2_8 drain gate_m2 cascode vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
+XRgate_m2 vdd gate_m2 vss rppd w=1u l=4u b=0     $ 1.1 kohm with 3.75 pF, corner near 40 MHz
+XCgate_m2 gate_m2 vss cap_cmim w=50u l=50u
+
+* LOAD
+* R1 is fed from vdd through the peaking coil Lp1. Its drop and the coil's
+* (0.31 V and 38 mV at 6 mA) stay under the threshold of M2, so M2 stays
+* saturated with its gate at vdd.
+XR1 peak load vss rppd w=20u l=3.7u b=0         $ 51 ohm
+
+* SUPPLY DECAP
+* Each 3 pF unit carries 20 ohm so that the supply resonance with the bond
+* wire stays damped. Do not add undamped MIM on vdd.
+XRdamp_1 vdd decap_1 vss rppd w=10u l=0.5u b=0
+XCdecap_1 decap_1 vss cap_cmim w=45u l=45u
+XRdamp_2 vdd decap_2 vss rppd w=10u l=0.5u b=0
+XCdecap_2 decap_2 vss cap_cmim w=45u l=45u
+
+* WIRE LOADS
+XCwire_gate gate vss cparasitic c=10f
+XCwire_gate_m1 gate_m1 vss cparasitic c=20f
+XCwire_cascode cascode vss cparasitic c=15f
+XCwire_drain drain vss cparasitic c=10f
+XCwire_load load vss cparasitic c=15f
+XCwire_gate_m2 gate_m2 vss cparasitic c=5f
+
+.ends umbar_input

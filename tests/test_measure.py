@@ -1,0 +1,239 @@
+import math
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from umbar import measure, post
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+def write_table(path, scale_name, scale, columns):
+    """A file in the form that wrdata writes with wr_vecnames and wr_singlescale."""
+    header = [scale_name]
+    data = [np.asarray(scale, dtype=float)]
+    for name, values in columns.items():
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            header += [name, name]
+            data += [values.real, values.imag]
+        else:
+            header.append(name)
+            data.append(values)
+    rows = np.column_stack(data)
+    path.write_text(" ".join(header) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+
+
+def write_sweeps(folder, gain, s11, s21, s12, s22):
+    for sweep, frequency in (("low", np.linspace(0.5e9, 2e9, 16)), ("band", np.linspace(6e9, 7.5e9, 61)),
+                             ("wide", np.geomspace(0.5e9, 20e9, 40))):
+        ones = np.ones(len(frequency))
+        write_table(folder / f"sp_{gain}_{sweep}.dat", "frequency", frequency,
+                    {"S_1_1": s11 * ones, "S_2_1": s21 * ones, "S_1_2": s12 * ones, "S_2_2": s22 * ones})
+
+
+def run_ngspice(deck, folder):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not installed")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return done.stdout
+
+
+# LOSSLESS MATCHED NETWORK
+
+def test_matched_lossless_line(tmp_path):
+    # A matched lossless line: S21 of 0 dB, no reflection, and k and |delta| exactly 1.
+    line = np.exp(-1j * 0.7)
+    for gain in ("high", "low"):
+        write_sweeps(tmp_path, gain, 0j, line, line, 0j)
+    network = measure.read_network([tmp_path / f"sp_high_{sweep}.dat" for sweep in post.SWEEPS])
+    k, delta = measure.rollett(network)
+    assert np.allclose(measure.db20(network.s[:, 1, 0]), 0, atol=1e-9)
+    assert np.allclose(k, 1, atol=1e-9)
+    assert np.allclose(delta, 1, atol=1e-9)
+
+
+def test_attenuator_sparameters_from_ngspice(tmp_path):
+    # A matched pad of loss 2: S21 is -3.01 dB and S11 is far below -40 dB.
+    shutil.copy(CASES / "attenuator_sp.sp", tmp_path)
+    run_ngspice(tmp_path / "attenuator_sp.sp", tmp_path)
+    network = measure.read_network([tmp_path / "attenuator.dat"])
+    s21 = measure.db20(network.s[:, 1, 0])
+    assert np.allclose(s21, -3.0103, atol=0.01)
+    assert measure.greatest(network.f, measure.db20(network.s[:, 0, 0]), 6e9, 7.5e9) < -40
+
+
+# NOISE
+
+@pytest.mark.parametrize("celsius, expected_db", [(16.85, 3.0103), (85.0, 3.4928)])
+def test_attenuator_noise_from_ngspice(tmp_path, celsius, expected_db):
+    # Loss 2 at the circuit temperature T gives F = 1 + T/290.
+    deck = (CASES / "attenuator_noise.sp").read_text().replace("{celsius}", f"{celsius}")
+    (tmp_path / "attenuator_noise.sp").write_text(deck)
+    run_ngspice(tmp_path / "attenuator_noise.sp", tmp_path)
+    table = measure.read_table(tmp_path / "attenuator_noise.dat", ["inoise_spectrum"])
+    figure = measure.noise_figure_db(table["inoise_spectrum"], 50)
+    assert np.allclose(figure, expected_db, atol=0.02)
+
+
+def test_noise_figure_of_a_known_density():
+    # A density of 4 k T0 R is a noise factor of exactly 2.
+    density = math.sqrt(4 * measure.BOLTZMANN * 290 * 50)
+    assert measure.noise_figure_db([density], 50)[0] == pytest.approx(3.0103, abs=1e-4)
+    assert measure.noise_figure_db([density], 100)[0] == pytest.approx(10 * math.log10(1.5), abs=1e-4)
+
+
+# STABILITY
+
+def test_rollett_by_hand(tmp_path):
+    # S11 = -0.5, S22 = 0.4, S21 = 2, S12 = 0.05: delta = -0.2 - 0.1, so |delta| = 0.3,
+    # and k = (1 - 0.25 - 0.16 + 0.09) / (2 * 0.1) = 3.4.
+    write_sweeps(tmp_path, "high", -0.5 + 0j, 2 + 0j, 0.05 + 0j, 0.4 + 0j)
+    network = measure.read_network([tmp_path / f"sp_high_{sweep}.dat" for sweep in post.SWEEPS])
+    k, delta = measure.rollett(network)
+    assert np.allclose(delta, 0.3, atol=1e-9)
+    assert np.allclose(k, 3.4, atol=1e-9)
+
+
+# WORST PICKS
+
+@pytest.mark.parametrize("values, lowest, highest", [([3.0, 1.0, 2.0, 9.0], 1.0, 3.0), ([2.0, 1.0, 3.0, -9.0], 1.0, 3.0)])
+def test_picks_in_both_orders(values, lowest, highest):
+    # The point at 8 GHz lies outside the band and must never be picked.
+    frequency = [6.0e9, 6.5e9, 7.0e9, 8.0e9]
+    assert measure.least(frequency, values, 6e9, 7.5e9) == lowest
+    assert measure.greatest(frequency, values, 6e9, 7.5e9) == highest
+
+
+def test_pick_keeps_band_edges_and_refuses_an_empty_band():
+    frequency, values = [5.9e9, 6.0e9, 7.5e9, 7.6e9], [-20.0, -7.0, -6.5, 0.0]
+    assert measure.greatest(frequency, values, 6e9, 7.5e9) == -6.5
+    assert measure.least(frequency, values, 6e9, 7.5e9) == -7.0
+    with pytest.raises(measure.MeasureError):
+        measure.least(frequency, values, 8e9, 9e9)
+
+
+@pytest.mark.parametrize("high, low, step", [(10.0, 2.5, 12.04), (2.5, 10.0, -12.04)])
+def test_sp_figures_step_and_sign(tmp_path, high, low, step):
+    write_sweeps(tmp_path, "high", 0.2 + 0j, high + 0j, 0.001 + 0j, 0.3 + 0j)
+    write_sweeps(tmp_path, "low", 0.25 + 0j, low + 0j, 0.001 + 0j, 0.3 + 0j)
+    figures = post.sp(tmp_path)
+    assert figures["step_db"] == pytest.approx(step, abs=0.01)
+    assert figures["s21_high_min_db"] == pytest.approx(20 * math.log10(high), abs=1e-6)
+    assert figures["s11_high_max_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-6)
+    assert figures["s11_low_max_db"] == pytest.approx(20 * math.log10(0.25), abs=1e-6)
+
+
+# START-UP
+
+@pytest.mark.parametrize("early, final, expected", [(9e-3, 10e-3, 10.0), (11e-3, 10e-3, 10.0), (10e-3, 5e-3, 100.0)])
+def test_settle_error(early, final, expected):
+    assert measure.settle_error_pct(early, final) == pytest.approx(expected)
+
+
+def test_bias_that_never_starts_is_full_error():
+    assert measure.settle_error_pct(20e-9, 20e-9) == 100.0
+
+
+def test_startup_figures(tmp_path):
+    time = np.linspace(0, 40e-6, 4001)
+    current = np.where(time < 15.5e-6, 9e-3, 12e-3)
+    write_table(tmp_path / "startup.dat", "time", time, {"supply_current": current, "supply_volts": np.full(len(time), 1.2)})
+    figures = post.startup(tmp_path)
+    assert figures["settle_error_pct"] == pytest.approx(25.0, abs=0.5)
+    assert figures["power_mw"] == pytest.approx(14.4, abs=0.01)
+
+
+# TONES
+
+def tone_file(path, start_high=True, tau=2e-9):
+    """A 6.75 GHz source of 1 mV and an output of 3 mV in high gain and 0.75 mV in low gain, toggled at 2.05 and 2.10 us."""
+    time = np.arange(1.99e-6, 2.15e-6, 1e-12)
+    first, second = 2.05e-6, 2.10e-6
+    amplitude = np.full(len(time), 3e-3)
+    after = time > first
+    amplitude[after] = 0.75e-3 + (3e-3 - 0.75e-3) * np.exp(-(time[after] - first) / tau)
+    after = time > second
+    amplitude[after] = 3e-3 + (0.75e-3 - 3e-3) * np.exp(-(time[after] - second) / tau)
+    phase = 2 * np.pi * 6.75e9 * (time - 2e-6)
+    source = np.where(time >= 2e-6, 1e-3 * np.sin(phase), 0)
+    output = np.where(time >= 2e-6, amplitude * np.sin(phase + 1.1), 0)
+    drive = np.where((time < first) | (time > second), 1.2, 0.0)
+    if not start_high:
+        drive = 1.2 - drive
+    write_table(path, "time", time, {"source_volts": source, "output": output, "range_drive": drive})
+
+
+def test_tone_gains_and_settling(tmp_path):
+    tone_file(tmp_path / "tone.dat")
+    figures = post.tone(tmp_path)
+    assert figures["gain_high_db"] == pytest.approx(20 * math.log10(6), abs=0.02)
+    assert figures["gain_low_db"] == pytest.approx(20 * math.log10(1.5), abs=0.05)
+    # Falling: 2.25/0.75 decays to 0.122 in tau ln(3/0.122); rising: 2.25/3 to 0.109 in tau ln(0.75/0.109).
+    falling = 2 * math.log(3 / (10 ** (1 / 20) - 1))
+    assert figures["settle_ns"] == pytest.approx(falling, abs=0.3)
+
+
+def test_tone_settling_scales_with_time_constant(tmp_path):
+    tone_file(tmp_path / "tone.dat", tau=4e-9)
+    assert post.tone(tmp_path)["settle_ns"] == pytest.approx(4 * math.log(3 / (10 ** (1 / 20) - 1)), abs=0.3)
+
+
+def test_tone_refuses_a_drive_that_starts_low(tmp_path):
+    tone_file(tmp_path / "tone.dat", start_high=False)
+    with pytest.raises(measure.MeasureError):
+        post.tone(tmp_path)
+
+
+def test_settle_time_never_settled_is_infinite():
+    centres = np.linspace(0, 10e-9, 101)
+    assert measure.settle_time(centres, np.full(101, 2.0), 0, 1.0) == math.inf
+    assert measure.settle_time(centres, np.full(101, 1.05), 0, 1.0) == 0.0
+
+
+# MISSING AND GARBLED FILES
+
+def test_missing_file_fails(tmp_path, monkeypatch):
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        post.sp(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["noise"]) == 1
+    assert post.main(["nothing"]) == 2
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "no data"),
+    ("frequency S_1_1 S_1_1\n6e9 0.1 oops\n", "not numeric"),
+    ("frequency S_1_1 S_1_1\n6e9 0.1\n", "do not match"),
+    ("frequency inoise_spectrum\n6e9 nan\n", "not finite"),
+    ("frequency onoise_spectrum\n6e9 1e-9\n", "no column"),
+    ("frequency inoise_spectrum\n7e9 1e-9\n6e9 1e-9\n", "not in order"),
+])
+def test_garbled_file_fails(tmp_path, text, words):
+    (tmp_path / "noise_high.dat").write_text(text)
+    with pytest.raises(measure.MeasureError, match=words):
+        measure.read_table(tmp_path / "noise_high.dat", ["inoise_spectrum"])
+
+
+def test_post_prints_figures(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 40e-6, 401)
+    write_table(tmp_path / "startup.dat", "time", time, {"supply_current": np.full(401, 10e-3), "supply_volts": np.full(401, 1.2)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["startup"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(printed["settle_error_pct"]) == pytest.approx(0.0)
+    assert float(printed["power_mw"]) == pytest.approx(12.0)
+
+
+def test_tone_drive_sample_on_the_threshold(tmp_path):
+    # A drive sample that lands exactly on mid-supply must not count as an extra toggle.
+    tone_file(tmp_path / "tone.dat")
+    lines = (tmp_path / "tone.dat").read_text().split("\n")
+    header, rows = lines[0], [line.split() for line in lines[1:] if line]
+    index = next(i for i, row in enumerate(rows) if float(row[0]) > 2.05e-6)
+    rows[index][-1] = f"{0.6:.12e}"
+    (tmp_path / "tone.dat").write_text(header + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+    assert post.tone(tmp_path)["gain_high_db"] == pytest.approx(20 * math.log10(6), abs=0.02)

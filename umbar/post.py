@@ -1,0 +1,100 @@
+"""Prints the figures of one UMBAR bench, as "name = value", from the files its deck wrote in SIGNOFF_DIR."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+
+BAND = (6.0e9, 7.5e9)
+STABILITY = (0.5e9, 20e9)
+CENTRE = 6.75e9
+SOURCE_OHMS = 50.0
+SWEEPS = ("low", "band", "wide")
+
+
+def sp(folder):
+    figures, s21 = {}, {}
+    for gain in ("high", "low"):
+        network = measure.read_network([folder / f"sp_{gain}_{sweep}.dat" for sweep in SWEEPS])
+        frequency = network.f
+        s21[gain] = measure.db20(network.s[:, 1, 0])
+        k, delta = measure.rollett(network)
+        if gain == "high":
+            figures["s21_high_min_db"] = measure.least(frequency, s21[gain], *BAND)
+        figures[f"s11_{gain}_max_db"] = measure.greatest(frequency, measure.db20(network.s[:, 0, 0]), *BAND)
+        figures[f"k_{gain}_min"] = measure.least(frequency, k, *STABILITY)
+        figures[f"delta_{gain}_max"] = measure.greatest(frequency, delta, *STABILITY)
+        figures[f"s21_{gain}_centre_db"] = measure.at(frequency, s21[gain], CENTRE)
+    figures["step_db"] = figures["s21_high_centre_db"] - figures["s21_low_centre_db"]
+    return figures
+
+
+def noise(folder):
+    figures = {}
+    for gain in ("high", "low"):
+        table = measure.read_table(folder / f"noise_{gain}.dat", ["inoise_spectrum"])
+        figure = measure.noise_figure_db(table["inoise_spectrum"], SOURCE_OHMS)
+        figures[f"nf_{gain}_max_db"] = measure.greatest(table["scale"], figure, *BAND)
+    return figures
+
+
+def startup(folder):
+    table = measure.read_table(folder / "startup.dat", ["supply_current", "supply_volts"])
+    time, current = table["scale"], table["supply_current"]
+    end = time[-1]
+    early = measure.window_mean(time, current, 14.9e-6, 15e-6)
+    final = measure.window_mean(time, current, end - 1e-6, end)
+    power = measure.window_mean(time, current * table["supply_volts"], end - 1e-6, end)
+    return {"settle_error_pct": measure.settle_error_pct(early, final), "power_mw": power * 1e3,
+            "supply_final_ma": final * 1e3}
+
+
+def tone(folder):
+    table = measure.read_table(folder / "tone.dat", ["source_volts", "output", "range_drive"])
+    time = table["scale"]
+    drive = table["range_drive"]
+    middle = (drive.max() + drive.min()) / 2
+    above = drive > middle
+    edges = time[1:][above[1:] != above[:-1]]
+    if len(edges) != 2 or not above[0]:
+        raise measure.MeasureError(f"the range drive should start high and toggle twice; it crossed {len(edges)} times")
+    end = time[-1]
+
+    def gain(stop, span):
+        out = measure.tone_amplitude(time, table["output"], CENTRE, stop - span, stop)
+        source = measure.tone_amplitude(time, table["source_volts"], CENTRE, stop - span, stop)
+        return out, float(measure.db20(2 * out / source))
+
+    _, high = gain(edges[0], 15e-9)
+    low_final, low = gain(edges[1], 8e-9)
+    high_final, _ = gain(end, 8e-9)
+    settle = []
+    for event, final, stop in ((edges[0], low_final, edges[1]), (edges[1], high_final, end)):
+        centres, amplitudes = measure.envelope(time, table["output"], CENTRE, event - 2e-9, stop, 10e-12)
+        settle.append(measure.settle_time(centres, amplitudes, event, final))
+    return {"gain_high_db": high, "gain_low_db": low, "settle_ns": max(settle) * 1e9}
+
+
+BENCHES = {"sp": sp, "noise": noise, "startup": startup, "tone": tone}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python -m umbar.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[argv[0]](folder)
+    except measure.MeasureError as error:
+        print(f"post {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

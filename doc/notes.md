@@ -1,0 +1,33 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and the fix. Figures are from scratch block benches at the corner named unless a run is cited.
+
+## Gain stage and driver
+
+- **Gain stage far under its budget.** M3 at 48u and 83 uA/um gave gm/Id of only about 6, so with I R_L capped at 0.3 V the stage reached about +2 dB at 7.5 GHz, not +5.5 dB. M3 and M6 were widened to 128u (31 uA/um), which gave the best gain from the input stage's output resistance. The chain still falls short of its budget, see the gain budget entry below.
+- **Gate resistance of the RF model.** The kit's RF MOS model puts about 40 ohm in series with the gate of every instance, whatever its finger count. That cost about 1 dB a stage. M3 and M6 are split into eight cells of 16u each.
+- **Step only 9.9 dB.** The damped decap left the supply impedance resistive, about 5 ohm in band, which adds the same term at `out` in both ranges. A plain MIM bypass next to the damped one, with 30 ohm of damping, brought the step to 11.6 dB.
+- **Slow range toggle (21 ns).** The range pin drove its gate line's MIM through 1.1 kohm and sat near mid-rail, so the inverter switched late. A 4 kohm feed, a 0.8 pF bypass and a stronger inverter bring the settling to 13 to 18 ns.
+- **M3 near triode at slow_cold.** With 12u cascodes M3's Vds was 0.36 V and its output conductance cost about 1 dB. The cascodes are 24u, which leaves 100 mV of margin for 0.16 dB of gain.
+- **Replica finger width.** A single 1.5u replica finger copied a 4u-finger M3 at 4.65 mA instead of 4 mA (narrow-width effect). Every RF finger is now as wide as its replica's single finger.
+
+## Input stage and coils
+
+- **Gate resistance of the RF model.** One 48-finger M1 carried about 41 ohm of gate resistance, because the RF model adds a fixed offset to every instance. The stage then gave an NF of 5.5 dB and lost 0.8 dB. M1 is split into 16 cells and M2 into 8.
+- **Stage current low with a plain diode replica.** The replica sat at Vds = Vgs and M1 drew 5.4 mA instead of 6 mA. Cascoding the replica with a copy of M2 gives 6.3 to 6.5 mA.
+- **R1 too close to M2's threshold.** R1 of 64 to 75 ohm came within 10 mV of M2's Vth at tt. The 0.1 V rule binds at slow_hot, so R1 is 55 ohm.
+- **Stage gain short at 7.5 GHz.** The first coils (Lg 2 nH, Ls 100 pH, L_sec 300 pH) matched to -15 dB but gave only +3 dB at 7.5 GHz. Less degeneration (Lg 1.8 nH, Ls 50 pH, L_sec 200 pH) trades S11 for -10.8 dB and +0.9 dB of gain. The stage still gives +4.4 dB against a budget of +7 dB, which led to the peaking coils.
+
+## Bias
+
+- **PMOS mirror too weak.** At 8u/1u it needed 0.94 V of Vsg and gave 98 uA a branch with no headroom at 1.08 V. It is 24u/1u.
+- **Loop started on leakage.** Without its start-up the loop still started at tt, slow_hot and fast_cold, because the wide side amplifies off-current. That would hide planted fault F1. An rhigh clamp on the NMOS gate line and a smaller reference W/L fixed it. A clamp of about 80 kohm was too strong and stopped the loop even with the start-up.
+- **Replica ratio off.** Narrow replica fingers copied 7 % high for M1 and 15 % high for M3 and M6. The replicas are trimmed.
+- **Flatness over corners.** A 10u/1u reference lost 12 % of M1's gm R at slow_cold. A 2u/0.3u reference with K = 8 is flattest.
+- **Start-up that only acts on a rising supply.** The first start-up was coupled through a MIM from vdd. In the S-parameter and noise benches the operating point is found with the supply already up, and the loop stayed off (0.33 mA for the whole amplifier). The start-up is static now, see the bias entry in the architecture.
+- **Parameter named LN.** A `.param` named `LN` clashes with ngspice's `ln()` function.
+
+## Whole amplifier
+
+- **Gain short of the budget.** With every stage at its headroom limit, the first whole-amplifier run at tt gave S21 of 10.4 dB at 7.5 GHz and 12.4 dB at 6.75 GHz, against the row's 16 dB. Two shunt-peaking coils in series with R1 and R_L (1.0 and 1.2 nH, Q = 10) raise it to 19 dB at 7.5 GHz. The change was reviewed before it was built (`design_review.rst`).
+- **S-parameter bench with `save none`.** ngspice then reports no data for the `.sp` analysis. The bench saves the default vectors.
