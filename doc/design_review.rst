@@ -85,7 +85,7 @@ The first cut missed its gain budget, and two shunt-peaking coils were added (``
    * - P2
      - The stated block gains summed to 17.6 dB, not 19 dB, and the stand-in lost about 2 dB from tt to slow_hot. The plan's tt figure then leaves about 16.9 dB at slow_hot, under the 18 dB design target.
      - medium
-     - The coils were tuned at the slow corners to 1.2 and 1.5 nH, which raised the least in-band S21 by about 1.5 dB at every corner in a scratch run. The budget table states gains that add up.
+     - The coils were tuned at the slow corners to 1.5 and 1.8 nH, which raised the least in-band S21 by about 1.2 dB at every corner in a scratch run (17.0 dB at slow_cold from an AC run). The budget table states gains that add up.
      - row ``s21_high`` at every corner
    * - P3
      - The headroom sums left out the resistor corners. At fast_cold R1 at -10 % with Lp1 drops 0.339 V against a threshold of 0.416 V, only 77 mV under it, and at a fast and hot crossing the drop exceeds the threshold.
