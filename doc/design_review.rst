@@ -90,5 +90,5 @@ The first cut missed its gain budget, and two shunt-peaking coils were added (``
    * - P3
      - The headroom sums left out the resistor corners. At fast_cold R1 at -10 % with Lp1 drops 0.339 V against a threshold of 0.416 V, only 77 mV under it, and at a fast and hot crossing the drop exceeds the threshold.
      - low
-     - R1 is trimmed to 51 ohm, so the drop with Lp1 is 0.36 V at tt. The fast and hot crossing stays a listed case for the crossing runs, where M2's Vds against its saturation voltage is read.
+     - R1 is trimmed to 51 ohm. In the built circuit M2's own threshold, with its body effect, is 0.465 to 0.539 V over the four corners, and the drop from vdd to M2's drain is 0.24 to 0.36 V, at least 0.129 V under it (scratch operating points). The fast and hot crossing stays a listed case for the crossing runs.
      - rows ``s21_high`` and ``function`` at every corner, pending item ``crossings``

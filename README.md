@@ -18,7 +18,30 @@ The coils are lumped `L`, `K` and series `R` elements outside the drawn cells (`
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (the four blocks as transistors, with estimated wire loads, and the coils as lumped elements). None comes from an extracted layout or from the model yet. They were printed by `signoff run signoff/umbar.toml`, called by `.ci/run` in a clean clone of commit 6e2f0f9. Later commits changed only comments and documents.
+
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| S21, high gain, least over 6.0 to 7.5 GHz | at least 16 dB | 21.83 dB | 17.05 dB at slow_cold | met |
+| Noise figure, high gain, greatest over the band | at most 4.5 dB | 2.37 dB | 3.15 dB at slow_hot | met |
+| Noise figure at typical (stretch) | at most 3.5 dB | 2.37 dB | | met |
+| S11, high gain, greatest over the band | at most -6 dB | -11.68 dB | -10.32 dB at slow_cold | met |
+| S11, low gain, greatest over the band | at most -6 dB | -12.03 dB | -10.46 dB at slow_cold | met |
+| Rollett k, high gain, least over 0.5 to 20 GHz | above 1 | 3.88 | 3.01 at fast_cold | met |
+| abs(delta), high gain, greatest over 0.5 to 20 GHz | below 1 | 0.548 | 0.584 at fast_cold | met |
+| Rollett k, low gain | above 1 | 22.4 | 19.3 at fast_cold | met |
+| abs(delta), low gain | below 1 | 0.601 | 0.641 at fast_cold | met |
+| Gain step at 6.75 GHz | 10 to 14 dB | 10.67 dB | 10.38 dB at fast_cold | met |
+| Gain step, 20 mismatch samples at tt | 10 to 14 dB | 10.50 to 10.83 dB | | met |
+| Bias current error 5 us after a 10 us ramp | at most 10 % | under 1e-8 % | | met |
+| Supply power, high gain, tt | at most 28 mW | 17.44 mW | | met |
+| Tone gain at 6.75 GHz from power-up (transient), tt | at least 16 dB | 23.57 dB | | met |
+| Tone gain at 6.75 GHz from power-up, every corner | at least 16 dB | 23.57 dB | 18.87 dB at slow_cold | met |
+| Settling within 1 dB after a range toggle (stretch) | at most 20 ns | 16.0 ns | 20.9 ns at slow_cold | missed, printed only |
+| Boost of the input stage | 1 to 2 | | | pending: no model yet |
+| Model against transistors, gain and noise figure | within 0.5 dB | | | pending: no model yet |
+
+Planted fault F1 (the start-up's injecting device cut) fails the row `startup`, as it must. The whole amplifier draws 14.5 mA at tt in the same run, of which the bias takes about 0.56 mA in a scratch block bench.
 
 ## Pins
 

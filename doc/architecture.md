@@ -60,7 +60,7 @@ The supply comes through 1 nH and 0.5 ohm. Each block carries MIM decap with a s
 
 ## Range control
 
-M3's drain feeds four equal cascode slots. Each slot has a load-side device to `out` and a dump-side device to vdd, and exactly one of the pair is on. High gain puts all four slots on the load side, low gain leaves one. M3 sees the same cascode node in both ranges, so its bias, its input impedance and the supply current do not change, and the step is set by geometry. It is 12.04 dB ideally and 10.6 to 11.0 dB as built, over the corners. The driver is AC-coupled with a time constant under 4 ns.
+M3's drain feeds four equal cascode slots. Each slot has a load-side device to `out` and a dump-side device to vdd, and exactly one of the pair is on. High gain puts all four slots on the load side, low gain leaves one. M3 sees the same cascode node in both ranges, so its bias, its input impedance and the supply current do not change, and the step is set by geometry. It is 12.04 dB ideally and 10.4 to 11.1 dB as built, over the corners. The driver is AC-coupled with a time constant under 4 ns.
 
 ## Bias
 

@@ -31,5 +31,5 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **Gain short of the budget.** With every stage at its headroom limit, the first whole-amplifier run at tt gave S21 of 10.4 dB at 7.5 GHz and 12.4 dB at 6.75 GHz, against the row's 16 dB. Two shunt-peaking coils in series with R1 and R_L (Q = 10) raise it to about 21.8 dB at 7.5 GHz. The change was reviewed before it was built (`design_review.rst`).
 - **S21 lowest at slow_cold.** The constant-gm bias holds gm R within about 10 %, but it runs the stages 37 % under their typical current at slow_cold, and there S21 fell to 15.7 dB at 7.5 GHz with peaking coils of 1.2 and 1.5 nH. Raising them to 1.5 and 1.8 nH gives about 17 dB there. Shorter beta-multiplier devices cut the current drop to about 31 % but cost 4 % more gm R at slow_hot, the noise corner, so they were not taken.
-- **Range step under 12.04 dB.** The step is 10.6 to 11.0 dB over the corners and 10.5 dB at worst in the mismatch run, against 10 to 14 dB. Moving the dump-side drains onto their own decoupled node gave only 0.2 to 0.3 dB in a scratch run, so it was not built. The margin is small and is the first thing to watch once parasitics are extracted.
+- **Range step under 12.04 dB.** The step is 10.4 to 11.1 dB over the corners and 10.5 dB at worst in the mismatch run, against 10 to 14 dB. Moving the dump-side drains onto their own decoupled node gave only 0.2 to 0.3 dB in a scratch run, so it was not built. The margin is small and is the first thing to watch once parasitics are extracted.
 - **S-parameter bench with `save none`.** ngspice then reports no data for the `.sp` analysis. The bench saves the default vectors.
