@@ -36,6 +36,8 @@ Xsense start ngate vss vss sg13_lv_nmos w=1u l=0.3u ng=1
 Xinject pgate start vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 
 * MIRRORS
+* One 24u/1u unit for every 62.5 uA branch, long for output resistance and wide
+* enough to leave the mirror in saturation at 1.08 V.
 Xmirror_input1 bias_input pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
 Xmirror_input2 bias_input pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
 Xmirror_input3 bias_input pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
@@ -54,8 +56,8 @@ Xcascode_cap cascode_gate vss cap_cmim w=26u l=26u ; 1 pF, corner near 30 MHz
 * lower than that of the RF device.
 Xinput_cascode bias_input cascode_gate input_mid vss sg13_lv_nmos w=4u l=0.13u ng=1 ; 1/32 of M2
 Xinput_replica input_mid bias_input input_source vss sg13_lv_nmos w=6.38u l=0.13u ng=2 ; 187.5 uA
-Xinput_coil_drop input_source vss vss rsil w=1u l=4.8u b=0 ; 42 ohm, 32 times the coils' 1.3 ohm
-Xinput_decap bias_input vss cap_cmim w=40u l=40u
+Xinput_coil_drop input_source vss vss rsil w=1u l=4.8u b=0 ; 42 ohm, 32 times 1.3 ohm, a little over the coils' 1.06 ohm
+Xinput_decap bias_input vss cap_cmim w=40u l=40u ; 2.4 pF, holds the line against RF from the gate feed
 
 * GAIN REPLICA
 Xgain_cascode bias_gain cascode_gate gain_mid vss sg13_lv_nmos w=3u l=0.13u ng=1 ; 1/32 of the four cascodes

@@ -17,7 +17,7 @@ Xm6f drain gate vss vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 Xm6g drain gate vss vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 Xm6h drain gate vss vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 Xrd vdd drain vss rppd w=10u l=3.58u b=0          ; 100 ohm, 0.4 V at 4 mA
-Xoutput drain out cap_cmim w=50u l=50u            ; 3.75 pF
+Xoutput drain out cap_cmim w=50u l=50u            ; 3.75 pF, 7 ohm at 6 GHz against the 50 ohm port
 
 * DECOUPLING
 * The plain MIM keeps the supply impedance reactive in band, as in the gain stage.

@@ -2,7 +2,7 @@
 
 * INPUT COUPLING AND GATE FEED
 Xcouple in gate cap_cmim w=45u l=45u              ; 3.0 pF against 0.21 pF of M3
-Xfeed bias gate vss rppd w=1u l=10u b=0           ; 2.7 kohm
+Xfeed bias gate vss rppd w=1u l=10u b=0           ; 2.7 kohm, corner near 20 MHz with the coupling MIM
 
 * TRANSCONDUCTOR
 * M3 is 128u in eight RF cells. The kit's RF model puts a fixed 40 ohm in series with
