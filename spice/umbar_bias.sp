@@ -62,13 +62,13 @@ Xinput_decap bias_input vss cap_cmim w=40u l=40u ; 2.4 pF, holds the line agains
 * GAIN REPLICA
 Xgain_cascode bias_gain cascode_gate gain_mid vss sg13_lv_nmos w=3u l=0.13u ng=1 ; 1/32 of the four cascodes
 Xgain_replica gain_mid bias_gain vss vss sg13_lv_nmos w=4.07u l=0.13u ng=1 ; 125 uA, one finger like M3's
-Xgain_decap bias_gain vss cap_cmim w=40u l=40u
+Xgain_decap bias_gain vss cap_cmim w=40u l=40u ; 2.4 pF, as on bias_input
 
 * DRIVER REPLICA
 * A plain diode at about 0.62 V against 0.8 V on M6, so the copy ratio moves
 * by about 5 % over the corners.
 Xdriver_replica bias_driver bias_driver vss vss sg13_lv_nmos w=4.28u l=0.13u ng=1 ; 125 uA
-Xdriver_decap bias_driver vss cap_cmim w=40u l=40u
+Xdriver_decap bias_driver vss cap_cmim w=40u l=40u ; 2.4 pF, as on bias_input
 
 * LINE BLEEDERS
 * About 0.5 uA each. They define the bias lines while the bias is off, because

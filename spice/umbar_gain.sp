@@ -21,7 +21,8 @@ Xm3h cascode gate vss vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 
 * CASCODE SLOTS
 * Slot 1 stays on the load side in both ranges. Slots 2 to 4 follow the range pin.
-* 24u a device leaves M3 100 mV over saturation at slow_cold for 0.16 dB of gain.
+* 24u a device left M3 100 mV over saturation at slow_cold in the block bench, for
+* 0.16 dB of gain.
 Xload1 out fixed cascode vss sg13_lv_nmos w=24u l=0.13u ng=6
 Xdump1 vdd vss cascode vss sg13_lv_nmos w=24u l=0.13u ng=6
 Xload2 out high cascode vss sg13_lv_nmos w=24u l=0.13u ng=6

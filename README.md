@@ -33,7 +33,7 @@ All figures come from the schematic (the four blocks as transistors, with estima
 | abs(delta), low gain | below 1 | 0.601 | 0.641 at fast_cold | met |
 | Gain step at 6.75 GHz | 10 to 14 dB | 10.67 dB | 10.38 dB at fast_cold | met |
 | Gain step, 20 mismatch samples at tt | 10 to 14 dB | 10.50 to 10.83 dB | | met |
-| Bias current error 5 us after a 10 us ramp | at most 10 % | under 1e-8 % | | met |
+| Bias current error 5 us after a 10 us ramp | at most 10 % | under 1e-7 % | | met |
 | Supply power, high gain, tt | at most 28 mW | 17.44 mW | | met |
 | Tone gain at 6.75 GHz from power-up (transient), tt | at least 16 dB | 23.57 dB | | met |
 | Tone gain at 6.75 GHz from power-up, every corner | at least 16 dB | 23.57 dB | 18.87 dB at slow_cold | met |
@@ -66,7 +66,7 @@ Planted fault F1 (the start-up's injecting device cut) fails the row `startup`, 
 
 ## Running
 
-`make` runs the four testbenches at the typical corner and prints their table. `make check` runs what CI runs: the pytest cases, then `signoff run signoff/umbar.toml` over every corner and the mismatch run, then prints `signoff/pending`. Both create a virtual environment with numpy, scipy, scikit-rf, pytest and matplotlib on first use. `.ci/run` installs what is missing and calls `make check`.
+`make` runs the four testbenches at the typical corner and prints their table. `make check` runs what CI runs: the pytest cases, then `signoff run signoff/umbar.toml` over every corner and the mismatch run, then prints `signoff/pending`. Both create a virtual environment with numpy, scipy, scikit-rf, pytest and matplotlib on first use. `.ci/run` installs what is missing, runs `make test signoff` and prints `signoff/pending` whatever the outcome.
 
 The project needs these tools on the machine:
 - `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.

@@ -46,7 +46,7 @@ The coils' series resistance carries DC, so the headroom sums count it. R1 was t
 
 ## Budgets
 
-Stage gains are at 7.5 GHz in high gain, from a scratch AC run of the whole amplifier. S21 is 2 Vout/Vs, so the stage gains and 6 dB add up to it.
+Stage gains and DC levels are from a scratch AC and operating-point run of the whole amplifier, the gains at 7.5 GHz in high gain. S21 is 2 Vout/Vs, so the stage gains and 6 dB add up to it. The stage currents are from the bias block's bench with stand-ins of the RF devices, and the total is the whole amplifier's supply current in the `startup` bench.
 
 | Block | Current, tt | Gain at 7.5 GHz, tt / slow_cold | DC levels at slow_cold (1.08 V) and fast_cold (1.32 V) |
 |---|---|---|---|
