@@ -5,7 +5,7 @@ CONFIG := signoff/umbar.toml
 BENCHES := sp noise startup tone
 CORNER ?= tt
 
-.PHONY: all venv test signoff check typical table clean
+.PHONY: all venv test signoff check typical table crossings clean
 
 all: typical table
 
@@ -24,6 +24,10 @@ typical: venv
 
 table:
 	@cat build/signoff/umbar.sim.$(subst $() ,+,$(BENCHES))/spec/table.md
+
+# CROSSINGS, NOT IN CI
+crossings: venv
+	$(BIN)/python -m umbar.crossings
 
 # WHAT CI RUNS
 test: venv

@@ -1,5 +1,6 @@
 * UMBAR noise figure in both ranges
 .include ../spice/umbar.sp
+.include ground.sp
 
 .param vrange={vdd}
 
@@ -15,7 +16,10 @@ Rrange drive range 1k
 Vsource source 0 dc 0 ac 1
 Rsource source rf_in 50 noisy=0
 Cpad rf_in 0 100f
-Xdut rf_in rf_out range vdd 0 umbar
+Xdut rf_in rf_out range vdd vss vss_gain vss_driver umbar
+Xground vss board_ground
+Xground_gain vss_gain board_ground
+Xground_driver vss_driver board_ground
 Cload rf_out 0 100f
 Rload rf_out 0 50 noisy=0
 

@@ -1,5 +1,6 @@
 * UMBAR S-parameters in both ranges
 .include ../spice/umbar.sp
+.include ground.sp
 
 .param vrange={vdd}
 
@@ -13,7 +14,10 @@ Rrange drive range 1k
 * PORTS
 Vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 Cpad rf_in 0 100f
-Xdut rf_in rf_out range vdd 0 umbar
+Xdut rf_in rf_out range vdd vss vss_gain vss_driver umbar
+Xground vss board_ground
+Xground_gain vss_gain board_ground
+Xground_driver vss_driver board_ground
 Cload rf_out 0 100f
 Vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 

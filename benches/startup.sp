@@ -1,5 +1,6 @@
 * UMBAR bias start-up and supply power, high gain
 .include ../spice/umbar.sp
+.include ground.sp
 
 * SUPPLY AND RANGE
 * The range pin follows the supply, as a CMOS level from the same rail would.
@@ -12,7 +13,10 @@ Rrange drive range 1k
 * PORTS
 Rsource rf_in 0 50
 Cpad rf_in 0 100f
-Xdut rf_in rf_out range vdd 0 umbar
+Xdut rf_in rf_out range vdd vss vss_gain vss_driver umbar
+Xground vss board_ground
+Xground_gain vss_gain board_ground
+Xground_driver vss_driver board_ground
 Cload rf_out 0 100f
 Rload rf_out 0 50
 

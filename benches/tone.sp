@@ -1,5 +1,6 @@
 * UMBAR 6.75 GHz tone from power-up, range toggled twice
 .include ../spice/umbar.sp
+.include ground.sp
 
 .param amplitude=1m
 
@@ -14,7 +15,10 @@ Rrange drive range 1k
 Vsource source 0 SIN(0 {amplitude} 6.75G 2u)
 Rsource source rf_in 50
 Cpad rf_in 0 100f
-Xdut rf_in rf_out range vdd 0 umbar
+Xdut rf_in rf_out range vdd vss vss_gain vss_driver umbar
+Xground vss board_ground
+Xground_gain vss_gain board_ground
+Xground_driver vss_driver board_ground
 Cload rf_out 0 100f
 Rload rf_out 0 50
 

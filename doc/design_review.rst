@@ -92,3 +92,68 @@ The first cut missed its gain budget, and two shunt-peaking coils were added (``
      - low
      - R1 is trimmed to 51 ohm. In the built circuit M2's own threshold, with its body effect, is 0.465 to 0.539 V over the four corners, and the drop from vdd to M2's drain is 0.24 to 0.36 V, at least 0.129 V under it (scratch operating points). The fast and hot crossing stays a listed case for the crossing runs.
      - rows ``s21_high`` and ``function`` at every corner, pending item ``crossings``
+
+Review of the first circuit
+---------------------------
+
+The first circuit met every binding row on its schematic at the four corners. A reviewer who had no part in it read and simulated it, and ran the crossings and a mismatch run at the slow corner, on the schematic. Three of its cases are closed here. Cases G4 (compression in the low range) and G5 (no DC path or ESD device on ``rf_in``) go with the linearity record and the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - G1
+     - Every bench tied ``vss`` to node 0, which also returned both ports. With a common 50 pH and 0.1 ohm of ground, k in high gain fell to 0.20 at 6.97 GHz and S11 to -5.1 dB at tt. With 100 pH k was -0.34 and S11 +2.2 dB.
+     - high
+     - Every bench takes one ground model, ``benches/ground.sp``, in which each ground pin reaches node 0 through its own 0.1 nH and 0.1 ohm. The ground is split into three pins (``vss``, ``vss_gain``, ``vss_driver``), and the chain was re-centred on that model (cases S1 to S4 below).
+     - every row of the ``sp``, ``noise``, ``startup`` and ``tone`` benches at every corner; the crossing ``tt_ground_double`` (0.2 nH a pin) in ``doc/crossings.md``
+   * - G2
+     - ff with bcs passives at 85 C gave a step of 9.85 dB at 1.32 V and 10.10 dB at 1.08 V, under the four corners' 10.38 to 11.07 dB.
+     - high
+     - The dump-side drains return to their own decoupled node, so the dumped current no longer comes back to ``out`` through the supply. Slot 1 is 20u against 24u for slots 2 to 4, which sets the ideal step to 13.3 dB, because in high gain the cascodes' output conductance against the peaked load takes up to 1.9 dB at ff and 85 C.
+     - row ``gain_step_fast_hot`` (fast_cold at 85 C, 1.08 and 1.32 V), rows ``gain_step`` and ``gain_step_mismatch``
+   * - G3
+     - 20 fixed-seed samples at slow_cold gave S21 from 14.5 to 18.5 dB, and 3 samples fell under 16 dB. The step moved only 0.4 dB, so the spread came from the bias, whose replicas and beta-multiplier devices were 0.5 to 0.8 um2.
+     - high
+     - The beta multiplier is two cores of long devices (14u/2.1u), R_b is rppd, rsil and rhigh in series so that the corner currents stay where they were, and the replicas are 1/4 of M1 and M3 and 3/8 of M6. The stage current sigma at slow_cold fell from 7.6, 10.1 and 7.5 % to 1.8, 2.5 and 1.8 % (M1, M3, M6), and 20 samples at slow_cold now span 16.3 to 16.9 dB of S21. The power at tt rose from 17.4 to 21.3 mW.
+     - row ``s21_high_mismatch_slow`` (20 samples at slow_cold)
+
+Review of the ground pins
+-------------------------
+
+Splitting the ground changed ports of ``umbar_gain``, ``umbar_driver``, ``umbar_core`` and ``umbar``, so the changed plan was reviewed before the chain was re-centred. The reviewer had no part in it and worked from the specification, the changed plan and the circuit with the pins split and nothing else changed, with reruns of the ``sp`` bench. It found the pin plan drawable, the DC levels unmoved (the grounds sit within 0.42 mV of each other at slow_cold), the bias starting at slow_cold and fast_cold, and the split better than one shared pin (k -0.48 at fast_cold with all three pins on one bond). Four faults were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - S1
+     - The driver's plain 3 pF bypass from vdd to ``vss_driver`` resonates with the 0.1 nH bond near 9.2 GHz, and vdd follows the bond that carries the port current. k in high gain was 0.61 at fast_cold and S21 lost about 4.5 dB at 7.5 GHz. The plan had put the coupling on the substrate ground instead.
+     - high
+     - The plain bypass is gone from the driver. R_D hangs from its own node, fed from vdd through 20 ohm and decoupled to ``vss_driver``, so its share of M6's current closes inside the driver.
+     - rows ``k_high``, ``k_low``, ``s21_high`` at every corner
+   * - S2
+     - With S1 fixed, S21 at slow_cold was 16.7 dB, and with ideal bonds only 17.05 dB, so the design target of 18 dB had no gain behind it.
+     - medium
+     - The peaking coils went from 1.5 and 1.8 nH to 2.1 and 2.4 nH, and R_D from 100 to 120 ohm, which gives 18.2 dB at slow_cold.
+     - rows ``s21_high``, ``s21_high_mismatch_slow``, ``function``
+   * - S3
+     - Stability and S11 follow the bond closely. At tt, bonds of 0.12 nH gave k 0.40 and 0.15 nH gave k -0.09 on the circuit under review, and with S1 fixed 0.12 nH gave a low-gain S11 of -5.6 dB at fast_cold. The ``vss`` bond sits in M1's degeneration.
+     - medium
+     - The loop ran through vdd and the input stage's MIMs on ``vss``, not through the later stages' bulks. M2's gate MIM returns to vdd, the input decap carries 33 ohm, the driver's gate feed is split around its own MIM on ``vss_driver``, and the ``rd_top`` feed is 63 ohm. k stays at least 1.28 at the four corners for bonds from 0.07 to 0.15 nH, and is 1.01 at tt with 0.2 nH. It cost about 1.6 dB of S21 at slow_cold, because part of the earlier gain came from the same feedback.
+     - rows ``k_high``, ``k_low``, ``s11_high``, ``s11_low`` at every corner; the crossing ``tt_ground_double`` in ``doc/crossings.md``
+   * - S4
+     - The plan still quoted the step (10.4 to 11.1 dB) and S21 (21.8 and 17.0 dB) from before the split.
+     - low
+     - The architecture notes give the figures of the re-centred circuit, each with its run.
+     - ``doc/architecture.md``

@@ -10,8 +10,8 @@ Rpeak coil feed {2*3.14159265*6.75e9*inductance/10}
 * the gate coil, 10 for the others.
 
 * GATE COIL
-Lgate pad gate_coil 1.8n
-Rgate gate_coil gate 5.09
+Lgate pad gate_coil 2.0n
+Rgate gate_coil gate 5.655
 
 * DEGENERATION AND SECONDARY
 * The secondary is written from its dotted end at vss. Reversing it turns the
@@ -32,8 +32,8 @@ Ktransformer Lprimary Lsecondary 0.8
 * In series with R1 and R_L on their supply side, sized for the least in-band
 * gain at slow_cold. Each sits in its own subcircuit so that a block testbench
 * can take its coil along.
-Xpeak_input vdd peak_input umbar_peak inductance=1.5n
-Xpeak_gain vdd peak_gain umbar_peak inductance=1.8n
+Xpeak_input vdd peak_input umbar_peak inductance=2.1n
+Xpeak_gain vdd peak_gain umbar_peak inductance=2.9n
 
 * WIRE LOADS
 XCwire_pad pad vss cparasitic c=10f

@@ -1,32 +1,51 @@
-.subckt umbar_driver in out bias vdd vss
+.subckt umbar_driver in out bias vdd vss vss_driver
 
 * INPUT COUPLING AND GATE FEED
 * The coupling time constant must stay under 4 ns, because out of the gain stage
 * moves by 0.2 V with range. It is 3.7 ns at res and cap wcs, R_L included.
+* The feed is split around its own MIM on vss_driver. Fed straight from
+* bias_driver, the gate's signal current returned through the bias line decap
+* on vss.
 Xcouple in gate cap_cmim w=44u l=44u              ; 2.9 pF
-Xfeed bias gate vss rppd w=1u l=3.6u b=0          ; 1.0 kohm
+Xfeed bias feed vss rppd w=1u l=0.72u b=0         ; 200 ohm, so that feed settles within 0.3 ns after a range toggle
+Xfeed_cap feed vss_driver cap_cmim w=30u l=30u    ; 1.35 pF, 20 ohm at 6 GHz against the 1 kohm feed
+Xgate_feed feed gate vss rppd w=1u l=3.6u b=0     ; 1.0 kohm, sets the coupling time constant
 
 * OUTPUT DEVICE
 * M6 is 128u in eight RF cells of 4u fingers, for the same gate resistance reason as M3.
-Xm6a drain gate vss vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
-Xm6b drain gate vss vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
-Xm6c drain gate vss vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
-Xm6d drain gate vss vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
-Xm6e drain gate vss vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
-Xm6f drain gate vss vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
-Xm6g drain gate vss vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
-Xm6h drain gate vss vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
-Xrd vdd drain vss rppd w=10u l=3.58u b=0          ; 100 ohm, 0.4 V at 4 mA
+Xm6a drain gate vss_driver vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
+Xm6b drain gate vss_driver vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
+Xm6c drain gate vss_driver vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
+Xm6d drain gate vss_driver vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
+Xm6e drain gate vss_driver vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
+Xm6f drain gate vss_driver vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
+Xm6g drain gate vss_driver vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
+Xm6h drain gate vss_driver vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
+Xrd rd_top drain vss rppd w=10u l=3.58u b=0       ; 100 ohm, 0.65 V at 4 mA with its feed
 Xoutput drain out cap_cmim w=50u l=50u            ; 3.75 pF, 7 ohm at 6 GHz against the 50 ohm port
 
+* LOAD SUPPLY
+* R_D hangs from its own node, decoupled to vss_driver, so that its share of M6's
+* signal current closes inside the driver. Do not bypass vdd to vss_driver: vdd then
+* follows the ground bond that carries the port current, and the bounce reaches the
+* gain stage through its load (3 pF of bypass cost 2.1 dB of S21 and took k to 1.13
+* at fast_cold). The feed is 63 ohm for the same reason, because rd_top follows
+* vss_driver in band and the feed couples it to vdd. At 20 ohm, with M2's gate on
+* vdd, k fell to 0.95 near 0.7 GHz at fast_cold.
+Xrd_feed vdd rd_top vss rppd w=10u l=2.16u b=0    ; 63 ohm
+Xrd_cap1 rd_top vss_driver cap_cmim w=30u l=30u
+Xrd_cap2 rd_top vss_driver cap_cmim w=30u l=30u
+Xrd_cap3 rd_top vss_driver cap_cmim w=30u l=30u
+Xrd_cap4 rd_top vss_driver cap_cmim w=30u l=30u
+
 * DECOUPLING
-* The plain MIM keeps the supply impedance reactive in band, as in the gain stage.
 Xdampr vdd decap vss rppd w=20u l=2u b=0          ; 30 ohm
-Xdampc decap vss cap_cmim w=58u l=58u             ; 5 pF
-Xbypass vdd vss cap_cmim w=45u l=45u              ; 3 pF
+Xdampc decap vss_driver cap_cmim w=58u l=58u             ; 5 pF
 
 * WIRE LOADS
 Xwgate gate vss cparasitic c=10f
+Xwfeed feed vss cparasitic c=5f
 Xwdrain drain vss cparasitic c=20f
+Xwrd_top rd_top vss cparasitic c=10f
 
 .ends umbar_driver

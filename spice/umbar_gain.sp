@@ -1,4 +1,4 @@
-.subckt umbar_gain in out peak range bias vdd vss
+.subckt umbar_gain in out peak range bias vdd vss vss_gain
 
 * INPUT COUPLING AND GATE FEED
 Xcouple in gate cap_cmim w=45u l=45u              ; 3.0 pF against 0.21 pF of M3
@@ -10,56 +10,66 @@ Xfeed bias gate vss rppd w=1u l=10u b=0           ; 2.7 kohm, corner near 20 MHz
 * 1 dB at 7.5 GHz to it. Every finger is 4u like the 1/32 replica's single finger,
 * so the bias copies the density exactly. The density is 31 uA/um because I R_L is
 * held to 0.3 V, which leaves gm/Id as the only handle on the stage gain.
-Xm3a cascode gate vss vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
-Xm3b cascode gate vss vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
-Xm3c cascode gate vss vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
-Xm3d cascode gate vss vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
-Xm3e cascode gate vss vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
-Xm3f cascode gate vss vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
-Xm3g cascode gate vss vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
-Xm3h cascode gate vss vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
+Xm3a cascode gate vss_gain vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
+Xm3b cascode gate vss_gain vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
+Xm3c cascode gate vss_gain vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
+Xm3d cascode gate vss_gain vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
+Xm3e cascode gate vss_gain vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
+Xm3f cascode gate vss_gain vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
+Xm3g cascode gate vss_gain vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
+Xm3h cascode gate vss_gain vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 
 * CASCODE SLOTS
 * Slot 1 stays on the load side in both ranges. Slots 2 to 4 follow the range pin.
 * 24u a device left M3 100 mV over saturation at slow_cold in the block bench, for
-* 0.16 dB of gain.
-Xload1 out fixed cascode vss sg13_lv_nmos w=24u l=0.13u ng=6
-Xdump1 vdd vss cascode vss sg13_lv_nmos w=24u l=0.13u ng=6
+* 0.16 dB of gain. Slot 1 is 16u, which sets the ideal step to 14.8 dB. In high gain
+* the four cascodes' output conductance against the peaked load takes 1.6 to 3 dB
+* of it at 6.75 GHz, most at ff and 85 C.
+Xload1 out fixed cascode vss sg13_lv_nmos w=16u l=0.13u ng=4
+Xdump1 dump vss cascode vss sg13_lv_nmos w=16u l=0.13u ng=4
 Xload2 out high cascode vss sg13_lv_nmos w=24u l=0.13u ng=6
-Xdump2 vdd low cascode vss sg13_lv_nmos w=24u l=0.13u ng=6
+Xdump2 dump low cascode vss sg13_lv_nmos w=24u l=0.13u ng=6
 Xload3 out high cascode vss sg13_lv_nmos w=24u l=0.13u ng=6
-Xdump3 vdd low cascode vss sg13_lv_nmos w=24u l=0.13u ng=6
+Xdump3 dump low cascode vss sg13_lv_nmos w=24u l=0.13u ng=6
 Xload4 out high cascode vss sg13_lv_nmos w=24u l=0.13u ng=6
-Xdump4 vdd low cascode vss sg13_lv_nmos w=24u l=0.13u ng=6
+Xdump4 dump low cascode vss sg13_lv_nmos w=24u l=0.13u ng=6
 
 * GATE LINES
 * Every line is an rppd and MIM low-pass (about 100 MHz), so the cascode gates are
 * an AC ground and supply ripple does not reach them.
 Xfixedr vdd fixed vss rppd w=1u l=4u b=0          ; 1.1 kohm
-Xfixedc fixed vss cap_cmim w=30u l=30u            ; 1.35 pF
+Xfixedc fixed vss_gain cap_cmim w=30u l=30u            ; 1.35 pF
 Xlowr lowdrive low vss rppd w=1u l=4u b=0
-Xlowc low vss cap_cmim w=30u l=30u
+Xlowc low vss_gain cap_cmim w=30u l=30u
 * The range pin drives its line through 4 kohm, so the line's MIM never drags the
 * pin to mid-rail while the inverter is switching.
 Xhighr range high vss rppd w=1u l=15u b=0         ; 4 kohm
-Xhighc high vss cap_cmim w=23u l=23u              ; 0.8 pF
+Xhighc high vss_gain cap_cmim w=23u l=23u              ; 0.8 pF
 
 * RANGE INVERTER
 * Above minimum size. With the 4 kohm feed it took the block bench's toggle settling
 * from 21 ns to 13 to 18 ns.
 Xinvp lowdrive range vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-Xinvn lowdrive range vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xinvn lowdrive range vss_gain vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * LOAD
-* R_L is fed from vdd through the peaking coil Lp2, whose 7.6 ohm adds 30 mV.
+* R_L is fed from vdd through the peaking coil Lp2, whose 12.3 ohm adds 50 mV.
 Xload peak out vss rppd w=10u l=2.27u b=0         ; 66 ohm, 0.27 V at 4.1 mA
 
 * DECOUPLING
-* The plain MIM keeps the supply impedance reactive in band. A resistive supply
-* impedance adds the same term to out in both ranges and pulls the step under 11 dB.
 Xdampr vdd decap vss rppd w=20u l=2u b=0          ; 30 ohm
-Xdampc decap vss cap_cmim w=58u l=58u             ; 5 pF
-Xbypass vdd vss cap_cmim w=58u l=58u              ; 5 pF
+Xdampc decap vss_gain cap_cmim w=58u l=58u             ; 5 pF
+Xbypass vdd vss_gain cap_cmim w=58u l=58u              ; 5 pF
+
+* DUMP SUPPLY
+* The dump-side drains return to their own node, decoupled to vss_gain. Dumped on
+* vdd, the low-gain current came back to out through the supply impedance, which
+* took 0.7 to 1.1 dB off the step and raised the low-gain S11 to -8.5 dB.
+Xdump_feed vdd dump vss rppd w=20u l=2u b=0       ; 30 ohm, 0.09 V at 3 mA
+Xdump_cap1 dump vss_gain cap_cmim w=30u l=30u
+Xdump_cap2 dump vss_gain cap_cmim w=30u l=30u
+Xdump_cap3 dump vss_gain cap_cmim w=30u l=30u
+Xdump_cap4 dump vss_gain cap_cmim w=30u l=30u
 
 * WIRE LOADS
 Xwgate gate vss cparasitic c=10f
@@ -69,5 +79,6 @@ Xwfixed fixed vss cparasitic c=5f
 Xwhigh high vss cparasitic c=10f
 Xwlow low vss cparasitic c=10f
 Xwlowdrive lowdrive vss cparasitic c=5f
+Xwdump dump vss cparasitic c=20f
 
 .ends umbar_gain

@@ -35,8 +35,13 @@ XM2_5 drain gate_m2 cascode vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 XM2_6 drain gate_m2 cascode vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 XM2_7 drain gate_m2 cascode vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 XM2_8 drain gate_m2 cascode vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
+* M2's gate MIM returns to vdd, where the load current of the stage closes, and
+* not to vss. On vss it fed M2's gate current (mostly Cgd from the drain swing)
+* into the ground bond that degenerates M1, and k fell to 0.37 at 0.2 nH.
 XRgate_m2 vdd gate_m2 vss rppd w=1u l=4u b=0     $ 1.1 kohm with 3.75 pF, corner near 40 MHz
-XCgate_m2 gate_m2 vss cap_cmim w=50u l=50u
+XCgate_m2_1 gate_m2 vdd cap_cmim w=29u l=29u     $ three units of 1.26 pF
+XCgate_m2_2 gate_m2 vdd cap_cmim w=29u l=29u
+XCgate_m2_3 gate_m2 vdd cap_cmim w=29u l=29u
 
 * LOAD
 * R1 is fed from vdd through the peaking coil Lp1. Its drop and the coil's
@@ -45,11 +50,13 @@ XCgate_m2 gate_m2 vss cap_cmim w=50u l=50u
 XR1 peak load vss rppd w=20u l=3.7u b=0         $ 51 ohm
 
 * SUPPLY DECAP
-* Each 3 pF unit carries 20 ohm so that the supply resonance with the bond
-* wire stays damped. Do not add undamped MIM on vdd.
-XRdamp_1 vdd decap_1 vss rppd w=10u l=0.5u b=0
+* Each 3 pF unit carries 33 ohm so that the supply resonance with the bond
+* wire stays damped. Do not add undamped MIM on vdd. These MIMs turn vdd ripple
+* from the later stages into vss current, which M1 sees through the ground bond,
+* so the damping is kept above the 20 ohm that the resonance alone needs.
+XRdamp_1 vdd decap_1 vss rppd w=10u l=1u b=0     $ 33 ohm
 XCdecap_1 decap_1 vss cap_cmim w=45u l=45u
-XRdamp_2 vdd decap_2 vss rppd w=10u l=0.5u b=0
+XRdamp_2 vdd decap_2 vss rppd w=10u l=1u b=0
 XCdecap_2 decap_2 vss cap_cmim w=45u l=45u
 
 * WIRE LOADS

@@ -1,0 +1,92 @@
+"""Runs the shortest benches at the crossings outside the lock's corners and writes doc/crossings.md."""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+CONFIG = "benches/crossings.toml"
+BENCHES = ("sp", "noise", "startup", "op")
+OUTPUT = Path("doc/crossings.md")
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+# name, what it crosses
+CROSSINGS = (
+    ("slow_cold", "ss, wcs passives, -40 C, 1.08 V (slow and cold, a corner of the lock)"),
+    ("fast_hot_low", "ff, bcs passives, 85 C, 1.08 V (fast and hot at low supply)"),
+    ("fast_hot_high", "ff, bcs passives, 85 C, 1.32 V (fast and hot at high supply)"),
+    ("slow_bcs_cold", "ss, bcs passives, -40 C, 1.08 V (passives against transistors)"),
+    ("slow_bcs_hot", "ss, bcs passives, 85 C, 1.08 V (passives against transistors)"),
+    ("fast_wcs_hot_low", "ff, wcs passives, 85 C, 1.08 V (passives against transistors)"),
+    ("fast_wcs_hot_high", "ff, wcs passives, 85 C, 1.32 V (passives against transistors)"),
+    ("tt_ground_double", "tt, 1.2 V, 27 C, with 0.2 nH on every ground pin"),
+)
+
+
+def figures(path):
+    """The "name = value" lines of a post or ngspice log; empty if the file is missing."""
+    if not path.is_file():
+        return {}
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match[1]] = float(match[2])
+    return found
+
+
+def run(name, cores):
+    folder = Path("build/crossings") / name
+    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", name, "--samples", "0", "--out", str(folder), "-j", str(cores)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    (Path("build/crossings") / f"{name}.log").write_text(result.stdout + result.stderr)
+    section = [f"## {name}", ""]
+    section.append(f"`{' '.join(command)}` exited with {result.returncode}.")
+    section.append("")
+    rows = ["| Bench | Figure | Value |", "|---|---|---|"]
+    missing = []
+    for bench in BENCHES:
+        log = folder / "spec" / bench / name / ("run.log" if bench == "op" else "post.log")
+        values = figures(log)
+        if not values:
+            missing.append(bench)
+        rows += [f"| {bench} | {figure} | {value:.4g} |" for figure, value in values.items()]
+    section += rows + [""]
+    if missing:
+        section.append(f"No figures from {', '.join(missing)}: the run failed there. Its last lines:")
+        section += ["", "```", *result.stdout.strip().splitlines()[-8:], *result.stderr.strip().splitlines()[-8:], "```", ""]
+    table = folder / "spec" / "table.md"
+    if table.is_file():
+        section += ["Rows of the lock and of the project at this crossing, as signoff judged them:", "",
+                    table.read_text().strip(), ""]
+    else:
+        section += ["signoff wrote no table of rows for this crossing.", ""]
+    return section, result.returncode, not missing
+
+
+def main(argv):
+    cores = int(argv[0]) if argv else 4
+    Path("build/crossings").mkdir(parents=True, exist_ok=True)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
+    lines = ["# Crossings", "",
+             f"Written by `make crossings` (`umbar/crossings.py`) on commit {commit or 'unknown'}"
+             + (" with uncommitted changes" if dirty else "") + ".",
+             "Every figure is from the schematic.",
+             "Each crossing runs the `sp`, `noise`, `startup` and `op` benches once, with the ground model of the benches.",
+             "The `op` bench gives each RF device's drain-source voltage over the model's saturation voltage (margin, mV).",
+             "signoff sim exits with 1 where a row is missed, including a row that the specification sets at typical only (power).",
+             "", "| Crossing | Conditions | Every bench gave figures | signoff sim exit |", "|---|---|---|---|"]
+    sections, failures = [], 0
+    for name, conditions in CROSSINGS:
+        section, code, complete = run(name, cores)
+        failures += not complete
+        lines.append(f"| {name} | {conditions} | {'yes' if complete else 'no'} | {code} |")
+        sections += section
+    OUTPUT.write_text("\n".join(lines + [""] + sections).rstrip() + "\n")
+    print(f"wrote {OUTPUT}: {len(CROSSINGS)} crossings, {failures} without figures from every bench")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

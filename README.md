@@ -1,6 +1,6 @@
 # UMBAR
 
-UMBAR is a two-range low-noise amplifier for the 6.0 to 7.5 GHz receive path of a UWB radar sensor, on IHP SG13G2. The input stage is a source-degenerated sg13_lv cascode with transformer-feedback gm-boosting: the cascode's drain current runs through the transformer primary, and the secondary, in M1's source, cancels part of the degeneration. A current-steering cascode gain stage takes about 11 dB out when the static `range` pin is low. A common-source driver feeds the mixer's switch gates, and a beta-multiplier bias with a static start-up sets every stage current through cascoded replicas.
+UMBAR is a two-range low-noise amplifier for the 6.0 to 7.5 GHz receive path of a UWB radar sensor, on IHP SG13G2. The input stage is a source-degenerated sg13_lv cascode with transformer-feedback gm-boosting: the cascode's drain current runs through the transformer primary, and the secondary, in M1's source, cancels part of the degeneration. A current-steering cascode gain stage takes about 13 dB out when the static `range` pin is low. A common-source driver feeds the mixer's switch gates, and a beta-multiplier bias with a static start-up sets every stage current through replicas. The amplifier has three ground pins, so that the gain stage and the driver return their signal currents apart from the input stage.
 
 ```
  50 ohm    pad     gate coil   +------------------------- umbar_core --------------------------+
@@ -14,7 +14,7 @@ UMBAR is a two-range low-noise amplifier for the 6.0 to 7.5 GHz receive path of 
                 Lp1 (vdd to peak_input), Lp2 (vdd to peak_gain)
 ```
 
-The coils are lumped `L`, `K` and series `R` elements outside the drawn cells (`spice/umbar_coils.sp`). Their Q at 6.75 GHz is 15 for the gate coil and 10 for the others. The two shunt-peaking coils were added to the first plan after the stages fell short of their gain budget (`doc/architecture.md`, `doc/design_review.rst`).
+The coils are lumped `L`, `K` and series `R` elements outside the drawn cells (`spice/umbar_coils.sp`). Their Q at 6.75 GHz is 15 for the gate coil and 10 for the others. The two shunt-peaking coils were added to the first plan after the stages fell short of their gain budget, and the ground was split into three pins after the benches gained a ground model (`doc/architecture.md`, `doc/design_review.rst`).
 
 ## Results
 
@@ -51,22 +51,28 @@ Planted fault F1 (the start-up's injecting device cut) fails the row `startup`, 
 | `rf_out` | output | to the mixer's switch gates (50 ohm in parallel with 100 fF in every testbench) |
 | `range` | input | static CMOS level: high selects the high-gain range |
 | `vdd` | supply | 1.2 V (1.08 to 1.32 V) |
-| `vss` | ground | |
+| `vss` | ground | input stage, bias and substrate; the only ground that taps the substrate |
+| `vss_gain` | ground | gain stage sources and decoupling |
+| `vss_driver` | ground | driver sources and decoupling |
+
+Every testbench returns each ground pin to the board ground through its own 0.1 nH and 0.1 ohm (`benches/ground.sp`), and both ports and the supply to the board ground directly.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, `umbar_core.sp` and `umbar.sp` above them |
-| `benches/` | the ngspice testbenches `sp`, `noise`, `startup` and `tone` |
-| `umbar/` | measurement code (`measure.py`), the figures of each bench (`post.py`) and the coil reader (`coils.py`) |
+| `benches/` | the ngspice testbenches `sp`, `noise`, `startup` and `tone`, the ground model `ground.sp`, and the `op` bench and configuration `crossings.toml` of the crossing runs |
+| `umbar/` | measurement code (`measure.py`), the figures of each bench (`post.py`), the coil reader (`coils.py`) and the crossing runs (`crossings.py`) |
 | `tests/` | pytest cases with known answers, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
-| `doc/` | architecture, design review and design notes |
+| `doc/` | architecture, design review, design notes and the record of the crossing runs (`crossings.md`, written by `make crossings`) |
 
 ## Running
 
-`make` runs the four testbenches at the typical corner and prints their table. `make check` runs what CI runs: the pytest cases, then `signoff run signoff/umbar.toml` over every corner and the mismatch run, then prints `signoff/pending`. Both create a virtual environment with numpy, scipy, scikit-rf, pytest and matplotlib on first use. `.ci/run` installs what is missing, runs `make test signoff` and prints `signoff/pending` whatever the outcome.
+`make` runs the four testbenches at the typical corner and prints their table. `make check` runs what CI runs: the pytest cases, then `signoff run signoff/umbar.toml` over every corner and the mismatch runs, then prints `signoff/pending`. Both create a virtual environment with numpy, scipy, scikit-rf, pytest and matplotlib on first use. `.ci/run` installs what is missing (make, patch, rsync and python3-venv from Debian), runs `make test signoff` and prints `signoff/pending` whatever the outcome.
+
+`make crossings` runs the `sp`, `noise`, `startup` and `op` benches once at each crossing that the four corners leave out (slow and cold, fast and hot at both supplies, passives against transistors, and 0.2 nH on every ground pin) and writes `doc/crossings.md`. It takes about five minutes on eight cores and is not part of CI.
 
 The project needs these tools on the machine:
 - `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.

@@ -2,7 +2,7 @@
 
 UMBAR is a two-range low-noise amplifier for the 6.0 to 7.5 GHz receive path of a UWB radar sensor on IHP SG13G2. It runs from one 1.2 V supply (1.08 to 1.32 V, -40 to 85 C). A 50 ohm antenna port drives it through the pad, and it drives the mixer's switch gates, modelled as 50 ohm in parallel with 100 fF. The range pin is a static CMOS level. High selects the full gain, low takes about 12 dB out.
 
-The first cut follows the reviewed plan with one change, the shunt-peaking coils described below. The review of that change is in `design_review.rst`.
+The circuit follows the reviewed plan with two changes, the shunt-peaking coils and the three ground pins described below. The reviews of both are in `design_review.rst`.
 
 ## Signal chain
 
@@ -25,43 +25,66 @@ The first cut follows the reviewed plan with one change, the shunt-peaking coils
 | Cell | Ports | Contents |
 |---|---|---|
 | `umbar_input` | `gate source drain load peak bias vdd vss` | DC-block MIM, M1 (16 RF cells, 192u), M2 cascode (8 RF cells, 128u) with its gate low-passed from vdd, R1 (rppd, 51 ohm) from `peak` to `load`, M1's gate feed (rhigh, 16.5 kohm) from `bias`, damped decap |
-| `umbar_gain` | `in out peak range bias vdd vss` | coupling MIM and feed, M3 (8 RF cells, 128u), four cascode slots of one load-side and one dump-side device each, range inverter, low-passed gate lines, R_L (rppd) from `peak` to `out`, decap |
-| `umbar_driver` | `in out bias vdd vss` | 2.9 pF coupling MIM, 1 kohm rppd feed, M6 (8 RF cells, 128u), R_D (rppd) from vdd, output MIM, decap |
-| `umbar_bias` | `bias_input bias_gain bias_driver vdd vss` | beta multiplier with rppd R_b, static start-up, PMOS mirrors, cascoded replicas of M1, M3 and M6 at 1/32 |
-| `umbar_core` | `gate source drain load peak_input peak_gain rf_out range vdd vss` | the four blocks |
-| `umbar_coils` | `pad gate source drain load peak_input peak_gain vdd vss` | Lg (1.8 nH), Ls (50 pH), transformer (200 and 50 pH, k = 0.8), Lp1 and Lp2 (`umbar_peak`), each an `L` with a series `R` for its Q at 6.75 GHz |
-| `umbar` | `rf_in rf_out range vdd vss` | `umbar_core` and `umbar_coils` |
+| `umbar_gain` | `in out peak range bias vdd vss vss_gain` | coupling MIM and feed, M3 (8 RF cells, 128u), four cascode slots of one load-side and one dump-side device each, range inverter, low-passed gate lines, R_L (rppd) from `peak` to `out`, dump node with its feed and decap, decap |
+| `umbar_driver` | `in out bias vdd vss vss_driver` | 2.9 pF coupling MIM, split gate feed around a MIM on `vss_driver`, M6 (8 RF cells, 128u), R_D (rppd) from its own decoupled node `rd_top`, output MIM, damped decap |
+| `umbar_bias` | `bias_input bias_gain bias_driver vdd vss` | two-core beta multiplier with a three-part R_b, static start-up, PMOS mirrors, cascoded replicas at 1/4 of M1 and M3, a diode replica at 3/8 of M6, line filters |
+| `umbar_core` | `gate source drain load peak_input peak_gain rf_out range vdd vss vss_gain vss_driver` | the four blocks |
+| `umbar_coils` | `pad gate source drain load peak_input peak_gain vdd vss` | Lg (2.0 nH), Ls (50 pH), transformer (200 and 50 pH, k = 0.8), Lp1 (2.1 nH) and Lp2 (2.9 nH) as `umbar_peak`, each an `L` with a series `R` for its Q at 6.75 GHz |
+| `umbar` | `rf_in rf_out range vdd vss vss_gain vss_driver` | `umbar_core` and `umbar_coils` |
 
-## Change: shunt-peaking coils
+## Ground pins
+
+Each ground pin of `umbar` reaches the board ground through its own bond, which every testbench models as 0.1 nH and 0.1 ohm from `benches/ground.sp` (the parameter `ground_inductance`). Both ports and the supply return to the board ground. The first circuit had one ground, and with a common 50 pH and 0.1 ohm its k fell to 0.20 at 6.97 GHz, so the ground is split into three pins.
+
+| Pin | Carries | Taps the substrate |
+|---|---|---|
+| `vss` | the input stage (M1's source return through Ls and the secondary, its decap), the bias block, every bulk, the substrate terminal of every resistor, wire loads | yes, the only one |
+| `vss_gain` | the sources of M3 and of the range inverter's NMOS, the MIMs of the cascode gate lines and of the dump node, the gain stage's decap and bypass | no |
+| `vss_driver` | the sources of M6, the MIMs of `rd_top` and of the driver's gate feed, the driver's decap | no |
+
+The input stage shares the substrate ground because M1's bulk must sit on it. With the input stage on a pin of its own and the gain stage on the substrate, M1's bulk bounced with M3's current and S11 was -4.7 dB. `vss_gain` and `vss_driver` reach only sources and MIM plates.
+
+Every stage closes its signal current on its own ground. The rules that came out of the re-centring are these:
+- No plain MIM from vdd to `vss_driver`. That pin carries the port's return current, and vdd would follow it. R_D hangs from `rd_top`, fed from vdd through 63 ohm and decoupled to `vss_driver`.
+- The dump-side drains return to `dump`, fed from vdd through 30 ohm and decoupled to `vss_gain`, so the dumped current does not come back to `out` through the supply.
+- M2's gate MIM returns to vdd, where the input stage's load current closes. On `vss` it carried M2's gate current into M1's source.
+- The driver's gate feed is split around its own MIM on `vss_driver`, so the gate signal does not return through the bias line's decap on `vss`.
+- The input stage's decap carries 33 ohm, so vdd ripple from the later stages does not become `vss` current.
+
+With these, k stays at least 1.28 at the four corners for bonds from 0.07 to 0.15 nH (`sp` runs with `--at ground_inductance`). The review of the split and the cases behind each rule are in `design_review.rst`.
+
+## Shunt-peaking coils
 
 The resistive stages cannot give the budgeted gain on this kit. The first cut measured, at tt and 7.5 GHz, +4.4 dB from the source to `load` (plan +7 dB) and +2.3 dB through the gain stage and driver (plan +7 dB). The limits are the headroom rules, which cap R1's drop and I R_L at about 0.35 V and 0.3 V, and gm/Id of about 6 at the current densities that keep the input capacitance low. The whole amplifier gave S21 of 10.4 dB at 7.5 GHz and 12.4 dB at 6.75 GHz.
 
 We add two coils in series with the stage loads, on the supply side:
-- Lp1 of 1.5 nH from vdd to `peak_input`, in series with R1 (51 ohm).
-- Lp2 of 1.8 nH from vdd to `peak_gain`, in series with R_L (66 ohm).
+- Lp1 of 2.1 nH from vdd to `peak_input`, in series with R1 (51 ohm).
+- Lp2 of 2.9 nH from vdd to `peak_gain`, in series with R_L (66 ohm).
 
-Each coil has Q = 10 at 6.75 GHz (6.4 and 7.6 ohm of series resistance), like the other coils. Each is an instance of its own subcircuit, `umbar_peak`, inside `umbar_coils`, so that a block testbench of the input stage or the gain stage can take its coil along. The driver keeps its plain R_D, because the 50 ohm port sets most of its load. The changed plan first took 1.0 and 1.2 nH, and its review asked for the coils to be tuned at the slow corners. Scratch runs at every corner showed the least in-band S21 at slow_cold, where the constant-gm bias runs about 37 % under its typical current, so the coils were raised to 1.5 and 1.8 nH, which adds about 1.2 dB there.
+Each coil has Q = 10 at 6.75 GHz (8.9 and 12.3 ohm of series resistance), like the other coils. Each is an instance of its own subcircuit, `umbar_peak`, inside `umbar_coils`, so that a block testbench of the input stage or the gain stage can take its coil along. The driver keeps its plain R_D, because the 50 ohm port sets most of its load. The changed plan first took 1.0 and 1.2 nH, and its review asked for the coils to be tuned at the slow corners, where the constant-gm bias runs about 37 % under its typical current. They were raised to 1.5 and 1.8 nH, and again to 2.1 and 2.4 nH when the ground pins cost gain. Lp2 went to 2.9 nH with the changes that made the chain robust to the bond. A scan of both coils at slow_cold (1.2 to 2.6 nH and 1.5 to 2.9 nH) found no pair with more than 0.05 dB over this one.
 
 The coils' series resistance carries DC, so the headroom sums count it. R1 was trimmed from 55 to 51 ohm to keep its drop and Lp1's under M2's threshold at fast_cold with the resistors at -10 %.
 
 ## Budgets
 
-Stage gains and DC levels are from a scratch AC and operating-point run of the whole amplifier, the gains at 7.5 GHz in high gain. S21 is 2 Vout/Vs, so the stage gains and 6 dB add up to it. The stage currents are from the bias block's bench with stand-ins of the RF devices, and the total is the whole amplifier's supply current in the `startup` bench.
+Stage gains are from an AC rerun of the `sp` bench at tt and slow_cold with the ground model (source to `load` as 2 v(load)/Vs, then `load` to the gain stage's output, then to `rf_out`), so they add up to S21. Currents are the `startup` bench's supply current and, for each stage, scratch operating points. Saturation margins (Vds over the model's saturation voltage) are from the `op` bench of `make crossings`.
 
-| Block | Current, tt | Gain at 7.5 GHz, tt / slow_cold | DC levels at slow_cold (1.08 V) and fast_cold (1.32 V) |
+| Block | Current, tt | Gain at 6.75 GHz, tt / slow_cold | Gain at 7.5 GHz, tt / slow_cold |
 |---|---|---|---|
-| Input network and stage (Vs to `load`) | 6.0 mA | +8.0 / +6.6 dB | `load` 0.24 V and 0.33 V under vdd, M2 Vds 0.50 and 0.39 V, M1 Vds 0.33 and 0.58 V |
-| Gain stage | 4.0 mA | +8.1 / +6.1 dB | `out` 0.20 V and 0.29 V under vdd, M3 Vds 0.35 and 0.60 V |
-| Driver, into the port | 4.0 mA | -0.2 / -1.7 dB | M6 Vds 0.81 and 0.92 V |
-| Bias | 0.56 mA | | |
-| Total | 14.5 mA, 17.4 mW | S21 21.8 / 17.0 dB | |
+| Input network and stage (Vs to `load`) | 6.0 mA | +15.7 / +14.5 dB | +14.2 / +12.9 dB |
+| Gain stage | 4.0 mA | +8.6 / +7.0 dB | +7.4 / +5.7 dB |
+| Driver, into the port | 4.0 mA | -0.7 / -2.0 dB | -0.8 / -2.0 dB |
+| Bias | 3.7 mA | | |
+| Total | 17.7 mA, 21.3 mW | S21 23.6 / 19.6 dB | S21 20.8 / 16.7 dB |
 
-The supply comes through 1 nH and 0.5 ohm. Each block carries MIM decap with a series rppd, which damps the resonance with the bond wire. The gain stage and the driver also carry plain MIM bypass, because a resistive supply impedance adds the same term to `out` in both ranges and pulls the step down. Every gate that sits at vdd for DC reaches it through an rppd and MIM low-pass with its corner under 0.3 GHz.
+At the four corners every RF device keeps at least 90 mV over saturation, least at slow_hot (M1, M6). The bias grew from 0.56 to 3.7 mA when it was sized for matching, and the power at tt went from 17.4 to 21.3 mW.
+
+The least in-band S21 is 16.7 dB at slow_cold, under the design target of 18 dB. Part of the 18.2 dB that the chain first reached on the ground model came from ground-bond feedback, which also made it unstable with a bond of 0.15 nH. Raising M6 to 6 mA gave 1 dB more at slow_cold, but M6 left saturation at ff and 85 C, so it was not taken.
 
 ## Range control
 
-M3's drain feeds four equal cascode slots. Each slot has a load-side device to `out` and a dump-side device to vdd, and exactly one of the pair is on. High gain puts all four slots on the load side, low gain leaves one. M3 sees the same cascode node in both ranges, so its bias, its input impedance and the supply current do not change, and the step is set by geometry. It is 12.04 dB ideally and 10.4 to 11.1 dB as built, over the corners. The driver is AC-coupled with a time constant under 4 ns.
+M3's drain feeds four cascode slots. Each slot has a load-side device to `out` and a dump-side device to the dump node, and exactly one of the pair is on. High gain puts all four slots on the load side, low gain leaves slot 1. M3 sees the same cascode node in both ranges, so its bias, its input impedance and the supply current do not change, and the step is set by geometry. Slot 1 is 16u and slots 2 to 4 are 24u, so the ideal step is 14.8 dB. In high gain the cascodes' output conductance against the peaked load takes 1.6 to 3 dB of it, most with fast devices at 85 C, and the step is 12.8 to 13.2 dB at the four corners and 11.8 dB at ff, 85 C and 1.32 V. The driver is AC-coupled with a time constant under 4 ns.
 
 ## Bias
 
-A beta multiplier with an rppd R_b sets I_ref, and PMOS mirrors feed three replicas at 1/32 of their RF devices, each at the RF device's finger width. The replicas of M1 and M3 are cascoded by 1/32 copies of their cascodes, with gates low-passed from vdd. M1's replica has a source resistor for the coils' DC drop. The start-up is static: a weak pull-up charges a node that injects current into the loop while the NMOS diode voltage is low, and a sense device with the diode's threshold empties that node once the loop runs. It also starts the loop in an operating point found with the supply already at its final value.
+A beta multiplier sets I_ref, and PMOS mirrors feed three replicas, each at its RF device's finger width (4u) and length. The beta multiplier has two cores of long devices (14u/2.1u, K = 8) whose PMOS pairs average each other, because the first block's 0.5 to 0.8 um2 devices gave a stage current sigma of 7.5 to 10 % at slow_cold. R_b is rppd, rsil and rhigh in series. The long devices moved the corner currents by up to 13 %, and the rsil adds the temperature slope and the rhigh the process spread that bring them back within 1.3 %. The replicas are 1/4 of M1 and M3 and 3/8 of M6. Those of M1 and M3 are cascoded by copies of their cascodes, with gates low-passed from vdd, and M1's replica has a source resistor for the coils' DC drop. Each bias line leaves through a series rppd that keeps its decap's time constant. The start-up is static: a weak pull-up charges a node that injects current into the loop while the NMOS diode voltage is low, and a sense device with the diode's threshold and length empties that node once the loop runs. It also starts the loop in an operating point found with the supply already at its final value.

@@ -31,5 +31,29 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **Gain short of the budget.** With every stage at its headroom limit, the first whole-amplifier run at tt gave S21 of 10.4 dB at 7.5 GHz and 12.4 dB at 6.75 GHz, against the row's 16 dB. Two shunt-peaking coils in series with R1 and R_L (Q = 10) raise it to about 21.8 dB at 7.5 GHz. The change was reviewed before it was built (`design_review.rst`).
 - **S21 lowest at slow_cold.** The constant-gm bias holds gm R within about 10 %, but it runs the stages 37 % under their typical current at slow_cold, and there S21 fell to 15.7 dB at 7.5 GHz with peaking coils of 1.2 and 1.5 nH. Raising them to 1.5 and 1.8 nH gives about 17 dB there. Shorter beta-multiplier devices cut the current drop to about 31 % but cost 4 % more gm R at slow_hot, the noise corner, so they were not taken.
-- **Range step under 12.04 dB.** The step is 10.4 to 11.1 dB over the corners and 10.5 dB at worst in the mismatch run, against 10 to 14 dB. Moving the dump-side drains onto their own decoupled node gave only 0.2 to 0.3 dB in a scratch run, so it was not built. The margin is small and is the first thing to watch once parasitics are extracted.
+- **Range step under 12.04 dB.** The step was 10.4 to 11.1 dB over the corners and 10.5 dB at worst in the mismatch run, against 10 to 14 dB. Moving the dump-side drains onto their own decoupled node gave only 0.2 to 0.3 dB then, so it was not built at first. It was built with the ground pins, see below.
 - **S-parameter bench with `save none`.** ngspice then reports no data for the `.sp` analysis. The bench saves the default vectors.
+
+## Ground pins
+
+Figures are from `signoff sim` runs of the `sp` bench, or from reruns of its `run.sp` with one change, all on the schematic with the board ground model of `benches/ground.sp`.
+
+- **One ground pin oscillates.** With `vss` returned through 0.1 nH and 0.1 ohm, k in high gain was -0.34 and S11 +2.2 dB at tt, because the input stage, the gain stage and the driver shared the bond. The ground is split into `vss` (substrate, input stage, bias), `vss_gain` and `vss_driver`.
+- **Input stage off the substrate ground.** With the input stage on a pin of its own and the gain stage on the substrate ground, S11 was -4.7 dB at tt, because M1's bulk then bounced with M3's current. The input stage stays on `vss` with every bulk.
+- **Decaps on the wrong ground.** Moving the gain stage's decap from `vss_gain` to `vss` took k to -0.79 at tt. Every stage closes its supply loop through decap on its own ground.
+- **Driver bypass on the port's ground bond.** The plain 3 pF bypass from vdd to `vss_driver` made vdd follow the bond that carries the port current, and it resonated with that bond near 9.2 GHz. It cost about 4.5 dB of S21 at 7.5 GHz and gave k 0.61 at fast_cold. R_D now hangs from its own node `rd_top`, fed from vdd through 20 ohm and decoupled to `vss_driver`. Putting 3 pF of bypass back into the final circuit costs 2.1 dB and takes k to 1.13 at fast_cold.
+- **Step lost to the dumped current.** With the dump-side drains on vdd, the low-gain current came back to `out` through the supply impedance. The dump node `dump` is fed from vdd through 30 ohm and decoupled to `vss_gain`. It is worth 0.7 to 1.1 dB of step and keeps the low-gain S11 at -13.7 dB at tt instead of -9.0 dB.
+- **S21 short at slow_cold.** After the two fixes above S21 was 16.7 dB at slow_cold, peaking near 5 GHz and 2.4 dB lower at 7.5 GHz. The peaking coils went to 2.1 and 2.4 nH and R_D from 80 to 120 ohm, for 18.2 dB. The larger Lp1 adds about 15 mV to R1's drop.
+- **Step falls at fast and hot.** In high gain the four cascodes' output conductance works against the peaked load, and the cascode node takes some of M3's current. The step was 10.2 dB at ff, 85 C and 1.32 V even with ideal ground and supply, and a flat 12.3 dB with Lp2 removed. Slot 1 is 20u against 24u for the others, which sets the ideal step to 13.3 dB and gives 11.4 to 12.8 dB.
+- **Match centred too high.** S11 was worst at 6 GHz (-8.2 dB). Lg went from 1.8 to 2.0 nH, which costs about 0.2 dB of S21.
+
+## Bias matching
+
+Figures are from a scratch operating-point deck built like the `sp` bench (its supply current agreed with the `startup` bench within 0.01 mA) and from `signoff sim ... sp --corner slow_cold --samples 20`.
+
+- **Too little power for matching by current alone.** At slow_cold the stage currents had a sigma of 7.6 %, 10.1 % and 7.5 % (M1, M3, M6). The beta pair gave about 5 % and each replica 4 to 6 %. Paralleling short copies would have gone well past 22 mW. The beta pair is now long (14u/2.1u, which costs no current) in two cores, and the replicas are 1/4 of M1 and M3 and 3/8 of M6. The sigmas are 1.8 %, 2.5 % and 1.8 %, of which 1.2 to 1.5 % comes from the RF devices themselves.
+- **Long beta devices moved the corner currents.** Devices of 10u/1.5u to 20u/3u moved the stage currents by +11 % at slow_hot and -11 to -13 % at fast_cold, and no W/L or K undid it. R_b is split into rppd, rsil and rhigh in series: rsil adds the missing temperature slope and rhigh the process spread, which brings every corner within 1.3 % of before.
+- **Start-up that never let go.** With the sense device still 0.3 um long against a 2.1 um diode, the start-up stayed on and slow_cold ran 11 % high. The sense device has the diode's length.
+- **PMOS pair.** The 24u/1u reference pair alone gave 1.3 % of current sigma, because a 1 % ratio error moves I_ref by 1.2 %. Units of 48u/2u fixed it but moved slow_hot by -3 %, so a second core averages the pair instead.
+- **Line time constants.** The stronger replicas shortened the bias line time constants about tenfold. A series rppd on each line (600, 820 and 770 ohm) restores them with the 2.4 pF decaps. The bleeders sit on the replica side, so the series rppd carries no DC.
+- **Loop started on leakage without its start-up at slow_hot.** The larger cores leak more at 85 C, and planted fault F1 was no longer caught there. Both clamps are stronger (98 kohm on the NMOS line, 325 kohm on the PMOS line), and R_b was retrimmed for the 4 % that they take.
