@@ -51,7 +51,7 @@ Every stage closes its signal current on its own ground. The rules that came out
 - The driver's gate feed is split around its own MIM on `vss_driver`, so the gate signal does not return through the bias line's decap on `vss`.
 - The input stage's decap carries 33 ohm, so vdd ripple from the later stages does not become `vss` current.
 
-With these, k stays at least 1.28 at the four corners for bonds from 0.07 to 0.15 nH (`sp` runs with `--at ground_inductance`). The review of the split and the cases behind each rule are in `design_review.rst`.
+With these, k stays at least 1.4 at the four corners for bonds from 0.07 to 0.15 nH (`sp` runs with `--at ground_inductance`). The review of the split and the cases behind each rule are in `design_review.rst`.
 
 ## Shunt-peaking coils
 
