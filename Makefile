@@ -4,8 +4,11 @@ BIN := $(VENV)/bin
 CONFIG := signoff/umbar.toml
 BENCHES := sp noise startup tone
 CORNER ?= tt
+DRAWN :=
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python)
 
-.PHONY: all venv test signoff check typical table crossings clean
+.PHONY: all venv layout test signoff check typical table crossings clean
 
 all: typical table
 
@@ -24,6 +27,14 @@ typical: venv
 
 table:
 	@cat build/signoff/umbar.sim.$(subst $() ,+,$(BENCHES))/spec/table.md
+
+# LAYOUT
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl layout/markers.py
+	@mkdir -p build/gds
+	$(MAGIC) $< > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/markers.py $@
 
 # CROSSINGS, NOT IN CI
 crossings: venv
