@@ -33,7 +33,9 @@ layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl layout/markers.py
 	@mkdir -p build/gds
-	$(MAGIC) $< > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
+	rm -f $@
+	$(MAGIC) $< < /dev/null > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
+	@test -s $@ || { tail -20 build/gds/$*.log; echo "$< wrote no $@"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/markers.py $@
 
 # CROSSINGS, NOT IN CI
