@@ -1,7 +1,9 @@
 .subckt umbar_input gate source drain load peak bias vdd vss
 
 * INPUT DEVICE
-XCblock gate gate_m1 cap_cmim w=40u l=40u     $ 2.4 pF, about 10x Cgs of M1
+* 2.4 pF, about 10x Cgs of M1, as two units of the 40u square's area
+XCblock_1 gate gate_m1 cap_cmim w=28.3u l=28.3u
+XCblock_2 gate gate_m1 cap_cmim w=28.3u l=28.3u
 XRfeed bias gate_m1 vss rhigh w=0.5u l=5u b=0  $ 16.5 kohm, 12.4 kohm at bcs
 
 * M1 is 192u in 48 fingers of 4u, 30 uA/um at 6 mA. The RF model puts a fixed
@@ -54,17 +56,14 @@ XR1 peak load vss rppd w=20u l=3.7u b=0         $ 51 ohm
 * wire stays damped. Do not add undamped MIM on vdd. These MIMs turn vdd ripple
 * from the later stages into vss current, which M1 sees through the ground bond,
 * so the damping is kept above the 20 ohm that the resonance alone needs.
+* Each 45u square is drawn as three units of 26u.
 XRdamp_1 vdd decap_1 vss rppd w=10u l=1u b=0     $ 33 ohm
-XCdecap_1 decap_1 vss cap_cmim w=45u l=45u
+XCdecap_1_1 decap_1 vss cap_cmim w=26u l=26u
+XCdecap_1_2 decap_1 vss cap_cmim w=26u l=26u
+XCdecap_1_3 decap_1 vss cap_cmim w=26u l=26u
 XRdamp_2 vdd decap_2 vss rppd w=10u l=1u b=0
-XCdecap_2 decap_2 vss cap_cmim w=45u l=45u
-
-* WIRE LOADS
-XCwire_gate gate vss cparasitic c=10f
-XCwire_gate_m1 gate_m1 vss cparasitic c=20f
-XCwire_cascode cascode vss cparasitic c=15f
-XCwire_drain drain vss cparasitic c=10f
-XCwire_load load vss cparasitic c=15f
-XCwire_gate_m2 gate_m2 vss cparasitic c=5f
+XCdecap_2_1 decap_2 vss cap_cmim w=26u l=26u
+XCdecap_2_2 decap_2 vss cap_cmim w=26u l=26u
+XCdecap_2_3 decap_2 vss cap_cmim w=26u l=26u
 
 .ends umbar_input
