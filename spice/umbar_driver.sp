@@ -6,7 +6,11 @@
 * The feed is split around its own MIM on vss_driver. Fed straight from
 * bias_driver, the gate's signal current returned through the bias line decap
 * on vss.
-Xcouple in gate cap_cmim w=44u l=44u              ; 2.9 pF
+* 2.9 pF, the 44u square's area in four units of 22u
+Xcouple_1 in gate cap_cmim w=22u l=22u
+Xcouple_2 in gate cap_cmim w=22u l=22u
+Xcouple_3 in gate cap_cmim w=22u l=22u
+Xcouple_4 in gate cap_cmim w=22u l=22u
 Xfeed bias feed vss rppd w=1u l=0.72u b=0         ; 200 ohm, so that feed settles within 0.3 ns after a range toggle
 Xfeed_cap feed vss_driver cap_cmim w=30u l=30u    ; 1.35 pF, 20 ohm at 6 GHz against the 1 kohm feed
 Xgate_feed feed gate vss rppd w=1u l=3.6u b=0     ; 1.0 kohm, sets the coupling time constant
@@ -22,7 +26,11 @@ Xm6f drain gate vss_driver vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 Xm6g drain gate vss_driver vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 Xm6h drain gate vss_driver vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 Xrd rd_top drain vss rppd w=10u l=3.58u b=0       ; 100 ohm, 0.65 V at 4 mA with its feed
-Xoutput drain out cap_cmim w=50u l=50u            ; 3.75 pF, 7 ohm at 6 GHz against the 50 ohm port
+* 3.75 pF, 7 ohm at 6 GHz against the 50 ohm port, as four units of 25u
+Xoutput_1 drain out cap_cmim w=25u l=25u
+Xoutput_2 drain out cap_cmim w=25u l=25u
+Xoutput_3 drain out cap_cmim w=25u l=25u
+Xoutput_4 drain out cap_cmim w=25u l=25u
 
 * LOAD SUPPLY
 * R_D hangs from its own node, decoupled to vss_driver, so that its share of M6's
@@ -40,12 +48,10 @@ Xrd_cap4 rd_top vss_driver cap_cmim w=30u l=30u
 
 * DECOUPLING
 Xdampr vdd decap vss rppd w=20u l=2u b=0          ; 30 ohm
-Xdampc decap vss_driver cap_cmim w=58u l=58u             ; 5 pF
-
-* WIRE LOADS
-Xwgate gate vss cparasitic c=10f
-Xwfeed feed vss cparasitic c=5f
-Xwdrain drain vss cparasitic c=20f
-Xwrd_top rd_top vss cparasitic c=10f
+* 5 pF, the 58u square's area in four units of 29u
+Xdampc_1 decap vss_driver cap_cmim w=29u l=29u
+Xdampc_2 decap vss_driver cap_cmim w=29u l=29u
+Xdampc_3 decap vss_driver cap_cmim w=29u l=29u
+Xdampc_4 decap vss_driver cap_cmim w=29u l=29u
 
 .ends umbar_driver

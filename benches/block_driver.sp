@@ -1,0 +1,28 @@
+* UMBAR driver gain at 6.75 GHz in high gain
+.include ../spice/umbar.sp
+.include ground.sp
+
+* SUPPLY AND RANGE
+Vsupply supply 0 {vdd}
+Lbond supply bond 1n
+Rbond bond vdd 0.5
+Vrange drive 0 {vdd}
+Rrange drive range 1k
+
+* PORTS
+Vsource emf 0 dc 0 ac 1
+Rsource emf rf_in 50
+Cpad rf_in 0 100f
+Xdut rf_in rf_out range vdd vss vss_gain vss_driver umbar
+Xground vss board_ground
+Xground_gain vss_gain board_ground
+Xground_driver vss_driver board_ground
+Cload rf_out 0 100f
+Rload rf_out 0 50
+
+.control
+ac lin 1 6.75e9 6.75e9
+let gain_db = db(mag(v(rf_out))/mag(v(xdut.xcore.gain_out)))
+print gain_db
+.endc
+.end

@@ -1,0 +1,167 @@
+load umbar_driver -force
+
+proc um {value} { return [format %.3fum $value] }
+proc rect {layer x1 y1 x2 y2} { box [um $x1] [um $y1] [um $x2] [um $y2]; paint $layer }
+proc at {label} { findlabel $label; return [lrange [box values] 0 1] }
+proc pin {name layer x1 y1 x2 y2} { rect $layer $x1 $y1 $x2 $y2; label $name c $layer; port make }
+
+proc place {name x y} {
+  select cell $name
+  move to [um $x] [um $y]
+}
+
+proc mos {name nf cx cy} {
+  box 0 0 0 0
+  magic::gencell sg13g2::sg13_lv_nmos $name w 4 l 0.13 nf $nf guard 1 topc 1 botc 1 conn_gates 1 gate_ring 1
+  place $name 0 0
+  lassign [at $name/D0] x y
+  place $name [expr {$cx - $x - $nf*0.255}] [expr {$cy - $y}]
+}
+
+proc mim {name side x y} {
+  box 0 0 0 0
+  magic::gencell sg13g2::cap_cmim $name w $side l $side
+  place $name $x $y
+}
+
+proc res {kind name w l x y} {
+  box 0 0 0 0
+  magic::gencell sg13g2::$kind $name w $w l $l bar 0 guard 0
+  place $name $x $y
+}
+
+# Metals lo to hi with the vias between them; TopMetal1 needs 0.42 around TopVia1.
+proc stack {x1 y1 x2 y2 lo hi} {
+  for {set level $lo} {$level <= $hi} {incr level} {
+    set grow [expr {$level == 6 ? 0.45 : 0.06}]
+    rect metal$level [expr {$x1-$grow}] [expr {$y1-$grow}] [expr {$x2+$grow}] [expr {$y2+$grow}]
+  }
+  for {set level $lo} {$level < $hi} {incr level} { rect via$level $x1 $y1 $x2 $y2 }
+}
+
+# Drain on even strips (upper band), source on odd strips (lower band), gate bars joined.
+proc row {prefix count nf x0 cy drain_band source_band} {
+  set pitch [expr {2*($nf*0.255 + 0.77)}]
+  for {set i 0} {$i < $count} {incr i} {
+    mos ${prefix}_[expr {$i+1}] $nf [expr {$x0 + $i*$pitch}] $cy
+  }
+  set left [expr {$x0 - $nf*0.255}]
+  set right [expr {$x0 + ($count-1)*$pitch + $nf*0.255}]
+  foreach bar {2.12 -2.32} {
+    rect metal2 $left [expr {$cy+$bar}] $right [expr {$cy+$bar+0.2}]
+  }
+  if {$drain_band} { rect metal3 [expr {$left-0.15}] [expr {$cy+0.15}] [expr {$right+0.15}] [expr {$cy+1.8}] }
+  if {$source_band} { rect metal3 [expr {$left-0.15}] [expr {$cy-1.8}] [expr {$right+0.15}] [expr {$cy-0.15}] }
+  for {set i 0} {$i < $count} {incr i} {
+    for {set k 0} {$k <= $nf} {incr k} {
+      set x [expr {$left + $i*$pitch + $k*0.51}]
+      if {$k % 2 == 0} {
+        rect via2 [expr {$x-0.1}] [expr {$cy+0.3}] [expr {$x+0.1}] [expr {$cy+1.7}]
+      } else {
+        rect via2 [expr {$x-0.1}] [expr {$cy-1.7}] [expr {$x+0.1}] [expr {$cy-0.3}]
+      }
+    }
+  }
+  return [list $left $right]
+}
+
+set width 157.5
+set height 135.0
+
+# SUPPLY AND GROUND STRIPES
+rect metal5 0 0 $width 4
+rect metal5 0 5 $width 9
+rect metal5 58.5 5 91.2 67
+rect metal5 0 66.5 127 130.25
+rect metal5 136.5 81.4 $width $height
+pin vss metal5 0 0 $width 4
+pin vss_driver metal5 0 5 $width 9
+pin vdd metal5 0 [expr {$height-4}] $width $height
+
+# INPUT COUPLING
+foreach {name x y} {xcouple_1 1 12 xcouple_2 25 12 xcouple_3 1 36 xcouple_4 25 36} { mim $name 22 $x $y }
+rect metal5 1 12 48.2 59.2
+rect metal6 0 18 3 54
+rect metal6 0 22.6 36.6 24.6
+rect metal6 0 46.6 36.6 48.6
+pin in metal6 0 34 2 38
+
+# OUTPUT DEVICE
+set cy 17.0
+lassign [row xm6 8 4 62 $cy 1 1] m6_left m6_right
+rect metal4 [expr {$m6_left-0.15}] [expr {$cy-1.75}] [expr {$m6_right+0.15}] [expr {$cy-0.2}]
+rect via3 $m6_left [expr {$cy-1.6}] $m6_right [expr {$cy-0.35}]
+rect via4 $m6_left [expr {$cy-1.6}] $m6_right [expr {$cy-0.35}]
+rect metal2 [expr {$m6_left-1.3}] [expr {$cy-2.32}] [expr {$m6_left-0.7}] [expr {$cy+2.32}]
+rect metal2 [expr {$m6_left-1.3}] [expr {$cy-2.32}] $m6_left [expr {$cy-2.12}]
+rect metal2 [expr {$m6_left-1.3}] [expr {$cy+2.12}] $m6_left [expr {$cy+2.32}]
+rect metal2 54.8 [expr {$cy-0.6}] [expr {$m6_left-0.7}] [expr {$cy+0.6}]
+stack 55.0 [expr {$cy-0.5}] 56.5 [expr {$cy+0.5}] 2 5
+rect metal5 48 [expr {$cy-0.56}] 56.56 [expr {$cy+0.56}]
+foreach x {75 85} {
+  rect metal1 [expr {$x-0.75}] 12.5 [expr {$x+0.75}] [expr {$cy-2.51}]
+  stack [expr {$x-0.6}] 12.6 [expr {$x+0.6}] 13.8 1 4
+  rect metal4 [expr {$x-0.66}] 1.0 [expr {$x+0.66}] 13.86
+  rect via4 [expr {$x-0.6}] 1.2 [expr {$x+0.6}] 2.8
+}
+
+# OUTPUT COUPLING
+rect metal3 $m6_right [expr {$cy+0.15}] 94.5 [expr {$cy+1.8}]
+stack 92 [expr {$cy+0.3}] 94 [expr {$cy+1.7}] 3 6
+rect metal6 91.55 [expr {$cy-0.15}] 110 [expr {$cy+2.15}]
+foreach {name x y} {xoutput_1 103 11 xoutput_2 130 11 xoutput_3 103 38 xoutput_4 130 38} { mim $name 25 $x $y }
+rect metal5 103 11 156.2 64.2
+rect metal6 116.1 23.1 143.1 25.1
+rect metal6 116.1 50.1 143.1 52.1
+rect metal6 115.1 24.1 117.1 51.1
+pin out metal5 [expr {$width-2}] 35 $width 39
+
+# GATE FEED
+mim xfeed_cap 30 60 22
+res rppd xfeed 1 0.72 96 30
+res rppd xgate_feed 1 3.6 98 30
+rect metal2 96.07 28 96.93 30.2
+rect via2 96.1 28.2 96.9 29.0
+rect metal3 95.9 0 97.5 29.2
+pin bias metal3 95.5 0 97.5 2
+rect metal2 98.07 [expr {$cy+2.12}] 98.93 30.2
+rect metal2 $m6_right [expr {$cy+2.12}] 98.93 [expr {$cy+2.32}]
+rect metal2 96.07 31.3 96.93 36.5
+rect metal2 98.07 34.2 98.93 36.5
+rect metal2 96.07 34.6 98.93 36.5
+stack 96.5 35.0 98.5 36.2 2 6
+rect metal6 88 34.55 98.95 36.65
+
+# LOAD RESISTOR AND ITS SUPPLY
+foreach {name x} {xrd_cap1 1 xrd_cap2 32.5 xrd_cap3 64 xrd_cap4 95.5} { mim $name 30 $x 67.5 }
+rect metal6 16.6 82.1 133 84.1
+res rppd xrd 10 3.58 130 69
+rect metal2 130.07 73.2 132 75.5
+stack 130.3 74 131.8 75.3 2 6
+rect metal2 137 66.6 139.93 69.2
+stack 137.2 66.8 139.7 68.2 2 6
+rect metal6 136.75 62 140.15 68.65
+rect metal6 129.85 73.55 132.25 84.1
+res rppd xrd_feed 10 2.16 130 78
+rect metal2 130.07 76.5 132 78.2
+stack 130.3 76.7 131.8 77.9 2 6
+rect metal2 137 80.8 139.93 83
+stack 137.2 81.5 139.7 82.8 2 5
+
+# DECOUPLING
+foreach {name x} {xdampc_1 1 xdampc_2 32 xdampc_3 63 xdampc_4 94} { mim $name 29 $x 100 }
+rect metal6 16.1 114.1 109.1 116.1
+res rppd xdampr 20 2 133 105
+rect metal2 133.07 103 135 105.2
+stack 133.3 103.2 134.8 104.5 2 6
+rect metal6 120 102.75 135.25 104.95
+rect metal2 150 107.6 152.93 109.5
+stack 150.2 108.2 152.7 109.4 2 5
+
+select top cell
+drc check
+drc catchup
+puts "DRC count: [drc list count total]"
+puts [drc listall why]
+gds write build/gds/umbar_driver.gds
+quit -noprompt
