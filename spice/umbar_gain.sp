@@ -1,7 +1,11 @@
 .subckt umbar_gain in out peak range bias vdd vss vss_gain
 
 * INPUT COUPLING AND GATE FEED
-Xcouple in gate cap_cmim w=45u l=45u              ; 3.0 pF against 0.21 pF of M3
+* The coupling MIM is four 22.5u units, the 45u square that the kit's MIM cell cannot draw.
+Xcouple_1 in gate cap_cmim w=22.5u l=22.5u        ; 3.0 pF in all against 0.21 pF of M3
+Xcouple_2 in gate cap_cmim w=22.5u l=22.5u
+Xcouple_3 in gate cap_cmim w=22.5u l=22.5u
+Xcouple_4 in gate cap_cmim w=22.5u l=22.5u
 Xfeed bias gate vss rppd w=1u l=10u b=0           ; 2.7 kohm, corner near 20 MHz with the coupling MIM
 
 * TRANSCONDUCTOR
@@ -58,8 +62,15 @@ Xload peak out vss rppd w=10u l=2.27u b=0         ; 66 ohm, 0.27 V at 4.1 mA
 
 * DECOUPLING
 Xdampr vdd decap vss rppd w=20u l=2u b=0          ; 30 ohm
-Xdampc decap vss_gain cap_cmim w=58u l=58u             ; 5 pF
-Xbypass vdd vss_gain cap_cmim w=58u l=58u              ; 5 pF
+* Each 5 pF MIM is four 29u units, a 58u square.
+Xdampc_1 decap vss_gain cap_cmim w=29u l=29u           ; 5 pF in four
+Xdampc_2 decap vss_gain cap_cmim w=29u l=29u
+Xdampc_3 decap vss_gain cap_cmim w=29u l=29u
+Xdampc_4 decap vss_gain cap_cmim w=29u l=29u
+Xbypass_1 vdd vss_gain cap_cmim w=29u l=29u            ; 5 pF in four
+Xbypass_2 vdd vss_gain cap_cmim w=29u l=29u
+Xbypass_3 vdd vss_gain cap_cmim w=29u l=29u
+Xbypass_4 vdd vss_gain cap_cmim w=29u l=29u
 
 * DUMP SUPPLY
 * The dump-side drains return to their own node, decoupled to vss_gain. Dumped on
@@ -70,15 +81,5 @@ Xdump_cap1 dump vss_gain cap_cmim w=30u l=30u
 Xdump_cap2 dump vss_gain cap_cmim w=30u l=30u
 Xdump_cap3 dump vss_gain cap_cmim w=30u l=30u
 Xdump_cap4 dump vss_gain cap_cmim w=30u l=30u
-
-* WIRE LOADS
-Xwgate gate vss cparasitic c=10f
-Xwcascode cascode vss cparasitic c=20f
-Xwout out vss cparasitic c=20f
-Xwfixed fixed vss cparasitic c=5f
-Xwhigh high vss cparasitic c=10f
-Xwlow low vss cparasitic c=10f
-Xwlowdrive lowdrive vss cparasitic c=5f
-Xwdump dump vss cparasitic c=20f
 
 .ends umbar_gain

@@ -1,0 +1,34 @@
+* UMBAR gain stage step between ranges
+.include ../spice/umbar.sp
+.include ground.sp
+
+.param vrange={vdd}
+
+* SUPPLY AND RANGE
+Vsupply supply 0 {vdd}
+Lbond supply bond 1n
+Rbond bond vdd 0.5
+Vrange drive 0 {vrange}
+Rrange drive range 1k
+
+* PORTS
+Vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+Cpad rf_in 0 100f
+Xdut rf_in rf_out range vdd vss vss_gain vss_driver umbar
+Xground vss board_ground
+Xground_gain vss_gain board_ground
+Xground_driver vss_driver board_ground
+Cload rf_out 0 100f
+Vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+ac lin 1 6.75e9 6.75e9
+let high = db(v(xdut.xcore.gain_out)/v(xdut.load))
+alterparam vrange=0
+reset
+ac lin 1 6.75e9 6.75e9
+let low = db(v(xdut.xcore.gain_out)/v(xdut.load))
+let step_db = ac1.high - low
+print ac1.high low step_db
+.endc
+.end

@@ -1,0 +1,315 @@
+load umbar_gain -force
+box 0 0 0 0
+
+proc rect {layer x1 y1 x2 y2} { box ${x1}um ${y1}um ${x2}um ${y2}um; paint $layer }
+proc pin {name layer x1 y1 x2 y2} { box ${x1}um ${y1}um ${x2}um ${y2}um; label $name c $layer; port make }
+proc stack {x1 y1 x2 y2 layers} { foreach layer $layers { rect $layer $x1 $y1 $x2 $y2 } }
+proc place {name x y args} {
+  box 0 0 0 0
+  eval magic::gencell sg13g2::$args
+  select cell $name
+  move to ${x}um ${y}um
+  select clear
+}
+
+set width 167.0
+set top 168.0
+
+# MIM FIELD
+# Every unit of the field has its bottom plate on vss_gain.
+set pitch 33.2
+proc column {k} { return [expr {17.1 + 33.2*$k}] }
+proc row {r} { return [expr {93.0 - 33.2*$r}] }
+proc mim {name side k r} {
+  set half [expr {$side/2.0 + 0.6}]
+  place $name [expr {[column $k]-$half}] [expr {[row $r]-$half}] cap_cmim $name w $side l $side
+}
+mim Xbypass_1 29 0 0
+mim Xbypass_2 29 0 1
+mim Xbypass_3 29 0 2
+mim Xbypass_4 29 1 2
+mim Xdump_cap1 30 1 0
+mim Xdump_cap2 30 2 0
+mim Xdump_cap3 30 3 0
+mim Xdump_cap4 30 4 0
+mim Xfixedc 30 1 1
+mim Xlowc 30 2 1
+mim Xhighc 23 3 1
+mim Xdampc_1 29 4 1
+mim Xdampc_2 29 2 2
+mim Xdampc_3 29 3 2
+mim Xdampc_4 29 4 2
+rect metal5 0.5 4 166.5 109.6
+
+# Top plate joins
+proc vjoin {k r} { set x [column $k]; set y [row $r]; rect metal6 [expr {$x-7}] [expr {$y+13}] [expr {$x+7}] [expr {$y+20}] }
+proc hjoin {k r} { set x [column $k]; set y [row $r]; rect metal6 [expr {$x+13}] [expr {$y-7}] [expr {$x+20}] [expr {$y+7}] }
+vjoin 0 2
+vjoin 0 1
+hjoin 0 2
+hjoin 1 0
+hjoin 2 0
+hjoin 3 0
+vjoin 4 2
+hjoin 2 2
+hjoin 3 2
+
+# COUPLING MIM
+foreach {i x y} {1 0.5 114.0 2 25.4 114.0 3 0.5 138.9 4 25.4 138.9} {
+  place Xcouple_$i $x $y cap_cmim Xcouple_$i w 22.5 l 22.5
+}
+rect metal5 0.5 114.0 50.0 162.6
+rect metal6 1.2 114.7 48.4 161.9
+rect metal6 0 135.5 3 140.5
+
+# TRANSCONDUCTOR
+set y3 117.0
+set yc 125.0
+set m3x {}
+for {set i 0} {$i < 8} {incr i} {
+  set x [expr {64.0 + 4.5*$i}]
+  place Xm3_$i $x [expr {$y3-3.05}] sg13_lv_nmos Xm3_$i w 4 l 0.13 nf 4 guard 1 topc 1 botc 1 conn_gates 1 gate_ring 1
+  set c [expr {$x + 2.25}]
+  lappend m3x $c
+  for {set j 0} {$j <= 4} {incr j} {
+    set xs [expr {$c - 1.02 + 0.51*$j}]
+    if {$j % 2 == 0} { set dy {-0.7 -1.3} } else { set dy {0.7 1.3} }
+    foreach d $dy { set yv [expr {$y3+$d}]; rect via2 [expr {$xs-0.1}] [expr {$yv-0.1}] [expr {$xs+0.1}] [expr {$yv+0.1}] }
+  }
+}
+# Gate bars at both ends, joined on the left
+rect metal2 63.0 [expr {$y3+2.12}] 100.0 [expr {$y3+2.32}]
+rect metal2 63.0 [expr {$y3-2.32}] 100.0 [expr {$y3-2.12}]
+rect metal2 63.0 [expr {$y3-2.32}] 63.4 [expr {$y3+2.32}]
+# Rings tied to vss through short stubs, so the ring stays narrow beside the gate ring
+rect metal1 52.5 110.0 100.0 [expr {$y3-3.3}]
+rect metal1 56.0 [expr {$y3+3.2}] 108.0 [expr {$yc-3.2}]
+foreach c $m3x {
+  rect metal1 [expr {$c-0.4}] [expr {$y3-3.4}] [expr {$c+0.4}] [expr {$y3-2.51}]
+  rect metal1 [expr {$c-0.4}] [expr {$y3+2.51}] [expr {$c+0.4}] [expr {$y3+3.3}]
+}
+# Source strap to vss_gain
+rect metal3 64.0 110.0 100.0 [expr {$y3-0.4}]
+rect metal4 64.2 110.1 99.8 112.4
+stack 64.5 110.4 99.5 112.1 {via3 via4}
+rect metal5 64.0 109.0 100.0 112.5
+
+# CASCODE SLOTS
+# Common centroid about Xload1: the 24u devices at -3..3 with loads and dumps each
+# summing to zero, Xdump1 in halves at both ends, then a dummy.
+set slots {
+  Xdummy_1 2 dummy
+  Xdump1_a 2 vss
+  Xload2 6 high
+  Xdump3 6 low
+  Xdump4 6 low
+  Xload1 4 fixed
+  Xload3 6 high
+  Xload4 6 high
+  Xdump2 6 low
+  Xdump1_b 2 vss
+  Xdummy_2 2 dummy
+}
+set total 0.0
+foreach {name nf gate} $slots { set total [expr {$total + 0.51*$nf + 2.46}] }
+set x [expr {82.0 - $total/2}]
+set xleft $x
+set bus(high) [expr {$yc+4.0}]
+set bus(low) [expr {$yc+5.1}]
+set bus(fixed) [expr {$yc+6.2}]
+foreach {name nf gate} $slots {
+  set h [expr {0.255*$nf}]
+  set w [expr {2*$h + 2.46}]
+  place $name $x [expr {$yc-3.05}] sg13_lv_nmos $name w 4 l 0.13 nf $nf guard 1 topc 1 botc 1 conn_gates 1 gate_ring 1
+  set c [expr {$x + $w/2}]
+  rect metal1 [expr {$c-0.4}] [expr {$yc-3.3}] [expr {$c+0.4}] [expr {$yc-2.51}]
+  if {$gate eq "dummy" || $gate eq "vss"} {
+    rect metal2 [expr {$c-0.4}] [expr {$yc+2.12}] [expr {$c+0.4}] [expr {$yc+3.6}]
+    rect metal1 [expr {$c-0.15}] [expr {$yc+2.51}] [expr {$c+0.15}] [expr {$yc+3.6}]
+    rect via1 [expr {$c-0.1}] [expr {$yc+3.3}] [expr {$c+0.1}] [expr {$yc+3.5}]
+  }
+  if {$gate eq "dummy"} {
+    rect metal2 [expr {$c-$h-0.1}] [expr {$yc-2.32}] [expr {$c+$h+0.1}] [expr {$yc+2.32}]
+  } else {
+    for {set j 0} {$j <= $nf} {incr j} {
+      set xs [expr {$c - $h + 0.51*$j}]
+      if {$j % 2 == 0} { set dy {-0.7 -1.3} } else { set dy {0.55 1.45} }
+      foreach d $dy { set yv [expr {$yc+$d}]; rect via2 [expr {$xs-0.1}] [expr {$yv-0.1}] [expr {$xs+0.1}] [expr {$yv+0.1}] }
+    }
+    rect metal3 [expr {$c-$h-0.1}] [expr {$yc+0.3}] [expr {$c+$h+0.1}] [expr {$yc+2.0}]
+    if {[string match Xload* $name]} {
+      rect via3 [expr {$c-0.3}] [expr {$yc+0.4}] [expr {$c+0.3}] [expr {$yc+0.85}]
+    } else {
+      rect via3 [expr {$c-0.3}] [expr {$yc+1.45}] [expr {$c+0.3}] [expr {$yc+1.9}]
+    }
+  }
+  if {[info exists bus($gate)]} {
+    set yb $bus($gate)
+    rect metal2 [expr {$c-0.4}] [expr {$yc+2.12}] [expr {$c+0.4}] [expr {$yb+0.6}]
+    rect via2 [expr {$c-0.3}] [expr {$yb+0.15}] [expr {$c+0.3}] [expr {$yb+0.45}]
+  }
+  set x [expr {$x + $w}]
+}
+set xright $x
+# Cascode node
+rect metal3 $xleft [expr {$yc-1.6}] $xright [expr {$yc-0.4}]
+rect metal3 64.0 [expr {$y3+0.4}] 100.0 [expr {$yc-0.4}]
+# Drain buses
+rect metal4 $xleft [expr {$yc+0.3}] $width [expr {$yc+0.95}]
+rect metal4 $xleft [expr {$yc+1.3}] 113.0 [expr {$yc+2.0}]
+# Gate buses
+foreach net {high low fixed} {
+  rect metal3 $xleft $bus($net) 133.0 [expr {$bus($net)+0.6}]
+}
+
+# GATE FEED
+place Xfeed 50.5 115.4 rppd Xfeed w 1 l 10 bar 0 guard 0
+select cell Xfeed
+rotate 90
+move to 50.5um 115.4um
+select clear
+rect metal2 61.0 115.6 63.4 116.2
+rect metal2 50.4 117.9 63.4 118.5
+rect metal5 48.4 117.4 52.0 119.0
+stack 50.4 117.6 51.8 118.8 {metal4 metal3 metal2}
+stack 50.55 117.75 51.65 118.65 {via4 via3 via2}
+
+# BIAS LINE
+stack 50.4 115.4 51.3 116.4 {metal2 metal3}
+stack 50.55 115.6 51.15 116.2 {via2 via3}
+rect metal4 50.25 0 51.75 116.4
+
+# RANGE INVERTER
+place Xinvn 102.275 110.55 sg13_lv_nmos Xinvn w 2 l 0.13 nf 1 guard 1 topc 1 botc 1
+place Xinvp 112.775 153.95 sg13_lv_pmos Xinvp w 4 l 0.13 nf 1 guard 1 topc 1 botc 1
+rect metal2 103.2 111.235 103.8 111.525
+rect via2 103.655 111.9 103.855 112.1
+rect metal3 99.5 111.7 103.955 112.3
+rect metal1 99.0 110.0 104.8 111.0
+rect via2 103.145 113.1 103.345 113.3
+rect metal3 103.045 112.9 111.7 113.5
+rect metal2 103.35 113.72 103.65 118.0
+rect via2 103.35 117.6 103.65 117.9
+rect via2 113.645 156.9 113.845 157.1
+rect metal3 111.3 156.7 113.845 157.3
+rect via2 114.155 157.9 114.355 158.1
+rect metal3 114.155 157.7 114.555 $top
+rect metal2 113.7 154.635 114.3 154.925
+rect via2 113.9 154.7 114.1 154.9
+rect metal2 113.7 159.075 114.3 159.365
+rect metal1 113.155 159.51 113.455 $top
+# Low line driver output
+rect metal2 111.3 112.9 111.7 157.3
+rect via2 111.35 113.1 111.65 113.3
+rect via2 111.35 156.9 111.65 157.1
+rect via2 111.35 139.1 111.65 139.5
+rect metal3 111.3 139.0 128.3 139.6
+
+# GATE LINES
+place Xfixedr 123.5 133.0 rppd Xfixedr w 1 l 4 bar 0 guard 0
+place Xlowr 127.5 133.0 rppd Xlowr w 1 l 4 bar 0 guard 0
+place Xhighr 131.5 133.0 rppd Xhighr w 1 l 15 bar 0 guard 0
+rect metal2 123.7 $bus(fixed) 124.3 133.3
+rect via2 123.8 [expr {$bus(fixed)+0.1}] 124.2 [expr {$bus(fixed)+0.5}]
+rect metal2 123.7 137.5 124.3 $top
+rect metal2 127.7 $bus(low) 128.3 133.3
+rect via2 127.8 [expr {$bus(low)+0.1}] 128.2 [expr {$bus(low)+0.5}]
+rect metal2 127.7 137.5 128.3 139.6
+rect via2 127.8 139.1 128.2 139.5
+rect metal2 131.7 $bus(high) 132.3 133.3
+rect via2 131.8 [expr {$bus(high)+0.1}] 132.2 [expr {$bus(high)+0.5}]
+rect metal2 131.7 148.4 132.3 148.9
+rect via2 131.8 148.5 132.2 148.85
+# Range line
+rect metal4 138.0 0 139.0 118.0
+rect via3 138.1 117.55 138.9 117.95
+rect metal3 138.0 117.5 139.0 155.1
+rect metal3 103.3 117.5 139.0 118.0
+rect metal3 131.7 148.3 139.0 148.9
+rect metal3 113.8 154.5 139.0 155.1
+
+# STRAPS FROM THE MIM FIELD
+proc landing {x1 y1 x2 y2} {
+  rect metal7 $x1 $y1 $x2 $y2
+  rect metal6 $x1 $y1 $x2 $y2
+  rect via6 [expr {$x1+0.3}] [expr {$y1+0.3}] [expr {$x2-0.3}] [expr {$y2-0.3}]
+}
+proc drop {x1 y1 x2 y2} {
+  rect metal6 $x1 $y1 $x2 $y2
+  rect metal5 $x1 $y1 $x2 $y2
+  rect metal4 $x1 $y1 $x2 $y2
+  rect via5 [expr {$x1+0.4}] [expr {$y1+0.4}] [expr {$x2-0.4}] [expr {$y2-0.4}]
+  rect via4 [expr {$x1+0.4}] [expr {$y1+0.4}] [expr {$x2-0.4}] [expr {$y2-0.4}]
+}
+foreach {net x1 ytv xbus} {fixed 58.0 58.0 59.0 low 86.0 58.0 87.0 high 118.0 58.0 119.0} {
+  landing $x1 $ytv [expr {$x1+3}] [expr {$ytv+3}]
+  rect metal7 $x1 $ytv [expr {$x1+3}] 137.0
+  landing $x1 133.5 [expr {$x1+3}] 137.0
+  drop $x1 133.5 [expr {$x1+3}] 137.0
+  rect metal4 $xbus $bus($net) [expr {$xbus+1}] 134.0
+  rect via3 [expr {$xbus+0.1}] [expr {$bus($net)+0.1}] [expr {$xbus+0.9}] [expr {$bus($net)+0.5}]
+}
+# Decap
+landing 155.0 58.0 158.0 61.0
+rect metal7 155.0 58.0 158.0 153.5
+landing 155.0 150.0 158.0 153.5
+drop 155.0 150.0 158.0 153.5
+stack 155.0 150.0 158.0 153.5 {metal3 metal2}
+stack 155.4 150.4 157.6 153.1 {via3 via2}
+rect metal2 155.5 150.0 157.5 158.8
+# Supply
+landing 50.0 25.0 53.5 28.5
+rect metal7 50.0 25.0 53.5 $top
+drop 50.0 164.0 53.5 $top
+stack 50.4 164.4 53.1 167.6 {via6 via3}
+
+# DUMP NODE
+rect metal6 109.5 100.0 113.5 113.5
+rect metal5 110.0 110.5 113.0 127.0
+rect via5 110.3 110.8 112.7 112.9
+rect via4 110.3 126.4 112.7 126.9
+place Xdump_feed 60.0 158.5 rppd Xdump_feed w 20 l 2 bar 0 guard 0
+stack 68.5 157.3 71.0 158.8 {metal2 metal3 metal4}
+stack 68.8 157.5 70.7 158.2 {via2 via3}
+rect metal4 69.0 [expr {$yc+1.3}] 70.5 158.3
+rect metal2 61.0 161.0 79.0 $top
+
+# DECOUPLING
+place Xdampr 140.0 158.5 rppd Xdampr w 20 l 2 bar 0 guard 0
+rect metal2 141.0 161.0 159.0 $top
+
+# LOAD
+place Xload 145.0 130.0 rppd Xload w 10 l 2.27 bar 0 guard 0
+stack 148.0 125.2 152.0 126.05 {metal2 metal3}
+stack 148.2 125.4 151.8 125.85 {via2 via3}
+rect metal2 148.0 125.2 152.0 130.3
+rect via2 146.5 132.84 153.5 133.04
+rect metal3 146.0 132.7 $width 133.3
+
+# SUPPLY AND GROUND STRIPES
+rect metal5 0 4 $width 10
+foreach layer {metal2 metal3 metal7} { rect $layer 0 164 $width $top }
+rect via2 1 164.4 [expr {$width-1}] 167.6
+rect metal1 110.0 164.0 118.0 $top
+rect via1 110.3 164.3 117.7 167.7
+foreach layer {metal1 metal2 metal3} { rect $layer 0 0 $width 3 }
+rect metal1 52.5 0 54.0 110.5
+stack 52.6 0.3 53.9 2.7 {via1 via2}
+
+# PORTS
+rect metal4 164.5 124.5 $width 126.7
+rect metal3 164.5 132.0 $width 135.0
+rect metal4 137.5 0 139.5 2.5
+rect metal4 50.0 0 52.0 2.5
+pin in metal6 0 135.5 3 140.5
+pin out metal4 164.5 124.5 $width 126.7
+pin peak metal3 164.5 132.0 $width 135.0
+pin range metal4 137.5 0 139.5 2.5
+pin bias metal4 50.0 0 52.0 2.5
+pin vdd metal3 0 164 $width $top
+pin vss metal3 0 0 $width 3
+pin vss_gain metal5 0 4 $width 10
+
+select top cell
+gds write build/gds/umbar_gain.gds
+quit -noprompt
