@@ -23,12 +23,13 @@ Vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 ac lin 1 6.75e9 6.75e9
-let high = db(v(xdut.xcore.gain_out)/v(xdut.load))
+let high_db = db(v(xdut.xcore.gain_out)/v(xdut.load))
 alterparam vrange=0
 reset
 ac lin 1 6.75e9 6.75e9
-let low = db(v(xdut.xcore.gain_out)/v(xdut.load))
-let step_db = ac1.high - low
-print ac1.high low step_db
+let low_db = db(v(xdut.xcore.gain_out)/v(xdut.load))
+let high_db = ac1.high_db
+let step_db = high_db - low_db
+print high_db low_db step_db
 .endc
 .end
