@@ -17,7 +17,6 @@ set top 168.0
 
 # MIM FIELD
 # Every unit of the field has its bottom plate on vss_gain.
-set pitch 33.2
 proc column {k} { return [expr {17.1 + 33.2*$k}] }
 proc row {r} { return [expr {93.0 - 33.2*$r}] }
 proc mim {name side k r} {
@@ -63,40 +62,44 @@ rect metal6 1.2 114.7 48.4 161.9
 rect metal6 0 135.5 3 140.5
 
 # TRANSCONDUCTOR
-set y3 117.0
-set yc 125.0
-set m3x {}
+set m3_y 117.0
+set cascode_y 125.0
+set m3_centers {}
 for {set i 0} {$i < 8} {incr i} {
   set x [expr {64.0 + 4.5*$i}]
-  place Xm3_$i $x [expr {$y3-3.05}] sg13_lv_nmos Xm3_$i w 4 l 0.13 nf 4 guard 1 topc 1 botc 1 conn_gates 1 gate_ring 1
+  place Xm3_$i $x [expr {$m3_y-3.05}] sg13_lv_nmos Xm3_$i w 4 l 0.13 nf 4 guard 1 topc 1 botc 1 conn_gates 1 gate_ring 1
   set c [expr {$x + 2.25}]
-  lappend m3x $c
+  lappend m3_centers $c
   for {set j 0} {$j <= 4} {incr j} {
-    set xs [expr {$c - 1.02 + 0.51*$j}]
-    if {$j % 2 == 0} { set dy {-0.7 -1.3} } else { set dy {0.7 1.3} }
-    foreach d $dy { set yv [expr {$y3+$d}]; rect via2 [expr {$xs-0.1}] [expr {$yv-0.1}] [expr {$xs+0.1}] [expr {$yv+0.1}] }
+    set strip [expr {$c - 1.02 + 0.51*$j}]
+    if {$j % 2 == 0} { set offsets {-0.7 -1.3} } else { set offsets {0.7 1.3} }
+    foreach d $offsets { set via_y [expr {$m3_y+$d}]; rect via2 [expr {$strip-0.1}] [expr {$via_y-0.1}] [expr {$strip+0.1}] [expr {$via_y+0.1}] }
   }
 }
 # Gate bars at both ends, joined on the left
-rect metal2 63.0 [expr {$y3+2.12}] 100.0 [expr {$y3+2.32}]
-rect metal2 63.0 [expr {$y3-2.32}] 100.0 [expr {$y3-2.12}]
-rect metal2 63.0 [expr {$y3-2.32}] 63.4 [expr {$y3+2.32}]
-# Rings tied to vss through short stubs, so the ring stays narrow beside the gate ring
-rect metal1 52.5 110.0 100.0 [expr {$y3-3.3}]
-rect metal1 56.0 [expr {$y3+3.2}] 108.0 [expr {$yc-3.2}]
-foreach c $m3x {
-  rect metal1 [expr {$c-0.4}] [expr {$y3-3.4}] [expr {$c+0.4}] [expr {$y3-2.51}]
-  rect metal1 [expr {$c-0.4}] [expr {$y3+2.51}] [expr {$c+0.4}] [expr {$y3+3.3}]
+rect metal2 63.0 [expr {$m3_y+2.12}] 100.0 [expr {$m3_y+2.32}]
+rect metal2 63.0 [expr {$m3_y-2.32}] 100.0 [expr {$m3_y-2.12}]
+rect metal2 63.0 [expr {$m3_y-2.32}] 63.4 [expr {$m3_y+2.32}]
+# Rings to vss
+# Each ring is tied through stubs 0.8 um wide. A wider shape along the ring sits
+# 0.185 um from the gate ring and breaks M1.e.
+rect metal1 52.5 110.0 100.0 [expr {$m3_y-3.3}]
+rect metal1 56.0 [expr {$m3_y+3.2}] 108.0 [expr {$cascode_y-3.2}]
+foreach c $m3_centers {
+  rect metal1 [expr {$c-0.4}] [expr {$m3_y-3.4}] [expr {$c+0.4}] [expr {$m3_y-2.51}]
+  rect metal1 [expr {$c-0.4}] [expr {$m3_y+2.51}] [expr {$c+0.4}] [expr {$m3_y+3.3}]
 }
 # Source strap to vss_gain
-rect metal3 64.0 110.0 100.0 [expr {$y3-0.4}]
+rect metal3 64.0 110.0 100.0 [expr {$m3_y-0.4}]
 rect metal4 64.2 110.1 99.8 112.4
 stack 64.5 110.4 99.5 112.1 {via3 via4}
 rect metal5 64.0 109.0 100.0 112.5
 
 # CASCODE SLOTS
-# Common centroid about Xload1: the 24u devices at -3..3 with loads and dumps each
-# summing to zero, Xdump1 in halves at both ends, then a dummy.
+# Common centroid about Xload1: the 24u devices sit at -3..3 with loads and dumps
+# each summing to zero, Xdump1 is split in halves at both ends, then a dummy.
+# The dummies have gate, drain and source on vss, which LVS drops, so the
+# schematic does not list them.
 set slots {
   Xdummy_1 2 dummy
   Xdump1_a 2 vss
@@ -114,49 +117,49 @@ set total 0.0
 foreach {name nf gate} $slots { set total [expr {$total + 0.51*$nf + 2.46}] }
 set x [expr {82.0 - $total/2}]
 set xleft $x
-set bus(high) [expr {$yc+4.0}]
-set bus(low) [expr {$yc+5.1}]
-set bus(fixed) [expr {$yc+6.2}]
+set bus(high) [expr {$cascode_y+4.0}]
+set bus(low) [expr {$cascode_y+5.1}]
+set bus(fixed) [expr {$cascode_y+6.2}]
 foreach {name nf gate} $slots {
   set h [expr {0.255*$nf}]
   set w [expr {2*$h + 2.46}]
-  place $name $x [expr {$yc-3.05}] sg13_lv_nmos $name w 4 l 0.13 nf $nf guard 1 topc 1 botc 1 conn_gates 1 gate_ring 1
+  place $name $x [expr {$cascode_y-3.05}] sg13_lv_nmos $name w 4 l 0.13 nf $nf guard 1 topc 1 botc 1 conn_gates 1 gate_ring 1
   set c [expr {$x + $w/2}]
-  rect metal1 [expr {$c-0.4}] [expr {$yc-3.3}] [expr {$c+0.4}] [expr {$yc-2.51}]
+  rect metal1 [expr {$c-0.4}] [expr {$cascode_y-3.3}] [expr {$c+0.4}] [expr {$cascode_y-2.51}]
   if {$gate eq "dummy" || $gate eq "vss"} {
-    rect metal2 [expr {$c-0.4}] [expr {$yc+2.12}] [expr {$c+0.4}] [expr {$yc+3.6}]
-    rect metal1 [expr {$c-0.15}] [expr {$yc+2.51}] [expr {$c+0.15}] [expr {$yc+3.6}]
-    rect via1 [expr {$c-0.1}] [expr {$yc+3.3}] [expr {$c+0.1}] [expr {$yc+3.5}]
+    rect metal2 [expr {$c-0.4}] [expr {$cascode_y+2.12}] [expr {$c+0.4}] [expr {$cascode_y+3.6}]
+    rect metal1 [expr {$c-0.15}] [expr {$cascode_y+2.51}] [expr {$c+0.15}] [expr {$cascode_y+3.6}]
+    rect via1 [expr {$c-0.1}] [expr {$cascode_y+3.3}] [expr {$c+0.1}] [expr {$cascode_y+3.5}]
   }
   if {$gate eq "dummy"} {
-    rect metal2 [expr {$c-$h-0.1}] [expr {$yc-2.32}] [expr {$c+$h+0.1}] [expr {$yc+2.32}]
+    rect metal2 [expr {$c-$h-0.1}] [expr {$cascode_y-2.32}] [expr {$c+$h+0.1}] [expr {$cascode_y+2.32}]
   } else {
     for {set j 0} {$j <= $nf} {incr j} {
-      set xs [expr {$c - $h + 0.51*$j}]
-      if {$j % 2 == 0} { set dy {-0.7 -1.3} } else { set dy {0.55 1.45} }
-      foreach d $dy { set yv [expr {$yc+$d}]; rect via2 [expr {$xs-0.1}] [expr {$yv-0.1}] [expr {$xs+0.1}] [expr {$yv+0.1}] }
+      set strip [expr {$c - $h + 0.51*$j}]
+      if {$j % 2 == 0} { set offsets {-0.7 -1.3} } else { set offsets {0.55 1.45} }
+      foreach d $offsets { set via_y [expr {$cascode_y+$d}]; rect via2 [expr {$strip-0.1}] [expr {$via_y-0.1}] [expr {$strip+0.1}] [expr {$via_y+0.1}] }
     }
-    rect metal3 [expr {$c-$h-0.1}] [expr {$yc+0.3}] [expr {$c+$h+0.1}] [expr {$yc+2.0}]
+    rect metal3 [expr {$c-$h-0.1}] [expr {$cascode_y+0.3}] [expr {$c+$h+0.1}] [expr {$cascode_y+2.0}]
     if {[string match Xload* $name]} {
-      rect via3 [expr {$c-0.3}] [expr {$yc+0.4}] [expr {$c+0.3}] [expr {$yc+0.85}]
+      rect via3 [expr {$c-0.3}] [expr {$cascode_y+0.4}] [expr {$c+0.3}] [expr {$cascode_y+0.85}]
     } else {
-      rect via3 [expr {$c-0.3}] [expr {$yc+1.45}] [expr {$c+0.3}] [expr {$yc+1.9}]
+      rect via3 [expr {$c-0.3}] [expr {$cascode_y+1.45}] [expr {$c+0.3}] [expr {$cascode_y+1.9}]
     }
   }
   if {[info exists bus($gate)]} {
-    set yb $bus($gate)
-    rect metal2 [expr {$c-0.4}] [expr {$yc+2.12}] [expr {$c+0.4}] [expr {$yb+0.6}]
-    rect via2 [expr {$c-0.3}] [expr {$yb+0.15}] [expr {$c+0.3}] [expr {$yb+0.45}]
+    set bus_y $bus($gate)
+    rect metal2 [expr {$c-0.4}] [expr {$cascode_y+2.12}] [expr {$c+0.4}] [expr {$bus_y+0.6}]
+    rect via2 [expr {$c-0.3}] [expr {$bus_y+0.15}] [expr {$c+0.3}] [expr {$bus_y+0.45}]
   }
   set x [expr {$x + $w}]
 }
 set xright $x
 # Cascode node
-rect metal3 $xleft [expr {$yc-1.6}] $xright [expr {$yc-0.4}]
-rect metal3 64.0 [expr {$y3+0.4}] 100.0 [expr {$yc-0.4}]
+rect metal3 $xleft [expr {$cascode_y-1.6}] $xright [expr {$cascode_y-0.4}]
+rect metal3 64.0 [expr {$m3_y+0.4}] 100.0 [expr {$cascode_y-0.4}]
 # Drain buses
-rect metal4 $xleft [expr {$yc+0.3}] $width [expr {$yc+0.95}]
-rect metal4 $xleft [expr {$yc+1.3}] 113.0 [expr {$yc+2.0}]
+rect metal4 $xleft [expr {$cascode_y+0.3}] $width [expr {$cascode_y+0.95}]
+rect metal4 $xleft [expr {$cascode_y+1.3}] 113.0 [expr {$cascode_y+2.0}]
 # Gate buses
 foreach net {high low fixed} {
   rect metal3 $xleft $bus($net) 133.0 [expr {$bus($net)+0.6}]
@@ -198,7 +201,7 @@ rect metal2 113.7 154.635 114.3 154.925
 rect via2 113.9 154.7 114.1 154.9
 rect metal2 113.7 159.075 114.3 159.365
 rect metal1 113.155 159.51 113.455 $top
-# Low line driver output
+# Inverter output
 rect metal2 111.3 112.9 111.7 157.3
 rect via2 111.35 113.1 111.65 113.3
 rect via2 111.35 156.9 111.65 157.1
@@ -241,13 +244,13 @@ proc drop {x1 y1 x2 y2} {
   rect via5 [expr {$x1+0.4}] [expr {$y1+0.4}] [expr {$x2-0.4}] [expr {$y2-0.4}]
   rect via4 [expr {$x1+0.4}] [expr {$y1+0.4}] [expr {$x2-0.4}] [expr {$y2-0.4}]
 }
-foreach {net x1 ytv xbus} {fixed 58.0 58.0 59.0 low 86.0 58.0 87.0 high 118.0 58.0 119.0} {
-  landing $x1 $ytv [expr {$x1+3}] [expr {$ytv+3}]
-  rect metal7 $x1 $ytv [expr {$x1+3}] 137.0
+foreach {net x1 via_y drop_x} {fixed 58.0 58.0 59.0 low 86.0 58.0 87.0 high 118.0 58.0 119.0} {
+  landing $x1 $via_y [expr {$x1+3}] [expr {$via_y+3}]
+  rect metal7 $x1 $via_y [expr {$x1+3}] 137.0
   landing $x1 133.5 [expr {$x1+3}] 137.0
   drop $x1 133.5 [expr {$x1+3}] 137.0
-  rect metal4 $xbus $bus($net) [expr {$xbus+1}] 134.0
-  rect via3 [expr {$xbus+0.1}] [expr {$bus($net)+0.1}] [expr {$xbus+0.9}] [expr {$bus($net)+0.5}]
+  rect metal4 $drop_x $bus($net) [expr {$drop_x+1}] 134.0
+  rect via3 [expr {$drop_x+0.1}] [expr {$bus($net)+0.1}] [expr {$drop_x+0.9}] [expr {$bus($net)+0.5}]
 }
 # Decap
 landing 155.0 58.0 158.0 61.0
@@ -271,7 +274,7 @@ rect via4 110.3 126.4 112.7 126.9
 place Xdump_feed 60.0 158.5 rppd Xdump_feed w 20 l 2 bar 0 guard 0
 stack 68.5 157.3 71.0 158.8 {metal2 metal3 metal4}
 stack 68.8 157.5 70.7 158.2 {via2 via3}
-rect metal4 69.0 [expr {$yc+1.3}] 70.5 158.3
+rect metal4 69.0 [expr {$cascode_y+1.3}] 70.5 158.3
 rect metal2 61.0 161.0 79.0 $top
 
 # DECOUPLING
