@@ -62,12 +62,15 @@ rect metal6 1.2 114.7 48.4 161.9
 rect metal6 0 135.5 3 140.5
 
 # TRANSCONDUCTOR
+# viadrn and viasrc keep the metal2 of even strips in the lower half of the finger
+# and of odd strips in the upper half. Full-length strips side by side put 46 fF
+# more on the cascode node.
 set m3_y 117.0
 set cascode_y 125.0
 set m3_centers {}
 for {set i 0} {$i < 8} {incr i} {
   set x [expr {64.0 + 4.5*$i}]
-  place Xm3_$i $x [expr {$m3_y-3.05}] sg13_lv_nmos Xm3_$i w 4 l 0.13 nf 4 guard 1 topc 1 botc 1 conn_gates 1 gate_ring 1
+  place Xm3_$i $x [expr {$m3_y-3.05}] sg13_lv_nmos Xm3_$i w 4 l 0.13 nf 4 guard 1 topc 1 botc 1 conn_gates 1 gate_ring 1 viadrn +45 viasrc -45
   set c [expr {$x + 2.25}]
   lappend m3_centers $c
   for {set j 0} {$j <= 4} {incr j} {
@@ -123,7 +126,7 @@ set bus(fixed) [expr {$cascode_y+6.2}]
 foreach {name nf gate} $slots {
   set h [expr {0.255*$nf}]
   set w [expr {2*$h + 2.46}]
-  place $name $x [expr {$cascode_y-3.05}] sg13_lv_nmos $name w 4 l 0.13 nf $nf guard 1 topc 1 botc 1 conn_gates 1 gate_ring 1
+  place $name $x [expr {$cascode_y-3.05}] sg13_lv_nmos $name w 4 l 0.13 nf $nf guard 1 topc 1 botc 1 conn_gates 1 gate_ring 1 viadrn +45 viasrc -45
   set c [expr {$x + $w/2}]
   rect metal1 [expr {$c-0.4}] [expr {$cascode_y-3.3}] [expr {$c+0.4}] [expr {$cascode_y-2.51}]
   if {$gate eq "dummy" || $gate eq "vss"} {
@@ -141,9 +144,9 @@ foreach {name nf gate} $slots {
     }
     rect metal3 [expr {$c-$h-0.1}] [expr {$cascode_y+0.3}] [expr {$c+$h+0.1}] [expr {$cascode_y+2.0}]
     if {[string match Xload* $name]} {
-      rect via3 [expr {$c-0.3}] [expr {$cascode_y+0.4}] [expr {$c+0.3}] [expr {$cascode_y+0.85}]
+      rect via3 [expr {$c-0.3}] [expr {$cascode_y+0.4}] [expr {$c+0.3}] [expr {$cascode_y+0.7}]
     } else {
-      rect via3 [expr {$c-0.3}] [expr {$cascode_y+1.45}] [expr {$c+0.3}] [expr {$cascode_y+1.9}]
+      rect via3 [expr {$c-0.3}] [expr {$cascode_y+1.6}] [expr {$c+0.3}] [expr {$cascode_y+1.9}]
     }
   }
   if {[info exists bus($gate)]} {
@@ -158,8 +161,8 @@ set xright $x
 rect metal3 $xleft [expr {$cascode_y-1.6}] $xright [expr {$cascode_y-0.4}]
 rect metal3 64.0 [expr {$m3_y+0.4}] 100.0 [expr {$cascode_y-0.4}]
 # Drain buses
-rect metal4 $xleft [expr {$cascode_y+0.3}] $width [expr {$cascode_y+0.95}]
-rect metal4 $xleft [expr {$cascode_y+1.3}] 113.0 [expr {$cascode_y+2.0}]
+rect metal4 $xleft [expr {$cascode_y+0.3}] $width [expr {$cascode_y+0.8}]
+rect metal4 $xleft [expr {$cascode_y+1.5}] 113.0 [expr {$cascode_y+2.0}]
 # Gate buses
 foreach net {high low fixed} {
   rect metal3 $xleft $bus($net) 133.0 [expr {$bus($net)+0.6}]
@@ -270,11 +273,11 @@ stack 50.4 164.4 53.1 167.6 {via6 via3}
 rect metal6 109.5 100.0 113.5 113.5
 rect metal5 110.0 110.5 113.0 127.0
 rect via5 110.3 110.8 112.7 112.9
-rect via4 110.3 126.4 112.7 126.9
+rect via4 110.3 126.55 112.7 126.95
 place Xdump_feed 60.0 158.5 rppd Xdump_feed w 20 l 2 bar 0 guard 0
 stack 68.5 157.3 71.0 158.8 {metal2 metal3 metal4}
 stack 68.8 157.5 70.7 158.2 {via2 via3}
-rect metal4 69.0 [expr {$cascode_y+1.3}] 70.5 158.3
+rect metal4 69.0 [expr {$cascode_y+1.5}] 70.5 158.3
 rect metal2 61.0 161.0 79.0 $top
 
 # DECOUPLING
@@ -284,7 +287,7 @@ rect metal2 141.0 161.0 159.0 $top
 # LOAD
 place Xload 145.0 130.0 rppd Xload w 10 l 2.27 bar 0 guard 0
 stack 148.0 125.2 152.0 126.05 {metal2 metal3}
-stack 148.2 125.4 151.8 125.85 {via2 via3}
+stack 148.2 125.4 151.8 125.7 {via2 via3}
 rect metal2 148.0 125.2 152.0 130.3
 rect via2 146.5 132.84 153.5 133.04
 rect metal3 146.0 132.7 $width 133.3
