@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 CONFIG := signoff/umbar.toml
 BENCHES := sp noise startup tone
 CORNER ?= tt
-DRAWN :=
+DRAWN := umbar_bias
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python)
 

@@ -187,9 +187,12 @@ Xdriver_replica12 driver_line driver_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 Xfilter_input input_line bias_input vss rppd w=1u l=2.06u b=0 ; 600 ohm
 Xfilter_gain gain_line bias_gain vss rppd w=1u l=2.92u b=0 ; 820 ohm
 Xfilter_driver driver_line bias_driver vss rppd w=1u l=2.72u b=0 ; 770 ohm
-Xinput_decap bias_input vss cap_cmim w=40u l=40u ; 2.4 pF, holds the line against RF from the gate feed
-Xgain_decap bias_gain vss cap_cmim w=40u l=40u ; 2.4 pF, as on bias_input
-Xdriver_decap bias_driver vss cap_cmim w=40u l=40u ; 2.4 pF, as on bias_input
+Xinput_decap1 bias_input vss cap_cmim w=28.3u l=28.3u ; 2.4 pF, holds the line against RF from the gate feed
+Xinput_decap2 bias_input vss cap_cmim w=28.3u l=28.3u ; two 28.3u units have the area of one 40u side
+Xgain_decap1 bias_gain vss cap_cmim w=28.3u l=28.3u ; as on bias_input
+Xgain_decap2 bias_gain vss cap_cmim w=28.3u l=28.3u
+Xdriver_decap1 bias_driver vss cap_cmim w=28.3u l=28.3u ; as on bias_input
+Xdriver_decap2 bias_driver vss cap_cmim w=28.3u l=28.3u
 
 * LINE BLEEDERS
 * About 0.5 uA each. They define the bias lines while the bias is off, because
@@ -201,13 +204,4 @@ Xbleed_input input_line vss vss rhigh w=0.5u l=400u b=0 ; 1.3 Mohm
 Xbleed_gain gain_line vss vss rhigh w=0.5u l=400u b=0
 Xbleed_driver driver_line vss vss rhigh w=0.5u l=400u b=0
 
-* WIRE LOADS
-Xwire_ngate ngate vss cparasitic c=15f
-Xwire_pgate pgate vss cparasitic c=25f
-Xwire_start start vss cparasitic c=5f
-Xwire_rb_top rb_top vss cparasitic c=5f
-Xwire_cascode_gate cascode_gate vss cparasitic c=10f
-Xwire_input_middle input_middle vss cparasitic c=5f
-Xwire_input_source input_source vss cparasitic c=5f
-Xwire_gain_middle gain_middle vss cparasitic c=5f
 .ends umbar_bias
