@@ -28,41 +28,38 @@ proc place {name device x y args} {
 # Long devices take 90 % via coverage, because full strips come within 0.21 of
 # the gate bars on metal2. The start-up devices are too small for any metal2 of
 # the generator and get their vias from the ties.
-set nmos {guard 1 topc 1 botc 1 conn_gates 1}
-set long [list {*}$nmos viasrc 90 viadrn 90]
-set bare {guard 1 topc 1 botc 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0}
-set core [list sg13_lv_nmos [list w 14 l 2.1 {*}$long]]
-set mirror [list sg13_lv_pmos [list w 24 l 1 {*}$long]]
-set finger [list sg13_lv_nmos [list w 4 l 0.13 {*}$nmos]]
+set ring {guard 1 topc 1 botc 1 conn_gates 1}
+set long "$ring viasrc 90 viadrn 90"
+set bare "$ring viasrc 0 viadrn 0 viagate 0"
 set units [dict create \
-  W  [list {*}[lreplace $core 1 1 [list {*}[lindex $core 1] nf 4]] {rb_top pgate rb_top pgate rb_top} ngate] \
-  D  [list {*}[lreplace $core 1 1 [list {*}[lindex $core 1] nf 1]] {vss ngate} ngate] \
-  X  [list {*}[lreplace $core 1 1 [list {*}[lindex $core 1] nf 1]] {vss vss} vss] \
-  Ss [list sg13_lv_nmos [list w 1 l 2.1 nf 1 {*}$bare] {vss start} ngate] \
-  Si [list sg13_lv_nmos [list w 1 l 0.5 nf 1 {*}$bare] {vss pgate} start] \
-  R  [list {*}[lreplace $mirror 1 1 [list {*}[lindex $mirror 1] nf 2]] {vdd ngate vdd} pgate] \
-  P  [list {*}[lreplace $mirror 1 1 [list {*}[lindex $mirror 1] nf 2]] {vdd pgate vdd} pgate] \
-  I  [list {*}[lreplace $mirror 1 1 [list {*}[lindex $mirror 1] nf 2]] {vdd input_line vdd} pgate] \
-  G  [list {*}[lreplace $mirror 1 1 [list {*}[lindex $mirror 1] nf 2]] {vdd gain_line vdd} pgate] \
-  V  [list {*}[lreplace $mirror 1 1 [list {*}[lindex $mirror 1] nf 2]] {vdd driver_line vdd} pgate] \
-  Y  [list {*}[lreplace $mirror 1 1 [list {*}[lindex $mirror 1] nf 1]] {vdd vdd} vdd] \
-  Tg [list sg13_lv_pmos [list w 7.47 l 1 nf 1 {*}$long] {vdd gain_line} pgate] \
-  Td [list sg13_lv_pmos [list w 6.38 l 1 nf 1 {*}$long] {vdd driver_line} pgate] \
-  Pu [list sg13_lv_pmos [list w 0.5 l 20 nf 1 {*}$bare] {vdd start} vss] \
-  Ri [list {*}[lreplace $finger 1 1 [list {*}[lindex $finger 1] nf 2]] {input_source input_middle input_source} input_line] \
-  Rg [list {*}[lreplace $finger 1 1 [list {*}[lindex $finger 1] nf 2]] {vss gain_middle vss} gain_line] \
-  Rd [list {*}[lreplace $finger 1 1 [list {*}[lindex $finger 1] nf 2]] {vss driver_line vss} driver_line] \
-  Ci [list {*}[lreplace $finger 1 1 [list {*}[lindex $finger 1] nf 2]] {input_middle input_line input_middle} cascode_gate] \
-  Cg [list sg13_lv_nmos [list w 3 l 0.13 nf 2 {*}$nmos] {gain_middle gain_line gain_middle} cascode_gate] \
-  Xr [list {*}[lreplace $finger 1 1 [list {*}[lindex $finger 1] nf 2]] {vss vss vss} vss] \
+  W  [list sg13_lv_nmos "w 14 l 2.1 nf 4 $long" {rb_top pgate rb_top pgate rb_top} ngate] \
+  D  [list sg13_lv_nmos "w 14 l 2.1 nf 1 $long" {vss ngate} ngate] \
+  X  [list sg13_lv_nmos "w 14 l 2.1 nf 1 $long" {vss vss} vss] \
+  Ss [list sg13_lv_nmos "w 1 l 2.1 nf 1 $bare" {vss start} ngate] \
+  Si [list sg13_lv_nmos "w 1 l 0.5 nf 1 $bare" {vss pgate} start] \
+  R  [list sg13_lv_pmos "w 24 l 1 nf 2 $long" {vdd ngate vdd} pgate] \
+  P  [list sg13_lv_pmos "w 24 l 1 nf 2 $long" {vdd pgate vdd} pgate] \
+  I  [list sg13_lv_pmos "w 24 l 1 nf 2 $long" {vdd input_line vdd} pgate] \
+  G  [list sg13_lv_pmos "w 24 l 1 nf 2 $long" {vdd gain_line vdd} pgate] \
+  V  [list sg13_lv_pmos "w 24 l 1 nf 2 $long" {vdd driver_line vdd} pgate] \
+  Y  [list sg13_lv_pmos "w 24 l 1 nf 1 $long" {vdd vdd} vdd] \
+  Tg [list sg13_lv_pmos "w 7.47 l 1 nf 1 $long" {vdd gain_line} pgate] \
+  Td [list sg13_lv_pmos "w 6.38 l 1 nf 1 $long" {vdd driver_line} pgate] \
+  Pu [list sg13_lv_pmos "w 0.5 l 20 nf 1 $bare" {vdd start} vss] \
+  Ri [list sg13_lv_nmos "w 4 l 0.13 nf 2 $ring" {input_source input_middle input_source} input_line] \
+  Rg [list sg13_lv_nmos "w 4 l 0.13 nf 2 $ring" {vss gain_middle vss} gain_line] \
+  Rd [list sg13_lv_nmos "w 4 l 0.13 nf 2 $ring" {vss driver_line vss} driver_line] \
+  Ci [list sg13_lv_nmos "w 4 l 0.13 nf 2 $ring" {input_middle input_line input_middle} cascode_gate] \
+  Cg [list sg13_lv_nmos "w 3 l 0.13 nf 2 $ring" {gain_middle gain_line gain_middle} cascode_gate] \
+  Xr [list sg13_lv_nmos "w 4 l 0.13 nf 2 $ring" {vss vss vss} vss] \
 ]
 
 # ROWS OF UNITS
-# Units abut on their bounding boxes, so neighbouring guard rings and wells merge.
-# Every terminal is recorded as {net x y kind}, and its bus band is above the row.
+# Units abut on their bounding boxes, so the n-wells of neighbouring PMOS units merge.
+# Every terminal is recorded as {row net x y kind}, and its bus band is above the row.
 set terms {}
 set rows {}
-proc row {name x y ring pattern} {
+proc row {name x y rail pattern} {
   global units terms rows
   set top $y
   set n 0
@@ -95,13 +92,15 @@ proc row {name x y ring pattern} {
     if {$by2 > $top} { set top $by2 }
     set x $bx2
   }
-  if {$ring ne ""} {
+  # The rail stays 0.33 below the rings and reaches each through a 0.2 bridge,
+  # because a wide rail closer than 0.22 to a ring fails M1.e.
+  if {$rail ne ""} {
     rect metal1 $x0 [expr {$y - 0.9}] $x [expr {$y + 0.05}]
     rect metal2 $x0 [expr {$y - 0.9}] $x [expr {$y - 0.2}]
     rect via1 [expr {$x0 + 0.3}] [expr {$y - 0.8}] [expr {$x - 0.3}] [expr {$y - 0.3}]
     rect via2 [expr {$x0 + 0.3}] [expr {$y - 0.7}] [expr {$x - 0.3}] [expr {$y - 0.4}]
     foreach xb $bridges { rect metal1 [expr {$xb - 0.1}] $y [expr {$xb + 0.1}] [expr {$y + 0.5}] }
-    lappend terms [list $name $ring $x0 [expr {$y - 0.55}] rail]
+    lappend terms [list $name $rail $x0 [expr {$y - 0.55}] rail]
   }
   lappend rows [list $name $x0 $x $top]
   return $top
@@ -280,7 +279,7 @@ foreach line {input gain driver} {
 lappend rows [list res $x0 $top [expr {$y + 30}]]
 set y [band res [expr {$y + 30}]]
 
-foreach {name ring pattern} {
+foreach {name rail pattern} {
   cas vss {Xr Ci Cg Ci Cg Cg Ci Cg Ci Xr}
   rep vss {Xr Ri Rd Rg Ri Rd Ri Rg Rd Rd Rg Ri Rd Ri Rg Rd Ri Xr}
   core vss {Si X W D W W D W X Ss}
@@ -288,7 +287,7 @@ foreach {name ring pattern} {
   pa vdd {Y I V G I V I G R V I G V I V I Y}
 } {
   set y [expr {$y + 1.0}]
-  set top [row $name $x0 $y $ring $pattern]
+  set top [row $name $x0 $y $rail $pattern]
   set y [band $name $top]
 }
 
