@@ -1,24 +1,25 @@
 # Crossings
 
-Written by `make crossings` (`umbar/crossings.py`) on commit fba55ee.
+Written by `make crossings` (`umbar/crossings.py`) on commit b39cd3e.
 Every figure is from the schematic.
 Each crossing runs the `sp`, `noise`, `startup` and `op` benches once, with the ground model of the benches.
 The `op` bench gives each RF device's drain-source voltage over the model's saturation voltage (margin, mV).
+signoff sim exits with 1 where a row is missed, including a row that the specification sets at typical only (power).
 
-| Crossing | Conditions | Ran cleanly |
-|---|---|---|
-| slow_cold | ss, wcs passives, -40 C, 1.08 V (slow and cold, a corner of the lock) | yes |
-| fast_hot_low | ff, bcs passives, 85 C, 1.08 V (fast and hot at low supply) | yes |
-| fast_hot_high | ff, bcs passives, 85 C, 1.32 V (fast and hot at high supply) | no |
-| slow_bcs_cold | ss, bcs passives, -40 C, 1.08 V (passives against transistors) | yes |
-| slow_bcs_hot | ss, bcs passives, 85 C, 1.08 V (passives against transistors) | yes |
-| fast_wcs_hot_low | ff, wcs passives, 85 C, 1.08 V (passives against transistors) | yes |
-| fast_wcs_hot_high | ff, wcs passives, 85 C, 1.32 V (passives against transistors) | yes |
-| tt_ground_double | tt, 1.2 V, 27 C, with 0.2 nH on every ground pin | yes |
+| Crossing | Conditions | Every bench gave figures | signoff sim exit |
+|---|---|---|---|
+| slow_cold | ss, wcs passives, -40 C, 1.08 V (slow and cold, a corner of the lock) | yes | 0 |
+| fast_hot_low | ff, bcs passives, 85 C, 1.08 V (fast and hot at low supply) | yes | 0 |
+| fast_hot_high | ff, bcs passives, 85 C, 1.32 V (fast and hot at high supply) | yes | 1 |
+| slow_bcs_cold | ss, bcs passives, -40 C, 1.08 V (passives against transistors) | yes | 0 |
+| slow_bcs_hot | ss, bcs passives, 85 C, 1.08 V (passives against transistors) | yes | 0 |
+| fast_wcs_hot_low | ff, wcs passives, 85 C, 1.08 V (passives against transistors) | yes | 0 |
+| fast_wcs_hot_high | ff, wcs passives, 85 C, 1.32 V (passives against transistors) | yes | 0 |
+| tt_ground_double | tt, 1.2 V, 27 C, with 0.2 nH on every ground pin | yes | 0 |
 
 ## slow_cold
 
-`signoff sim benches/crossings.toml sp noise startup op --corner slow_cold --samples 0 --out build/crossings/slow_cold -j 6` exited with 0.
+`signoff sim benches/crossings.toml sp noise startup op --corner slow_cold --samples 0 --out build/crossings/slow_cold -j 8` exited with 0.
 
 | Bench | Figure | Value |
 |---|---|---|
@@ -66,7 +67,7 @@ Rows of the lock and of the project at this crossing, as signoff judged them:
 
 ## fast_hot_low
 
-`signoff sim benches/crossings.toml sp noise startup op --corner fast_hot_low --samples 0 --out build/crossings/fast_hot_low -j 6` exited with 0.
+`signoff sim benches/crossings.toml sp noise startup op --corner fast_hot_low --samples 0 --out build/crossings/fast_hot_low -j 8` exited with 0.
 
 | Bench | Figure | Value |
 |---|---|---|
@@ -114,7 +115,7 @@ Rows of the lock and of the project at this crossing, as signoff judged them:
 
 ## fast_hot_high
 
-`signoff sim benches/crossings.toml sp noise startup op --corner fast_hot_high --samples 0 --out build/crossings/fast_hot_high -j 6` exited with 1.
+`signoff sim benches/crossings.toml sp noise startup op --corner fast_hot_high --samples 0 --out build/crossings/fast_hot_high -j 8` exited with 1.
 
 | Bench | Figure | Value |
 |---|---|---|
@@ -162,7 +163,7 @@ Rows of the lock and of the project at this crossing, as signoff judged them:
 
 ## slow_bcs_cold
 
-`signoff sim benches/crossings.toml sp noise startup op --corner slow_bcs_cold --samples 0 --out build/crossings/slow_bcs_cold -j 6` exited with 0.
+`signoff sim benches/crossings.toml sp noise startup op --corner slow_bcs_cold --samples 0 --out build/crossings/slow_bcs_cold -j 8` exited with 0.
 
 | Bench | Figure | Value |
 |---|---|---|
@@ -210,7 +211,7 @@ Rows of the lock and of the project at this crossing, as signoff judged them:
 
 ## slow_bcs_hot
 
-`signoff sim benches/crossings.toml sp noise startup op --corner slow_bcs_hot --samples 0 --out build/crossings/slow_bcs_hot -j 6` exited with 0.
+`signoff sim benches/crossings.toml sp noise startup op --corner slow_bcs_hot --samples 0 --out build/crossings/slow_bcs_hot -j 8` exited with 0.
 
 | Bench | Figure | Value |
 |---|---|---|
@@ -258,7 +259,7 @@ Rows of the lock and of the project at this crossing, as signoff judged them:
 
 ## fast_wcs_hot_low
 
-`signoff sim benches/crossings.toml sp noise startup op --corner fast_wcs_hot_low --samples 0 --out build/crossings/fast_wcs_hot_low -j 6` exited with 0.
+`signoff sim benches/crossings.toml sp noise startup op --corner fast_wcs_hot_low --samples 0 --out build/crossings/fast_wcs_hot_low -j 8` exited with 0.
 
 | Bench | Figure | Value |
 |---|---|---|
@@ -306,7 +307,7 @@ Rows of the lock and of the project at this crossing, as signoff judged them:
 
 ## fast_wcs_hot_high
 
-`signoff sim benches/crossings.toml sp noise startup op --corner fast_wcs_hot_high --samples 0 --out build/crossings/fast_wcs_hot_high -j 6` exited with 0.
+`signoff sim benches/crossings.toml sp noise startup op --corner fast_wcs_hot_high --samples 0 --out build/crossings/fast_wcs_hot_high -j 8` exited with 0.
 
 | Bench | Figure | Value |
 |---|---|---|
@@ -354,7 +355,7 @@ Rows of the lock and of the project at this crossing, as signoff judged them:
 
 ## tt_ground_double
 
-`signoff sim benches/crossings.toml sp noise startup op --corner tt_ground_double --samples 0 --out build/crossings/tt_ground_double -j 6` exited with 0.
+`signoff sim benches/crossings.toml sp noise startup op --corner tt_ground_double --samples 0 --out build/crossings/tt_ground_double -j 8` exited with 0.
 
 | Bench | Figure | Value |
 |---|---|---|
