@@ -57,3 +57,11 @@ Figures are from a scratch operating-point deck built like the `sp` bench (its s
 - **PMOS pair.** The 24u/1u reference pair alone gave 1.3 % of current sigma, because a 1 % ratio error moves I_ref by 1.2 %. Units of 48u/2u fixed it but moved slow_hot by -3 %, so a second core averages the pair instead.
 - **Line time constants.** The stronger replicas shortened the bias line time constants about tenfold. A series rppd on each line (600, 820 and 770 ohm) restores them with the 2.4 pF decaps. The bleeders sit on the replica side, so the series rppd carries no DC.
 - **Loop started on leakage without its start-up at slow_hot.** The larger cores leak more at 85 C, and planted fault F1 was no longer caught there. Both clamps are stronger (98 kohm on the NMOS line, 325 kohm on the PMOS line), and R_b was retrimmed for the 4 % that they take.
+
+## Crossings
+
+Figures are from `make crossings` (`doc/crossings.md`), on the schematic.
+
+- **M2 out of saturation with fast devices and heat.** At ff, bcs passives and 85 C, M2's Vds is 30 to 44 mV under its saturation voltage at 1.08 V and 73 mV under it at 1.32 V, and the gain stage's load-side cascodes sit at the edge (-3 mV) at 1.32 V. The constant-gm bias raises the supply current to 23.8 to 26.8 mA there, so R1's drop with Lp1 grows past M2's threshold. Every row still holds at those crossings (S21 19.6 and 21.2 dB, step 12.0 and 11.8 dB), so it is recorded, not mended.
+- **Power at ff and 85 C.** The supply power is 35.4 mW at ff, bcs passives, 85 C and 1.32 V. The specification sets power at typical only (21.3 mW), so the `power` row, which `signoff sim` judges at every crossing it is given, is missed there without a limit being broken.
+- **Bond of 0.2 nH a pin.** At tt k in high gain is 1.01 and S11 -9.3 dB. Every row holds, with no margin left on k.
