@@ -18,30 +18,32 @@ The coils are lumped `L`, `K` and series `R` elements outside the drawn cells (`
 
 ## Results
 
-All figures come from the schematic (the four blocks as transistors, with estimated wire loads, and the coils as lumped elements). None comes from an extracted layout or from the model yet. They were printed by `signoff run signoff/umbar.toml`, called by `.ci/run` in a clean clone of commit 6e2f0f9. Later commits changed only comments and documents.
+All figures come from the schematic (the four blocks as transistors, with estimated wire loads, and the coils as lumped elements), with the board ground model on every ground pin. None comes from an extracted layout or from the model yet. They were printed by `signoff run signoff/umbar.toml`, called by `.ci/run` in a clean clone of commit 0ca9b65 with an empty HOME.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| S21, high gain, least over 6.0 to 7.5 GHz | at least 16 dB | 21.83 dB | 17.05 dB at slow_cold | met |
-| Noise figure, high gain, greatest over the band | at most 4.5 dB | 2.37 dB | 3.15 dB at slow_hot | met |
+| S21, high gain, least over 6.0 to 7.5 GHz | at least 16 dB | 20.79 dB | 16.66 dB at slow_cold | met |
+| S21, high gain, 20 mismatch samples at slow_cold | at least 16 dB | | 16.30 to 16.88 dB | met |
+| Noise figure, high gain, greatest over the band | at most 4.5 dB | 2.37 dB | 3.10 dB at slow_hot | met |
 | Noise figure at typical (stretch) | at most 3.5 dB | 2.37 dB | | met |
-| S11, high gain, greatest over the band | at most -6 dB | -11.68 dB | -10.32 dB at slow_cold | met |
-| S11, low gain, greatest over the band | at most -6 dB | -12.03 dB | -10.46 dB at slow_cold | met |
-| Rollett k, high gain, least over 0.5 to 20 GHz | above 1 | 3.88 | 3.01 at fast_cold | met |
-| abs(delta), high gain, greatest over 0.5 to 20 GHz | below 1 | 0.548 | 0.584 at fast_cold | met |
-| Rollett k, low gain | above 1 | 22.4 | 19.3 at fast_cold | met |
-| abs(delta), low gain | below 1 | 0.601 | 0.641 at fast_cold | met |
-| Gain step at 6.75 GHz | 10 to 14 dB | 10.67 dB | 10.38 dB at fast_cold | met |
-| Gain step, 20 mismatch samples at tt | 10 to 14 dB | 10.50 to 10.83 dB | | met |
+| S11, high gain, greatest over the band | at most -6 dB | -12.96 dB | -10.96 dB at slow_cold | met |
+| S11, low gain, greatest over the band | at most -6 dB | | -12.14 dB at slow_cold | met |
+| Rollett k, high gain, least over 0.5 to 20 GHz | above 1 | | 1.52 at fast_cold | met |
+| abs(delta), high gain, greatest over 0.5 to 20 GHz | below 1 | | 0.661 at fast_cold | met |
+| Rollett k, low gain | above 1 | | 5.74 at fast_cold | met |
+| abs(delta), low gain | below 1 | | 0.678 at fast_cold | met |
+| Gain step at 6.75 GHz | 10 to 14 dB | | 12.82 to 13.16 dB over the corners | met |
+| Gain step, 20 mismatch samples at tt | 10 to 14 dB | 12.70 to 13.05 dB | | met |
+| Gain step at ff, bcs passives, 85 C, 1.08 and 1.32 V | 10 to 14 dB | | 11.83 dB at 1.32 V | met |
 | Bias current error 5 us after a 10 us ramp | at most 10 % | under 1e-7 % | | met |
-| Supply power, high gain, tt | at most 28 mW | 17.44 mW | | met |
-| Tone gain at 6.75 GHz from power-up (transient), tt | at least 16 dB | 23.57 dB | | met |
-| Tone gain at 6.75 GHz from power-up, every corner | at least 16 dB | 23.57 dB | 18.87 dB at slow_cold | met |
-| Settling within 1 dB after a range toggle (stretch) | at most 20 ns | 16.0 ns | 20.9 ns at slow_cold | missed, printed only |
+| Supply power, high gain, tt | at most 28 mW | 21.27 mW | | met |
+| Tone gain at 6.75 GHz from power-up (transient), tt | at least 16 dB | 23.52 dB | | met |
+| Tone gain at 6.75 GHz from power-up, every corner | at least 16 dB | | 19.47 dB at slow_cold | met |
+| Settling within 1 dB after a range toggle (stretch) | at most 20 ns | | 19.57 ns at slow_cold | met |
 | Boost of the input stage | 1 to 2 | | | pending: no model yet |
 | Model against transistors, gain and noise figure | within 0.5 dB | | | pending: no model yet |
 
-Planted fault F1 (the start-up's injecting device cut) fails the row `startup`, as it must. The whole amplifier draws 14.5 mA at tt in the same run, of which the bias takes about 0.56 mA in a scratch block bench.
+Planted fault F1 (the start-up's injecting device cut) fails the row `startup`, as it must. The crossing runs are in `doc/crossings.md`.
 
 ## Pins
 
