@@ -22,17 +22,17 @@ All figures come from the schematic (the four blocks as transistors, with estima
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| S21, high gain, least over 6.0 to 7.5 GHz | at least 16 dB | 20.79 dB | 16.66 dB at slow_cold | met |
+| S21, high gain, least over 6.0 to 7.5 GHz | at least 16 dB | 20.83 dB | 16.66 dB at slow_cold | met |
 | S21, high gain, 20 mismatch samples at slow_cold | at least 16 dB | | 16.30 to 16.88 dB | met |
 | Noise figure, high gain, greatest over the band | at most 4.5 dB | 2.37 dB | 3.10 dB at slow_hot | met |
 | Noise figure at typical (stretch) | at most 3.5 dB | 2.37 dB | | met |
-| S11, high gain, greatest over the band | at most -6 dB | -12.96 dB | -10.96 dB at slow_cold | met |
-| S11, low gain, greatest over the band | at most -6 dB | | -12.14 dB at slow_cold | met |
-| Rollett k, high gain, least over 0.5 to 20 GHz | above 1 | | 1.52 at fast_cold | met |
-| abs(delta), high gain, greatest over 0.5 to 20 GHz | below 1 | | 0.661 at fast_cold | met |
-| Rollett k, low gain | above 1 | | 5.74 at fast_cold | met |
-| abs(delta), low gain | below 1 | | 0.678 at fast_cold | met |
-| Gain step at 6.75 GHz | 10 to 14 dB | | 12.82 to 13.16 dB over the corners | met |
+| S11, high gain, greatest over the band | at most -6 dB | -12.91 dB | -10.96 dB at slow_cold | met |
+| S11, low gain, greatest over the band | at most -6 dB | -15.50 dB | -12.14 dB at slow_cold | met |
+| Rollett k, high gain, least over 0.5 to 20 GHz | above 1 | 2.22 | 1.52 at fast_cold | met |
+| abs(delta), high gain, greatest over 0.5 to 20 GHz | below 1 | 0.643 | 0.661 at fast_cold | met |
+| Rollett k, low gain | above 1 | 7.69 | 5.74 at fast_cold | met |
+| abs(delta), low gain | below 1 | 0.651 | 0.678 at fast_cold | met |
+| Gain step at 6.75 GHz | 10 to 14 dB | 12.86 dB | 13.16 dB at slow_cold | met |
 | Gain step, 20 mismatch samples at tt | 10 to 14 dB | 12.70 to 13.05 dB | | met |
 | Gain step at ff, bcs passives, 85 C, 1.08 and 1.32 V | 10 to 14 dB | | 11.83 dB at 1.32 V | met |
 | Bias current error 5 us after a 10 us ramp | at most 10 % | under 1e-7 % | | met |
