@@ -7,6 +7,7 @@ CORNER ?= tt
 DRAWN := umbar_input umbar_gain umbar_driver umbar_bias
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python)
+CONFIGS := $(CONFIG) $(DRAWN:%=signoff/%.toml)
 
 .PHONY: all venv layout test signoff check typical table crossings clean
 
@@ -22,7 +23,7 @@ $(BIN)/python: requirements.txt
 venv: $(BIN)/python
 
 # BENCHES AT ONE CORNER
-typical: venv
+typical: venv layout
 	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --samples 0
 
 table:
@@ -39,17 +40,18 @@ build/gds/%.gds: layout/%.tcl layout/markers.py
 	$(KLAYOUT_PYTHON) layout/markers.py $@
 
 # CROSSINGS, NOT IN CI
-crossings: venv
+crossings: venv layout
 	$(BIN)/python -m umbar.crossings
 
 # WHAT CI RUNS
 test: venv
 	$(BIN)/python -m pytest -q
 
-signoff: venv
-	signoff run $(CONFIG)
+# Every configuration runs even after one fails, so that the log shows them all.
+signoff: venv layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check: test signoff
+check: test layout signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

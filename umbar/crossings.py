@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 CONFIG = "benches/crossings.toml"
-BENCHES = ("sp", "noise", "startup", "op")
+BENCHES = ("sp", "noise", "startup")
 OUTPUT = Path("doc/crossings.md")
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -35,18 +35,29 @@ def figures(path):
     return found
 
 
+def simulate(name, benches, folder, cores, schematic):
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", name, "--samples", "0", "--out", str(folder), "-j", str(cores)]
+    if schematic:
+        command.append("--schematic")
+    result = subprocess.run(command, capture_output=True, text=True)
+    (folder.parent / f"{folder.name}.log").write_text(result.stdout + result.stderr)
+    return command, result
+
+
 def run(name, cores):
     folder = Path("build/crossings") / name
-    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", name, "--samples", "0", "--out", str(folder), "-j", str(cores)]
-    result = subprocess.run(command, capture_output=True, text=True)
-    (Path("build/crossings") / f"{name}.log").write_text(result.stdout + result.stderr)
+    command, result = simulate(name, BENCHES, folder, cores, schematic=False)
+    # The extraction renumbers devices, so the saturation margins come from the schematic.
+    op_folder = Path("build/crossings") / f"{name}_op"
+    op_command, op_result = simulate(name, ("op",), op_folder, cores, schematic=True)
     section = [f"## {name}", ""]
-    section.append(f"`{' '.join(command)}` exited with {result.returncode}.")
+    section.append(f"`{' '.join(command)}` exited with {result.returncode}, and `{' '.join(op_command)}` with {op_result.returncode}.")
     section.append("")
     rows = ["| Bench | Figure | Value |", "|---|---|---|"]
     missing = []
-    for bench in BENCHES:
-        log = folder / "spec" / bench / name / ("run.log" if bench == "op" else "post.log")
+    logs = [(bench, folder / "spec" / bench / name / "post.log") for bench in BENCHES]
+    logs.append(("op", op_folder / "spec" / "op" / name / "run.log"))
+    for bench, log in logs:
         values = figures(log)
         if not values:
             missing.append(bench)
@@ -54,7 +65,9 @@ def run(name, cores):
     section += rows + [""]
     if missing:
         section.append(f"No figures from {', '.join(missing)}: the run failed there. Its last lines:")
-        section += ["", "```", *result.stdout.strip().splitlines()[-8:], *result.stderr.strip().splitlines()[-8:], "```", ""]
+        for failed in (result, op_result):
+            section += ["", "```", *failed.stdout.strip().splitlines()[-8:], *failed.stderr.strip().splitlines()[-8:], "```"]
+        section.append("")
     table = folder / "spec" / "table.md"
     if table.is_file():
         section += ["Rows of the lock and of the project at this crossing, as signoff judged them:", "",
@@ -72,9 +85,10 @@ def main(argv):
     lines = ["# Crossings", "",
              f"Written by `make crossings` (`umbar/crossings.py`) on commit {commit or 'unknown'}"
              + (" with uncommitted changes" if dirty else "") + ".",
-             "Every figure is from the schematic.",
-             "Each crossing runs the `sp`, `noise`, `startup` and `op` benches once, with the ground model of the benches.",
-             "The `op` bench gives each RF device's drain-source voltage over the model's saturation voltage (margin, mV).",
+             "Each crossing runs the `sp`, `noise` and `startup` benches once on the netlists that `signoff/umbar.toml` lists,",
+             "which are the extraction of every drawn leaf, with the ground model of the benches.",
+             "The `op` bench runs on the schematic, because the extraction renumbers the devices that it probes.",
+             "It gives each RF device's drain-source voltage over the model's saturation voltage (margin, mV).",
              "signoff sim exits with 1 where a row is missed, including a row that the specification sets at typical only (power).",
              "", "| Crossing | Conditions | Every bench gave figures | signoff sim exit |", "|---|---|---|---|"]
     sections, failures = [], 0
