@@ -65,3 +65,19 @@ Figures are from `make crossings` (`doc/crossings.md`), on the schematic.
 - **M2 out of saturation with fast devices and heat.** At ff, bcs passives and 85 C, M2's Vds is 30 to 44 mV under its saturation voltage at 1.08 V and 73 mV under it at 1.32 V, and the gain stage's load-side cascodes sit at the edge (-3 mV) at 1.32 V. The constant-gm bias raises the supply current to 23.8 to 26.8 mA there, so R1's drop with Lp1 grows past M2's threshold. Every row still holds at those crossings (S21 19.6 and 21.2 dB, step 12.0 and 11.8 dB), so it is recorded, not mended.
 - **Power at ff and 85 C.** The supply power is 35.4 mW at ff, bcs passives, 85 C and 1.32 V. The specification sets power at typical only (21.3 mW), so the `power` row, which `signoff sim` judges at every crossing it is given, is missed there without a limit being broken.
 - **Bond of 0.2 nH a pin.** At tt k in high gain is 1.01 and S11 -9.3 dB. Every row holds, with no margin left on k.
+
+## Layout
+
+Each entry was met while drawing a leaf with its Magic script and checking it with its own configuration (`signoff run signoff/umbar_LEAF.toml`).
+
+- **Resistor guard rings.** With the generator's guard ring, the EXTBlock layer copied from pSD covered the ring's contacts and DRC failed Rppd.c. Every resistor is drawn with `guard 0 bar 0`, and `layout/markers.py` adds EXTBlock (and nSD on rhigh) after `gds write`.
+- **Enclosure of stacked vias.** Via3 and Via4 painted in the same box as their metal lacked the 0.045 um enclosure (V4.c1, M4.c1), because Magic's contact area gives its metal only 5 nm. Metal4 is drawn wider than the vias first.
+- **Wide Metal5 spacing.** A wide Metal5 sheet 0.5 um from the `vdd` stripe failed M5.f (0.6 um between wide Metal5 shapes). The sheet leaves 0.75 um.
+- **Metal2 near the gate bars.** At 100 % via coverage the generator's metal2 strips of the 24u/1u, 14u/2.1u and trim devices end 0.10 to 0.15 um from the gate bars (M2.b). They are drawn with `viasrc 90 viadrn 90`. The start-up devices (0.5u/20u, 1u/0.5u, 1u/2.1u) take no generator vias at all and get via pads from the script. `botc 0` gave pSD.i and pSD.j errors instead.
+- **Wide metal1 beside a guard ring.** Plates and rails over or next to a guard ring made it wide where it runs 0.185 um from the gate ring (M1.e, 0.22 um for wide metal1). Rings are tied through narrow stubs, and plates stay 0.9 um away.
+- **MIM and via spacing.** A via4 on the coupling MIM's bottom plate sat 0.25 um from the MIM (MIM.i). The gate via stack moved 1.9 um outside it. TopMetal1 over a TopVia1 needs more than 0.3 um of overlap (TV1.d).
+- **Small pads.** Isolated 0.2 um metal2 pads on the inverter gates and the one-finger dummies were under the minimum area (M2.d). They are widened sideways, and the dummies have two fingers.
+- **Half-grid coordinates.** Taking the centre of a label box put vias on a half-grid. The scripts start from the box's lower-left corner, and Tcl divisions are written with a real divisor.
+- **LVS short in the resistor row.** The stub from a vertical resistor's bottom terminal ran over the via stack of its top terminal. Bottom ends step sideways on metal2 first.
+- **Capacitance on the cascode node.** With full-length metal2 source and drain strips side by side, the gain stage's `cascode` node carried 136 fF. `viadrn +45 viasrc -45` puts source and drain metal2 on opposite halves of each finger, which brought it to 90 fF.
+- **Gain lost to extraction.** With every leaf extracted, S21 at slow_cold and 7.5 GHz fell from 16.7 to 12.4 dB and S11 from -11.0 to -6.2 dB. The extraction writes every RF finger as its own device with more gate capacitance, and the drawn wiring adds 90 to 100 fF to `gate`, `cascode` and `dump` in the gain stage, against 10 to 20 fF of estimated wire load. A scan of the coils alone recovered 0.5 dB.
