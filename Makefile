@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 CONFIG := signoff/umbar.toml
 BENCHES := sp noise startup tone
 CORNER ?= tt
-DRAWN := umbar_input umbar_gain umbar_driver umbar_bias
+DRAWN := umbar_input umbar_gain umbar_driver umbar_bias umbar_core
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python)
 
@@ -37,6 +37,8 @@ build/gds/%.gds: layout/%.tcl layout/markers.py
 	$(MAGIC) $< < /dev/null > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
 	@test -s $@ || { tail -20 build/gds/$*.log; echo "$< wrote no $@"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/markers.py $@
+
+build/gds/umbar_core.gds: $(patsubst %,build/gds/%.gds,umbar_input umbar_gain umbar_driver umbar_bias)
 
 # CROSSINGS, NOT IN CI
 crossings: venv

@@ -15,7 +15,10 @@ def main(path):
     for cell in layout.each_cell():
         kind = cell.name.split("_")[0]
         for marker in targets.get(kind, []):
-            cell.shapes(layout.layer(*marker)).insert(cell.shapes(psd))
+            shapes = cell.shapes(layout.layer(*marker))
+            # A parent GDS holds its leaves' cells already marked
+            if shapes.is_empty():
+                shapes.insert(cell.shapes(psd))
     layout.write(path)
 
 

@@ -1,0 +1,189 @@
+gds readonly true
+gds rescale false
+foreach leaf {umbar_input umbar_gain umbar_driver umbar_bias} { gds read build/gds/$leaf.gds }
+load umbar_core -force
+box 0 0 0 0
+
+proc snap {v} { return [expr {round($v * 200) / 200.0}] }
+proc rect {layer x1 y1 x2 y2} {
+  box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+  paint $layer
+}
+proc pin {name layer x1 y1 x2 y2} { rect $layer $x1 $y1 $x2 $y2; label $name c $layer; port make }
+proc tag {name layer x1 y1 x2 y2} { rect $layer $x1 $y1 $x2 $y2; label $name c $layer }
+proc middle {a b} { return [expr {($a + $b) / 2.0}] }
+proc level {layer} { return [string index $layer end] }
+
+# Metal from level low to level high with every via between
+proc stack {x1 y1 x2 y2 low high} {
+  for {set i $low} {$i <= $high} {incr i} { rect metal$i $x1 $y1 $x2 $y2 }
+  for {set i $low} {$i < $high} {incr i} {
+    set inset [expr {$i < 5 ? 0.3 : 0.4}]
+    rect via$i [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+  }
+}
+
+proc place {cell name x y} {
+  box 0 0 0 0
+  getcell $cell
+  identify $name
+  select cell $name
+  move to [snap $x]um [snap $y]um
+  select clear
+}
+proc bounds {name} {
+  select cell $name
+  set b [box values]
+  select clear
+  return $b
+}
+proc shift {name dx dy} {
+  lassign [bounds $name] x1 y1
+  select cell $name
+  move to [snap [expr {$x1 + $dx}]]um [snap [expr {$y1 + $dy}]]um
+  select clear
+}
+
+# Layer and rectangle of a leaf's port
+proc locate {name} {
+  findlabel $name
+  set b [box values]
+  return [linsert $b 0 [goto $name]]
+}
+
+# FLOORPLAN
+# The stages sit in signal order with their RF pins at equal heights, so each
+# RF net between them crosses only the gap.
+set gap 4.0
+place umbar_input input 0 0
+lassign [bounds input] - - input_right
+place umbar_gain gain [expr {$input_right + $gap}] 0
+lassign [locate input/load] - - y1 - y2
+lassign [locate gain/in] - - in1 - in2
+shift input 0 [expr {[middle $in1 $in2] - [middle $y1 $y2]}]
+
+lassign [bounds gain] - - gain_right
+place umbar_driver driver [expr {$gain_right + $gap}] 0
+lassign [locate gain/out] - - y1 - y2
+lassign [locate driver/in] - - in1 - in2
+shift driver 0 [expr {[middle $y1 $y2] - [middle $in1 $in2]}]
+
+set floor 1e9
+set top -1e9
+foreach stage {input gain driver} {
+  lassign [bounds $stage] x1 y1 x2 y2
+  set floor [expr {min($floor, $y1)}]
+  set top [expr {max($top, $y2)}]
+}
+lassign [bounds input] left
+lassign [bounds driver] - - right
+
+# Bias block under the gain stage, its gain line straight below the stage's port
+place umbar_bias bias 0 0
+lassign [locate bias/bias_gain] - x1 - x2 y2
+lassign [locate gain/bias] - g1 - g2
+shift bias [expr {[middle $g1 $g2] - [middle $x1 $x2]}] [expr {$floor - 30 - $y2}]
+
+# RF NETS BETWEEN STAGES
+proc bridge {from to} {
+  lassign [locate $from] low x1 y1 x2 y2
+  lassign [locate $to] high u1 v1 u2 v2
+  set y1 [expr {max($y1, $v1)}]
+  set y2 [expr {min($y2, $v2)}]
+  rect $low $x1 $y1 [expr {$u1 - 0.5}] $y2
+  stack [expr {$x2 + 0.5}] $y1 [expr {$u1 - 0.5}] $y2 [level $low] [level $high]
+  rect $high [expr {$x2 + 0.5}] $y1 $u2 $y2
+  return [list $low $x1 $y1 [expr {$u1 - 0.5}] $y2]
+}
+set load [bridge input/load gain/in]
+set gain_out [bridge gain/out driver/in]
+
+# BIAS LINES
+# TopMetal1 from the bias block's top edge along one track of the channel,
+# then up to a stack just under each stage.
+set track [expr {$floor - 20}]
+proc feed {line port} {
+  global track
+  lassign [locate bias/$line] - p1 p2 p3
+  lassign [locate $port] layer x1 y1 x2 y2
+  set xp [middle $p1 $p3]
+  set xs [middle $x1 $x2]
+  rect metal6 [expr {$xp - 1}] $p2 [expr {$xp + 1}] [expr {$track + 2}]
+  rect metal6 [expr {min($xp, $xs) - 1}] $track [expr {max($xp, $xs) + 1}] [expr {$track + 2}]
+  rect metal6 [expr {$xs - 1}] $track [expr {$xs + 1}] [expr {$y1 - 2.5}]
+  rect $layer $x1 [expr {$y1 - 6.5}] $x2 $y2
+  stack [expr {$xs - 1}] [expr {$y1 - 6.5}] [expr {$xs + 1}] [expr {$y1 - 2.5}] [level $layer] 6
+  tag $line metal6 [expr {$xs - 1}] $track [expr {$xs + 1}] [expr {$track + 2}]
+}
+feed bias_input input/bias
+feed bias_gain gain/bias
+feed bias_driver driver/bias
+
+# SUPPLY TIES
+# Each supply pin gets a stub out of its leaf and a stack to TopMetal2 that
+# starts 2.5 um past the edge, clear of the leaf's own top metals.
+proc tie {port side {from 0} {to 0}} {
+  lassign [locate $port] layer x1 y1 x2 y2
+  switch $side {
+    up    { rect $layer $from $y1 $to [expr {$y2 + 6.5}]; set s [list $from [expr {$y2 + 2.5}] $to [expr {$y2 + 6.5}]] }
+    down  { rect $layer $from [expr {$y1 - 6.5}] $to $y2; set s [list $from [expr {$y1 - 6.5}] $to [expr {$y1 - 2.5}]] }
+    left  { rect $layer [expr {$x1 - 12.5}] $y1 [expr {$x1 + 1}] $y2; set s [list [expr {$x1 - 12.5}] $y1 [expr {$x1 - 2.5}] $y2] }
+    right { rect $layer [expr {$x2 - 1}] $y1 [expr {$x2 + 12.5}] $y2; set s [list [expr {$x2 + 2.5}] $y1 [expr {$x2 + 12.5}] $y2] }
+  }
+  stack {*}$s [level $layer] 7
+  return $s
+}
+proc start {port offset} { lassign [locate $port] - x1; return [expr {$x1 + $offset}] }
+proc end {port offset} { lassign [locate $port] - - - x2; return [expr {$x2 - $offset}] }
+
+# VSS
+# One TopMetal2 band under the stages joins the substrate ground of all four leaves.
+set vss_low [expr {$floor - 14}]
+set vss_high [expr {$floor - 2.5}]
+lassign [tie input/vss down [start input/vss 2] [start input/vss 12]] x1 y1 x2
+rect metal7 $x1 $vss_low $x2 $y1
+set vss_left $x1
+tie gain/vss down [start gain/vss 2] [start gain/vss 32]
+tie gain/vss down [end gain/vss 32] [end gain/vss 2]
+lassign [tie driver/vss down [end driver/vss 12] [end driver/vss 2]] x1 y1 x2
+rect metal7 $x1 $vss_low $x2 $y1
+set vss_right $x2
+lassign [tie bias/vss left] x1 y1 x2
+rect metal7 $x1 $y1 $x2 $vss_high
+
+# VDD
+# A TopMetal2 band over the stages, and a spine down the right side to the
+# bias block's top rail.
+set vdd_low [expr {$top + 2.5}]
+set vdd_high [expr {$top + 12.5}]
+set spine_left [expr {$right + 4}]
+set spine_right [expr {$right + 14}]
+foreach port {input/vdd gain/vdd driver/vdd} {
+  lassign [tie $port up [start $port 2] [start $port 12]] x1 y1 x2
+  rect metal7 $x1 $y1 $x2 $vdd_high
+}
+lassign [tie bias/vdd right] x1 y1 x2 y2
+rect metal7 $x1 $y1 $spine_right [expr {$y2 + 5}]
+rect metal7 $spine_left $y1 $spine_right $vdd_high
+
+# PORTS
+foreach {name port} {gate input/gate source input/source drain input/drain} {
+  pin $name {*}[locate $port]
+}
+pin load {*}$load
+foreach {name port} {peak_input input/peak peak_gain gain/peak rf_out driver/out range gain/range} {
+  pin $name {*}[locate $port]
+}
+pin vdd metal7 [expr {$left + 2}] $vdd_low $spine_right $vdd_high
+pin vss metal7 $vss_left $vss_low $vss_right $vss_high
+pin vss_gain {*}[locate gain/vss_gain]
+pin vss_driver {*}[locate driver/vss_driver]
+tag gain_out {*}$gain_out
+
+select top cell
+drc check
+drc catchup
+puts "DRC count: [drc list count total]"
+puts [drc listall why]
+gds write build/gds/umbar_core.gds
+quit -noprompt
