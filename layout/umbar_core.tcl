@@ -78,11 +78,10 @@ foreach stage {input gain driver} {
 lassign [bounds input] left
 lassign [bounds driver] - - right
 
-# Bias block under the gain stage, its gain line straight below the stage's port
+# Bias block under the input stage, by the vdd spine on the left
 place umbar_bias bias 0 0
-lassign [locate bias/bias_gain] - x1 - x2 y2
-lassign [locate gain/bias] - g1 - g2
-shift bias [expr {[middle $g1 $g2] - [middle $x1 $x2]}] [expr {$floor - 30 - $y2}]
+lassign [locate bias/bias_input] - - - - y2
+shift bias $left [expr {$floor - 30 - $y2}]
 
 # RF NETS BETWEEN STAGES
 proc bridge {from to} {
@@ -99,11 +98,9 @@ set load [bridge input/load gain/in]
 set gain_out [bridge gain/out driver/in]
 
 # BIAS LINES
-# TopMetal1 from the bias block's top edge along one track of the channel,
-# then up to a stack just under each stage.
-set track [expr {$floor - 20}]
-proc feed {line port} {
-  global track
+# TopMetal1 from the bias block's top edge along a track of its own in the
+# channel, then up to a stack just under each stage.
+proc feed {line port track} {
   lassign [locate bias/$line] - p1 p2 p3
   lassign [locate $port] layer x1 y1 x2 y2
   set xp [middle $p1 $p3]
@@ -115,9 +112,9 @@ proc feed {line port} {
   stack [expr {$xs - 1}] [expr {$y1 - 6.5}] [expr {$xs + 1}] [expr {$y1 - 2.5}] [level $layer] 6
   tag $line metal6 [expr {$xs - 1}] $track [expr {$xs + 1}] [expr {$track + 2}]
 }
-feed bias_input input/bias
-feed bias_gain gain/bias
-feed bias_driver driver/bias
+feed bias_input input/bias [expr {$floor - 20}]
+feed bias_gain gain/bias [expr {$floor - 24}]
+feed bias_driver driver/bias [expr {$floor - 28}]
 
 # SUPPLY TIES
 # Each supply pin gets a stub out of its leaf and a stack to TopMetal2 that
@@ -148,23 +145,32 @@ tie gain/vss down [end gain/vss 32] [end gain/vss 2]
 lassign [tie driver/vss down [end driver/vss 12] [end driver/vss 2]] x1 y1 x2
 rect metal7 $x1 $vss_low $x2 $y1
 set vss_right $x2
-lassign [tie bias/vss left] x1 y1 x2
+lassign [tie bias/vss right] x1 y1 x2
 rect metal7 $x1 $y1 $x2 $vss_high
 
 # VDD
-# A TopMetal2 band over the stages, and a spine down the right side to the
-# bias block's top rail.
+# A spine down the left side from the input stage's top to the bias block's
+# rail, and a band over the stages from the input stage's right end. Vdd over
+# the substrate is capacitance to vss that bypasses the input stage's damped
+# decap, and 100 fF of it cost 0.14 dB of S11 at slow_cold, so the vdd runs
+# are short and 3 um wide.
+set rail 3.0
 set vdd_low [expr {$top + 2.5}]
-set vdd_high [expr {$top + 12.5}]
-set spine_left [expr {$right + 4}]
-set spine_right [expr {$right + 14}]
-foreach port {input/vdd gain/vdd driver/vdd} {
-  lassign [tie $port up [start $port 2] [start $port 12]] x1 y1 x2
+set vdd_high [expr {$vdd_low + $rail}]
+set spine_left [expr {$left - 10}]
+set spine_right [expr {$spine_left + $rail}]
+lassign [tie bias/vdd left] - y1
+lassign [tie input/vdd up [start input/vdd 2] [start input/vdd [expr {2 + $rail}]]] - - x2 y2
+rect metal7 $spine_left $y1 $spine_right $y2
+rect metal7 $spine_left [expr {$y2 - $rail}] $x2 $y2
+
+set band_left [end input/vdd [expr {2 + $rail}]]
+set band_right [expr {[start driver/vdd 2] + $rail}]
+foreach {port x1} [list input/vdd $band_left gain/vdd [start gain/vdd 2] driver/vdd [start driver/vdd 2]] {
+  lassign [tie $port up $x1 [expr {$x1 + $rail}]] x1 y1 x2
   rect metal7 $x1 $y1 $x2 $vdd_high
 }
-lassign [tie bias/vdd right] x1 y1 x2 y2
-rect metal7 $x1 $y1 $spine_right [expr {$y2 + 5}]
-rect metal7 $spine_left $y1 $spine_right $vdd_high
+rect metal7 $band_left $vdd_low $band_right $vdd_high
 
 # PORTS
 foreach {name port} {gate input/gate source input/source drain input/drain} {
@@ -174,7 +180,7 @@ pin load {*}$load
 foreach {name port} {peak_input input/peak peak_gain gain/peak rf_out driver/out range gain/range} {
   pin $name {*}[locate $port]
 }
-pin vdd metal7 [expr {$left + 2}] $vdd_low $spine_right $vdd_high
+pin vdd metal7 $band_left $vdd_low $band_right $vdd_high
 pin vss metal7 $vss_left $vss_low $vss_right $vss_high
 pin vss_gain {*}[locate gain/vss_gain]
 pin vss_driver {*}[locate driver/vss_driver]
