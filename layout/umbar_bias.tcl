@@ -44,7 +44,7 @@ set units [dict create \
   V  [list sg13_lv_pmos "w 24 l 1 nf 2 $long" {vdd driver_line vdd} pgate] \
   Y  [list sg13_lv_pmos "w 24 l 1 nf 1 $long" {vdd vdd} vdd] \
   Tg [list sg13_lv_pmos "w 7.47 l 1 nf 1 $long" {vdd gain_line} pgate] \
-  Td [list sg13_lv_pmos "w 6.38 l 1 nf 1 $long" {vdd driver_line} pgate] \
+  Td [list sg13_lv_pmos "w 24.5 l 1 nf 1 $long" {vdd driver_line} pgate] \
   Pu [list sg13_lv_pmos "w 0.5 l 20 nf 1 $bare" {vdd start} vss] \
   Ri [list sg13_lv_nmos "w 4 l 0.13 nf 2 $ring" {input_source input_middle input_source} input_line] \
   Rg [list sg13_lv_nmos "w 4 l 0.13 nf 2 $ring" {vss gain_middle vss} gain_line] \
@@ -281,10 +281,10 @@ set y [band res [expr {$y + 30}]]
 
 foreach {name rail pattern} {
   cas vss {Xr Ci Cg Ci Cg Cg Ci Cg Ci Xr}
-  rep vss {Xr Ri Rd Rg Ri Rd Ri Rg Rd Rd Rg Ri Rd Ri Rg Rd Ri Xr}
+  rep vss {Xr Ri Rd Rg Ri Rd Ri Xr Rg Xr Xr Ri Rd Ri Rg Rd Ri Xr}
   core vss {Si X W D W W D W X Ss}
-  pb vdd {Tg Y V I G V I G V P I G V I G I V Y Td Pu}
-  pa vdd {Y I V G I V I G R V I G V I V I Y}
+  pb vdd {Tg Y V I G V I G V V P G I G V I G I V Y Td Pu}
+  pa vdd {Y I V G I V I G V R V G I G V I V I V Y}
 } {
   set y [expr {$y + 1.0}]
   set top [row $name $x0 $y $rail $pattern]

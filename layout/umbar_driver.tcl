@@ -79,16 +79,15 @@ pin vss_driver metal5 0 5 $width 9
 pin vdd metal5 0 [expr {$height-4}] $width $height
 
 # INPUT COUPLING
-foreach {name x y} {xcouple_1 1 12 xcouple_2 25 12 xcouple_3 1 36 xcouple_4 25 36} { mim $name 22 $x $y }
-rect metal5 1 12 48.2 59.2
-rect metal6 0 18 3 54
+foreach {name x y} {xcouple_1 1 12 xcouple_2 25 12} { mim $name 22 $x $y }
+rect metal5 1 12 48.2 35.2
+rect metal6 0 18 3 38
 rect metal6 0 22.6 36.6 24.6
-rect metal6 0 46.6 36.6 48.6
 pin in metal6 0 34 2 38
 
 # OUTPUT DEVICE
 set cy 17.0
-lassign [row xm6 8 4 62 $cy 1 1] m6_left m6_right
+lassign [row xm6 6 4 62 $cy 1 1] m6_left m6_right
 rect metal4 [expr {$m6_left-0.15}] [expr {$cy-1.75}] [expr {$m6_right+0.15}] [expr {$cy-0.2}]
 rect via3 $m6_left [expr {$cy-1.6}] $m6_right [expr {$cy-0.35}]
 rect via4 $m6_left [expr {$cy-1.6}] $m6_right [expr {$cy-0.35}]
@@ -98,7 +97,7 @@ rect metal2 [expr {$m6_left-1.3}] [expr {$cy+2.12}] $m6_left [expr {$cy+2.32}]
 rect metal2 54.8 [expr {$cy-0.6}] [expr {$m6_left-0.7}] [expr {$cy+0.6}]
 stack 55.0 [expr {$cy-0.5}] 56.5 [expr {$cy+0.5}] 2 5
 rect metal5 48 [expr {$cy-0.56}] 56.56 [expr {$cy+0.56}]
-foreach x {75 85} {
+foreach x {67 75} {
   rect metal1 [expr {$x-0.75}] 12.5 [expr {$x+0.75}] [expr {$cy-2.51}]
   stack [expr {$x-0.6}] 12.6 [expr {$x+0.6}] 13.8 1 4
   rect metal4 [expr {$x-0.66}] 1.0 [expr {$x+0.66}] 13.86
@@ -135,14 +134,14 @@ rect metal6 88 34.55 98.95 36.65
 # LOAD RESISTOR AND ITS SUPPLY
 foreach {name x} {xrd_cap1 1 xrd_cap2 32.5 xrd_cap3 64 xrd_cap4 95.5} { mim $name 30 $x 67.5 }
 rect metal6 16.6 82.1 133 84.1
-res rppd xrd 10 3.58 130 69
+res rppd xrd 15 3.58 130 69
 rect metal2 130.07 73.2 132 75.5
 stack 130.3 74 131.8 75.3 2 6
 rect metal2 137 66.6 139.93 69.2
 stack 137.2 66.8 139.7 68.2 2 6
 rect metal6 136.75 62 140.15 68.65
 rect metal6 129.85 73.55 132.25 84.1
-res rppd xrd_feed 10 2.16 130 78
+res rppd xrd_feed 15 2.16 130 78
 rect metal2 130.07 76.5 132 78.2
 stack 130.3 76.7 131.8 77.9 2 6
 rect metal2 137 80.8 139.93 83

@@ -54,11 +54,11 @@ hjoin 2 2
 hjoin 3 2
 
 # COUPLING MIM
-foreach {i x y} {1 0.5 114.0 2 25.4 114.0 3 0.5 138.9 4 25.4 138.9} {
+foreach {i x y} {1 0.5 114.0 2 25.4 114.0} {
   place Xcouple_$i $x $y cap_cmim Xcouple_$i w 22.5 l 22.5
 }
-rect metal5 0.5 114.0 50.0 162.6
-rect metal6 1.2 114.7 48.4 161.9
+rect metal5 0.5 114.0 50.0 137.7
+rect metal6 1.2 114.7 48.4 137.0
 rect metal6 0 135.5 3 140.5
 
 # TRANSCONDUCTOR
@@ -68,7 +68,7 @@ rect metal6 0 135.5 3 140.5
 set m3_y 117.0
 set cascode_y 125.0
 set m3_centers {}
-for {set i 0} {$i < 8} {incr i} {
+for {set i 1} {$i < 7} {incr i} {
   set x [expr {64.0 + 4.5*$i}]
   place Xm3_$i $x [expr {$m3_y-3.05}] sg13_lv_nmos Xm3_$i w 4 l 0.13 nf 4 guard 1 topc 1 botc 1 conn_gates 1 gate_ring 1 viadrn +45 viasrc -45
   set c [expr {$x + 2.25}]
@@ -285,7 +285,7 @@ place Xdampr 140.0 158.5 rppd Xdampr w 20 l 2 bar 0 guard 0
 rect metal2 141.0 161.0 159.0 $top
 
 # LOAD
-place Xload 145.0 130.0 rppd Xload w 10 l 2.27 bar 0 guard 0
+place Xload 145.0 130.0 rppd Xload w 12.5 l 2.27 bar 0 guard 0
 stack 148.0 125.2 152.0 126.05 {metal2 metal3}
 stack 148.2 125.4 151.8 125.7 {via2 via3}
 rect metal2 148.0 125.2 152.0 130.3

@@ -55,7 +55,7 @@ Xinject pgate start vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 
 * MIRRORS
 * One 24u/1u unit for every 62.5 uA, long for output resistance and wide enough to
-* leave the mirror in saturation at 1.08 V. The narrow trim units set the gain and
+* leave the mirror in saturation at 1.08 V. The trim units set the gain and
 * driver copies at typical, because a 4u replica finger without trimmed width
 * copies a few percent high.
 Xmirror_input1 input_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1 ; 22 units, 1.375 mA
@@ -80,7 +80,7 @@ Xmirror_input19 input_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
 Xmirror_input20 input_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
 Xmirror_input21 input_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
 Xmirror_input22 input_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_gain1 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1 ; 14 units and a trim
+Xmirror_gain1 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1 ; 18 units and a trim
 Xmirror_gain2 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
 Xmirror_gain3 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
 Xmirror_gain4 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
@@ -94,8 +94,12 @@ Xmirror_gain11 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
 Xmirror_gain12 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
 Xmirror_gain13 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
 Xmirror_gain14 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_gain_trim gain_line pgate vdd vdd sg13_lv_pmos w=7.47u l=1u ng=1 ; trimmed for M3 at 4 mA
-Xmirror_driver1 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1 ; 20 units and a trim
+Xmirror_gain15 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
+Xmirror_gain16 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
+Xmirror_gain17 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
+Xmirror_gain18 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
+Xmirror_gain_trim gain_line pgate vdd vdd sg13_lv_pmos w=7.47u l=1u ng=1 ; trimmed for M3 at 5.1 mA
+Xmirror_driver1 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1 ; 26 units and a trim
 Xmirror_driver2 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
 Xmirror_driver3 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
 Xmirror_driver4 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
@@ -115,7 +119,13 @@ Xmirror_driver17 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
 Xmirror_driver18 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
 Xmirror_driver19 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
 Xmirror_driver20 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_driver_trim driver_line pgate vdd vdd sg13_lv_pmos w=6.38u l=1u ng=1 ; trimmed for M6 at 4 mA
+Xmirror_driver21 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
+Xmirror_driver22 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
+Xmirror_driver23 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
+Xmirror_driver24 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
+Xmirror_driver25 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
+Xmirror_driver26 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
+Xmirror_driver_trim driver_line pgate vdd vdd sg13_lv_pmos w=24.5u l=1u ng=1 ; trimmed for M6 at 6 mA
 
 * CASCODE GATE LOW-PASS
 Xcascode_res vdd cascode_gate vss rppd w=0.5u l=10u b=0 ; 5.3 kohm
@@ -161,13 +171,11 @@ Xgain_replica3 gain_middle gain_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 Xgain_replica4 gain_middle gain_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 Xgain_replica5 gain_middle gain_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 Xgain_replica6 gain_middle gain_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xgain_replica7 gain_middle gain_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xgain_replica8 gain_middle gain_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
 * DRIVER REPLICA
 * A plain diode at about 0.62 V against 0.8 V on M6, so the copy ratio moves
 * by about 5 % over the corners.
-Xdriver_replica1 driver_line driver_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; M6's finger, 3/8 of M6
+Xdriver_replica1 driver_line driver_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; M6's finger, 1/3 of M6
 Xdriver_replica2 driver_line driver_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 Xdriver_replica3 driver_line driver_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 Xdriver_replica4 driver_line driver_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
@@ -175,10 +183,6 @@ Xdriver_replica5 driver_line driver_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 Xdriver_replica6 driver_line driver_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 Xdriver_replica7 driver_line driver_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 Xdriver_replica8 driver_line driver_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xdriver_replica9 driver_line driver_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xdriver_replica10 driver_line driver_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xdriver_replica11 driver_line driver_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xdriver_replica12 driver_line driver_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
 * LINE FILTERS
 * The replicas are about eight times stronger than the former 1/32 copies, so each

@@ -10,8 +10,8 @@ Rpeak coil feed {2*3.14159265*6.75e9*inductance/10}
 * the gate coil, 10 for the others.
 
 * GATE COIL
-Lgate pad gate_coil 2.0n
-Rgate gate_coil gate 5.655
+Lgate pad gate_coil 1.7n
+Rgate gate_coil gate 4.807
 
 * DEGENERATION AND SECONDARY
 * The secondary is written from its dotted end at vss. Reversing it turns the

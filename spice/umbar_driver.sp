@@ -2,30 +2,29 @@
 
 * INPUT COUPLING AND GATE FEED
 * The coupling time constant must stay under 4 ns, because out of the gain stage
-* moves by 0.2 V with range. It is 3.7 ns at res and cap wcs, R_L included.
+* moves by 0.2 V with range. It is about 1.9 ns at res and cap wcs, R_L included.
 * The feed is split around its own MIM on vss_driver. Fed straight from
 * bias_driver, the gate's signal current returned through the bias line decap
 * on vss.
-* 2.9 pF, the 44u square's area in four units of 22u
+* 1.45 pF in two units of 22u. At 2.9 pF the bottom plate put 56 fF on the gate,
+* which cost 0.8 dB at slow_cold on the extraction.
 Xcouple_1 in gate cap_cmim w=22u l=22u
 Xcouple_2 in gate cap_cmim w=22u l=22u
-Xcouple_3 in gate cap_cmim w=22u l=22u
-Xcouple_4 in gate cap_cmim w=22u l=22u
 Xfeed bias feed vss rppd w=1u l=0.72u b=0         ; 200 ohm, so that feed settles within 0.3 ns after a range toggle
 Xfeed_cap feed vss_driver cap_cmim w=30u l=30u    ; 1.35 pF, 20 ohm at 6 GHz against the 1 kohm feed
 Xgate_feed feed gate vss rppd w=1u l=3.6u b=0     ; 1.0 kohm, sets the coupling time constant
 
 * OUTPUT DEVICE
-* M6 is 128u in eight RF cells of 4u fingers, for the same gate resistance reason as M3.
+* M6 is 96u in six RF cells of 4u fingers at 6 mA, for the same gate resistance
+* reason as M3. At 128u and 4 mA its input capacitance sat on the gain stage's
+* peaked load and the extracted chain lost 0.9 dB more at slow_cold.
 Xm6a drain gate vss_driver vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 Xm6b drain gate vss_driver vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 Xm6c drain gate vss_driver vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 Xm6d drain gate vss_driver vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 Xm6e drain gate vss_driver vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 Xm6f drain gate vss_driver vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
-Xm6g drain gate vss_driver vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
-Xm6h drain gate vss_driver vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
-Xrd rd_top drain vss rppd w=10u l=3.58u b=0       ; 100 ohm, 0.65 V at 4 mA with its feed
+Xrd rd_top drain vss rppd w=15u l=3.58u b=0       ; 67 ohm, 0.65 V at 6 mA with its feed
 * 3.75 pF, 7 ohm at 6 GHz against the 50 ohm port, as four units of 25u
 Xoutput_1 drain out cap_cmim w=25u l=25u
 Xoutput_2 drain out cap_cmim w=25u l=25u
@@ -40,7 +39,7 @@ Xoutput_4 drain out cap_cmim w=25u l=25u
 * at fast_cold). The feed is 63 ohm for the same reason, because rd_top follows
 * vss_driver in band and the feed couples it to vdd. At 20 ohm, with M2's gate on
 * vdd, k fell to 0.95 near 0.7 GHz at fast_cold.
-Xrd_feed vdd rd_top vss rppd w=10u l=2.16u b=0    ; 63 ohm
+Xrd_feed vdd rd_top vss rppd w=15u l=2.16u b=0    ; 42 ohm, scaled with R_D for 6 mA
 Xrd_cap1 rd_top vss_driver cap_cmim w=30u l=30u
 Xrd_cap2 rd_top vss_driver cap_cmim w=30u l=30u
 Xrd_cap3 rd_top vss_driver cap_cmim w=30u l=30u

@@ -1,27 +1,24 @@
 .subckt umbar_gain in out peak range bias vdd vss vss_gain
 
 * INPUT COUPLING AND GATE FEED
-* The coupling MIM is four 22.5u units, the 45u square that the kit's MIM cell cannot draw.
-Xcouple_1 in gate cap_cmim w=22.5u l=22.5u        ; 3.0 pF in all against 0.21 pF of M3
+* The coupling MIM is two 22.5u units. Its bottom plate carries about 2 % of its
+* value to the substrate, and at 3 pF that cost 1.5 dB on the extraction.
+Xcouple_1 in gate cap_cmim w=22.5u l=22.5u        ; 1.5 pF in all against 0.16 pF of M3
 Xcouple_2 in gate cap_cmim w=22.5u l=22.5u
-Xcouple_3 in gate cap_cmim w=22.5u l=22.5u
-Xcouple_4 in gate cap_cmim w=22.5u l=22.5u
-Xfeed bias gate vss rppd w=1u l=10u b=0           ; 2.7 kohm, corner near 20 MHz with the coupling MIM
+Xfeed bias gate vss rppd w=1u l=10u b=0           ; 2.7 kohm, corner near 40 MHz with the coupling MIM
 
 * TRANSCONDUCTOR
-* M3 is 128u in eight RF cells. The kit's RF model puts a fixed 40 ohm in series with
-* the gate of every instance whatever its finger count, and one 128u cell loses
-* 1 dB at 7.5 GHz to it. Every finger is 4u like the 1/32 replica's single finger,
-* so the bias copies the density exactly. The density is 31 uA/um because I R_L is
-* held to 0.3 V, which leaves gm/Id as the only handle on the stage gain.
+* M3 is 96u in six RF cells at 5.1 mA (53 uA/um). The kit's RF model puts a fixed
+* 40 ohm in series with the gate of every instance whatever its finger count, and
+* one large cell loses 1 dB at 7.5 GHz to it. Every finger is 4u like the replica's
+* fingers, so the bias copies the density exactly. At 128u the gate capacitance
+* loaded the input stage's output, which cost 1.1 dB at slow_cold on the extraction.
 Xm3a cascode gate vss_gain vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 Xm3b cascode gate vss_gain vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 Xm3c cascode gate vss_gain vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 Xm3d cascode gate vss_gain vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 Xm3e cascode gate vss_gain vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 Xm3f cascode gate vss_gain vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
-Xm3g cascode gate vss_gain vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
-Xm3h cascode gate vss_gain vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 
 * CASCODE SLOTS
 * Slot 1 stays on the load side in both ranges. Slots 2 to 4 follow the range pin.
@@ -57,8 +54,8 @@ Xinvp lowdrive range vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 Xinvn lowdrive range vss_gain vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * LOAD
-* R_L is fed from vdd through the peaking coil Lp2, whose 12.3 ohm adds 50 mV.
-Xload peak out vss rppd w=10u l=2.27u b=0         ; 66 ohm, 0.27 V at 4.1 mA
+* R_L is fed from vdd through the peaking coil Lp2, whose 12.3 ohm adds 63 mV.
+Xload peak out vss rppd w=12.5u l=2.27u b=0       ; 53 ohm, 0.27 V at 5.1 mA
 
 * DECOUPLING
 Xdampr vdd decap vss rppd w=20u l=2u b=0          ; 30 ohm
