@@ -134,14 +134,14 @@ rect metal6 88 34.55 98.95 36.65
 # LOAD RESISTOR AND ITS SUPPLY
 foreach {name x} {xrd_cap1 1 xrd_cap2 32.5 xrd_cap3 64 xrd_cap4 95.5} { mim $name 30 $x 67.5 }
 rect metal6 16.6 82.1 133 84.1
-res rppd xrd 15 3.58 130 69
+res rppd xrd 16 3.58 130 69
 rect metal2 130.07 73.2 132 75.5
 stack 130.3 74 131.8 75.3 2 6
 rect metal2 137 66.6 139.93 69.2
 stack 137.2 66.8 139.7 68.2 2 6
 rect metal6 136.75 62 140.15 68.65
 rect metal6 129.85 73.55 132.25 84.1
-res rppd xrd_feed 15 2.16 130 78
+res rppd xrd_feed 12 2.16 130 78
 rect metal2 130.07 76.5 132 78.2
 stack 130.3 76.7 131.8 77.9 2 6
 rect metal2 137 80.8 139.93 83

@@ -2,7 +2,8 @@
 
 * INPUT COUPLING AND GATE FEED
 * The coupling MIM is two 22.5u units. Its bottom plate carries about 2 % of its
-* value to the substrate, and at 3 pF that cost 1.5 dB on the extraction.
+* value to the substrate, and halving it from 3 pF gave 0.6 dB at slow_cold on
+* the extraction.
 Xcouple_1 in gate cap_cmim w=22.5u l=22.5u        ; 1.5 pF in all against 0.16 pF of M3
 Xcouple_2 in gate cap_cmim w=22.5u l=22.5u
 Xfeed bias gate vss rppd w=1u l=10u b=0           ; 2.7 kohm, corner near 40 MHz with the coupling MIM
@@ -11,8 +12,9 @@ Xfeed bias gate vss rppd w=1u l=10u b=0           ; 2.7 kohm, corner near 40 MHz
 * M3 is 96u in six RF cells at 5.1 mA (53 uA/um). The kit's RF model puts a fixed
 * 40 ohm in series with the gate of every instance whatever its finger count, and
 * one large cell loses 1 dB at 7.5 GHz to it. Every finger is 4u like the replica's
-* fingers, so the bias copies the density exactly. At 128u the gate capacitance
-* loaded the input stage's output, which cost 1.1 dB at slow_cold on the extraction.
+* fingers, so the bias copies the density exactly. Its gate capacitance loads the
+* input stage's output. On the extraction at slow_cold 96u gave 0.5 dB more than
+* 128u at 4 mA, and 5.1 mA with R_L lowered to match gave 1.6 dB more.
 Xm3a cascode gate vss_gain vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 Xm3b cascode gate vss_gain vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 Xm3c cascode gate vss_gain vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
