@@ -60,8 +60,8 @@ The plan was read against the specification by reviewers who had no part in it. 
    * - D1
      - The rows are held only to schematics in a configuration of kind models. Parasitics that move NF at 7.5 GHz from 4.3 to 4.7 dB, S11 to -5 dB or k under 1 would pass CI, because no configuration runs these rows on the extracted layout.
      - high
-     - Every row, the mismatch run and the model comparison must run on the extracted ``umbar_core`` with ``umbar_coils`` at every corner once the layout exists, and a schematic must not stand in for a drawn block. Nothing is drawn yet.
-     - pending item ``extracted-rows`` until the layout exists
+     - Every leaf is drawn, and ``signoff/umbar.toml`` simulates each from its extraction, so every locked row, both mismatch rows and the crossing row run on the extracted leaves at every corner. ``signoff/umbar_core.toml`` holds the ``sp`` and ``noise`` rows on the flat extraction of the whole core with ``umbar_coils`` and the ground model, so the wiring between the leaves counts. The extraction first cost 4.2 dB of S21 at slow_cold, and the chain was re-centred on it. The model comparison waits for the model.
+     - every row of ``signoff/umbar.toml`` on the extracted leaves, and the rows of ``signoff/umbar_core.toml`` on the extracted core
 
 Review of the peaking coils
 ---------------------------

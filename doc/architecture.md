@@ -25,11 +25,11 @@ The circuit follows the reviewed plan with two changes, the shunt-peaking coils 
 | Cell | Ports | Contents |
 |---|---|---|
 | `umbar_input` | `gate source drain load peak bias vdd vss` | DC-block MIM, M1 (16 RF cells, 192u), M2 cascode (8 RF cells, 128u) with its gate low-passed from vdd, R1 (rppd, 51 ohm) from `peak` to `load`, M1's gate feed (rhigh, 16.5 kohm) from `bias`, damped decap |
-| `umbar_gain` | `in out peak range bias vdd vss vss_gain` | coupling MIM and feed, M3 (8 RF cells, 128u), four cascode slots of one load-side and one dump-side device each, range inverter, low-passed gate lines, R_L (rppd) from `peak` to `out`, dump node with its feed and decap, decap |
-| `umbar_driver` | `in out bias vdd vss vss_driver` | 2.9 pF coupling MIM, split gate feed around a MIM on `vss_driver`, M6 (8 RF cells, 128u), R_D (rppd) from its own decoupled node `rd_top`, output MIM, damped decap |
-| `umbar_bias` | `bias_input bias_gain bias_driver vdd vss` | two-core beta multiplier with a three-part R_b, static start-up, PMOS mirrors, cascoded replicas at 1/4 of M1 and M3, a diode replica at 3/8 of M6, line filters |
+| `umbar_gain` | `in out peak range bias vdd vss vss_gain` | 1.5 pF coupling MIM and feed, M3 (6 RF cells, 96u, 5.1 mA), four cascode slots of one load-side and one dump-side device each, range inverter, low-passed gate lines, R_L (rppd, 53 ohm) from `peak` to `out`, dump node with its feed and decap, decap |
+| `umbar_driver` | `in out bias vdd vss vss_driver` | 1.45 pF coupling MIM, split gate feed around a MIM on `vss_driver`, M6 (6 RF cells, 96u, 6 mA), R_D (rppd, 62 ohm) from its own decoupled node `rd_top`, output MIM, damped decap |
+| `umbar_bias` | `bias_input bias_gain bias_driver vdd vss` | two-core beta multiplier with a three-part R_b, static start-up, PMOS mirrors, cascoded replicas at 1/4 of M1 and M3, a diode replica at 1/3 of M6, line filters |
 | `umbar_core` | `gate source drain load peak_input peak_gain rf_out range vdd vss vss_gain vss_driver` | the four blocks |
-| `umbar_coils` | `pad gate source drain load peak_input peak_gain vdd vss` | Lg (2.0 nH), Ls (50 pH), transformer (200 and 50 pH, k = 0.8), Lp1 (2.1 nH) and Lp2 (2.9 nH) as `umbar_peak`, each an `L` with a series `R` for its Q at 6.75 GHz |
+| `umbar_coils` | `pad gate source drain load peak_input peak_gain vdd vss` | Lg (1.7 nH), Ls (50 pH), transformer (200 and 50 pH, k = 0.8), Lp1 (2.1 nH) and Lp2 (2.9 nH) as `umbar_peak`, each an `L` with a series `R` for its Q at 6.75 GHz |
 | `umbar` | `rf_in rf_out range vdd vss vss_gain vss_driver` | `umbar_core` and `umbar_coils` |
 
 ## Ground pins
@@ -45,13 +45,13 @@ Each ground pin of `umbar` reaches the board ground through its own bond, which 
 The input stage shares the substrate ground because M1's bulk must sit on it. With the input stage on a pin of its own and the gain stage on the substrate, M1's bulk bounced with M3's current and S11 was -4.7 dB. `vss_gain` and `vss_driver` reach only sources and MIM plates.
 
 Every stage closes its signal current on its own ground. The rules that came out of the re-centring are these:
-- No plain MIM from vdd to `vss_driver`. That pin carries the port's return current, and vdd would follow it. R_D hangs from `rd_top`, fed from vdd through 63 ohm and decoupled to `vss_driver`.
+- No plain MIM from vdd to `vss_driver`. That pin carries the port's return current, and vdd would follow it. R_D hangs from `rd_top`, fed from vdd through 52 ohm and decoupled to `vss_driver`.
 - The dump-side drains return to `dump`, fed from vdd through 30 ohm and decoupled to `vss_gain`, so the dumped current does not come back to `out` through the supply.
 - M2's gate MIM returns to vdd, where the input stage's load current closes. On `vss` it carried M2's gate current into M1's source.
 - The driver's gate feed is split around its own MIM on `vss_driver`, so the gate signal does not return through the bias line's decap on `vss`.
 - The input stage's decap carries 33 ohm, so vdd ripple from the later stages does not become `vss` current.
 
-With these, k stays at least 1.4 at the four corners for bonds from 0.07 to 0.15 nH (`sp` runs with `--at ground_inductance`). The review of the split and the cases behind each rule are in `design_review.rst`.
+On the schematic, these kept k at least 1.4 at the four corners for bonds from 0.07 to 0.15 nH (`sp` runs with `--at ground_inductance`). The chain re-centred on the extraction (see Layout) has more gain, and with 0.15 nH bonds its k falls to 0.78 at tt and 0.52 at fast_cold, through the bounce of `vss_gain` and `vss_driver`. With the specified 0.1 nH it keeps k of at least 1.42, and 0.07 nH gives at least 1.41. The review of the split and the cases behind each rule are in `design_review.rst`.
 
 ## Shunt-peaking coils
 
@@ -67,24 +67,39 @@ The coils' series resistance carries DC, so the headroom sums count it. R1 was t
 
 ## Budgets
 
-Stage gains are from an AC rerun of the `sp` bench at tt and slow_cold with the ground model (source to `load` as 2 v(load)/Vs, then `load` to the gain stage's output, then to `rf_out`), so they add up to S21. Currents are the `startup` bench's supply current and, for each stage, scratch operating points. Saturation margins (Vds over the model's saturation voltage) are from the `op` bench of `make crossings`.
+Stage gains are from an AC rerun of the `sp` bench at tt and slow_cold on the extracted leaves with the ground model (source to `load` as 2 v(load)/Vs, then `load` to the gain stage's output, then to `rf_out`), so they add up to S21. Currents are the `startup` bench's supply current and, for each stage, scratch operating points.
 
 | Block | Current, tt | Gain at 6.75 GHz, tt / slow_cold | Gain at 7.5 GHz, tt / slow_cold |
 |---|---|---|---|
-| Input network and stage (Vs to `load`) | 6.0 mA | +15.7 / +14.5 dB | +14.2 / +12.9 dB |
-| Gain stage | 4.0 mA | +8.6 / +7.0 dB | +7.4 / +5.7 dB |
-| Driver, into the port | 4.0 mA | -0.7 / -2.0 dB | -0.8 / -2.0 dB |
-| Bias | 3.7 mA | | |
-| Total | 17.7 mA, 21.3 mW | S21 23.6 / 19.6 dB | S21 20.8 / 16.7 dB |
+| Input network and stage (Vs to `load`) | 6.0 mA | +16.6 / +15.3 dB | +15.4 / +13.8 dB |
+| Gain stage | 5.1 mA | +9.9 / +8.3 dB | +8.2 / +6.7 dB |
+| Driver, into the port | 6.0 mA | -1.8 / -2.9 dB | -1.9 / -3.0 dB |
+| Bias | 3.6 mA | | |
+| Total | 20.7 mA, 24.9 mW | S21 24.6 / 20.7 dB | S21 21.7 / 17.5 dB |
 
-At the four corners every RF device keeps at least 90 mV over saturation, least at slow_hot (M1, M6). The bias grew from 0.56 to 3.7 mA when it was sized for matching, and the power at tt went from 17.4 to 21.3 mW.
+The least in-band S21 is 17.5 dB at slow_cold, under the design target of 18 dB. The extraction first cost 4.2 dB there. The gain stage and the driver took more current at smaller widths (M3 96u at 5.1 mA with R_L at 53 ohm, M6 96u at 6 mA with R_D at 62 ohm), and both coupling MIMs were halved, because the bottom plate of each put about 56 fF on the next gate. The power at tt went from 21.3 to 24.9 mW.
 
-The least in-band S21 is 16.7 dB at slow_cold, under the design target of 18 dB. Part of the 18.2 dB that the chain first reached on the ground model came from ground-bond feedback, which also made it unstable with a bond of 0.15 nH. Raising M6 to 6 mA gave 1 dB more at slow_cold, but M6 left saturation at ff and 85 C, so it was not taken.
+At the four corners every RF device is saturated. With fast devices at 85 C, M2 and the gain stage's load-side cascodes are not (`doc/crossings.md`).
 
 ## Range control
 
-M3's drain feeds four cascode slots. Each slot has a load-side device to `out` and a dump-side device to the dump node, and exactly one of the pair is on. High gain puts all four slots on the load side, low gain leaves slot 1. M3 sees the same cascode node in both ranges, so its bias, its input impedance and the supply current do not change, and the step is set by geometry. Slot 1 is 16u and slots 2 to 4 are 24u, so the ideal step is 14.8 dB. In high gain the cascodes' output conductance against the peaked load takes 1.6 to 3 dB of it, most with fast devices at 85 C, and the step is 12.8 to 13.2 dB at the four corners and 11.8 dB at ff, 85 C and 1.32 V. The driver is AC-coupled with a time constant under 4 ns.
+M3's drain feeds four cascode slots. Each slot has a load-side device to `out` and a dump-side device to the dump node, and exactly one of the pair is on. High gain puts all four slots on the load side, low gain leaves slot 1. M3 sees the same cascode node in both ranges, so its bias, its input impedance and the supply current do not change, and the step is set by geometry. Slot 1 is 16u and slots 2 to 4 are 24u, so the ideal step is 14.8 dB. In high gain the cascodes' output conductance against the peaked load takes 1.4 to 2.9 dB of it, most with fast devices at 85 C, and the step is 12.9 to 13.4 dB at the four corners on the extraction and 11.9 dB at ff, 85 C and 1.32 V. The driver is AC-coupled with a time constant under 4 ns.
 
 ## Bias
 
-A beta multiplier sets I_ref, and PMOS mirrors feed three replicas, each at its RF device's finger width (4u) and length. The beta multiplier has two cores of long devices (14u/2.1u, K = 8) whose PMOS pairs average each other, because the first block's 0.5 to 0.8 um2 devices gave a stage current sigma of 7.5 to 10 % at slow_cold. R_b is rppd, rsil and rhigh in series. The long devices moved the corner currents by up to 13 %, and the rsil adds the temperature slope and the rhigh the process spread that bring them back within 1.3 %. The replicas are 1/4 of M1 and M3 and 3/8 of M6. Those of M1 and M3 are cascoded by copies of their cascodes, with gates low-passed from vdd, and M1's replica has a source resistor for the coils' DC drop. Each bias line leaves through a series rppd that keeps its decap's time constant. The start-up is static: a weak pull-up charges a node that injects current into the loop while the NMOS diode voltage is low, and a sense device with the diode's threshold and length empties that node once the loop runs. It also starts the loop in an operating point found with the supply already at its final value.
+A beta multiplier sets I_ref, and PMOS mirrors feed three replicas, each at its RF device's finger width (4u) and length. The beta multiplier has two cores of long devices (14u/2.1u, K = 8) whose PMOS pairs average each other, because the first block's 0.5 to 0.8 um2 devices gave a stage current sigma of 7.5 to 10 % at slow_cold. R_b is rppd, rsil and rhigh in series. The long devices moved the corner currents by up to 13 %, and the rsil adds the temperature slope and the rhigh the process spread that bring them back within 1.3 %. The replicas are 1/4 of M1 and M3 and 1/3 of M6. Those of M1 and M3 are cascoded by copies of their cascodes, with gates low-passed from vdd, and M1's replica has a source resistor for the coils' DC drop. Each bias line leaves through a series rppd that keeps its decap's time constant. The start-up is static: a weak pull-up charges a node that injects current into the loop while the NMOS diode voltage is low, and a sense device with the diode's threshold and length empties that node once the loop runs. It also starts the loop in an operating point found with the supply already at its final value.
+
+## Layout
+
+Each leaf is drawn by a short Magic script under `layout/` from the kit's device generators, and `umbar_core.tcl` places the four leaves and wires them. `make layout` writes the GDS under `build/gds/`, and `layout/markers.py` adds the EXTBlock and nSD layers that Magic leaves out of rppd and rhigh. The coils are not drawn.
+
+| Cell | Area (um2) | Matching and structure |
+|---|---|---|
+| `umbar_input` | 14,452 | M1 and M2 as rows of RF cells with gate contacts at both ends, one source and one drain strap each, MIMs as units of at most 30 um |
+| `umbar_gain` | 28,056 | M3 as one row; the eight steering devices in one common-centroid row with slot 1 in the middle and dummies at the ends; source and drain metal on opposite halves of each finger to keep the `cascode` node small |
+| `umbar_driver` | 21,262 | M6 as one row on a `vss_driver` Metal5 sheet, MIMs as units |
+| `umbar_bias` | 40,560 | beta-multiplier cores common-centroid with dummies, the replicas and their cascodes interleaved in rows with dummies, the mirror units in two rows around the reference and diode pairs |
+| `umbar_core` | 243,875 | input stage, gain stage and driver abutted left to right with their RF pins aligned, the bias block under the input stage, `vss` and `vdd` on TopMetal2 |
+
+Every leaf and the core have a configuration of kind analog (`signoff/umbar_LEAF.toml`, `signoff/umbar_core.toml`) that checks DRC, LVS and extraction and holds one row of that block alone, or, for the core, the `sp` and `noise` rows on its flat extraction with `umbar_coils` and the ground model. `signoff/umbar.toml` simulates every leaf from its extraction. About 57 % of the core's outline is empty, mostly beside the tall bias block, and it is not yet filled with decap.
+
