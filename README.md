@@ -64,23 +64,41 @@ Every testbench returns each ground pin to the board ground through its own 0.1 
 | Path | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, `umbar_core.sp` and `umbar.sp` above them |
-| `benches/` | the ngspice testbenches `sp`, `noise`, `startup` and `tone`, the ground model `ground.sp`, and the `op` bench and configuration `crossings.toml` of the crossing runs |
+| `layout/` | one Magic Tcl script for each drawn cell (the four leaves and `umbar_core`), the marker layers that Magic leaves out of the resistors (`markers.py`), and the generator of the layout picture (`render.py`) |
+| `benches/` | the ngspice testbenches `sp`, `noise`, `startup` and `tone`, the block benches of the drawn leaves, the ground model `ground.sp`, and the `op` bench and configuration `crossings.toml` of the crossing runs |
 | `umbar/` | measurement code (`measure.py`), the figures of each bench (`post.py`), the coil reader (`coils.py`) and the crossing runs (`crossings.py`) |
-| `tests/` | pytest cases with known answers, inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
+| `tests/` | pytest cases with known answers, inputs in `tests/cases/`, planted faults F1 (start-up) and F3 (layout) in `tests/faults/` |
+| `signoff/` | the models configuration `umbar.toml` with the locked limits, one configuration of kind analog for each drawn cell with the corners they share (`corners.toml`), and the list of open items |
 | `doc/` | architecture, design review, design notes and the record of the crossing runs (`crossings.md`, written by `make crossings`) |
 
 ## Running
 
-`make` runs the four testbenches at the typical corner and prints their table. `make check` runs what CI runs: the pytest cases, then `signoff run signoff/umbar.toml` over every corner and the mismatch runs, then prints `signoff/pending`. Both create a virtual environment with numpy, scipy, scikit-rf, pytest and matplotlib on first use. `.ci/run` installs what is missing (make, patch, rsync and python3-venv from Debian), runs `make test signoff` and prints `signoff/pending` whatever the outcome.
+`make layout` builds the GDS of every drawn cell under `build/gds/` from its script. `make` builds the layout and runs the four testbenches at the typical corner on the extracted leaves and prints their table. `make check` runs what CI runs: the pytest cases, the layout, then `signoff run` on `signoff/umbar.toml` (every corner and the mismatch runs, on the extracted leaves) and on the configuration of each drawn cell (DRC, LVS, extraction and its own rows), then prints `signoff/pending`. Both create a virtual environment with numpy, scipy, scikit-rf, pytest and matplotlib on first use. `.ci/run` installs what is missing (make, patch, rsync and python3-venv from Debian), runs `make test layout signoff` and prints `signoff/pending` whatever the outcome.
 
 `make crossings` runs the `sp`, `noise`, `startup` and `op` benches once at each crossing that the four corners leave out (slow and cold, fast and hot at both supplies, passives against transistors, and 0.2 nH on every ground pin) and writes `doc/crossings.md`. It takes about five minutes on eight cores and is not part of CI.
 
 The project needs these tools on the machine:
 - `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 - ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`.
+- Magic with the PDK's tech files, and a Python with the `klayout` module (`$PYTHON_EXE`), for the layout. signoff runs KLayout's DRC, Magic's extraction and netgen.
 - Python 3.11 or later.
+
+## Layout
+
+![The drawn umbar_core](doc/umbar_core.png)
+
+The picture is made by `layout/render.py` from `build/gds/umbar_core.gds`. The input stage, gain stage and driver sit left to right at the top, with the bias block under the input stage. The areas are those that signoff reports (`CELL.area_um2`).
+
+| Cell | Area |
+|---|---|
+| `umbar_input` | 14,452 um2 |
+| `umbar_gain` | 28,056 um2 |
+| `umbar_driver` | 21,262 um2 |
+| `umbar_bias` | 40,560 um2 |
+| `umbar_core` | 243,875 um2 (468 x 521 um) |
+
+About 57 % of the core's outline is empty, mostly beside the tall bias block.
 
 ## Open items
 
-`signoff/pending` lists every row not met yet and every part of the specification that is not built yet: the model, the layout and the rows on the extracted layout, the planted faults F2 and F3, the crossing runs and the datasheet. No figure in this release comes from an extracted layout.
+`signoff/pending` lists every row not met yet and every part of the specification that is not built yet: the model with its rows and planted fault F2, the datasheet, and the chain's stability with a ground bond longer than the specified 0.1 nH.
