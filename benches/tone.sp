@@ -8,11 +8,11 @@
 Vsupply supply 0 PWL(0 0 1u {vdd})
 Lbond supply bond 1n
 Rbond bond vdd 0.5
-Vrange drive 0 PWL(0 0 1u {vdd} 2.05u {vdd} 2.0501u 0 2.10u 0 2.1001u {vdd})
+Vrange drive 0 PWL(0 0 1u {vdd} 2.02u {vdd} 2.0201u 0 2.055u 0 2.0551u {vdd})
 Rrange drive range 1k
 
 * PORTS
-Vsource source 0 SIN(0 {amplitude} 6.75G 2u)
+Vsource source 0 SIN(0 {amplitude} 6.75G 1.98u)
 Rsource source rf_in 50
 Cpad rf_in 0 100f
 Xdut rf_in rf_out range vdd vss vss_gain vss_driver umbar
@@ -22,16 +22,15 @@ Xground_driver vss_driver board_ground
 Cload rf_out 0 100f
 Rload rf_out 0 50
 
-* TIME POINTS
-* ngspice applies tmax to the whole run, so these edges set 5 ps steps while the tone runs and leave the start-up coarse.
-Vtick tick 0 PULSE(0 1 1.99u 5p 5p 5p 20p)
-Rtick tick 0 1k
-
 .control
 set wr_singlescale
 set wr_vecnames
 save source rf_out drive
-tran 1n 2.15u 1.99u
+* Trapezoidal integration for the tone only. Gear damps a 6.75 GHz tone at the
+* steps that its own control takes (0.6 dB low on the extraction at tt), and
+* steps forced small enough for gear made the run three times longer.
+option method=trap
+tran 1n 2.09u 1.98u
 let source_volts = v(source)
 let output = v(rf_out)
 let range_drive = v(drive)

@@ -81,3 +81,8 @@ Each entry was met while drawing a leaf with its Magic script and checking it wi
 - **LVS short in the resistor row.** The stub from a vertical resistor's bottom terminal ran over the via stack of its top terminal. Bottom ends step sideways on metal2 first.
 - **Capacitance on the cascode node.** With full-length metal2 source and drain strips side by side, the gain stage's `cascode` node carried 136 fF. `viadrn +45 viasrc -45` puts source and drain metal2 on opposite halves of each finger, which brought it to 90 fF.
 - **Gain lost to extraction.** With every leaf extracted, S21 at slow_cold and 7.5 GHz fell from 16.7 to 12.4 dB and S11 from -11.0 to -6.2 dB. The extraction writes every RF finger as its own device with more gate capacitance, and the drawn wiring adds 90 to 100 fF to `gate`, `cascode` and `dump` in the gain stage, against 10 to 20 fF of estimated wire load. A scan of the coils alone recovered 0.5 dB.
+- **Chain tilted by the driver's gate load.** On the extraction S21 was 19.2 dB at 6 GHz but 12.4 dB at 7.5 GHz at slow_cold. M6's input capacitance with its Miller part, the coupling MIM's bottom plate (56 fF) and 20 fF of gate-drain wiring pulled the peak set by Lp2 down near 5 GHz. The coupling MIMs were halved (+1.4 dB), M6 went from 128u to 96u at 6 mA (+1.4 dB), M3 from 128u to 96u (+0.5 dB) and then to 5.1 mA with R_L at 53 ohm (+1.6 dB), and Lg from 2.0 to 1.7 nH (+0.5 dB, S11 from -6.7 to -8.1 dB). S21 at slow_cold is 17.5 dB.
+- **Bottom plate on the other side.** Swapping the coupling MIM's plates did not help, because at RF both sides of a 1.5 to 3 pF MIM are the same node. A run with the plate swapped lost 0.1 dB.
+- **Driver feed and short bonds.** With the `rd_top` feed at 42 ohm, k was 1.18 near 0.7 GHz at fast_cold with 0.07 nH bonds. A 52 ohm feed with R_D at 62 ohm gives 1.41.
+- **Longer bonds no longer stable.** With 0.15 nH bonds the re-centred extraction has k 0.78 at tt and 0.52 at fast_cold, because the reverse gain near 7 GHz rises from -44 dB (0.07 nH) to -32 dB through the bounce of `vss_gain` and `vss_driver`. Doubling or damping the gain stage's bypass, a 63 ohm driver feed, the driver at 4 mA, R_L at 66 ohm and Lp2 at 2.4 nH did not bring it back. It is an open item.
+- **Tone bench too slow on the extraction.** The first `tone` bench did not finish in 30 minutes at tt on the extracted leaves. Its 5 ps time-point pulses put a breakpoint every 5 ps, and ngspice cut each interval into about four steps, so the 160 ns window took about 1.1 ps steps. Without the pulses, gear's own step control took 5.7 ps steps but read the gain 0.6 dB low, because gear damps a tone sampled 26 times a period. The tone bench now runs the trapezoidal method under its own step control, which read the gain within 0.05 dB of the AC analysis in a third of the time, and its window is 110 ns long.
