@@ -150,8 +150,8 @@ Splitting the ground changed ports of ``umbar_gain``, ``umbar_driver``, ``umbar_
    * - S3
      - Stability and S11 follow the bond closely. At tt, bonds of 0.12 nH gave k 0.40 and 0.15 nH gave k -0.09 on the circuit under review, and with S1 fixed 0.12 nH gave a low-gain S11 of -5.6 dB at fast_cold. The ``vss`` bond sits in M1's degeneration.
      - medium
-     - The loop ran through vdd and the input stage's MIMs on ``vss``, not through the later stages' bulks. M2's gate MIM returns to vdd, the input decap carries 33 ohm, the driver's gate feed is split around its own MIM on ``vss_driver``, and the ``rd_top`` feed is 63 ohm. k stays at least 1.4 at the four corners for bonds from 0.07 to 0.15 nH, and is 1.01 at tt with 0.2 nH. It cost about 1.6 dB of S21 at slow_cold, because part of the earlier gain came from the same feedback.
-     - rows ``k_high``, ``k_low``, ``s11_high``, ``s11_low`` at every corner; the crossing ``tt_ground_double`` in ``doc/crossings.md``
+     - The loop ran through vdd and the input stage's MIMs on ``vss``, not through the later stages' bulks. M2's gate MIM returns to vdd, the input decap carries 33 ohm, the driver's gate feed is split around its own MIM on ``vss_driver``, and the ``rd_top`` feed is 63 ohm. On the schematic k stayed at least 1.4 at the four corners for bonds from 0.07 to 0.15 nH, and was 1.01 at tt with 0.2 nH. It cost about 1.6 dB of S21 at slow_cold, because part of the earlier gain came from the same feedback. The chain re-centred on the extraction has 4 dB more gain, and with 0.15 nH its k is 0.78 at tt and 0.52 at fast_cold again, now through vdd tying ``vss_gain`` to ``vss``. That is not fixed.
+     - rows ``k_high``, ``k_low``, ``s11_high``, ``s11_low`` at every corner with 0.1 nH; pending item ``crossing-ground-bond`` for longer bonds
    * - S4
      - The plan still quoted the step (10.4 to 11.1 dB) and S21 (21.8 and 17.0 dB) from before the split.
      - low
