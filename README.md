@@ -18,32 +18,32 @@ The coils are lumped `L`, `K` and series `R` elements outside the drawn cells (`
 
 ## Results
 
-All figures come from the schematic (the four blocks as transistors, with estimated wire loads, and the coils as lumped elements), with the board ground model on every ground pin. None comes from an extracted layout or from the model yet. They were printed by `signoff run signoff/umbar.toml`, called by `.ci/run` in a clean clone of commit 0ca9b65 with an empty HOME.
+Every figure below comes from the extracted layout: `signoff/umbar.toml` simulates each of the four leaves from its own extraction (capacitance only), with the coils as lumped elements and the board ground model on every ground pin. The last column is the whole core's flat extraction with `umbar_coils`, from `signoff/umbar_core.toml`, which also counts the wiring between the leaves. None comes from the model yet. They were printed by `signoff run`, called by `.ci/run` in a clean clone of commit f23400f with an empty HOME. Later commits changed planted fault F1, documents and the list of open items, not the circuit.
 
-| Row | Limit | tt | Worst corner | Status |
-|---|---|---|---|---|
-| S21, high gain, least over 6.0 to 7.5 GHz | at least 16 dB | 20.83 dB | 16.66 dB at slow_cold | met |
-| S21, high gain, 20 mismatch samples at slow_cold | at least 16 dB | | 16.30 to 16.88 dB | met |
-| Noise figure, high gain, greatest over the band | at most 4.5 dB | 2.37 dB | 3.10 dB at slow_hot | met |
-| Noise figure at typical (stretch) | at most 3.5 dB | 2.37 dB | | met |
-| S11, high gain, greatest over the band | at most -6 dB | -12.91 dB | -10.96 dB at slow_cold | met |
-| S11, low gain, greatest over the band | at most -6 dB | -15.50 dB | -12.14 dB at slow_cold | met |
-| Rollett k, high gain, least over 0.5 to 20 GHz | above 1 | 2.22 | 1.52 at fast_cold | met |
-| abs(delta), high gain, greatest over 0.5 to 20 GHz | below 1 | 0.643 | 0.661 at fast_cold | met |
-| Rollett k, low gain | above 1 | 7.69 | 5.74 at fast_cold | met |
-| abs(delta), low gain | below 1 | 0.651 | 0.678 at fast_cold | met |
-| Gain step at 6.75 GHz | 10 to 14 dB | 12.86 dB | 13.16 dB at slow_cold | met |
-| Gain step, 20 mismatch samples at tt | 10 to 14 dB | 12.70 to 13.05 dB | | met |
-| Gain step at ff, bcs passives, 85 C, 1.08 and 1.32 V | 10 to 14 dB | | 11.83 dB at 1.32 V | met |
-| Bias current error 5 us after a 10 us ramp | at most 10 % | under 1e-7 % | | met |
-| Supply power, high gain, tt | at most 28 mW | 21.27 mW | | met |
-| Tone gain at 6.75 GHz from power-up (transient), tt | at least 16 dB | 23.52 dB | | met |
-| Tone gain at 6.75 GHz from power-up, every corner | at least 16 dB | | 19.47 dB at slow_cold | met |
-| Settling within 1 dB after a range toggle (stretch) | at most 20 ns | | 19.57 ns at slow_cold | met |
-| Boost of the input stage | 1 to 2 | | | pending: no model yet |
-| Model against transistors, gain and noise figure | within 0.5 dB | | | pending: no model yet |
+| Row | Limit | tt | Worst corner | Core extraction, worst | Status |
+|---|---|---|---|---|---|
+| S21, high gain, least over 6.0 to 7.5 GHz | at least 16 dB | 21.71 dB | 17.49 dB at slow_cold | 17.42 dB | met |
+| S21, high gain, 20 mismatch samples at slow_cold | at least 16 dB | | 17.04 to 17.90 dB | | met |
+| Noise figure, high gain, greatest over the band | at most 4.5 dB | 2.19 dB | 2.97 dB at slow_hot | 2.97 dB | met |
+| Noise figure at typical (stretch) | at most 3.5 dB | 2.19 dB | | | met |
+| S11, high gain, greatest over the band | at most -6 dB | -8.80 dB | -7.81 dB at slow_cold | -7.67 dB | met |
+| S11, low gain, greatest over the band | at most -6 dB | -11.16 dB | -9.30 dB at slow_cold | -9.22 dB | met |
+| Rollett k, high gain, least over 0.5 to 20 GHz | above 1 | 1.92 | 1.42 at fast_cold | 1.40 | met |
+| abs(delta), high gain, greatest over 0.5 to 20 GHz | below 1 | 0.653 | 0.677 at fast_cold | 0.677 | met |
+| Rollett k, low gain | above 1 | 8.56 | 6.71 at fast_cold | 6.69 | met |
+| abs(delta), low gain | below 1 | 0.670 | 0.700 at fast_cold | 0.700 | met |
+| Gain step at 6.75 GHz | 10 to 14 dB | 13.00 dB | 13.41 dB at slow_cold | 13.42 dB | met |
+| Gain step, 20 mismatch samples at tt | 10 to 14 dB | 12.81 to 13.14 dB | | | met |
+| Gain step at ff, bcs passives, 85 C, 1.08 and 1.32 V | 10 to 14 dB | | 11.89 dB at 1.32 V | | met |
+| Bias current error 5 us after a 10 us ramp | at most 10 % | under 1e-7 % | | | met |
+| Supply power, high gain, tt | at most 28 mW | 24.78 mW | | | met |
+| Tone gain at 6.75 GHz from power-up (transient), tt | at least 16 dB | 24.39 dB | | | met |
+| Tone gain at 6.75 GHz from power-up, every corner | at least 16 dB | | 20.40 dB at slow_cold | | met |
+| Settling within 1 dB after a range toggle (stretch) | at most 20 ns | 10.60 ns | 15.49 ns at slow_cold | | met |
+| Boost of the input stage | 1 to 2 | | | | pending: no model yet |
+| Model against transistors, gain and noise figure | within 0.5 dB | | | | pending: no model yet |
 
-Planted fault F1 (the start-up's injecting device cut) fails the row `startup`, as it must. The crossing runs are in `doc/crossings.md`.
+Every leaf and the core pass DRC and LVS in their own configurations, with one row of their own: the input stage's gain into the gain stage (at least 12 dB), the gain stage's step (10 to 14 dB), the driver's gain into the port (at least -4 dB) and the start-up with the bias drawn. Planted fault F1 (the start-up's injecting device cut, in the schematic and the layout) fails the row `startup`, and F3 (a dump-side drain strapped to `out` in the gain stage's layout script) fails LVS of `umbar_gain`, as they must. The crossing runs of the schematic before the layout are in `doc/crossings.md`. With ground bonds longer than the specified 0.1 nH the extracted chain is not stable (`signoff/pending`).
 
 ## Pins
 
