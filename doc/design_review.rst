@@ -157,3 +157,38 @@ Splitting the ground changed ports of ``umbar_gain``, ``umbar_driver``, ``umbar_
      - low
      - The architecture notes give the figures of the re-centred circuit, each with its run.
      - ``doc/architecture.md``
+
+Review of the re-centring on the extraction
+-------------------------------------------
+
+The extraction cost 4.2 dB of S21 at slow_cold, and the chain was re-centred on it with new stage currents and sizes, which changed the budgets of the plan. A reviewer who had no part in it read the specification and the changed plan and reran the ``sp``, ``noise``, ``startup`` and ``op`` benches. The review ran after the change was simulated and before it landed. It found every row of the specification met at the four corners with the specified ground model, every RF device saturated there, M6 saturated at every crossing it ran, start-up at six corners and crossings, and the step geometry of 14.8 dB. Four faults were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - E1
+     - The stability margin ends near 0.115 nH of bond. At fast_cold on the extraction k in high gain is 1.42 at 0.10 nH, 1.14 at 0.11 nH, 0.92 at 0.12 nH (7.15 GHz, in band) and 0.75 at 0.13 nH. The re-centring took about 0.3 off k and the extraction another 0.4.
+     - high
+     - Not fixed. The path (vdd tying ``vss_gain`` to ``vss``) and the edits tried are in the design notes. The rows hold with the specified 0.1 nH.
+     - pending item ``crossing-ground-bond``
+   * - E2
+     - The budget gave M6 6.0 mA, M3 5.1 mA and the bias 3.6 mA. The extracted fingers at tt draw 5.14 and 4.90 mA, and the bias about 4.6 mA. The total of 20.65 mA and 24.8 mW agrees.
+     - medium
+     - The budget table and the size comments give the measured currents. The driver mirror was not re-trimmed, because the rows hold and the gain at slow_cold was measured at this current.
+     - row ``power``; ``doc/architecture.md``
+   * - E3
+     - At ss with bcs passives and 85 C (1.08 V) M3 is 11 mV under its saturation voltage (Vds 0.266 V), where the first circuit had 58 mV over it. S21 is still 19.2 dB and the step 12.7 dB there.
+     - low
+     - Recorded with the other margins in the plan. No row is missed.
+     - ``op`` bench of ``make crossings``
+   * - E4
+     - The plan and the netlists kept stale figures: R_L of 66 ohm, a driver feed of 63 ohm, 0.8 V on M6 and 1.6 to 3 dB taken from the step.
+     - low
+     - Corrected to 53 ohm, 52 ohm, 0.59 V and 1.4 to 2.9 dB.
+     - ``doc/architecture.md``, ``spice/``

@@ -125,7 +125,7 @@ Xmirror_driver23 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
 Xmirror_driver24 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
 Xmirror_driver25 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
 Xmirror_driver26 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_driver_trim driver_line pgate vdd vdd sg13_lv_pmos w=24.5u l=1u ng=1 ; trimmed for M6 at 6 mA
+Xmirror_driver_trim driver_line pgate vdd vdd sg13_lv_pmos w=24.5u l=1u ng=1 ; M6 draws 5.2 mA at tt with it
 
 * CASCODE GATE LOW-PASS
 Xcascode_res vdd cascode_gate vss rppd w=0.5u l=10u b=0 ; 5.3 kohm
@@ -173,8 +173,7 @@ Xgain_replica5 gain_middle gain_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 Xgain_replica6 gain_middle gain_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
 * DRIVER REPLICA
-* A plain diode at about 0.62 V against 0.8 V on M6, so the copy ratio moves
-* by about 5 % over the corners.
+* A plain diode at about 0.62 V against 0.59 V on M6's drain at tt.
 Xdriver_replica1 driver_line driver_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; M6's finger, 1/3 of M6
 Xdriver_replica2 driver_line driver_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 Xdriver_replica3 driver_line driver_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1

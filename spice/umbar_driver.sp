@@ -15,16 +15,17 @@ Xfeed_cap feed vss_driver cap_cmim w=30u l=30u    ; 1.35 pF, 20 ohm at 6 GHz aga
 Xgate_feed feed gate vss rppd w=1u l=3.6u b=0     ; 1.0 kohm, sets the coupling time constant
 
 * OUTPUT DEVICE
-* M6 is 96u in six RF cells of 4u fingers at 6 mA, for the same gate resistance
+* M6 is 96u in six RF cells of 4u fingers at 5.2 mA, for the same gate resistance
 * reason as M3. Its input capacitance sits on the gain stage's peaked load, and at
-* 6 mA the extracted chain gained 0.4 dB more at slow_cold with 96u than with 128u.
+* that current the extracted chain gained 0.4 dB more at slow_cold with 96u than
+* with 128u.
 Xm6a drain gate vss_driver vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 Xm6b drain gate vss_driver vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 Xm6c drain gate vss_driver vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 Xm6d drain gate vss_driver vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 Xm6e drain gate vss_driver vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 Xm6f drain gate vss_driver vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
-Xrd rd_top drain vss rppd w=16u l=3.58u b=0       ; 62 ohm, 0.69 V at 6 mA with its feed
+Xrd rd_top drain vss rppd w=16u l=3.58u b=0       ; 62 ohm, 0.6 V at 5.2 mA with its feed
 * 3.75 pF, 7 ohm at 6 GHz against the 50 ohm port, as four units of 25u
 Xoutput_1 drain out cap_cmim w=25u l=25u
 Xoutput_2 drain out cap_cmim w=25u l=25u
@@ -36,7 +37,7 @@ Xoutput_4 drain out cap_cmim w=25u l=25u
 * signal current closes inside the driver. Do not bypass vdd to vss_driver: vdd then
 * follows the ground bond that carries the port current, and the bounce reaches the
 * gain stage through its load (3 pF of bypass cost 2.1 dB of S21 and took k to 1.13
-* at fast_cold). The feed is 63 ohm for the same reason, because rd_top follows
+* at fast_cold). The feed is 52 ohm for the same reason, because rd_top follows
 * vss_driver in band and the feed couples it to vdd. At 20 ohm, with M2's gate on
 * vdd, k fell to 0.95 near 0.7 GHz at fast_cold.
 Xrd_feed vdd rd_top vss rppd w=12u l=2.16u b=0    ; 52 ohm, k was 1.18 near 0.7 GHz at fast_cold with 42 ohm and 0.07 nH bonds

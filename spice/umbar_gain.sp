@@ -9,7 +9,7 @@ Xcouple_2 in gate cap_cmim w=22.5u l=22.5u
 Xfeed bias gate vss rppd w=1u l=10u b=0           ; 2.7 kohm, corner near 40 MHz with the coupling MIM
 
 * TRANSCONDUCTOR
-* M3 is 96u in six RF cells at 5.1 mA (53 uA/um). The kit's RF model puts a fixed
+* M3 is 96u in six RF cells at 5.0 mA (52 uA/um). The kit's RF model puts a fixed
 * 40 ohm in series with the gate of every instance whatever its finger count, and
 * one large cell loses 1 dB at 7.5 GHz to it. Every finger is 4u like the replica's
 * fingers, so the bias copies the density exactly. Its gate capacitance loads the
@@ -26,7 +26,7 @@ Xm3f cascode gate vss_gain vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 * Slot 1 stays on the load side in both ranges. Slots 2 to 4 follow the range pin.
 * 24u a device left M3 100 mV over saturation at slow_cold in the block bench, for
 * 0.16 dB of gain. Slot 1 is 16u, which sets the ideal step to 14.8 dB. In high gain
-* the four cascodes' output conductance against the peaked load takes 1.6 to 3 dB
+* the four cascodes' output conductance against the peaked load takes 1.4 to 2.9 dB
 * of it at 6.75 GHz, most at ff and 85 C.
 Xload1 out fixed cascode vss sg13_lv_nmos w=16u l=0.13u ng=4
 Xdump1 dump vss cascode vss sg13_lv_nmos w=16u l=0.13u ng=4

@@ -25,8 +25,8 @@ The circuit follows the reviewed plan with two changes, the shunt-peaking coils 
 | Cell | Ports | Contents |
 |---|---|---|
 | `umbar_input` | `gate source drain load peak bias vdd vss` | DC-block MIM, M1 (16 RF cells, 192u), M2 cascode (8 RF cells, 128u) with its gate low-passed from vdd, R1 (rppd, 51 ohm) from `peak` to `load`, M1's gate feed (rhigh, 16.5 kohm) from `bias`, damped decap |
-| `umbar_gain` | `in out peak range bias vdd vss vss_gain` | 1.5 pF coupling MIM and feed, M3 (6 RF cells, 96u, 5.1 mA), four cascode slots of one load-side and one dump-side device each, range inverter, low-passed gate lines, R_L (rppd, 53 ohm) from `peak` to `out`, dump node with its feed and decap, decap |
-| `umbar_driver` | `in out bias vdd vss vss_driver` | 1.45 pF coupling MIM, split gate feed around a MIM on `vss_driver`, M6 (6 RF cells, 96u, 6 mA), R_D (rppd, 62 ohm) from its own decoupled node `rd_top`, output MIM, damped decap |
+| `umbar_gain` | `in out peak range bias vdd vss vss_gain` | 1.5 pF coupling MIM and feed, M3 (6 RF cells, 96u, 4.9 mA), four cascode slots of one load-side and one dump-side device each, range inverter, low-passed gate lines, R_L (rppd, 53 ohm) from `peak` to `out`, dump node with its feed and decap, decap |
+| `umbar_driver` | `in out bias vdd vss vss_driver` | 1.45 pF coupling MIM, split gate feed around a MIM on `vss_driver`, M6 (6 RF cells, 96u, 5.1 mA), R_D (rppd, 62 ohm) from its own decoupled node `rd_top`, output MIM, damped decap |
 | `umbar_bias` | `bias_input bias_gain bias_driver vdd vss` | two-core beta multiplier with a three-part R_b, static start-up, PMOS mirrors, cascoded replicas at 1/4 of M1 and M3, a diode replica at 1/3 of M6, line filters |
 | `umbar_core` | `gate source drain load peak_input peak_gain rf_out range vdd vss vss_gain vss_driver` | the four blocks |
 | `umbar_coils` | `pad gate source drain load peak_input peak_gain vdd vss` | Lg (1.7 nH), Ls (50 pH), transformer (200 and 50 pH, k = 0.8), Lp1 (2.1 nH) and Lp2 (2.9 nH) as `umbar_peak`, each an `L` with a series `R` for its Q at 6.75 GHz |
@@ -59,7 +59,7 @@ The resistive stages cannot give the budgeted gain on this kit. The first cut me
 
 We add two coils in series with the stage loads, on the supply side:
 - Lp1 of 2.1 nH from vdd to `peak_input`, in series with R1 (51 ohm).
-- Lp2 of 2.9 nH from vdd to `peak_gain`, in series with R_L (66 ohm).
+- Lp2 of 2.9 nH from vdd to `peak_gain`, in series with R_L (53 ohm).
 
 Each coil has Q = 10 at 6.75 GHz (8.9 and 12.3 ohm of series resistance), like the other coils. Each is an instance of its own subcircuit, `umbar_peak`, inside `umbar_coils`, so that a block testbench of the input stage or the gain stage can take its coil along. The driver keeps its plain R_D, because the 50 ohm port sets most of its load. The changed plan first took 1.0 and 1.2 nH, and its review asked for the coils to be tuned at the slow corners, where the constant-gm bias runs about 37 % under its typical current. They were raised to 1.5 and 1.8 nH, and again to 2.1 and 2.4 nH when the ground pins cost gain. Lp2 went to 2.9 nH with the changes that made the chain robust to the bond. A scan of both coils at slow_cold (1.2 to 2.6 nH and 1.5 to 2.9 nH) found no pair with more than 0.05 dB over this one.
 
@@ -67,19 +67,19 @@ The coils' series resistance carries DC, so the headroom sums count it. R1 was t
 
 ## Budgets
 
-Stage gains are from an AC rerun of the `sp` bench at tt and slow_cold on the extracted leaves with the ground model (source to `load` as 2 v(load)/Vs, then `load` to the gain stage's output, then to `rf_out`), so they add up to S21. Currents are the `startup` bench's supply current and, for each stage, scratch operating points.
+Stage gains are from an AC rerun of the `sp` bench at tt and slow_cold on the extracted leaves with the ground model (source to `load` as 2 v(load)/Vs, then `load` to the gain stage's output, then to `rf_out`), so they add up to S21. Currents are the `startup` bench's supply current and, for each stage, the drain currents of its extracted fingers summed in an operating point at tt. The bias is the remainder.
 
 | Block | Current, tt | Gain at 6.75 GHz, tt / slow_cold | Gain at 7.5 GHz, tt / slow_cold |
 |---|---|---|---|
 | Input network and stage (Vs to `load`) | 6.0 mA | +16.6 / +15.3 dB | +15.4 / +13.8 dB |
-| Gain stage | 5.1 mA | +9.9 / +8.3 dB | +8.2 / +6.7 dB |
-| Driver, into the port | 6.0 mA | -1.8 / -2.9 dB | -1.9 / -3.0 dB |
-| Bias | 3.6 mA | | |
+| Gain stage | 4.9 mA | +9.9 / +8.3 dB | +8.2 / +6.7 dB |
+| Driver, into the port | 5.1 mA | -1.8 / -2.9 dB | -1.9 / -3.0 dB |
+| Bias | 4.6 mA | | |
 | Total | 20.7 mA, 24.9 mW | S21 24.6 / 20.7 dB | S21 21.7 / 17.5 dB |
 
-The least in-band S21 is 17.5 dB at slow_cold, under the design target of 18 dB. The extraction first cost 4.2 dB there. The gain stage and the driver took more current at smaller widths (M3 96u at 5.1 mA with R_L at 53 ohm, M6 96u at 6 mA with R_D at 62 ohm), and both coupling MIMs were halved, because the bottom plate of each put about 56 fF on the next gate. The power at tt went from 21.3 to 24.9 mW.
+The least in-band S21 is 17.5 dB at slow_cold, under the design target of 18 dB. The extraction first cost 4.2 dB there. The gain stage and the driver took more current at smaller widths (M3 96u at 4.9 mA with R_L at 53 ohm, M6 96u at 5.1 mA with R_D at 62 ohm), and both coupling MIMs were halved, because the bottom plate of each put about 56 fF on the next gate. The power at tt went from 21.3 to 24.9 mW.
 
-At the four corners every RF device is saturated. With fast devices at 85 C, M2 and the gain stage's load-side cascodes are not (`doc/crossings.md`).
+At the four corners every RF device is saturated, least M3 with 55 mV and M1 with 91 mV over the saturation voltage at slow_hot. With fast devices at 85 C, M2 (-43 and -73 mV at 1.08 and 1.32 V) and the gain stage's load-side cascodes (-7 mV at 1.32 V) are not, and with slow devices, bcs passives and 85 C M3 is 11 mV under it (`doc/crossings.md`). No row is missed there.
 
 ## Range control
 

@@ -81,7 +81,7 @@ Each entry was met while drawing a leaf with its Magic script and checking it wi
 - **LVS short in the resistor row.** The stub from a vertical resistor's bottom terminal ran over the via stack of its top terminal. Bottom ends step sideways on metal2 first.
 - **Capacitance on the cascode node.** With full-length metal2 source and drain strips side by side, the gain stage's `cascode` node carried 136 fF. `viadrn +45 viasrc -45` puts source and drain metal2 on opposite halves of each finger, which brought it to 90 fF.
 - **Gain lost to extraction.** With every leaf extracted, S21 at slow_cold and 7.5 GHz fell from 16.7 to 12.4 dB and S11 from -11.0 to -6.2 dB. The extraction writes every RF finger as its own device with more gate capacitance, and the drawn wiring adds 90 to 100 fF to `gate`, `cascode` and `dump` in the gain stage, against 10 to 20 fF of estimated wire load. A scan of the coils alone recovered 0.5 dB.
-- **Chain tilted by the driver's gate load.** On the extraction S21 was 19.2 dB at 6 GHz but 12.4 dB at 7.5 GHz at slow_cold. M6's input capacitance with its Miller part, the coupling MIM's bottom plate (56 fF) and 20 fF of gate-drain wiring pulled the peak set by Lp2 down near 5 GHz. The coupling MIMs were halved (+1.4 dB), M6 went from 128u to 96u at 6 mA (+1.4 dB), M3 from 128u to 96u (+0.5 dB) and then to 5.1 mA with R_L at 53 ohm (+1.6 dB), and Lg from 2.0 to 1.7 nH (+0.5 dB, S11 from -6.7 to -8.1 dB). S21 at slow_cold is 17.5 dB.
+- **Chain tilted by the driver's gate load.** On the extraction S21 was 19.2 dB at 6 GHz but 12.4 dB at 7.5 GHz at slow_cold. M6's input capacitance with its Miller part, the coupling MIM's bottom plate (56 fF) and 20 fF of gate-drain wiring pulled the peak set by Lp2 down near 5 GHz. The coupling MIMs were halved (+1.4 dB), M6 went from 128u to 96u with more current (+1.4 dB, 5.1 mA measured at tt against the 6 mA aimed at), M3 from 128u to 96u (+0.5 dB) and then to about 5 mA with R_L at 53 ohm (+1.6 dB), and Lg from 2.0 to 1.7 nH (+0.5 dB, S11 from -6.7 to -8.1 dB). S21 at slow_cold is 17.5 dB.
 - **Bottom plate on the other side.** Swapping the coupling MIM's plates did not help, because at RF both sides of a 1.5 to 3 pF MIM are the same node. A run with the plate swapped lost 0.1 dB.
 - **Driver feed and short bonds.** With the `rd_top` feed at 42 ohm, k was 1.18 near 0.7 GHz at fast_cold with 0.07 nH bonds. A 52 ohm feed with R_D at 62 ohm gives 1.41.
 - **Longer bonds no longer stable.** With 0.15 nH bonds the re-centred extraction has k 0.78 at tt and 0.52 at fast_cold near 7 GHz, and the reverse gain rises 6 dB an octave, as through an inductance. The input sees the later stages only through the `vss` bounce at M1's source: with an ideal `vss` bond the reverse gain at 7 GHz falls from -32 to -54 dB. The bounce comes mostly from `vss_gain` through vdd. The gain stage's plain bypass ties vdd to `vss_gain`, and the input stage's decap and the bias block tie vdd to `vss`, so 1 V on the `vss_gain` bond puts 0.90 V on `vss` (0.24 V from `vss_driver`). The driver's wiring and junctions to the substrate and its gate feed's link into the bias line each add about 1 dB. Edits of the extracted netlist did not reach k of 1.2 at fast_cold: the driver feed at 2 kohm with the driver decap removed gave 0.75, and 10 pF with 20 ohm from `vss_gain` to `vss` then 0.95, limited by the gain peak near 5 GHz. Damping the input decap harder, moving it to `vss_gain`, putting M2's gate MIM or the gain bypass on `vss`, or a MIM between two ground pins made k worse. A fix has to cut the vdd link between `vss_gain` and `vss` and lower the 5 GHz peak. It is an open item.
