@@ -39,6 +39,8 @@ build/gds/%.gds: layout/%.tcl layout/markers.py
 	@test -s $@ || { tail -20 build/gds/$*.log; echo "$< wrote no $@"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/markers.py $@
 
+build/gds/umbar_input.gds build/gds/umbar_driver.gds: layout/stage.tcl
+
 build/gds/umbar_core.gds: $(patsubst %,build/gds/%.gds,umbar_input umbar_gain umbar_driver umbar_bias)
 
 # CROSSINGS, NOT IN CI

@@ -64,7 +64,7 @@ Every testbench returns each ground pin to the board ground through its own 0.1 
 | Path | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, `umbar_core.sp` and `umbar.sp` above them |
-| `layout/` | one Magic Tcl script for each drawn cell (the four leaves and `umbar_core`), the marker layers that Magic leaves out of the resistors (`markers.py`), and the generator of the layout picture (`render.py`) |
+| `layout/` | one Magic Tcl script for each drawn cell (the four leaves and `umbar_core`), the procedures that the input stage and the driver share (`stage.tcl`), the marker layers that Magic leaves out of the resistors (`markers.py`), and the generator of the layout picture (`render.py`) |
 | `benches/` | the ngspice testbenches `sp`, `noise`, `startup` and `tone`, the block benches of the drawn leaves, the ground model `ground.sp`, and the `op` bench and configuration `crossings.toml` of the crossing runs |
 | `umbar/` | measurement code (`measure.py`), the figures of each bench (`post.py`), the coil reader (`coils.py`) and the crossing runs (`crossings.py`) |
 | `tests/` | pytest cases with known answers, inputs in `tests/cases/`, planted faults F1 (start-up) and F3 (layout) in `tests/faults/` |
