@@ -18,7 +18,7 @@ The coils are lumped `L`, `K` and series `R` elements outside the drawn cells (`
 
 ## Results
 
-Every figure below comes from the extracted layout: `signoff/umbar.toml` simulates each of the four leaves from its own extraction (capacitance only), with the coils as lumped elements and the board ground model on every ground pin. The last column is the whole core's flat extraction with `umbar_coils`, from `signoff/umbar_core.toml`, which also counts the wiring between the leaves. None comes from the model yet. They were printed by `signoff run`, called by `.ci/run` in a clean clone of commit f23400f with an empty HOME. Later commits changed planted fault F1, documents and the list of open items, not the circuit.
+Every figure below comes from the extracted layout: `signoff/umbar.toml` simulates each of the four leaves from its own extraction (capacitance only), with the coils as lumped elements and the board ground model on every ground pin. The last column is the whole core's flat extraction with `umbar_coils`, from `signoff/umbar_core.toml`, which also counts the wiring between the leaves. None comes from the model yet. They were printed by `signoff run`, called by `.ci/run` in a clean clone of commit 9aa4da5 with an empty HOME, which took 12 minutes on eight cores.
 
 | Row | Limit | tt | Worst corner | Core extraction, worst | Status |
 |---|---|---|---|---|---|
