@@ -54,10 +54,10 @@ Xsense start ngate vss vss sg13_lv_nmos w=1u l=2.1u ng=1
 Xinject pgate start vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 
 * MIRRORS
-* One 24u/1u unit for every 62.5 uA, long for output resistance and wide enough to
-* leave the mirror in saturation at 1.08 V. The trim units set the gain and
-* driver copies at typical, because a 4u replica finger without trimmed width
-* copies a few percent high.
+* One 24u/1u unit for every 62.5 uA of design current (about 67 uA at tt), long
+* for output resistance and wide enough to leave the mirror in saturation at
+* 1.08 V. The trim units set the gain and driver copies at typical, because a 4u
+* replica finger without trimmed width copies a few percent high.
 Xmirror_input1 input_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1 ; 22 units, 1.375 mA
 Xmirror_input2 input_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
 Xmirror_input3 input_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
@@ -98,7 +98,7 @@ Xmirror_gain15 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
 Xmirror_gain16 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
 Xmirror_gain17 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
 Xmirror_gain18 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_gain_trim gain_line pgate vdd vdd sg13_lv_pmos w=7.47u l=1u ng=1 ; trimmed for M3 at 5.1 mA
+Xmirror_gain_trim gain_line pgate vdd vdd sg13_lv_pmos w=7.47u l=1u ng=1 ; M3 draws 5.0 mA at tt with it
 Xmirror_driver1 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1 ; 26 units and a trim
 Xmirror_driver2 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
 Xmirror_driver3 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
@@ -184,9 +184,11 @@ Xdriver_replica7 driver_line driver_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 Xdriver_replica8 driver_line driver_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
 * LINE FILTERS
-* The replicas are about eight times stronger than the former 1/32 copies, so each
-* line is fed through an rppd that brings its source impedance, and the decap's time
-* constant, back to the former 1.8, 4.8 and 5.6 ns. No DC current flows in them.
+* The replicas are 8 to 11 times stronger than the former 1/32 copies, so each
+* line is fed through an rppd that brought its source impedance, and the decap's
+* time constant, back to the former 1.8, 4.8 and 5.6 ns. They were set before the
+* gain and driver replicas changed with the re-centring and were not measured
+* again. No DC current flows in them.
 Xfilter_input input_line bias_input vss rppd w=1u l=2.06u b=0 ; 600 ohm
 Xfilter_gain gain_line bias_gain vss rppd w=1u l=2.92u b=0 ; 820 ohm
 Xfilter_driver driver_line bias_driver vss rppd w=1u l=2.72u b=0 ; 770 ohm

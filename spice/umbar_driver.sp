@@ -41,7 +41,7 @@ Xoutput_4 drain out cap_cmim w=25u l=25u
 * vss_driver in band and the feed couples it to vdd. At 20 ohm, with M2's gate on
 * vdd, k fell to 0.95 near 0.7 GHz at fast_cold.
 Xrd_feed vdd rd_top vss rppd w=12u l=2.16u b=0    ; 52 ohm, k was 1.18 near 0.7 GHz at fast_cold with 42 ohm and 0.07 nH bonds
-Xrd_cap1 rd_top vss_driver cap_cmim w=30u l=30u
+Xrd_cap1 rd_top vss_driver cap_cmim w=30u l=30u   ; 5.4 pF in four units
 Xrd_cap2 rd_top vss_driver cap_cmim w=30u l=30u
 Xrd_cap3 rd_top vss_driver cap_cmim w=30u l=30u
 Xrd_cap4 rd_top vss_driver cap_cmim w=30u l=30u

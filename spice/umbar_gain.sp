@@ -14,7 +14,7 @@ Xfeed bias gate vss rppd w=1u l=10u b=0           ; 2.7 kohm, corner near 40 MHz
 * one large cell loses 1 dB at 7.5 GHz to it. Every finger is 4u like the replica's
 * fingers, so the bias copies the density exactly. Its gate capacitance loads the
 * input stage's output. On the extraction at slow_cold 96u gave 0.5 dB more than
-* 128u at 4 mA, and 5.1 mA with R_L lowered to match gave 1.6 dB more.
+* 128u at 4 mA, and about 5 mA with R_L lowered to match gave 1.6 dB more.
 Xm3a cascode gate vss_gain vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 Xm3b cascode gate vss_gain vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 Xm3c cascode gate vss_gain vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
@@ -56,8 +56,8 @@ Xinvp lowdrive range vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 Xinvn lowdrive range vss_gain vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * LOAD
-* R_L is fed from vdd through the peaking coil Lp2, whose 12.3 ohm adds 63 mV.
-Xload peak out vss rppd w=12.5u l=2.27u b=0       ; 53 ohm, 0.27 V at 5.1 mA
+* R_L is fed from vdd through the peaking coil Lp2, whose 12.3 ohm adds 62 mV.
+Xload peak out vss rppd w=12.5u l=2.27u b=0       ; 53 ohm, 0.27 V at 5.0 mA
 
 * DECOUPLING
 Xdampr vdd decap vss rppd w=20u l=2u b=0          ; 30 ohm
@@ -75,7 +75,7 @@ Xbypass_4 vdd vss_gain cap_cmim w=29u l=29u
 * The dump-side drains return to their own node, decoupled to vss_gain. Dumped on
 * vdd, the low-gain current came back to out through the supply impedance, which
 * took 0.7 to 1.1 dB off the step and raised the low-gain S11 to -8.5 dB.
-Xdump_feed vdd dump vss rppd w=20u l=2u b=0       ; 30 ohm, 0.09 V at 3 mA
+Xdump_feed vdd dump vss rppd w=20u l=2u b=0       ; 30 ohm, 0.12 V at the 4.1 mA of the low range
 Xdump_cap1 dump vss_gain cap_cmim w=30u l=30u
 Xdump_cap2 dump vss_gain cap_cmim w=30u l=30u
 Xdump_cap3 dump vss_gain cap_cmim w=30u l=30u

@@ -43,7 +43,7 @@ Every figure below comes from the extracted layout: `signoff/umbar.toml` simulat
 | Boost of the input stage | 1 to 2 | | | | pending: no model yet |
 | Model against transistors, gain and noise figure | within 0.5 dB | | | | pending: no model yet |
 
-Every leaf and the core pass DRC and LVS in their own configurations, with one row of their own: the input stage's gain into the gain stage (at least 12 dB), the gain stage's step (10 to 14 dB), the driver's gain into the port (at least -4 dB) and the start-up with the bias drawn. Planted fault F1 (the start-up's injecting device cut, in the schematic and the layout) fails the row `startup`, and F3 (a dump-side drain strapped to `out` in the gain stage's layout script) fails LVS of `umbar_gain`, as they must. The crossing runs of the schematic before the layout are in `doc/crossings.md`. With ground bonds longer than the specified 0.1 nH the extracted chain is not stable (`signoff/pending`).
+Every leaf and the core pass DRC and LVS in their own configurations, with one row of their own: the input stage's gain into the gain stage (at least 12 dB), the gain stage's step (10 to 14 dB), the driver's gain into the port (at least -4 dB) and the start-up with the bias drawn. Planted fault F1 (the start-up's injecting device cut, in the schematic and the layout) fails the row `startup`, and F3 (a dump-side drain strapped to `out` in the gain stage's layout script) fails LVS of `umbar_gain`, as they must. The crossing runs on the extracted leaves are in `doc/crossings.md`. With ground bonds longer than the specified 0.1 nH the extracted chain is not stable (`signoff/pending`).
 
 ## Pins
 
@@ -75,7 +75,7 @@ Every testbench returns each ground pin to the board ground through its own 0.1 
 
 `make layout` builds the GDS of every drawn cell under `build/gds/` from its script. `make` builds the layout and runs the four testbenches at the typical corner on the extracted leaves and prints their table. `make check` runs what CI runs: the pytest cases, the layout, then `signoff run` on `signoff/umbar.toml` (every corner and the mismatch runs, on the extracted leaves) and on the configuration of each drawn cell (DRC, LVS, extraction and its own rows), then prints `signoff/pending`. Both create a virtual environment with numpy, scipy, scikit-rf, pytest and matplotlib on first use. `.ci/run` installs what is missing (make, patch, rsync and python3-venv from Debian), runs `make test layout signoff` and prints `signoff/pending` whatever the outcome.
 
-`make crossings` runs the `sp`, `noise`, `startup` and `op` benches once at each crossing that the four corners leave out (slow and cold, fast and hot at both supplies, passives against transistors, and 0.2 nH on every ground pin) and writes `doc/crossings.md`. It takes about five minutes on eight cores and is not part of CI.
+`make crossings` runs the `sp`, `noise`, `startup` and `op` benches once at each crossing that the four corners leave out (slow and cold, fast and hot at both supplies, passives against transistors, and 0.2 nH on every ground pin) and writes `doc/crossings.md`. It took about ten minutes on eight cores on the extracted leaves and is not part of CI.
 
 The project needs these tools on the machine:
 - `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
