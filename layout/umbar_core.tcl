@@ -31,6 +31,13 @@ proc place {cell name x y} {
   move to [snap $x]um [snap $y]um
   select clear
 }
+proc device {name x y args} {
+  box 0 0 0 0
+  magic::gencell sg13g2::[lindex $args 0] $name {*}[lrange $args 1 end]
+  select cell $name
+  move to [snap $x]um [snap $y]um
+  select clear
+}
 proc bounds {name} {
   select cell $name
   set b [box values]
@@ -145,8 +152,8 @@ tie gain/vss down [end gain/vss 32] [end gain/vss 2]
 lassign [tie driver/vss down [end driver/vss 12] [end driver/vss 2]] x1 y1 x2
 rect metal7 $x1 $vss_low $x2 $y1
 set vss_right $x2
-lassign [tie bias/vss right] x1 y1 x2
-rect metal7 $x1 $y1 $x2 $vss_high
+lassign [tie bias/vss right] strap_left y1 strap_right
+rect metal7 $strap_left $y1 $strap_right $vss_high
 
 # VDD
 # A spine down the left side from the input stage's top to the bias block's
@@ -171,6 +178,45 @@ foreach {port x1} [list input/vdd $band_left gain/vdd [start gain/vdd 2] driver/
   rect metal7 $x1 $y1 $x2 $vdd_high
 }
 rect metal7 $band_left $vdd_low $band_right $vdd_high
+
+# FILL DECAP
+# Beside the bias block, right of its vss strap and under the bias feed tracks.
+# The Metal5 bottom plates are one vss sheet. The rppd hangs from the bias
+# block's vdd rail, extended on Metal4 under the vss strap.
+set pitch 33.2
+set unit 31.2
+set fill_left [expr {$strap_right + 2.5}]
+set fill_top [expr {$floor - 41}]
+set columns 8
+set rows 7
+set fill_right [expr {$fill_left + ($columns - 1)*$pitch + $unit}]
+set fill_bottom [expr {$fill_top - ($rows - 1)*$pitch - $unit}]
+set n 0
+for {set r 0} {$r < $rows} {incr r} {
+  for {set k 0} {$k < $columns} {incr k} {
+    incr n
+    set x [expr {$fill_left + $k*$pitch}]
+    set y [expr {$fill_top - $unit - $r*$pitch}]
+    device Xfill_$n $x $y cap_cmim w 30 l 30
+    if {$k > 0} { rect metal6 [expr {$x - 3}] [expr {$y + 8}] [expr {$x + 2}] [expr {$y + 23}] }
+    if {$r > 0} { rect metal6 [expr {$x + 8}] [expr {$y + 30}] [expr {$x + 23}] [expr {$y + 35}] }
+  }
+}
+rect metal5 $strap_left $fill_bottom $fill_right $fill_top
+for {set y [expr {$fill_bottom + 4}]} {$y < $fill_top - 20} {set y [expr {$y + $pitch}]} {
+  stack $strap_left $y [expr {$strap_left + 10}] [expr {$y + 10}] 5 7
+}
+
+set rx [expr {$fill_left + 2}]
+set ry [expr {$fill_top + 4}]
+device Xfill_r $rx $ry rppd w 12 l 2.16 bar 0 guard 0
+lassign [locate bias/vdd] - - rail_low rail_right rail_high
+rect metal4 [expr {$rail_right - 1}] $rail_low [expr {$rx + 13}] $rail_high
+rect metal2 [expr {$rx + 0.07}] [expr {$ry + 2.7}] [expr {$rx + 11.93}] $rail_high
+stack [expr {$rx + 0.5}] [expr {$rail_low - 0.2}] [expr {$rx + 11.5}] $rail_high 2 4
+rect metal2 [expr {$rx + 0.07}] [expr {$fill_top + 0.8}] [expr {$rx + 11.93}] [expr {$ry + 0.3}]
+stack [expr {$rx + 0.5}] [expr {$fill_top + 0.8}] [expr {$rx + 11.5}] [expr {$ry - 0.3}] 2 6
+rect metal6 [expr {$rx + 0.5}] [expr {$fill_top - 2}] [expr {$rx + 11.5}] [expr {$ry - 0.3}]
 
 # PORTS
 foreach {name port} {gate input/gate source input/source drain input/drain} {

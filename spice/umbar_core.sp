@@ -8,4 +8,68 @@ Xinput gate source drain load peak_input bias_input vdd vss umbar_input
 Xgain load gain_out peak_gain range bias_gain vdd vss vss_gain umbar_gain
 Xdriver gain_out rf_out bias_driver vdd vss vss_driver umbar_driver
 Xbias bias_input bias_gain bias_driver vdd vss umbar_bias
+* FILL DECAP
+* The spare area beside the bias block holds 56 MIM units of 30u (about 75 pF)
+* from vdd to vss through 52 ohm. It holds vdd below about 40 MHz. Above that the
+* rppd keeps it a weak path to vss, because a stiff vdd to vss tie carries the
+* later stages' load currents into M1's ground bond: with 3 ohm in place of the
+* 52 ohm, k in high gain fell to 0.18 at fast_cold on the specified bonds.
+* The bottom plates (Metal5) are on vss, so their substrate capacitance is idle.
+Xfill_r vdd fill vss rppd w=12u l=2.16u b=0 ; 52 ohm, about 4 ns with the MIMs
+Xfill_1 fill vss cap_cmim w=30u l=30u
+Xfill_2 fill vss cap_cmim w=30u l=30u
+Xfill_3 fill vss cap_cmim w=30u l=30u
+Xfill_4 fill vss cap_cmim w=30u l=30u
+Xfill_5 fill vss cap_cmim w=30u l=30u
+Xfill_6 fill vss cap_cmim w=30u l=30u
+Xfill_7 fill vss cap_cmim w=30u l=30u
+Xfill_8 fill vss cap_cmim w=30u l=30u
+Xfill_9 fill vss cap_cmim w=30u l=30u
+Xfill_10 fill vss cap_cmim w=30u l=30u
+Xfill_11 fill vss cap_cmim w=30u l=30u
+Xfill_12 fill vss cap_cmim w=30u l=30u
+Xfill_13 fill vss cap_cmim w=30u l=30u
+Xfill_14 fill vss cap_cmim w=30u l=30u
+Xfill_15 fill vss cap_cmim w=30u l=30u
+Xfill_16 fill vss cap_cmim w=30u l=30u
+Xfill_17 fill vss cap_cmim w=30u l=30u
+Xfill_18 fill vss cap_cmim w=30u l=30u
+Xfill_19 fill vss cap_cmim w=30u l=30u
+Xfill_20 fill vss cap_cmim w=30u l=30u
+Xfill_21 fill vss cap_cmim w=30u l=30u
+Xfill_22 fill vss cap_cmim w=30u l=30u
+Xfill_23 fill vss cap_cmim w=30u l=30u
+Xfill_24 fill vss cap_cmim w=30u l=30u
+Xfill_25 fill vss cap_cmim w=30u l=30u
+Xfill_26 fill vss cap_cmim w=30u l=30u
+Xfill_27 fill vss cap_cmim w=30u l=30u
+Xfill_28 fill vss cap_cmim w=30u l=30u
+Xfill_29 fill vss cap_cmim w=30u l=30u
+Xfill_30 fill vss cap_cmim w=30u l=30u
+Xfill_31 fill vss cap_cmim w=30u l=30u
+Xfill_32 fill vss cap_cmim w=30u l=30u
+Xfill_33 fill vss cap_cmim w=30u l=30u
+Xfill_34 fill vss cap_cmim w=30u l=30u
+Xfill_35 fill vss cap_cmim w=30u l=30u
+Xfill_36 fill vss cap_cmim w=30u l=30u
+Xfill_37 fill vss cap_cmim w=30u l=30u
+Xfill_38 fill vss cap_cmim w=30u l=30u
+Xfill_39 fill vss cap_cmim w=30u l=30u
+Xfill_40 fill vss cap_cmim w=30u l=30u
+Xfill_41 fill vss cap_cmim w=30u l=30u
+Xfill_42 fill vss cap_cmim w=30u l=30u
+Xfill_43 fill vss cap_cmim w=30u l=30u
+Xfill_44 fill vss cap_cmim w=30u l=30u
+Xfill_45 fill vss cap_cmim w=30u l=30u
+Xfill_46 fill vss cap_cmim w=30u l=30u
+Xfill_47 fill vss cap_cmim w=30u l=30u
+Xfill_48 fill vss cap_cmim w=30u l=30u
+Xfill_49 fill vss cap_cmim w=30u l=30u
+Xfill_50 fill vss cap_cmim w=30u l=30u
+Xfill_51 fill vss cap_cmim w=30u l=30u
+Xfill_52 fill vss cap_cmim w=30u l=30u
+Xfill_53 fill vss cap_cmim w=30u l=30u
+Xfill_54 fill vss cap_cmim w=30u l=30u
+Xfill_55 fill vss cap_cmim w=30u l=30u
+Xfill_56 fill vss cap_cmim w=30u l=30u
 .ends umbar_core

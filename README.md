@@ -87,7 +87,7 @@ The project needs these tools on the machine:
 
 ![The drawn umbar_core](doc/umbar_core.png)
 
-The picture is made by `layout/render.py` from `build/gds/umbar_core.gds`. The input stage, gain stage and driver sit left to right at the top, with the bias block under the input stage. The areas are those that signoff reports (`CELL.area_um2`).
+The picture is made by `layout/render.py` from `build/gds/umbar_core.gds`. The input stage, gain stage and driver sit left to right at the top, with the bias block under the input stage and the fill decap beside it. The areas are those that signoff reports (`CELL.area_um2`).
 
 | Cell | Area |
 |---|---|
@@ -97,7 +97,7 @@ The picture is made by `layout/render.py` from `build/gds/umbar_core.gds`. The i
 | `umbar_bias` | 40,560 um2 |
 | `umbar_core` | 243,875 um2 (468 x 521 um) |
 
-About 57 % of the core's outline is empty, mostly beside the tall bias block.
+The field of 56 MIM units right of the bias block is the fill decap, about 75 pF from vdd to `vss` through a 52 ohm rppd, on 264 x 230 um. The leaves and the fill field cover 68 % of the core's outline. The rest is wiring channels and the strip under the driver.
 
 ## Open items
 

@@ -28,7 +28,7 @@ The circuit follows the reviewed plan with two changes, the shunt-peaking coils 
 | `umbar_gain` | `in out peak range bias vdd vss vss_gain` | 1.5 pF coupling MIM and feed, M3 (6 RF cells, 96u, 4.9 mA), four cascode slots of one load-side and one dump-side device each, range inverter, low-passed gate lines, R_L (rppd, 53 ohm) from `peak` to `out`, dump node with its feed and decap, decap |
 | `umbar_driver` | `in out bias vdd vss vss_driver` | 1.45 pF coupling MIM, split gate feed around a MIM on `vss_driver`, M6 (6 RF cells, 96u, 5.1 mA), R_D (rppd, 62 ohm) from its own decoupled node `rd_top`, output MIM, damped decap |
 | `umbar_bias` | `bias_input bias_gain bias_driver vdd vss` | two-core beta multiplier with a three-part R_b, static start-up, PMOS mirrors, cascoded replicas at 1/4 of M1 and M3, a diode replica at 1/3 of M6, line filters |
-| `umbar_core` | `gate source drain load peak_input peak_gain rf_out range vdd vss vss_gain vss_driver` | the four blocks |
+| `umbar_core` | `gate source drain load peak_input peak_gain rf_out range vdd vss vss_gain vss_driver` | the four blocks, and a fill decap of 56 MIM units (about 75 pF) from vdd to `vss` through 52 ohm |
 | `umbar_coils` | `pad gate source drain load peak_input peak_gain vdd vss` | Lg (1.7 nH), Ls (50 pH), transformer (200 and 50 pH, k = 0.8), Lp1 (2.1 nH) and Lp2 (2.9 nH) as `umbar_peak`, each an `L` with a series `R` for its Q at 6.75 GHz |
 | `umbar` | `rf_in rf_out range vdd vss vss_gain vss_driver` | `umbar_core` and `umbar_coils` |
 
@@ -50,6 +50,7 @@ Every stage closes its signal current on its own ground. The rules that came out
 - M2's gate MIM returns to vdd, where the input stage's load current closes. On `vss` it carried M2's gate current into M1's source.
 - The driver's gate feed is split around its own MIM on `vss_driver`, so the gate signal does not return through the bias line's decap on `vss`.
 - The input stage's decap carries 33 ohm, so vdd ripple from the later stages does not become `vss` current.
+- The fill decap in the core's spare area carries 52 ohm for the same reason. It holds vdd below about 40 MHz and is a weak path above. Tied through 3 ohm, it took k in high gain to 0.18 at fast_cold with the specified bonds.
 
 On the schematic, these kept k at least 1.4 at the four corners for bonds from 0.07 to 0.15 nH (`sp` runs with `--at ground_inductance`). The chain re-centred on the extraction (see Layout) has more gain, and with 0.15 nH bonds its k falls to 0.78 at tt and 0.52 at fast_cold, through the bounce of `vss_gain` and `vss_driver`. With the specified 0.1 nH it keeps k of at least 1.42, and 0.07 nH gives at least 1.41. The review of the split and the cases behind each rule are in `design_review.rst`.
 
@@ -101,5 +102,5 @@ Each leaf is drawn by a short Magic script under `layout/` from the kit's device
 | `umbar_bias` | 40,560 | beta-multiplier cores common-centroid with dummies, the replicas and their cascodes interleaved in rows with dummies, the mirror units in two rows around the reference and diode pairs |
 | `umbar_core` | 243,875 | input stage, gain stage and driver abutted left to right with their RF pins aligned, the bias block under the input stage, `vss` and `vdd` on TopMetal2 |
 
-Every leaf and the core have a configuration of kind analog (`signoff/umbar_LEAF.toml`, `signoff/umbar_core.toml`) that checks DRC, LVS and extraction and holds one row of that block alone, or, for the core, the `sp` and `noise` rows on its flat extraction with `umbar_coils` and the ground model. `signoff/umbar.toml` simulates every leaf from its extraction. About 57 % of the core's outline is empty, mostly beside the tall bias block, and it is not yet filled with decap.
+Every leaf and the core have a configuration of kind analog (`signoff/umbar_LEAF.toml`, `signoff/umbar_core.toml`) that checks DRC, LVS and extraction and holds one row of that block alone, or, for the core, the `sp` and `noise` rows on its flat extraction with `umbar_coils` and the ground model. `signoff/umbar.toml` simulates every leaf from its extraction. The spare area beside the bias block holds the fill decap: 56 MIM units of 30u in a field whose Metal5 bottom plates are one `vss` sheet, fed from the bias block's vdd rail through its rppd.
 
