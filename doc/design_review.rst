@@ -192,3 +192,23 @@ The extraction cost 4.2 dB of S21 at slow_cold, and the chain was re-centred on 
      - low
      - Corrected to 53 ohm, 52 ohm, 0.59 V and 1.4 to 2.9 dB.
      - ``doc/architecture.md``, ``spice/``
+
+Review of the fill decap
+------------------------
+
+The core's spare area beside the bias block was to be filled with MIM decap, which adds 56 units of 30u (about 75 pF) from vdd to ``vss`` through a 52 ohm rppd to ``umbar_core``. A reviewer who had no part in it read the specification and the changed plan, with the fill in the schematic and the layout not yet changed, and compared every case with the same case without the fill on the extracted leaves. It found k and abs(delta) within 0.02 of the former values at the four corners with 0.07, 0.1 and 0.15 nH bonds (k at 0.15 nH rose from 0.52 to 0.56 at fast_cold), S11 in high gain at slow_cold 0.12 dB worse (-7.69 dB), S21, the step and the noise figure within 0.13 dB, start-up and supply current unchanged, no DC in the fill, and the tone bench's gain and settling unchanged at tt. The supply resonance near 0.7 GHz fell from 3.2 to 2.4 dB of peaking at fast_cold, and the ``vss`` bounce below 0.5 GHz from a supply ripple rose from -40.4 to -36.3 dB, which moves no row. A 3 ohm tie in place of the rppd gave k 0.18 at 5.36 GHz, as the plan said, and k stays above 1 down to about 10 ohm, so the rppd's process spread is inside the margin. One fault was shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - W1
+     - With the fill in the schematic and not in the layout script, LVS of ``umbar_core`` fails (22 cap_cmim against 23 after parallel merging, ``vss`` one bottom plate short), and the core's ``sp`` and ``noise`` rows would run on an extraction without the fill.
+     - high
+     - The fill is drawn in ``layout/umbar_core.tcl`` in the same change, and LVS of the core passes.
+     - LVS of ``signoff/umbar_core.toml``
