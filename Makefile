@@ -51,9 +51,14 @@ crossings: venv layout
 test: venv
 	$(BIN)/python -m pytest -q
 
-# Every configuration runs even after one fails, so that the log shows them all.
+# The configurations run side by side, because the tone bench holds four cores
+# for most of the models run. -k lets every one finish after one fails, and each
+# one's log is printed whole when it ends.
 signoff: venv layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@$(MAKE) --no-print-directory -k -j $(words $(CONFIGS)) --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-%:
+	signoff run signoff/$*.toml
 
 check: test layout signoff
 	@echo "Open items (signoff/pending):"

@@ -52,7 +52,7 @@ Every stage closes its signal current on its own ground. The rules that came out
 - The input stage's decap carries 33 ohm, so vdd ripple from the later stages does not become `vss` current.
 - The fill decap in the core's spare area carries 52 ohm for the same reason. It holds vdd below about 40 MHz and is a weak path above. Tied through 3 ohm, it took k in high gain to 0.18 at fast_cold with the specified bonds.
 
-On the schematic, these kept k at least 1.4 at the four corners for bonds from 0.07 to 0.15 nH (`sp` runs with `--at ground_inductance`). The chain re-centred on the extraction (see Layout) has more gain, and with 0.15 nH bonds its k falls to 0.78 at tt and 0.52 at fast_cold, through the bounce of `vss_gain` and `vss_driver`. With the specified 0.1 nH it keeps k of at least 1.42, and 0.07 nH gives at least 1.41. The review of the split and the cases behind each rule are in `design_review.rst`.
+On the schematic, these kept k at least 1.4 at the four corners for bonds from 0.07 to 0.15 nH (`sp` runs with `--at ground_inductance`). The chain re-centred on the extraction (see Layout) has more gain, and with 0.15 nH bonds its k falls to 0.78 at tt and 0.52 at fast_cold (0.83 and 0.56 with the fill decap), through the bounce of `vss_gain` and `vss_driver`. With the fill and the specified 0.1 nH it keeps k of at least 1.41 (1.39 on the core's extraction), and 0.07 nH gives at least 1.54. The review of the split and the cases behind each rule are in `design_review.rst`.
 
 ## Shunt-peaking coils
 
