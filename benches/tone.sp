@@ -8,7 +8,9 @@
 Vsupply supply 0 PWL(0 0 1u {vdd})
 Lbond supply bond 1n
 Rbond bond vdd 0.5
-Vrange drive 0 PWL(0 0 1u {vdd} 2.02u {vdd} 2.0201u 0 2.055u 0 2.0551u {vdd})
+* The tone is steady 2 ns after it starts, so high gain lasts 25 ns of tone,
+* then each range holds 35 ns after its toggle.
+Vrange drive 0 PWL(0 0 1u {vdd} 2.005u {vdd} 2.0051u 0 2.04u 0 2.0401u {vdd})
 Rrange drive range 1k
 
 * PORTS
@@ -30,7 +32,7 @@ save source rf_out drive
 * steps that its own control takes (0.6 dB low on the extraction at tt), and
 * steps forced small enough for gear made the run three times longer.
 option method=trap
-tran 1n 2.09u 1.98u
+tran 1n 2.075u 1.98u
 let source_volts = v(source)
 let output = v(rf_out)
 let range_drive = v(drive)
