@@ -18,28 +18,28 @@ The coils are lumped `L`, `K` and series `R` elements outside the drawn cells (`
 
 ## Results
 
-Every figure below comes from the extracted layout: `signoff/umbar.toml` simulates each of the four leaves from its own extraction (capacitance only), with the coils as lumped elements and the board ground model on every ground pin. The last column is the whole core's flat extraction with `umbar_coils`, from `signoff/umbar_core.toml`, which also counts the wiring between the leaves. None comes from the model yet. They were printed by `signoff run`, called by `.ci/run` in a clean clone of commit 9aa4da5 with an empty HOME, which took 12 minutes on eight cores.
+Every figure below comes from the extracted layout: `signoff/umbar.toml` simulates each of the four leaves from its own extraction (capacitance only), with the coils as lumped elements and the board ground model on every ground pin. The fill decap sits in `umbar_core` itself and is simulated there from its schematic. The last column is the whole core's flat extraction with `umbar_coils`, from `signoff/umbar_core.toml`, which also counts the wiring between the leaves. None comes from the model yet. They were printed by `signoff run`, called by `.ci/run` in a clean clone of commit 1eead4d with an empty HOME, which took 22 minutes on eight cores.
 
 | Row | Limit | tt | Worst corner | Core extraction, worst | Status |
 |---|---|---|---|---|---|
-| S21, high gain, least over 6.0 to 7.5 GHz | at least 16 dB | 21.71 dB | 17.49 dB at slow_cold | 17.42 dB | met |
-| S21, high gain, 20 mismatch samples at slow_cold | at least 16 dB | | 17.04 to 17.90 dB | | met |
-| Noise figure, high gain, greatest over the band | at most 4.5 dB | 2.19 dB | 2.97 dB at slow_hot | 2.97 dB | met |
-| Noise figure at typical (stretch) | at most 3.5 dB | 2.19 dB | | | met |
-| S11, high gain, greatest over the band | at most -6 dB | -8.80 dB | -7.81 dB at slow_cold | -7.67 dB | met |
-| S11, low gain, greatest over the band | at most -6 dB | -11.16 dB | -9.30 dB at slow_cold | -9.22 dB | met |
-| Rollett k, high gain, least over 0.5 to 20 GHz | above 1 | 1.92 | 1.42 at fast_cold | 1.40 | met |
+| S21, high gain, least over 6.0 to 7.5 GHz | at least 16 dB | 21.80 dB | 17.53 dB at slow_cold | 17.46 dB | met |
+| S21, high gain, 20 mismatch samples at slow_cold | at least 16 dB | | 17.09 to 17.94 dB | | met |
+| Noise figure, high gain, greatest over the band | at most 4.5 dB | 2.18 dB | 2.97 dB at slow_hot | 2.97 dB | met |
+| Noise figure at typical (stretch) | at most 3.5 dB | 2.18 dB | | | met |
+| S11, high gain, greatest over the band | at most -6 dB | -8.62 dB | -7.69 dB at slow_cold | -7.56 dB | met |
+| S11, low gain, greatest over the band | at most -6 dB | -10.71 dB | -8.95 dB at slow_cold | -8.88 dB | met |
+| Rollett k, high gain, least over 0.5 to 20 GHz | above 1 | 1.92 | 1.41 at fast_cold | 1.39 | met |
 | abs(delta), high gain, greatest over 0.5 to 20 GHz | below 1 | 0.653 | 0.677 at fast_cold | 0.677 | met |
-| Rollett k, low gain | above 1 | 8.56 | 6.71 at fast_cold | 6.69 | met |
-| abs(delta), low gain | below 1 | 0.670 | 0.700 at fast_cold | 0.700 | met |
-| Gain step at 6.75 GHz | 10 to 14 dB | 13.00 dB | 13.41 dB at slow_cold | 13.42 dB | met |
-| Gain step, 20 mismatch samples at tt | 10 to 14 dB | 12.81 to 13.14 dB | | | met |
-| Gain step at ff, bcs passives, 85 C, 1.08 and 1.32 V | 10 to 14 dB | | 11.89 dB at 1.32 V | | met |
-| Bias current error 5 us after a 10 us ramp | at most 10 % | under 1e-7 % | | | met |
+| Rollett k, low gain | above 1 | 9.72 | 7.81 at fast_cold | 7.80 | met |
+| abs(delta), low gain | below 1 | 0.669 | 0.700 at fast_cold | 0.700 | met |
+| Gain step at 6.75 GHz | 10 to 14 dB | 13.09 dB | 13.46 dB at slow_cold | 13.47 dB | met |
+| Gain step, 20 mismatch samples at tt | 10 to 14 dB | 12.90 to 13.23 dB | | | met |
+| Gain step at ff, bcs passives, 85 C, 1.08 and 1.32 V | 10 to 14 dB | | 11.99 dB at 1.32 V | | met |
+| Bias current error 5 us after a 10 us ramp | at most 10 % | under 1e-7 % | 2.2e-8 % at fast_cold | | met |
 | Supply power, high gain, tt | at most 28 mW | 24.78 mW | | | met |
-| Tone gain at 6.75 GHz from power-up (transient), tt | at least 16 dB | 24.39 dB | | | met |
-| Tone gain at 6.75 GHz from power-up, every corner | at least 16 dB | | 20.40 dB at slow_cold | | met |
-| Settling within 1 dB after a range toggle (stretch) | at most 20 ns | 10.60 ns | 15.49 ns at slow_cold | | met |
+| Tone gain at 6.75 GHz from power-up (transient), tt | at least 16 dB | 24.58 dB | | | met |
+| Tone gain at 6.75 GHz from power-up, every corner | at least 16 dB | | 20.52 dB at slow_cold | | met |
+| Settling within 1 dB after a range toggle (stretch) | at most 20 ns | 10.21 ns | 15.53 ns at slow_cold | | met |
 | Boost of the input stage | 1 to 2 | | | | pending: no model yet |
 | Model against transistors, gain and noise figure | within 0.5 dB | | | | pending: no model yet |
 
