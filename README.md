@@ -75,7 +75,7 @@ Every testbench returns each ground pin to the board ground through its own 0.1 
 
 `make layout` builds the GDS of every drawn cell under `build/gds/` from its script. `make` builds the layout and runs the four testbenches at the typical corner on the extracted leaves and prints their table. `make check` runs what CI runs: the pytest cases, the layout, then `signoff run` on `signoff/umbar.toml` (every corner and the mismatch runs, on the extracted leaves) and on the configuration of each drawn cell (DRC, LVS, extraction and its own rows), side by side with each log printed whole when its run ends, then prints `signoff/pending`. Both create a virtual environment with numpy, scipy, scikit-rf, pytest and matplotlib on first use. `.ci/run` installs what is missing (make, patch, rsync and python3-venv from Debian), runs `make test layout signoff` and prints `signoff/pending` whatever the outcome.
 
-`make crossings` runs the `sp`, `noise`, `startup` and `op` benches once at each crossing that the four corners leave out (slow and cold, fast and hot at both supplies, passives against transistors, and 0.2 nH on every ground pin) and writes `doc/crossings.md`. It took about ten minutes on eight cores on the extracted leaves and is not part of CI.
+`make crossings` runs the `sp`, `noise`, `startup` and `op` benches once at each crossing that the four corners leave out (slow and cold, fast and hot at both supplies, passives against transistors, and 0.2 nH on every ground pin) and writes `doc/crossings.md`. It took six minutes on eight cores on the extracted leaves (commit b727311) and is not part of CI.
 
 The project needs these tools on the machine:
 - `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.

@@ -1,6 +1,6 @@
 # Crossings
 
-Written by `make crossings` (`umbar/crossings.py`) on commit 6f6a209.
+Written by `make crossings` (`umbar/crossings.py`) on commit b727311.
 Each crossing runs the `sp`, `noise` and `startup` benches once on the netlists that `signoff/umbar.toml` lists,
 which are the extraction of every drawn leaf, with the ground model of the benches.
 The `op` bench runs on the schematic, because the extraction renumbers the devices that it probes.
@@ -20,23 +20,23 @@ signoff sim exits with 1 where a row is missed, including a row that the specifi
 
 ## slow_cold
 
-`signoff sim benches/crossings.toml sp noise startup --corner slow_cold --samples 0 --out build/crossings/slow_cold -j 8` exited with 0, and `signoff sim benches/crossings.toml op --corner slow_cold --samples 0 --out build/crossings/slow_cold_op -j 8 --schematic` with 0.
+`signoff sim benches/crossings.toml sp noise startup --corner slow_cold --samples 0 --out build/crossings/slow_cold -j 4` exited with 0, and `signoff sim benches/crossings.toml op --corner slow_cold --samples 0 --out build/crossings/slow_cold_op -j 4 --schematic` with 0.
 
 | Bench | Figure | Value |
 |---|---|---|
-| sp | s21_high_min_db | 17.49 |
-| sp | s11_high_max_db | -7.812 |
-| sp | k_high_min | 2.934 |
-| sp | delta_high_max | 0.6364 |
-| sp | s21_high_centre_db | 20.7 |
-| sp | s11_low_max_db | -9.298 |
-| sp | k_low_min | 12.15 |
-| sp | delta_low_max | 0.6459 |
-| sp | s21_low_centre_db | 7.297 |
-| sp | step_db | 13.41 |
-| noise | nf_high_max_db | 2.214 |
-| noise | nf_low_max_db | 4.913 |
-| startup | settle_error_pct | 9.247e-10 |
+| sp | s21_high_min_db | 17.53 |
+| sp | s11_high_max_db | -7.686 |
+| sp | k_high_min | 2.955 |
+| sp | delta_high_max | 0.6366 |
+| sp | s21_high_centre_db | 20.82 |
+| sp | s11_low_max_db | -8.954 |
+| sp | k_low_min | 13.39 |
+| sp | delta_low_max | 0.6453 |
+| sp | s21_low_centre_db | 7.362 |
+| sp | step_db | 13.46 |
+| noise | nf_high_max_db | 2.216 |
+| noise | nf_low_max_db | 4.9 |
+| startup | settle_error_pct | 7.303e-10 |
 | startup | power_mw | 14.16 |
 | startup | supply_final_ma | 13.11 |
 | op | m1_margin_mv | 157.2 |
@@ -52,39 +52,39 @@ Rows of the lock and of the project at this crossing, as signoff judged them:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| High-gain S21, least over 6.0 to 7.5 GHz | at least 16 | 17.489 | dB | slow_cold | 17.489 | 17.489 | met |
-| High-gain noise figure, greatest over 6.0 to 7.5 GHz | at most 4.5 | 2.2145 | dB | slow_cold | 2.2145 | 2.2145 | met |
-| High-gain noise figure at typical, greatest over 6.0 to 7.5 GHz | at most 3.5 | 2.2145 | dB | slow_cold | 2.2145 | 2.2145 | met (stretch) |
-| High-gain S11, greatest over 6.0 to 7.5 GHz | at most -6 | -7.8115 | dB | slow_cold | -7.8115 | -7.8115 | met |
-| Low-gain S11, greatest over 6.0 to 7.5 GHz | at most -6 | -9.2979 | dB | slow_cold | -9.2979 | -9.2979 | met |
-| High-gain Rollett k, least over 0.5 to 20 GHz (must stay above 1) | at least 1 | 2.9336 |  | slow_cold | 2.9336 | 2.9336 | met |
-| High-gain \|delta\|, greatest over 0.5 to 20 GHz (must stay below 1) | at most 1 | 0.63641 |  | slow_cold | 0.63641 | 0.63641 | met |
-| Low-gain Rollett k, least over 0.5 to 20 GHz (must stay above 1) | at least 1 | 12.152 |  | slow_cold | 12.152 | 12.152 | met |
-| Low-gain \|delta\|, greatest over 0.5 to 20 GHz (must stay below 1) | at most 1 | 0.64588 |  | slow_cold | 0.64588 | 0.64588 | met |
-| S21 step between ranges at 6.75 GHz, untrimmed | at least 10, at most 14 | 13.407 | dB | slow_cold | 13.407 | 13.407 | met |
-| Bias current error 5 us after the end of a 10 us supply ramp, against its final value | at most 10 | 9.2474e-10 | % | slow_cold | 9.2474e-10 | 9.2474e-10 | met |
+| High-gain S21, least over 6.0 to 7.5 GHz | at least 16 | 17.533 | dB | slow_cold | 17.533 | 17.533 | met |
+| High-gain noise figure, greatest over 6.0 to 7.5 GHz | at most 4.5 | 2.2163 | dB | slow_cold | 2.2163 | 2.2163 | met |
+| High-gain noise figure at typical, greatest over 6.0 to 7.5 GHz | at most 3.5 | 2.2163 | dB | slow_cold | 2.2163 | 2.2163 | met (stretch) |
+| High-gain S11, greatest over 6.0 to 7.5 GHz | at most -6 | -7.6856 | dB | slow_cold | -7.6856 | -7.6856 | met |
+| Low-gain S11, greatest over 6.0 to 7.5 GHz | at most -6 | -8.9543 | dB | slow_cold | -8.9543 | -8.9543 | met |
+| High-gain Rollett k, least over 0.5 to 20 GHz (must stay above 1) | at least 1 | 2.9552 |  | slow_cold | 2.9552 | 2.9552 | met |
+| High-gain \|delta\|, greatest over 0.5 to 20 GHz (must stay below 1) | at most 1 | 0.63665 |  | slow_cold | 0.63665 | 0.63665 | met |
+| Low-gain Rollett k, least over 0.5 to 20 GHz (must stay above 1) | at least 1 | 13.392 |  | slow_cold | 13.392 | 13.392 | met |
+| Low-gain \|delta\|, greatest over 0.5 to 20 GHz (must stay below 1) | at most 1 | 0.64527 |  | slow_cold | 0.64527 | 0.64527 | met |
+| S21 step between ranges at 6.75 GHz, untrimmed | at least 10, at most 14 | 13.461 | dB | slow_cold | 13.461 | 13.461 | met |
+| Bias current error 5 us after the end of a 10 us supply ramp, against its final value | at most 10 | 7.3034e-10 | % | slow_cold | 7.3034e-10 | 7.3034e-10 | met |
 | Supply power, high-gain range, at typical | at most 28 | 14.159 | mW | slow_cold | 14.159 | 14.159 | met |
-| S21 step between ranges at 6.75 GHz, ff with bcs passives at 85 C, at 1.08 and 1.32 V | at least 10, at most 14 | 13.103 | dB | slow_cold temp=85 vdd=1.08 | 13.077 | 13.103 | met |
+| S21 step between ranges at 6.75 GHz, ff with bcs passives at 85 C, at 1.08 and 1.32 V | at least 10, at most 14 | 13.164 | dB | slow_cold temp=85 vdd=1.08 | 13.153 | 13.164 | met |
 
 ## fast_hot_low
 
-`signoff sim benches/crossings.toml sp noise startup --corner fast_hot_low --samples 0 --out build/crossings/fast_hot_low -j 8` exited with 1, and `signoff sim benches/crossings.toml op --corner fast_hot_low --samples 0 --out build/crossings/fast_hot_low_op -j 8 --schematic` with 0.
+`signoff sim benches/crossings.toml sp noise startup --corner fast_hot_low --samples 0 --out build/crossings/fast_hot_low -j 4` exited with 1, and `signoff sim benches/crossings.toml op --corner fast_hot_low --samples 0 --out build/crossings/fast_hot_low_op -j 4 --schematic` with 0.
 
 | Bench | Figure | Value |
 |---|---|---|
-| sp | s21_high_min_db | 19.43 |
-| sp | s11_high_max_db | -10.96 |
-| sp | k_high_min | 2.827 |
-| sp | delta_high_max | 0.6881 |
-| sp | s21_high_centre_db | 22.16 |
-| sp | s11_low_max_db | -14.37 |
-| sp | k_low_min | 11.35 |
-| sp | delta_low_max | 0.703 |
-| sp | s21_low_centre_db | 10.14 |
-| sp | step_db | 12.03 |
-| noise | nf_high_max_db | 2.644 |
-| noise | nf_low_max_db | 5.095 |
-| startup | settle_error_pct | 3.605e-09 |
+| sp | s21_high_min_db | 19.54 |
+| sp | s11_high_max_db | -10.58 |
+| sp | k_high_min | 2.852 |
+| sp | delta_high_max | 0.6882 |
+| sp | s21_high_centre_db | 22.35 |
+| sp | s11_low_max_db | -13.69 |
+| sp | k_low_min | 13.1 |
+| sp | delta_low_max | 0.7026 |
+| sp | s21_low_centre_db | 10.24 |
+| sp | step_db | 12.11 |
+| noise | nf_high_max_db | 2.641 |
+| noise | nf_low_max_db | 5.057 |
+| startup | settle_error_pct | 2.476e-09 |
 | startup | power_mw | 29.66 |
 | startup | supply_final_ma | 27.46 |
 | op | m1_margin_mv | 86.01 |
@@ -100,39 +100,39 @@ Rows of the lock and of the project at this crossing, as signoff judged them:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| High-gain S21, least over 6.0 to 7.5 GHz | at least 16 | 19.428 | dB | fast_hot_low | 19.428 | 19.428 | met |
-| High-gain noise figure, greatest over 6.0 to 7.5 GHz | at most 4.5 | 2.6437 | dB | fast_hot_low | 2.6437 | 2.6437 | met |
-| High-gain noise figure at typical, greatest over 6.0 to 7.5 GHz | at most 3.5 | 2.6437 | dB | fast_hot_low | 2.6437 | 2.6437 | met (stretch) |
-| High-gain S11, greatest over 6.0 to 7.5 GHz | at most -6 | -10.958 | dB | fast_hot_low | -10.958 | -10.958 | met |
-| Low-gain S11, greatest over 6.0 to 7.5 GHz | at most -6 | -14.368 | dB | fast_hot_low | -14.368 | -14.368 | met |
-| High-gain Rollett k, least over 0.5 to 20 GHz (must stay above 1) | at least 1 | 2.8275 |  | fast_hot_low | 2.8275 | 2.8275 | met |
-| High-gain \|delta\|, greatest over 0.5 to 20 GHz (must stay below 1) | at most 1 | 0.68807 |  | fast_hot_low | 0.68807 | 0.68807 | met |
-| Low-gain Rollett k, least over 0.5 to 20 GHz (must stay above 1) | at least 1 | 11.354 |  | fast_hot_low | 11.354 | 11.354 | met |
-| Low-gain \|delta\|, greatest over 0.5 to 20 GHz (must stay below 1) | at most 1 | 0.70298 |  | fast_hot_low | 0.70298 | 0.70298 | met |
-| S21 step between ranges at 6.75 GHz, untrimmed | at least 10, at most 14 | 12.026 | dB | fast_hot_low | 12.026 | 12.026 | met |
-| Bias current error 5 us after the end of a 10 us supply ramp, against its final value | at most 10 | 3.6046e-09 | % | fast_hot_low | 3.6046e-09 | 3.6046e-09 | met |
+| High-gain S21, least over 6.0 to 7.5 GHz | at least 16 | 19.538 | dB | fast_hot_low | 19.538 | 19.538 | met |
+| High-gain noise figure, greatest over 6.0 to 7.5 GHz | at most 4.5 | 2.6414 | dB | fast_hot_low | 2.6414 | 2.6414 | met |
+| High-gain noise figure at typical, greatest over 6.0 to 7.5 GHz | at most 3.5 | 2.6414 | dB | fast_hot_low | 2.6414 | 2.6414 | met (stretch) |
+| High-gain S11, greatest over 6.0 to 7.5 GHz | at most -6 | -10.579 | dB | fast_hot_low | -10.579 | -10.579 | met |
+| Low-gain S11, greatest over 6.0 to 7.5 GHz | at most -6 | -13.688 | dB | fast_hot_low | -13.688 | -13.688 | met |
+| High-gain Rollett k, least over 0.5 to 20 GHz (must stay above 1) | at least 1 | 2.8519 |  | fast_hot_low | 2.8519 | 2.8519 | met |
+| High-gain \|delta\|, greatest over 0.5 to 20 GHz (must stay below 1) | at most 1 | 0.68822 |  | fast_hot_low | 0.68822 | 0.68822 | met |
+| Low-gain Rollett k, least over 0.5 to 20 GHz (must stay above 1) | at least 1 | 13.1 |  | fast_hot_low | 13.1 | 13.1 | met |
+| Low-gain \|delta\|, greatest over 0.5 to 20 GHz (must stay below 1) | at most 1 | 0.70257 |  | fast_hot_low | 0.70257 | 0.70257 | met |
+| S21 step between ranges at 6.75 GHz, untrimmed | at least 10, at most 14 | 12.108 | dB | fast_hot_low | 12.108 | 12.108 | met |
+| Bias current error 5 us after the end of a 10 us supply ramp, against its final value | at most 10 | 2.4761e-09 | % | fast_hot_low | 2.4761e-09 | 2.4761e-09 | met |
 | Supply power, high-gain range, at typical | at most 28 | 29.661 | mW | fast_hot_low | 29.661 | 29.661 | missed |
-| S21 step between ranges at 6.75 GHz, ff with bcs passives at 85 C, at 1.08 and 1.32 V | at least 10, at most 14 | 11.891 | dB | fast_hot_low temp=85 vdd=1.32 | 11.891 | 12.026 | met |
+| S21 step between ranges at 6.75 GHz, ff with bcs passives at 85 C, at 1.08 and 1.32 V | at least 10, at most 14 | 12.108 | dB | fast_hot_low temp=85 vdd=1.08 | 11.989 | 12.108 | met |
 
 ## fast_hot_high
 
-`signoff sim benches/crossings.toml sp noise startup --corner fast_hot_high --samples 0 --out build/crossings/fast_hot_high -j 8` exited with 1, and `signoff sim benches/crossings.toml op --corner fast_hot_high --samples 0 --out build/crossings/fast_hot_high_op -j 8 --schematic` with 0.
+`signoff sim benches/crossings.toml sp noise startup --corner fast_hot_high --samples 0 --out build/crossings/fast_hot_high -j 4` exited with 1, and `signoff sim benches/crossings.toml op --corner fast_hot_high --samples 0 --out build/crossings/fast_hot_high_op -j 4 --schematic` with 0.
 
 | Bench | Figure | Value |
 |---|---|---|
-| sp | s21_high_min_db | 21.66 |
-| sp | s11_high_max_db | -13.05 |
-| sp | k_high_min | 2.118 |
-| sp | delta_high_max | 0.6802 |
-| sp | s21_high_centre_db | 24.28 |
-| sp | s11_low_max_db | -17.23 |
-| sp | k_low_min | 8.302 |
-| sp | delta_low_max | 0.7013 |
-| sp | s21_low_centre_db | 12.39 |
-| sp | step_db | 11.89 |
-| noise | nf_high_max_db | 2.375 |
-| noise | nf_low_max_db | 4.36 |
-| startup | settle_error_pct | 5.255e-09 |
+| sp | s21_high_min_db | 21.79 |
+| sp | s11_high_max_db | -12.53 |
+| sp | k_high_min | 2.279 |
+| sp | delta_high_max | 0.6805 |
+| sp | s21_high_centre_db | 24.5 |
+| sp | s11_low_max_db | -16.83 |
+| sp | k_low_min | 9.619 |
+| sp | delta_low_max | 0.7008 |
+| sp | s21_low_centre_db | 12.51 |
+| sp | step_db | 11.99 |
+| noise | nf_high_max_db | 2.371 |
+| noise | nf_low_max_db | 4.323 |
+| startup | settle_error_pct | 1.974e-09 |
 | startup | power_mw | 40.8 |
 | startup | supply_final_ma | 30.91 |
 | op | m1_margin_mv | 275.7 |
@@ -148,39 +148,39 @@ Rows of the lock and of the project at this crossing, as signoff judged them:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| High-gain S21, least over 6.0 to 7.5 GHz | at least 16 | 21.664 | dB | fast_hot_high | 21.664 | 21.664 | met |
-| High-gain noise figure, greatest over 6.0 to 7.5 GHz | at most 4.5 | 2.3746 | dB | fast_hot_high | 2.3746 | 2.3746 | met |
-| High-gain noise figure at typical, greatest over 6.0 to 7.5 GHz | at most 3.5 | 2.3746 | dB | fast_hot_high | 2.3746 | 2.3746 | met (stretch) |
-| High-gain S11, greatest over 6.0 to 7.5 GHz | at most -6 | -13.054 | dB | fast_hot_high | -13.054 | -13.054 | met |
-| Low-gain S11, greatest over 6.0 to 7.5 GHz | at most -6 | -17.229 | dB | fast_hot_high | -17.229 | -17.229 | met |
-| High-gain Rollett k, least over 0.5 to 20 GHz (must stay above 1) | at least 1 | 2.1177 |  | fast_hot_high | 2.1177 | 2.1177 | met |
-| High-gain \|delta\|, greatest over 0.5 to 20 GHz (must stay below 1) | at most 1 | 0.68017 |  | fast_hot_high | 0.68017 | 0.68017 | met |
-| Low-gain Rollett k, least over 0.5 to 20 GHz (must stay above 1) | at least 1 | 8.3017 |  | fast_hot_high | 8.3017 | 8.3017 | met |
-| Low-gain \|delta\|, greatest over 0.5 to 20 GHz (must stay below 1) | at most 1 | 0.7013 |  | fast_hot_high | 0.7013 | 0.7013 | met |
-| S21 step between ranges at 6.75 GHz, untrimmed | at least 10, at most 14 | 11.891 | dB | fast_hot_high | 11.891 | 11.891 | met |
-| Bias current error 5 us after the end of a 10 us supply ramp, against its final value | at most 10 | 5.2547e-09 | % | fast_hot_high | 5.2547e-09 | 5.2547e-09 | met |
+| High-gain S21, least over 6.0 to 7.5 GHz | at least 16 | 21.788 | dB | fast_hot_high | 21.788 | 21.788 | met |
+| High-gain noise figure, greatest over 6.0 to 7.5 GHz | at most 4.5 | 2.3712 | dB | fast_hot_high | 2.3712 | 2.3712 | met |
+| High-gain noise figure at typical, greatest over 6.0 to 7.5 GHz | at most 3.5 | 2.3712 | dB | fast_hot_high | 2.3712 | 2.3712 | met (stretch) |
+| High-gain S11, greatest over 6.0 to 7.5 GHz | at most -6 | -12.529 | dB | fast_hot_high | -12.529 | -12.529 | met |
+| Low-gain S11, greatest over 6.0 to 7.5 GHz | at most -6 | -16.834 | dB | fast_hot_high | -16.834 | -16.834 | met |
+| High-gain Rollett k, least over 0.5 to 20 GHz (must stay above 1) | at least 1 | 2.2787 |  | fast_hot_high | 2.2787 | 2.2787 | met |
+| High-gain \|delta\|, greatest over 0.5 to 20 GHz (must stay below 1) | at most 1 | 0.6805 |  | fast_hot_high | 0.6805 | 0.6805 | met |
+| Low-gain Rollett k, least over 0.5 to 20 GHz (must stay above 1) | at least 1 | 9.6188 |  | fast_hot_high | 9.6188 | 9.6188 | met |
+| Low-gain \|delta\|, greatest over 0.5 to 20 GHz (must stay below 1) | at most 1 | 0.70081 |  | fast_hot_high | 0.70081 | 0.70081 | met |
+| S21 step between ranges at 6.75 GHz, untrimmed | at least 10, at most 14 | 11.989 | dB | fast_hot_high | 11.989 | 11.989 | met |
+| Bias current error 5 us after the end of a 10 us supply ramp, against its final value | at most 10 | 1.9743e-09 | % | fast_hot_high | 1.9743e-09 | 1.9743e-09 | met |
 | Supply power, high-gain range, at typical | at most 28 | 40.802 | mW | fast_hot_high | 40.802 | 40.802 | missed |
-| S21 step between ranges at 6.75 GHz, ff with bcs passives at 85 C, at 1.08 and 1.32 V | at least 10, at most 14 | 11.891 | dB | fast_hot_high temp=85 vdd=1.32 | 11.891 | 12.026 | met |
+| S21 step between ranges at 6.75 GHz, ff with bcs passives at 85 C, at 1.08 and 1.32 V | at least 10, at most 14 | 12.108 | dB | fast_hot_high temp=85 vdd=1.08 | 11.989 | 12.108 | met |
 
 ## slow_bcs_cold
 
-`signoff sim benches/crossings.toml sp noise startup --corner slow_bcs_cold --samples 0 --out build/crossings/slow_bcs_cold -j 8` exited with 0, and `signoff sim benches/crossings.toml op --corner slow_bcs_cold --samples 0 --out build/crossings/slow_bcs_cold_op -j 8 --schematic` with 0.
+`signoff sim benches/crossings.toml sp noise startup --corner slow_bcs_cold --samples 0 --out build/crossings/slow_bcs_cold -j 4` exited with 0, and `signoff sim benches/crossings.toml op --corner slow_bcs_cold --samples 0 --out build/crossings/slow_bcs_cold_op -j 4 --schematic` with 0.
 
 | Bench | Figure | Value |
 |---|---|---|
-| sp | s21_high_min_db | 21 |
-| sp | s11_high_max_db | -8.035 |
-| sp | k_high_min | 1.917 |
-| sp | delta_high_max | 0.6827 |
-| sp | s21_high_centre_db | 24.11 |
-| sp | s11_low_max_db | -10.27 |
-| sp | k_low_min | 10.17 |
-| sp | delta_low_max | 0.6992 |
-| sp | s21_low_centre_db | 10.94 |
-| sp | step_db | 13.16 |
-| noise | nf_high_max_db | 1.884 |
-| noise | nf_low_max_db | 3.622 |
-| startup | settle_error_pct | 1.521e-09 |
+| sp | s21_high_min_db | 21.1 |
+| sp | s11_high_max_db | -7.904 |
+| sp | k_high_min | 1.9 |
+| sp | delta_high_max | 0.683 |
+| sp | s21_high_centre_db | 24.33 |
+| sp | s11_low_max_db | -9.893 |
+| sp | k_low_min | 10.65 |
+| sp | delta_low_max | 0.6986 |
+| sp | s21_low_centre_db | 11.07 |
+| sp | step_db | 13.26 |
+| noise | nf_high_max_db | 1.883 |
+| noise | nf_low_max_db | 3.594 |
+| startup | settle_error_pct | 5.003e-09 |
 | startup | power_mw | 19.41 |
 | startup | supply_final_ma | 17.97 |
 | op | m1_margin_mv | 101.6 |
@@ -196,39 +196,39 @@ Rows of the lock and of the project at this crossing, as signoff judged them:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| High-gain S21, least over 6.0 to 7.5 GHz | at least 16 | 21.004 | dB | slow_bcs_cold | 21.004 | 21.004 | met |
-| High-gain noise figure, greatest over 6.0 to 7.5 GHz | at most 4.5 | 1.8839 | dB | slow_bcs_cold | 1.8839 | 1.8839 | met |
-| High-gain noise figure at typical, greatest over 6.0 to 7.5 GHz | at most 3.5 | 1.8839 | dB | slow_bcs_cold | 1.8839 | 1.8839 | met (stretch) |
-| High-gain S11, greatest over 6.0 to 7.5 GHz | at most -6 | -8.0345 | dB | slow_bcs_cold | -8.0345 | -8.0345 | met |
-| Low-gain S11, greatest over 6.0 to 7.5 GHz | at most -6 | -10.275 | dB | slow_bcs_cold | -10.275 | -10.275 | met |
-| High-gain Rollett k, least over 0.5 to 20 GHz (must stay above 1) | at least 1 | 1.9171 |  | slow_bcs_cold | 1.9171 | 1.9171 | met |
-| High-gain \|delta\|, greatest over 0.5 to 20 GHz (must stay below 1) | at most 1 | 0.68266 |  | slow_bcs_cold | 0.68266 | 0.68266 | met |
-| Low-gain Rollett k, least over 0.5 to 20 GHz (must stay above 1) | at least 1 | 10.166 |  | slow_bcs_cold | 10.166 | 10.166 | met |
-| Low-gain \|delta\|, greatest over 0.5 to 20 GHz (must stay below 1) | at most 1 | 0.69916 |  | slow_bcs_cold | 0.69916 | 0.69916 | met |
-| S21 step between ranges at 6.75 GHz, untrimmed | at least 10, at most 14 | 13.162 | dB | slow_bcs_cold | 13.162 | 13.162 | met |
-| Bias current error 5 us after the end of a 10 us supply ramp, against its final value | at most 10 | 1.5214e-09 | % | slow_bcs_cold | 1.5214e-09 | 1.5214e-09 | met |
+| High-gain S21, least over 6.0 to 7.5 GHz | at least 16 | 21.101 | dB | slow_bcs_cold | 21.101 | 21.101 | met |
+| High-gain noise figure, greatest over 6.0 to 7.5 GHz | at most 4.5 | 1.8833 | dB | slow_bcs_cold | 1.8833 | 1.8833 | met |
+| High-gain noise figure at typical, greatest over 6.0 to 7.5 GHz | at most 3.5 | 1.8833 | dB | slow_bcs_cold | 1.8833 | 1.8833 | met (stretch) |
+| High-gain S11, greatest over 6.0 to 7.5 GHz | at most -6 | -7.9039 | dB | slow_bcs_cold | -7.9039 | -7.9039 | met |
+| Low-gain S11, greatest over 6.0 to 7.5 GHz | at most -6 | -9.8931 | dB | slow_bcs_cold | -9.8931 | -9.8931 | met |
+| High-gain Rollett k, least over 0.5 to 20 GHz (must stay above 1) | at least 1 | 1.9004 |  | slow_bcs_cold | 1.9004 | 1.9004 | met |
+| High-gain \|delta\|, greatest over 0.5 to 20 GHz (must stay below 1) | at most 1 | 0.68297 |  | slow_bcs_cold | 0.68297 | 0.68297 | met |
+| Low-gain Rollett k, least over 0.5 to 20 GHz (must stay above 1) | at least 1 | 10.645 |  | slow_bcs_cold | 10.645 | 10.645 | met |
+| Low-gain \|delta\|, greatest over 0.5 to 20 GHz (must stay below 1) | at most 1 | 0.69863 |  | slow_bcs_cold | 0.69863 | 0.69863 | met |
+| S21 step between ranges at 6.75 GHz, untrimmed | at least 10, at most 14 | 13.26 | dB | slow_bcs_cold | 13.26 | 13.26 | met |
+| Bias current error 5 us after the end of a 10 us supply ramp, against its final value | at most 10 | 5.0027e-09 | % | slow_bcs_cold | 5.0027e-09 | 5.0027e-09 | met |
 | Supply power, high-gain range, at typical | at most 28 | 19.409 | mW | slow_bcs_cold | 19.409 | 19.409 | met |
-| S21 step between ranges at 6.75 GHz, ff with bcs passives at 85 C, at 1.08 and 1.32 V | at least 10, at most 14 | 12.728 | dB | slow_bcs_cold temp=85 vdd=1.08 | 12.651 | 12.728 | met |
+| S21 step between ranges at 6.75 GHz, ff with bcs passives at 85 C, at 1.08 and 1.32 V | at least 10, at most 14 | 12.812 | dB | slow_bcs_cold temp=85 vdd=1.08 | 12.772 | 12.812 | met |
 
 ## slow_bcs_hot
 
-`signoff sim benches/crossings.toml sp noise startup --corner slow_bcs_hot --samples 0 --out build/crossings/slow_bcs_hot -j 8` exited with 0, and `signoff sim benches/crossings.toml op --corner slow_bcs_hot --samples 0 --out build/crossings/slow_bcs_hot_op -j 8 --schematic` with 0.
+`signoff sim benches/crossings.toml sp noise startup --corner slow_bcs_hot --samples 0 --out build/crossings/slow_bcs_hot -j 4` exited with 0, and `signoff sim benches/crossings.toml op --corner slow_bcs_hot --samples 0 --out build/crossings/slow_bcs_hot_op -j 4 --schematic` with 0.
 
 | Bench | Figure | Value |
 |---|---|---|
-| sp | s21_high_min_db | 19.19 |
-| sp | s11_high_max_db | -8.475 |
-| sp | k_high_min | 2.432 |
+| sp | s21_high_min_db | 19.31 |
+| sp | s11_high_max_db | -8.386 |
+| sp | k_high_min | 2.444 |
 | sp | delta_high_max | 0.6877 |
-| sp | s21_high_centre_db | 22.13 |
-| sp | s11_low_max_db | -10.89 |
-| sp | k_low_min | 12.6 |
-| sp | delta_low_max | 0.6996 |
-| sp | s21_low_centre_db | 9.4 |
-| sp | step_db | 12.73 |
-| noise | nf_high_max_db | 2.853 |
-| noise | nf_low_max_db | 5.514 |
-| startup | settle_error_pct | 4.588e-10 |
+| sp | s21_high_centre_db | 22.34 |
+| sp | s11_low_max_db | -10.56 |
+| sp | k_low_min | 12.74 |
+| sp | delta_low_max | 0.6991 |
+| sp | s21_low_centre_db | 9.524 |
+| sp | step_db | 12.81 |
+| noise | nf_high_max_db | 2.851 |
+| noise | nf_low_max_db | 5.467 |
+| startup | settle_error_pct | 4.687e-11 |
 | startup | power_mw | 26.98 |
 | startup | supply_final_ma | 24.98 |
 | op | m1_margin_mv | 26.56 |
@@ -244,39 +244,39 @@ Rows of the lock and of the project at this crossing, as signoff judged them:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| High-gain S21, least over 6.0 to 7.5 GHz | at least 16 | 19.194 | dB | slow_bcs_hot | 19.194 | 19.194 | met |
-| High-gain noise figure, greatest over 6.0 to 7.5 GHz | at most 4.5 | 2.8533 | dB | slow_bcs_hot | 2.8533 | 2.8533 | met |
-| High-gain noise figure at typical, greatest over 6.0 to 7.5 GHz | at most 3.5 | 2.8533 | dB | slow_bcs_hot | 2.8533 | 2.8533 | met (stretch) |
-| High-gain S11, greatest over 6.0 to 7.5 GHz | at most -6 | -8.4752 | dB | slow_bcs_hot | -8.4752 | -8.4752 | met |
-| Low-gain S11, greatest over 6.0 to 7.5 GHz | at most -6 | -10.892 | dB | slow_bcs_hot | -10.892 | -10.892 | met |
-| High-gain Rollett k, least over 0.5 to 20 GHz (must stay above 1) | at least 1 | 2.4324 |  | slow_bcs_hot | 2.4324 | 2.4324 | met |
-| High-gain \|delta\|, greatest over 0.5 to 20 GHz (must stay below 1) | at most 1 | 0.68768 |  | slow_bcs_hot | 0.68768 | 0.68768 | met |
-| Low-gain Rollett k, least over 0.5 to 20 GHz (must stay above 1) | at least 1 | 12.597 |  | slow_bcs_hot | 12.597 | 12.597 | met |
-| Low-gain \|delta\|, greatest over 0.5 to 20 GHz (must stay below 1) | at most 1 | 0.6996 |  | slow_bcs_hot | 0.6996 | 0.6996 | met |
-| S21 step between ranges at 6.75 GHz, untrimmed | at least 10, at most 14 | 12.728 | dB | slow_bcs_hot | 12.728 | 12.728 | met |
-| Bias current error 5 us after the end of a 10 us supply ramp, against its final value | at most 10 | 4.5881e-10 | % | slow_bcs_hot | 4.5881e-10 | 4.5881e-10 | met |
+| High-gain S21, least over 6.0 to 7.5 GHz | at least 16 | 19.309 | dB | slow_bcs_hot | 19.309 | 19.309 | met |
+| High-gain noise figure, greatest over 6.0 to 7.5 GHz | at most 4.5 | 2.8511 | dB | slow_bcs_hot | 2.8511 | 2.8511 | met |
+| High-gain noise figure at typical, greatest over 6.0 to 7.5 GHz | at most 3.5 | 2.8511 | dB | slow_bcs_hot | 2.8511 | 2.8511 | met (stretch) |
+| High-gain S11, greatest over 6.0 to 7.5 GHz | at most -6 | -8.3856 | dB | slow_bcs_hot | -8.3856 | -8.3856 | met |
+| Low-gain S11, greatest over 6.0 to 7.5 GHz | at most -6 | -10.557 | dB | slow_bcs_hot | -10.557 | -10.557 | met |
+| High-gain Rollett k, least over 0.5 to 20 GHz (must stay above 1) | at least 1 | 2.444 |  | slow_bcs_hot | 2.444 | 2.444 | met |
+| High-gain \|delta\|, greatest over 0.5 to 20 GHz (must stay below 1) | at most 1 | 0.6877 |  | slow_bcs_hot | 0.6877 | 0.6877 | met |
+| Low-gain Rollett k, least over 0.5 to 20 GHz (must stay above 1) | at least 1 | 12.736 |  | slow_bcs_hot | 12.736 | 12.736 | met |
+| Low-gain \|delta\|, greatest over 0.5 to 20 GHz (must stay below 1) | at most 1 | 0.69911 |  | slow_bcs_hot | 0.69911 | 0.69911 | met |
+| S21 step between ranges at 6.75 GHz, untrimmed | at least 10, at most 14 | 12.812 | dB | slow_bcs_hot | 12.812 | 12.812 | met |
+| Bias current error 5 us after the end of a 10 us supply ramp, against its final value | at most 10 | 4.6866e-11 | % | slow_bcs_hot | 4.6866e-11 | 4.6866e-11 | met |
 | Supply power, high-gain range, at typical | at most 28 | 26.975 | mW | slow_bcs_hot | 26.975 | 26.975 | met |
-| S21 step between ranges at 6.75 GHz, ff with bcs passives at 85 C, at 1.08 and 1.32 V | at least 10, at most 14 | 12.728 | dB | slow_bcs_hot temp=85 vdd=1.08 | 12.651 | 12.728 | met |
+| S21 step between ranges at 6.75 GHz, ff with bcs passives at 85 C, at 1.08 and 1.32 V | at least 10, at most 14 | 12.812 | dB | slow_bcs_hot temp=85 vdd=1.08 | 12.772 | 12.812 | met |
 
 ## fast_wcs_hot_low
 
-`signoff sim benches/crossings.toml sp noise startup --corner fast_wcs_hot_low --samples 0 --out build/crossings/fast_wcs_hot_low -j 8` exited with 0, and `signoff sim benches/crossings.toml op --corner fast_wcs_hot_low --samples 0 --out build/crossings/fast_wcs_hot_low_op -j 8 --schematic` with 0.
+`signoff sim benches/crossings.toml sp noise startup --corner fast_wcs_hot_low --samples 0 --out build/crossings/fast_wcs_hot_low -j 4` exited with 0, and `signoff sim benches/crossings.toml op --corner fast_wcs_hot_low --samples 0 --out build/crossings/fast_wcs_hot_low_op -j 4 --schematic` with 0.
 
 | Bench | Figure | Value |
 |---|---|---|
-| sp | s21_high_min_db | 18.31 |
-| sp | s11_high_max_db | -9.469 |
-| sp | k_high_min | 3.087 |
-| sp | delta_high_max | 0.6293 |
-| sp | s21_high_centre_db | 21.2 |
-| sp | s11_low_max_db | -11.6 |
-| sp | k_low_min | 11.54 |
-| sp | delta_low_max | 0.6408 |
-| sp | s21_low_centre_db | 8.449 |
-| sp | step_db | 12.75 |
-| noise | nf_high_max_db | 2.83 |
-| noise | nf_low_max_db | 5.727 |
-| startup | settle_error_pct | 4.128e-09 |
+| sp | s21_high_min_db | 18.38 |
+| sp | s11_high_max_db | -9.211 |
+| sp | k_high_min | 3.122 |
+| sp | delta_high_max | 0.6295 |
+| sp | s21_high_centre_db | 21.33 |
+| sp | s11_low_max_db | -11.11 |
+| sp | k_low_min | 12.74 |
+| sp | delta_low_max | 0.6402 |
+| sp | s21_low_centre_db | 8.518 |
+| sp | step_db | 12.81 |
+| noise | nf_high_max_db | 2.831 |
+| noise | nf_low_max_db | 5.708 |
+| startup | settle_error_pct | 4.151e-09 |
 | startup | power_mw | 21.82 |
 | startup | supply_final_ma | 20.2 |
 | op | m1_margin_mv | 164.1 |
@@ -292,39 +292,39 @@ Rows of the lock and of the project at this crossing, as signoff judged them:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| High-gain S21, least over 6.0 to 7.5 GHz | at least 16 | 18.315 | dB | fast_wcs_hot_low | 18.315 | 18.315 | met |
-| High-gain noise figure, greatest over 6.0 to 7.5 GHz | at most 4.5 | 2.8302 | dB | fast_wcs_hot_low | 2.8302 | 2.8302 | met |
-| High-gain noise figure at typical, greatest over 6.0 to 7.5 GHz | at most 3.5 | 2.8302 | dB | fast_wcs_hot_low | 2.8302 | 2.8302 | met (stretch) |
-| High-gain S11, greatest over 6.0 to 7.5 GHz | at most -6 | -9.4688 | dB | fast_wcs_hot_low | -9.4688 | -9.4688 | met |
-| Low-gain S11, greatest over 6.0 to 7.5 GHz | at most -6 | -11.603 | dB | fast_wcs_hot_low | -11.603 | -11.603 | met |
-| High-gain Rollett k, least over 0.5 to 20 GHz (must stay above 1) | at least 1 | 3.0867 |  | fast_wcs_hot_low | 3.0867 | 3.0867 | met |
-| High-gain \|delta\|, greatest over 0.5 to 20 GHz (must stay below 1) | at most 1 | 0.62935 |  | fast_wcs_hot_low | 0.62935 | 0.62935 | met |
-| Low-gain Rollett k, least over 0.5 to 20 GHz (must stay above 1) | at least 1 | 11.543 |  | fast_wcs_hot_low | 11.543 | 11.543 | met |
-| Low-gain \|delta\|, greatest over 0.5 to 20 GHz (must stay below 1) | at most 1 | 0.64079 |  | fast_wcs_hot_low | 0.64079 | 0.64079 | met |
-| S21 step between ranges at 6.75 GHz, untrimmed | at least 10, at most 14 | 12.75 | dB | fast_wcs_hot_low | 12.75 | 12.75 | met |
-| Bias current error 5 us after the end of a 10 us supply ramp, against its final value | at most 10 | 4.1278e-09 | % | fast_wcs_hot_low | 4.1278e-09 | 4.1278e-09 | met |
+| High-gain S21, least over 6.0 to 7.5 GHz | at least 16 | 18.376 | dB | fast_wcs_hot_low | 18.376 | 18.376 | met |
+| High-gain noise figure, greatest over 6.0 to 7.5 GHz | at most 4.5 | 2.8312 | dB | fast_wcs_hot_low | 2.8312 | 2.8312 | met |
+| High-gain noise figure at typical, greatest over 6.0 to 7.5 GHz | at most 3.5 | 2.8312 | dB | fast_wcs_hot_low | 2.8312 | 2.8312 | met (stretch) |
+| High-gain S11, greatest over 6.0 to 7.5 GHz | at most -6 | -9.2106 | dB | fast_wcs_hot_low | -9.2106 | -9.2106 | met |
+| Low-gain S11, greatest over 6.0 to 7.5 GHz | at most -6 | -11.112 | dB | fast_wcs_hot_low | -11.112 | -11.112 | met |
+| High-gain Rollett k, least over 0.5 to 20 GHz (must stay above 1) | at least 1 | 3.1217 |  | fast_wcs_hot_low | 3.1217 | 3.1217 | met |
+| High-gain \|delta\|, greatest over 0.5 to 20 GHz (must stay below 1) | at most 1 | 0.62952 |  | fast_wcs_hot_low | 0.62952 | 0.62952 | met |
+| Low-gain Rollett k, least over 0.5 to 20 GHz (must stay above 1) | at least 1 | 12.743 |  | fast_wcs_hot_low | 12.743 | 12.743 | met |
+| Low-gain \|delta\|, greatest over 0.5 to 20 GHz (must stay below 1) | at most 1 | 0.6402 |  | fast_wcs_hot_low | 0.6402 | 0.6402 | met |
+| S21 step between ranges at 6.75 GHz, untrimmed | at least 10, at most 14 | 12.813 | dB | fast_wcs_hot_low | 12.813 | 12.813 | met |
+| Bias current error 5 us after the end of a 10 us supply ramp, against its final value | at most 10 | 4.151e-09 | % | fast_wcs_hot_low | 4.151e-09 | 4.151e-09 | met |
 | Supply power, high-gain range, at typical | at most 28 | 21.818 | mW | fast_wcs_hot_low | 21.818 | 21.818 | met |
-| S21 step between ranges at 6.75 GHz, ff with bcs passives at 85 C, at 1.08 and 1.32 V | at least 10, at most 14 | 12.75 | dB | fast_wcs_hot_low temp=85 vdd=1.08 | 12.651 | 12.75 | met |
+| S21 step between ranges at 6.75 GHz, ff with bcs passives at 85 C, at 1.08 and 1.32 V | at least 10, at most 14 | 12.813 | dB | fast_wcs_hot_low temp=85 vdd=1.08 | 12.725 | 12.813 | met |
 
 ## fast_wcs_hot_high
 
-`signoff sim benches/crossings.toml sp noise startup --corner fast_wcs_hot_high --samples 0 --out build/crossings/fast_wcs_hot_high -j 8` exited with 1, and `signoff sim benches/crossings.toml op --corner fast_wcs_hot_high --samples 0 --out build/crossings/fast_wcs_hot_high_op -j 8 --schematic` with 0.
+`signoff sim benches/crossings.toml sp noise startup --corner fast_wcs_hot_high --samples 0 --out build/crossings/fast_wcs_hot_high -j 4` exited with 1, and `signoff sim benches/crossings.toml op --corner fast_wcs_hot_high --samples 0 --out build/crossings/fast_wcs_hot_high_op -j 4 --schematic` with 0.
 
 | Bench | Figure | Value |
 |---|---|---|
-| sp | s21_high_min_db | 20.28 |
-| sp | s11_high_max_db | -10.64 |
-| sp | k_high_min | 2.477 |
-| sp | delta_high_max | 0.627 |
-| sp | s21_high_centre_db | 23.05 |
-| sp | s11_low_max_db | -13.34 |
-| sp | k_low_min | 9.083 |
-| sp | delta_low_max | 0.6412 |
-| sp | s21_low_centre_db | 10.4 |
-| sp | step_db | 12.65 |
+| sp | s21_high_min_db | 20.35 |
+| sp | s11_high_max_db | -10.31 |
+| sp | k_high_min | 2.564 |
+| sp | delta_high_max | 0.6273 |
+| sp | s21_high_centre_db | 23.21 |
+| sp | s11_low_max_db | -12.7 |
+| sp | k_low_min | 10.04 |
+| sp | delta_low_max | 0.6406 |
+| sp | s21_low_centre_db | 10.48 |
+| sp | step_db | 12.73 |
 | noise | nf_high_max_db | 2.594 |
-| noise | nf_low_max_db | 5.012 |
-| startup | settle_error_pct | 2.442e-09 |
+| noise | nf_low_max_db | 4.989 |
+| startup | settle_error_pct | 6.887e-10 |
 | startup | power_mw | 29.99 |
 | startup | supply_final_ma | 22.72 |
 | op | m1_margin_mv | 358.3 |
@@ -340,39 +340,39 @@ Rows of the lock and of the project at this crossing, as signoff judged them:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| High-gain S21, least over 6.0 to 7.5 GHz | at least 16 | 20.282 | dB | fast_wcs_hot_high | 20.282 | 20.282 | met |
-| High-gain noise figure, greatest over 6.0 to 7.5 GHz | at most 4.5 | 2.5943 | dB | fast_wcs_hot_high | 2.5943 | 2.5943 | met |
-| High-gain noise figure at typical, greatest over 6.0 to 7.5 GHz | at most 3.5 | 2.5943 | dB | fast_wcs_hot_high | 2.5943 | 2.5943 | met (stretch) |
-| High-gain S11, greatest over 6.0 to 7.5 GHz | at most -6 | -10.641 | dB | fast_wcs_hot_high | -10.641 | -10.641 | met |
-| Low-gain S11, greatest over 6.0 to 7.5 GHz | at most -6 | -13.344 | dB | fast_wcs_hot_high | -13.344 | -13.344 | met |
-| High-gain Rollett k, least over 0.5 to 20 GHz (must stay above 1) | at least 1 | 2.4769 |  | fast_wcs_hot_high | 2.4769 | 2.4769 | met |
-| High-gain \|delta\|, greatest over 0.5 to 20 GHz (must stay below 1) | at most 1 | 0.62702 |  | fast_wcs_hot_high | 0.62702 | 0.62702 | met |
-| Low-gain Rollett k, least over 0.5 to 20 GHz (must stay above 1) | at least 1 | 9.0832 |  | fast_wcs_hot_high | 9.0832 | 9.0832 | met |
-| Low-gain \|delta\|, greatest over 0.5 to 20 GHz (must stay below 1) | at most 1 | 0.64121 |  | fast_wcs_hot_high | 0.64121 | 0.64121 | met |
-| S21 step between ranges at 6.75 GHz, untrimmed | at least 10, at most 14 | 12.651 | dB | fast_wcs_hot_high | 12.651 | 12.651 | met |
-| Bias current error 5 us after the end of a 10 us supply ramp, against its final value | at most 10 | 2.4422e-09 | % | fast_wcs_hot_high | 2.4422e-09 | 2.4422e-09 | met |
+| High-gain S21, least over 6.0 to 7.5 GHz | at least 16 | 20.354 | dB | fast_wcs_hot_high | 20.354 | 20.354 | met |
+| High-gain noise figure, greatest over 6.0 to 7.5 GHz | at most 4.5 | 2.5939 | dB | fast_wcs_hot_high | 2.5939 | 2.5939 | met |
+| High-gain noise figure at typical, greatest over 6.0 to 7.5 GHz | at most 3.5 | 2.5939 | dB | fast_wcs_hot_high | 2.5939 | 2.5939 | met (stretch) |
+| High-gain S11, greatest over 6.0 to 7.5 GHz | at most -6 | -10.314 | dB | fast_wcs_hot_high | -10.314 | -10.314 | met |
+| Low-gain S11, greatest over 6.0 to 7.5 GHz | at most -6 | -12.704 | dB | fast_wcs_hot_high | -12.704 | -12.704 | met |
+| High-gain Rollett k, least over 0.5 to 20 GHz (must stay above 1) | at least 1 | 2.5642 |  | fast_wcs_hot_high | 2.5642 | 2.5642 | met |
+| High-gain \|delta\|, greatest over 0.5 to 20 GHz (must stay below 1) | at most 1 | 0.62733 |  | fast_wcs_hot_high | 0.62733 | 0.62733 | met |
+| Low-gain Rollett k, least over 0.5 to 20 GHz (must stay above 1) | at least 1 | 10.041 |  | fast_wcs_hot_high | 10.041 | 10.041 | met |
+| Low-gain \|delta\|, greatest over 0.5 to 20 GHz (must stay below 1) | at most 1 | 0.64056 |  | fast_wcs_hot_high | 0.64056 | 0.64056 | met |
+| S21 step between ranges at 6.75 GHz, untrimmed | at least 10, at most 14 | 12.725 | dB | fast_wcs_hot_high | 12.725 | 12.725 | met |
+| Bias current error 5 us after the end of a 10 us supply ramp, against its final value | at most 10 | 6.8873e-10 | % | fast_wcs_hot_high | 6.8873e-10 | 6.8873e-10 | met |
 | Supply power, high-gain range, at typical | at most 28 | 29.995 | mW | fast_wcs_hot_high | 29.995 | 29.995 | missed |
-| S21 step between ranges at 6.75 GHz, ff with bcs passives at 85 C, at 1.08 and 1.32 V | at least 10, at most 14 | 12.75 | dB | fast_wcs_hot_high temp=85 vdd=1.08 | 12.651 | 12.75 | met |
+| S21 step between ranges at 6.75 GHz, ff with bcs passives at 85 C, at 1.08 and 1.32 V | at least 10, at most 14 | 12.813 | dB | fast_wcs_hot_high temp=85 vdd=1.08 | 12.725 | 12.813 | met |
 
 ## tt_ground_double
 
-`signoff sim benches/crossings.toml sp noise startup --corner tt_ground_double --samples 0 --out build/crossings/tt_ground_double -j 8` exited with 1, and `signoff sim benches/crossings.toml op --corner tt_ground_double --samples 0 --out build/crossings/tt_ground_double_op -j 8 --schematic` with 0.
+`signoff sim benches/crossings.toml sp noise startup --corner tt_ground_double --samples 0 --out build/crossings/tt_ground_double -j 4` exited with 1, and `signoff sim benches/crossings.toml op --corner tt_ground_double --samples 0 --out build/crossings/tt_ground_double_op -j 4 --schematic` with 0.
 
 | Bench | Figure | Value |
 |---|---|---|
-| sp | s21_high_min_db | 21.36 |
-| sp | s11_high_max_db | -6.455 |
-| sp | k_high_min | 0.4151 |
+| sp | s21_high_min_db | 21.43 |
+| sp | s11_high_max_db | -7.373 |
+| sp | k_high_min | 0.4739 |
 | sp | delta_high_max | 0.6507 |
-| sp | s21_high_centre_db | 24.23 |
-| sp | s11_low_max_db | -7 |
-| sp | k_low_min | 2.921 |
-| sp | delta_low_max | 0.6672 |
-| sp | s21_low_centre_db | 10.94 |
-| sp | step_db | 13.28 |
-| noise | nf_high_max_db | 2.264 |
-| noise | nf_low_max_db | 4.319 |
-| startup | settle_error_pct | 6.837e-10 |
+| sp | s21_high_centre_db | 24.4 |
+| sp | s11_low_max_db | -7.512 |
+| sp | k_low_min | 3.121 |
+| sp | delta_low_max | 0.6664 |
+| sp | s21_low_centre_db | 11.14 |
+| sp | step_db | 13.25 |
+| noise | nf_high_max_db | 2.257 |
+| noise | nf_low_max_db | 4.248 |
+| startup | settle_error_pct | 2.895e-10 |
 | startup | power_mw | 24.78 |
 | startup | supply_final_ma | 20.65 |
 | op | m1_margin_mv | 231.8 |
@@ -388,16 +388,16 @@ Rows of the lock and of the project at this crossing, as signoff judged them:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| High-gain S21, least over 6.0 to 7.5 GHz | at least 16 | 21.359 | dB | tt_ground_double | 21.359 | 21.359 | met |
-| High-gain noise figure, greatest over 6.0 to 7.5 GHz | at most 4.5 | 2.2641 | dB | tt_ground_double | 2.2641 | 2.2641 | met |
-| High-gain noise figure at typical, greatest over 6.0 to 7.5 GHz | at most 3.5 | 2.2641 | dB | tt_ground_double | 2.2641 | 2.2641 | met (stretch) |
-| High-gain S11, greatest over 6.0 to 7.5 GHz | at most -6 | -6.4551 | dB | tt_ground_double | -6.4551 | -6.4551 | met |
-| Low-gain S11, greatest over 6.0 to 7.5 GHz | at most -6 | -7.0002 | dB | tt_ground_double | -7.0002 | -7.0002 | met |
-| High-gain Rollett k, least over 0.5 to 20 GHz (must stay above 1) | at least 1 | 0.41512 |  | tt_ground_double | 0.41512 | 0.41512 | missed |
-| High-gain \|delta\|, greatest over 0.5 to 20 GHz (must stay below 1) | at most 1 | 0.65075 |  | tt_ground_double | 0.65075 | 0.65075 | met |
-| Low-gain Rollett k, least over 0.5 to 20 GHz (must stay above 1) | at least 1 | 2.9208 |  | tt_ground_double | 2.9208 | 2.9208 | met |
-| Low-gain \|delta\|, greatest over 0.5 to 20 GHz (must stay below 1) | at most 1 | 0.66718 |  | tt_ground_double | 0.66718 | 0.66718 | met |
-| S21 step between ranges at 6.75 GHz, untrimmed | at least 10, at most 14 | 13.284 | dB | tt_ground_double | 13.284 | 13.284 | met |
-| Bias current error 5 us after the end of a 10 us supply ramp, against its final value | at most 10 | 6.8368e-10 | % | tt_ground_double | 6.8368e-10 | 6.8368e-10 | met |
+| High-gain S21, least over 6.0 to 7.5 GHz | at least 16 | 21.429 | dB | tt_ground_double | 21.429 | 21.429 | met |
+| High-gain noise figure, greatest over 6.0 to 7.5 GHz | at most 4.5 | 2.257 | dB | tt_ground_double | 2.257 | 2.257 | met |
+| High-gain noise figure at typical, greatest over 6.0 to 7.5 GHz | at most 3.5 | 2.257 | dB | tt_ground_double | 2.257 | 2.257 | met (stretch) |
+| High-gain S11, greatest over 6.0 to 7.5 GHz | at most -6 | -7.3735 | dB | tt_ground_double | -7.3735 | -7.3735 | met |
+| Low-gain S11, greatest over 6.0 to 7.5 GHz | at most -6 | -7.5115 | dB | tt_ground_double | -7.5115 | -7.5115 | met |
+| High-gain Rollett k, least over 0.5 to 20 GHz (must stay above 1) | at least 1 | 0.47395 |  | tt_ground_double | 0.47395 | 0.47395 | missed |
+| High-gain \|delta\|, greatest over 0.5 to 20 GHz (must stay below 1) | at most 1 | 0.65072 |  | tt_ground_double | 0.65072 | 0.65072 | met |
+| Low-gain Rollett k, least over 0.5 to 20 GHz (must stay above 1) | at least 1 | 3.121 |  | tt_ground_double | 3.121 | 3.121 | met |
+| Low-gain \|delta\|, greatest over 0.5 to 20 GHz (must stay below 1) | at most 1 | 0.66643 |  | tt_ground_double | 0.66643 | 0.66643 | met |
+| S21 step between ranges at 6.75 GHz, untrimmed | at least 10, at most 14 | 13.252 | dB | tt_ground_double | 13.252 | 13.252 | met |
+| Bias current error 5 us after the end of a 10 us supply ramp, against its final value | at most 10 | 2.8948e-10 | % | tt_ground_double | 2.8948e-10 | 2.8948e-10 | met |
 | Supply power, high-gain range, at typical | at most 28 | 24.785 | mW | tt_ground_double | 24.785 | 24.785 | met |
-| S21 step between ranges at 6.75 GHz, ff with bcs passives at 85 C, at 1.08 and 1.32 V | at least 10, at most 14 | 13.076 | dB | tt_ground_double temp=85 vdd=1.08 | 12.945 | 13.076 | met |
+| S21 step between ranges at 6.75 GHz, ff with bcs passives at 85 C, at 1.08 and 1.32 V | at least 10, at most 14 | 13.029 | dB | tt_ground_double temp=85 vdd=1.08 | 12.917 | 13.029 | met |

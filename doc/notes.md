@@ -60,12 +60,12 @@ Figures are from a scratch operating-point deck built like the `sp` bench (its s
 
 ## Crossings
 
-Figures are from `make crossings` (`doc/crossings.md`): `sp`, `noise` and `startup` on the extracted leaves, and the saturation margins of the `op` bench on the schematic.
+Figures are from `make crossings` (`doc/crossings.md`, run again on commit b727311 with the fill decap): `sp`, `noise` and `startup` on the extracted leaves, and the saturation margins of the `op` bench on the schematic.
 
-- **M2 out of saturation with fast devices and heat.** At ff, bcs passives and 85 C, M2's Vds is 43 mV under its saturation voltage at 1.08 V and 73 mV under it at 1.32 V, and the gain stage's load-side cascodes are 7 mV under it at 1.32 V. The constant-gm bias raises the supply current there, so R1's drop with Lp1 grows past M2's threshold. Every specified row still holds at those crossings (S21 19.4 and 21.7 dB, step 12.0 and 11.9 dB), so it is recorded, not mended.
-- **M3 at the edge with slow devices, bcs passives and heat.** M3 is 11 mV under its saturation voltage at ss, bcs passives, 85 C and 1.08 V. S21 is 19.2 dB and the step 12.7 dB there.
+- **M2 out of saturation with fast devices and heat.** At ff, bcs passives and 85 C, M2's Vds is 43 mV under its saturation voltage at 1.08 V and 73 mV under it at 1.32 V, and the gain stage's load-side cascodes are 7 mV under it at 1.32 V. The constant-gm bias raises the supply current there, so R1's drop with Lp1 grows past M2's threshold. Every specified row still holds at those crossings (S21 19.5 and 21.8 dB, step 12.1 and 12.0 dB), so it is recorded, not mended.
+- **M3 at the edge with slow devices, bcs passives and heat.** M3 is 11 mV under its saturation voltage at ss, bcs passives, 85 C and 1.08 V. S21 is 19.3 dB and the step 12.8 dB there.
 - **Power with fast devices and heat.** The supply power is 29.7 mW at ff, bcs passives, 85 C and 1.08 V, 40.8 mW at 1.32 V, and 30.0 mW at ff, wcs passives, 85 C and 1.32 V. The specification sets power at typical only (24.8 mW), so the `power` row, which `signoff sim` judges at every crossing it is given, is missed there without a limit being broken.
-- **Bond of 0.2 nH a pin.** At tt k in high gain is 0.42 and S11 -6.5 dB on the extraction (it was 1.01 on the schematic before the layout). This is the open item `crossing-ground-bond`.
+- **Bond of 0.2 nH a pin.** At tt k in high gain is 0.47 and S11 -7.4 dB on the extraction with the fill decap (0.42 and -6.5 dB before it; 1.01 on the schematic before the layout). This is the open item `crossing-ground-bond`.
 
 ## Layout
 
