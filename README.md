@@ -18,7 +18,7 @@ The coils are lumped `L`, `K` and series `R` elements outside the drawn cells (`
 
 ## Results
 
-Every figure below comes from the extracted layout: `signoff/umbar.toml` simulates each of the four leaves from its own extraction (capacitance only), with the coils as lumped elements and the board ground model on every ground pin. The fill decap sits in `umbar_core` itself and is simulated there from its schematic. The last column is the whole core's flat extraction with `umbar_coils`, from `signoff/umbar_core.toml`, which also counts the wiring between the leaves. None comes from the model yet. They were printed by `signoff run`, called by `.ci/run` in a clean clone of commit 1eead4d with an empty HOME, which took 22 minutes on eight cores.
+Every figure below comes from the extracted layout: `signoff/umbar.toml` simulates each of the four leaves from its own extraction (capacitance only), with the coils as lumped elements and the board ground model on every ground pin. The fill decap sits in `umbar_core` itself and is simulated there from its schematic. The last column is the whole core's flat extraction with `umbar_coils`, from `signoff/umbar_core.toml`, which also counts the wiring between the leaves. None comes from the model yet. They were printed by `signoff run`, called by `.ci/run` in a clean clone of commit 1eead4d with an empty HOME, which took 22 minutes on eight cores. A later run on commit 48ebc08, with no change to the circuits or benches, printed the same figures.
 
 | Row | Limit | tt | Worst corner | Core extraction, worst | Status |
 |---|---|---|---|---|---|
@@ -75,7 +75,7 @@ Every testbench returns each ground pin to the board ground through its own 0.1 
 
 `make layout` builds the GDS of every drawn cell under `build/gds/` from its script. `make` builds the layout and runs the four testbenches at the typical corner on the extracted leaves and prints their table. `make check` runs what CI runs: the pytest cases, the layout, then `signoff run` on `signoff/umbar.toml` (every corner and the mismatch runs, on the extracted leaves) and on the configuration of each drawn cell (DRC, LVS, extraction and its own rows), side by side with each log printed whole when its run ends, then prints `signoff/pending`. Both create a virtual environment with numpy, scipy, scikit-rf, pytest and matplotlib on first use. `.ci/run` installs what is missing (make, patch, rsync and python3-venv from Debian), runs `make test layout signoff` and prints `signoff/pending` whatever the outcome.
 
-`make crossings` runs the `sp`, `noise`, `startup` and `op` benches once at each crossing that the four corners leave out (slow and cold, fast and hot at both supplies, passives against transistors, and 0.2 nH on every ground pin) and writes `doc/crossings.md`. It took six minutes on eight cores on the extracted leaves (commit b727311) and is not part of CI.
+`make crossings` runs the `sp`, `noise`, `startup` and `op` benches once at each crossing that the four corners leave out (slow and cold, fast and hot at both supplies, passives against transistors, and 0.2 nH on every ground pin) and writes `doc/crossings.md`. It runs four ngspice jobs at a time (`python -m umbar.crossings N` sets another number), took six minutes on the extracted leaves on an eight-core machine (commit b727311), and is not part of CI.
 
 The project needs these tools on the machine:
 - `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.

@@ -87,4 +87,4 @@ Each entry was met while drawing a leaf with its Magic script and checking it wi
 - **Driver feed and short bonds.** With the `rd_top` feed at 42 ohm, k was 1.18 near 0.7 GHz at fast_cold with 0.07 nH bonds. A 52 ohm feed with R_D at 62 ohm gives 1.41.
 - **Longer bonds no longer stable.** With 0.15 nH bonds the re-centred extraction has k 0.78 at tt and 0.52 at fast_cold near 7 GHz, and the reverse gain rises 6 dB an octave, as through an inductance. The input sees the later stages only through the `vss` bounce at M1's source: with an ideal `vss` bond the reverse gain at 7 GHz falls from -32 to -54 dB. The bounce comes mostly from `vss_gain` through vdd. The gain stage's plain bypass ties vdd to `vss_gain`, and the input stage's decap and the bias block tie vdd to `vss`, so 1 V on the `vss_gain` bond puts 0.90 V on `vss` (0.24 V from `vss_driver`). The driver's wiring and junctions to the substrate and its gate feed's link into the bias line each add about 1 dB. Edits of the extracted netlist did not reach k of 1.2 at fast_cold: the driver feed at 2 kohm with the driver decap removed gave 0.75, and 10 pF with 20 ohm from `vss_gain` to `vss` then 0.95, limited by the gain peak near 5 GHz. Damping the input decap harder, moving it to `vss_gain`, putting M2's gate MIM or the gain bypass on `vss`, or a MIM between two ground pins made k worse. A fix has to cut the vdd link between `vss_gain` and `vss` and lower the 5 GHz peak. It is an open item.
 - **Fill decap through a small resistor.** The spare area beside the bias block was to hold MIM decap from vdd to `vss`. With an ideal 60 pF tied through 3 ohm, k in high gain fell to 0.18 at fast_cold with the specified bonds, and through 1 ohm to -0.47, because a stiff vdd to `vss` tie carries the later stages' load currents into M1's ground bond. Through 10, 20, 30, 50 and 100 ohm k was 1.05, 1.34, 1.38, 1.41 and 1.42 (1.42 without it), and with 0.15 nH bonds 50 ohm lifted k from 0.52 to 0.56. These were `sp` runs at fast_cold on the extracted leaves with an ideal R and C in `umbar_core`. The fill is 56 units of 30u through a 52 ohm rppd, and it gave k 1.41 there and 1.39 on the core's extraction.
-- **Tone bench too slow on the extraction.** The first `tone` bench did not finish in 30 minutes at tt on the extracted leaves. Its 5 ps time-point pulses put a breakpoint every 5 ps, and ngspice cut each interval into about four steps, so the 160 ns window took about 1.1 ps steps. Without the pulses, gear's own step control took 5.7 ps steps but read the gain 0.6 dB low, because gear damps a tone sampled 26 times a period. The tone bench now runs the trapezoidal method under its own step control, which read the gain within 0.05 dB of the AC analysis in a third of the time, and its window was 110 ns long. Later CI took 28 minutes on eight cores, against 14 minutes when it last landed, most of it the four tone runs of about 15 minutes each. A tone run at tt without the fill decap took as long, so the fill is not the cause. The tone is steady 2 ns after it starts, so the first toggle moved 15 ns earlier, and the window is 95 ns. At slow_cold that read the gain 20.516 against 20.518 dB and the settling 15.53 against 15.63 ns, in 14 % fewer steps. A looser reltol of 1e-3 for the tone alone let ngspice step over the tone at its 1 ns limit and read the gain as 0.6 dB, so the tone keeps 1e-4. The sign-off configurations now also run side by side.
+- **Tone bench too slow on the extraction.** The first `tone` bench did not finish in 30 minutes at tt on the extracted leaves. Its 5 ps time-point pulses put a breakpoint every 5 ps, and ngspice cut each interval into about four steps, so the 160 ns window took about 1.1 ps steps. Without the pulses, gear's own step control took 5.7 ps steps but read the gain 0.6 dB low, because gear damps a tone sampled 26 times a period. The tone bench now runs the trapezoidal method under its own step control, which read the gain within 0.05 dB of the AC analysis in a third of the time, and its window was 110 ns long. Later CI took 28 minutes on eight cores, against 14 minutes when it last landed, most of it the four tone runs of about 15 minutes each. A tone run at tt without the fill decap took as long, so the fill is not the cause. The tone is steady 2 ns after it starts, so the first toggle moved 15 ns earlier, and the window is 95 ns. At slow_cold that read the gain 20.516 against 20.518 dB and the settling 15.53 against 15.63 ns, in 14 % fewer steps. A looser reltol of 1e-3 for the tone alone let ngspice step over the tone at its 1 ns limit and read the gain as 0.6 dB, so the tone keeps 1e-4. The sign-off configurations now also run side by side. Run times here depend on what else the machine runs, which was not recorded for the runs above: a later `.ci/run` on a clean clone of 48ebc08, with the same figures, took 7 minutes, and the tone run at tt then took 230 s with the fill and 227 s without it, run side by side (`signoff sim signoff/umbar.toml tone --corner tt --samples 0`).
