@@ -4,6 +4,16 @@ Lpeak supply coil {inductance}
 Rpeak coil feed {2*3.14159265*6.75e9*inductance/10}
 .ends umbar_peak
 
+* The two shunt-peaking coils have subcircuits of their own, so that the
+* model's block testbenches take the same coil as the chain.
+.subckt umbar_peak_input supply feed
+Xcoil supply feed umbar_peak inductance=2.1n
+.ends umbar_peak_input
+
+.subckt umbar_peak_gain supply feed
+Xcoil supply feed umbar_peak inductance=2.9n
+.ends umbar_peak_gain
+
 .subckt umbar_coils pad gate source drain load peak_input peak_gain vdd vss
 
 * Series resistors give the coil Q at 6.75 GHz (R = 2 pi f L / Q): Q of 15 for
@@ -30,10 +40,9 @@ Ktransformer Lprimary Lsecondary 0.8
 
 * SHUNT PEAKING
 * In series with R1 and R_L on their supply side, sized for the least in-band
-* gain at slow_cold. Each sits in its own subcircuit so that a block testbench
-* can take its coil along.
-Xpeak_input vdd peak_input umbar_peak inductance=2.1n
-Xpeak_gain vdd peak_gain umbar_peak inductance=2.9n
+* gain at slow_cold.
+Xpeak_input vdd peak_input umbar_peak_input
+Xpeak_gain vdd peak_gain umbar_peak_gain
 
 * WIRE LOADS
 XCwire_pad pad vss cparasitic c=10f

@@ -1,0 +1,34 @@
+* UMBAR BLOCKS BETWEEN BARE PORTS
+* Each block carries its own bias block and its own ground bonds, and nothing
+* of the next stage, so that a cascade of their two-ports counts every loading
+* once. The supply, ports and range drive belong to the testbench.
+
+* INPUT STAGE
+* From the pad to load, with the pad capacitance, every coil and Lp1.
+.subckt block_input rf_in load vdd
+Cpad rf_in 0 100f
+Xcoils rf_in gate source drain load peak_input peak_gain vdd vss umbar_coils
+Xinput gate source drain load peak_input bias_input vdd vss umbar_input
+Xbias bias_input bias_gain bias_driver vdd vss umbar_bias
+Xground vss board_ground
+.ends block_input
+
+* GAIN STAGE
+* From the coupling MIM to gain_out, with Lp2.
+.subckt block_gain in out range vdd
+Xpeak vdd peak umbar_peak_gain
+Xgain in out peak range bias_gain vdd vss vss_gain umbar_gain
+Xbias bias_input bias_gain bias_driver vdd vss umbar_bias
+Xground vss board_ground
+Xground_gain vss_gain board_ground
+.ends block_gain
+
+* DRIVER
+* From the coupling MIM into the 100 fF of the output port.
+.subckt block_driver in rf_out vdd
+Xdriver in rf_out bias_driver vdd vss vss_driver umbar_driver
+Xbias bias_input bias_gain bias_driver vdd vss umbar_bias
+Xground vss board_ground
+Xground_driver vss_driver board_ground
+Cload rf_out 0 100f
+.ends block_driver
