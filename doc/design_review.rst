@@ -26,12 +26,12 @@ The plan was read against the specification by reviewers who had no part in it. 
      - Reversed transformer dots only move Re(Zin) at match and cost 3 to 4 dB of S21, so a design with 20 dB still passes ``s21_high`` and a planted reversal goes unseen.
      - high
      - The boost is measured by the model as M1's effective transconductance with the coupling as drawn over the same with k = 0, and row ``boost`` holds it between 1 and 2. A project test reads the coil netlist.
-     - ``tests/test_coils.py`` now; row ``boost`` and planted fault F2 once the model exists (pending)
+     - row ``boost`` and planted fault F2 (``tests/faults/f2_dots_reversed.patch``, boost 0.89 at tt), ``tests/test_coils.py``
    * - R4
      - Blocks characterised with their next stage attached and then cascaded count M3's and M6's input capacitance twice, so the model reads 3.7 to 5.9 dB low against a 0.5 dB row.
      - high
      - Each block is a two-port between bare ports with the bias attached and nothing downstream. S-parameters are cascaded, and each block's noise is taken at the output impedance of the chain ahead of it.
-     - row ``model_gain`` and the two-stage RC known-answer test, both with the model (pending)
+     - row ``model_gain``, the two-stage RC known-answer test in ``tests/test_model.py``
    * - R5
      - The 1 nH bond wire and 17 pF of decap resonate at 1.22 GHz with a Q near 15. Ripple reaches M1's drain through M2's gate, and k falls to about 0.3 in high gain.
      - high
@@ -60,7 +60,7 @@ The plan was read against the specification by reviewers who had no part in it. 
    * - D1
      - The rows are held only to schematics in a configuration of kind models. Parasitics that move NF at 7.5 GHz from 4.3 to 4.7 dB, S11 to -5 dB or k under 1 would pass CI, because no configuration runs these rows on the extracted layout.
      - high
-     - Every leaf is drawn, and ``signoff/umbar.toml`` simulates each from its extraction, so every locked row, both mismatch rows and the crossing row run on the extracted leaves at every corner. ``signoff/umbar_core.toml`` holds the ``sp`` and ``noise`` rows on the flat extraction of the whole core with ``umbar_coils`` and the ground model, so the wiring between the leaves counts. The extraction first cost 4.2 dB of S21 at slow_cold, and the chain was re-centred on it. The model comparison waits for the model.
+     - Every leaf is drawn, and ``signoff/umbar.toml`` simulates each from its extraction, so every locked row, both mismatch rows and the crossing row run on the extracted leaves at every corner. ``signoff/umbar_core.toml`` holds the ``sp`` and ``noise`` rows on the flat extraction of the whole core with ``umbar_coils`` and the ground model, so the wiring between the leaves counts. The extraction first cost 4.2 dB of S21 at slow_cold, and the chain was re-centred on it. The model's block runs and its whole chain run on the same extracted leaves.
      - every row of ``signoff/umbar.toml`` on the extracted leaves, and the rows of ``signoff/umbar_core.toml`` on the extracted core
 
 Review of the peaking coils
@@ -80,8 +80,8 @@ The first cut missed its gain budget, and two shunt-peaking coils were added (``
    * - P1
      - The model characterises each block between bare ports. With Lp2 in ``umbar_coils``, a bare gain stage has no peaking, and removing Lp2 alone moves S21 at 6.75 GHz from 21.4 to 17.0 dB, far outside the 0.5 dB row.
      - high
-     - Each peaking coil is its own subcircuit (``umbar_peak``) inside ``umbar_coils``, so the input-stage block bench takes Lp1 and the gain-stage block bench takes Lp2. The coil test reads the new port order.
-     - row ``model_gain`` once the model exists (pending), ``tests/test_coils.py``
+     - Each peaking coil is its own subcircuit (``umbar_peak_input`` and ``umbar_peak_gain``, both of ``umbar_peak``) inside ``umbar_coils``, so the input-stage block bench takes Lp1 and the gain-stage block bench takes Lp2 (``benches/blocks.sp``). The coil test reads the new port order.
+     - row ``model_gain``, ``tests/test_coils.py``
    * - P2
      - The stated block gains summed to 17.6 dB, not 19 dB, and the stand-in lost about 2 dB from tt to slow_hot. The plan's tt figure then leaves about 16.9 dB at slow_hot, under the 18 dB design target.
      - medium
@@ -91,7 +91,7 @@ The first cut missed its gain budget, and two shunt-peaking coils were added (``
      - The headroom sums left out the resistor corners. At fast_cold R1 at -10 % with Lp1 drops 0.339 V against a threshold of 0.416 V, only 77 mV under it, and at a fast and hot crossing the drop exceeds the threshold.
      - low
      - R1 is trimmed to 51 ohm. In the built circuit M2's own threshold, with its body effect, is 0.465 to 0.539 V over the four corners, and the drop from vdd to M2's drain is 0.24 to 0.36 V, at least 0.129 V under it (scratch operating points). The fast and hot crossing stays a listed case for the crossing runs.
-     - rows ``s21_high`` and ``function`` at every corner, pending item ``crossings``
+     - rows ``s21_high`` and ``function`` at every corner, crossings ``fast_hot_low`` and ``fast_hot_high`` of ``make crossings`` (``doc/crossings.md``)
 
 Review of the first circuit
 ---------------------------

@@ -122,30 +122,35 @@ def own_text(path):
     return "\n".join(line for line in Path(path).read_text().splitlines() if not line.strip().lower().startswith(".include"))
 
 
+def corner_preamble(header, netlist):
+    """The corner's models and the run's cells, with our own netlists above them and the block wrappers."""
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise ModelError(f"{path}: no such file")
+    return "\n".join([
+        f".include {header}", f".include {netlist}",
+        own_text(ROOT / "spice/umbar_coils.sp"), own_text(ROOT / "spice/umbar_core.sp"), own_text(ROOT / "spice/umbar.sp"),
+        f".include {ROOT / 'benches/ground.sp'}", f".include {ROOT / 'benches/blocks.sp'}"])
+
+
 class Run:
-    """Writes and runs the model's decks in one folder, with the corner's header and cells."""
+    """Writes and runs decks in one folder, each with the same preamble of models and subcircuits."""
 
     ERRORS = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such vector|"
                         r"unable to open|is not a valid|undefined parameter|too (few|many) parameters|cannot compute",
                         re.I | re.M)
 
-    def __init__(self, folder, header, netlist):
+    def __init__(self, folder, preamble):
         self.folder = Path(folder)
-        for path in (header, netlist):
-            if not Path(path).is_file():
-                raise ModelError(f"{path}: no such file")
-        self.preamble = "\n".join([
-            f".include {header}", f".include {netlist}",
-            own_text(ROOT / "spice/umbar_coils.sp"), own_text(ROOT / "spice/umbar_core.sp"), own_text(ROOT / "spice/umbar.sp"),
-            f".include {ROOT / 'benches/ground.sp'}", f".include {ROOT / 'benches/blocks.sp'}"])
+        self.preamble = preamble
 
     def simulate(self, name, circuit, control):
         deck = self.folder / f"{name}.sp"
         deck.write_text(f"* UMBAR model, {name}\n{self.preamble}\n{circuit}\n.control\nset wr_singlescale\nset wr_vecnames\n"
                         f"{control}\n.endc\n.end\n")
         try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True, timeout=600)
-        except (OSError, subprocess.TimeoutExpired) as error:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
+        except OSError as error:
             raise ModelError(f"{name}: ngspice did not run ({error})") from None
         log = done.stdout + done.stderr
         (self.folder / f"{name}.log").write_text(log)
@@ -314,7 +319,7 @@ def main():
         print("model: run it as a command bench of signoff (SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST)", file=sys.stderr)
         return 2
     try:
-        figures = characterise(Run(folder, header, netlist))
+        figures = characterise(Run(folder, corner_preamble(header, netlist)))
     except (ModelError, measure.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,151 @@
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from umbar import measure, model
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture
+def run(tmp_path):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not installed")
+    return model.Run(tmp_path, (CASES / "model_stages.sp").read_text())
+
+
+def two_port(run, name, instances):
+    run.simulate(name, f"{model.SP_PORTS}\n{instances}", model.sp_control(name))
+    return run.network(f"{name}_high")
+
+
+def noise_factor(run, name, source, instances):
+    run.simulate(name, f"{model.noise_source(source)}\n{instances}", model.noise_control(name, "out"))
+    return run.noise_factor(f"{name}_high", source.real)
+
+
+# LOSSLESS MATCH
+
+def test_lossless_match_passes_gain_and_adds_no_noise(run):
+    match = two_port(run, "match", "X1 in out lossless_match")
+    stage = two_port(run, "stage", "X1 in out transconductor")
+    whole = two_port(run, "whole", "X1 in mid lossless_match\nX2 mid out transconductor")
+    assert model.available_gain(match, 0) == pytest.approx(1, abs=1e-5)
+    source = model.impedance(model.output_reflection(match, 0))
+    assert source == pytest.approx(12.5, abs=0.01)
+
+    # All the source's available power reaches the 12.5 ohm input: v_in = E/4,
+    # v_out = 0.2 S * E/4 * 25 ohm, so S21 = 2.5 (6.02 dB without the match).
+    assert abs(model.cascade([match, stage])[1, 0]) == pytest.approx(2.5, rel=1e-4)
+    assert abs(whole[1, 0]) == pytest.approx(2.5, rel=1e-4)
+
+    # Rin equal to the source at 290 K doubles the source's noise.
+    factor_match = noise_factor(run, "match_noise", 50 + 0j, "X1 in out lossless_match")
+    factor_stage = noise_factor(run, "stage_noise", source, "X1 in out transconductor")
+    factor_whole = noise_factor(run, "whole_noise", 50 + 0j, "X1 in mid lossless_match\nX2 mid out transconductor")
+    assert factor_match == pytest.approx(1, abs=1e-9)
+    assert factor_stage == pytest.approx(2, abs=1e-3)
+    assert model.friis([factor_match, factor_stage], [model.available_gain(match, 0), 1]) == pytest.approx(factor_whole, rel=1e-4)
+    assert factor_whole == pytest.approx(factor_stage, rel=1e-4)
+
+
+# ATTENUATOR
+
+def test_attenuator_ahead_of_a_stage(run):
+    pad = two_port(run, "pad", "X1 in out attenuator")
+    factor_pad = noise_factor(run, "pad_noise", 50 + 0j, "X1 in out attenuator")
+    gain = model.available_gain(pad, 0)
+    assert gain == pytest.approx(0.5, abs=1e-4)
+
+    # A noiseless stage behind the pad gives 3.01 dB, and one of F = 2 gives
+    # 2 + 1/0.5, 6.02 dB, which a gain taken as abs(S21) would put at 5.33 dB.
+    assert 10 * math.log10(model.friis([factor_pad, 1.0], [gain, 1])) == pytest.approx(3.0103, abs=0.02)
+    assert 10 * math.log10(model.friis([factor_pad, 2.0], [gain, 1])) == pytest.approx(6.0206, abs=0.02)
+
+
+# TWO RC STAGES
+
+def test_two_rc_stages_count_each_load_once(run):
+    first = two_port(run, "first", "X1 in out rc_stage")
+    second = two_port(run, "second", "X1 in out rc_stage capacitance=0.5p ohms=100")
+    whole = two_port(run, "whole", "X1 in mid rc_stage\nX2 mid out rc_stage capacitance=0.5p ohms=100")
+    cascaded = model.cascade([first, second])
+    assert measure.db20(cascaded[1, 0]) == pytest.approx(measure.db20(whole[1, 0]), abs=0.001)
+    assert cascaded[0, 0] == pytest.approx(whole[0, 0], abs=1e-5)
+
+    # The first stage measured with the second's input attached counts that
+    # capacitance twice, far outside the tolerance above.
+    loaded = two_port(run, "loaded", "X1 in out rc_stage\nCnext out 0 0.5p")
+    twice = model.cascade([loaded, second])
+    assert abs(measure.db20(twice[1, 0]) - measure.db20(whole[1, 0])) > 0.5
+
+
+# FRIIS AND PICKS
+
+def test_friis_of_three_stages():
+    assert model.friis([2.0, 3.0, 11.0], [10.0, 5.0, 1.0]) == pytest.approx(2.4)
+    assert model.friis([11.0, 3.0, 2.0], [1.0, 5.0, 10.0]) == pytest.approx(13.2)
+
+
+@pytest.mark.parametrize("chain, expected", [({"high": 1.0, "low": 1.3}, 0.3), ({"high": 1.3, "low": 1.0}, 0.3),
+                                             ({"high": 0.4, "low": 1.0}, 0.6), ({"high": 1.0, "low": 0.4}, 0.6)])
+def test_worst_error_in_both_orders(chain, expected):
+    assert model.worst_error({"high": 1.0, "low": 1.0}, chain) == pytest.approx(expected)
+
+
+def test_source_elements():
+    omega = 2 * math.pi * model.CENTRE
+    assert model.source_elements(30 + 20j) == pytest.approx((30, "L", 20 / omega))
+    ohms, kind, farads = model.source_elements(30 - 20j)
+    assert (ohms, kind) == (30, "C") and farads == pytest.approx(1 / (omega * 20))
+
+
+def test_noise_floor_and_reflection():
+    assert model.noise_floor_dbm(0, bandwidth=1) == pytest.approx(-173.98, abs=0.01)
+    assert model.noise_floor_dbm(3, bandwidth=1.5e9) == pytest.approx(-173.98 + 3 + 91.76, abs=0.01)
+    assert model.impedance(model.reflection(75 - 20j)) == pytest.approx(75 - 20j)
+
+
+# REFUSALS
+
+def test_refuses_what_it_cannot_use(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.friis([0.9, 2.0], [10.0, 1.0])
+    with pytest.raises(model.ModelError):
+        model.friis([2.0], [10.0, 1.0])
+    with pytest.raises(model.ModelError):
+        model.available_gain(np.array([[0.1, 0.0], [2.0, 1.2]]), 0)
+    with pytest.raises(model.ModelError):
+        model.source_elements(-5 + 10j)
+    with pytest.raises(model.ModelError):
+        model.worst_error({"high": 1.0}, {"high": 1.0, "low": 2.0})
+    with pytest.raises(model.ModelError, match="no such file"):
+        model.corner_preamble(tmp_path / "header.spice", tmp_path / "cells.spice")
+
+
+def test_missing_or_garbled_results_fail(run):
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        run.network("nothing_high")
+    (run.folder / "garbled_high.dat").write_text("frequency inoise_spectrum\n6.75e9 oops\n")
+    with pytest.raises(measure.MeasureError, match="not numeric"):
+        run.noise_factor("garbled_high", 50)
+
+
+def test_failed_simulation_fails(run):
+    with pytest.raises(model.ModelError, match="ngspice failed"):
+        run.simulate("broken", f"{model.SP_PORTS}\nX1 in out no_such_cell", model.sp_control("broken"))
+
+
+def test_main_needs_signoff(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert model.main() == 2
+
+
+def test_bench_circuit_keeps_the_circuit_only(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.include a.sp\nR1 a 0 50\n.control\nsp lin 1 1 1\n.endc\nC1 a 0 1p\n.end\n")
+    assert model.bench_circuit(deck) == "R1 a 0 50\nC1 a 0 1p"

@@ -29,7 +29,7 @@ The circuit follows the reviewed plan with two changes, the shunt-peaking coils 
 | `umbar_driver` | `in out bias vdd vss vss_driver` | 1.45 pF coupling MIM, split gate feed around a MIM on `vss_driver`, M6 (6 RF cells, 96u, 5.1 mA), R_D (rppd, 62 ohm) from its own decoupled node `rd_top`, output MIM, damped decap |
 | `umbar_bias` | `bias_input bias_gain bias_driver vdd vss` | two-core beta multiplier with a three-part R_b, static start-up, PMOS mirrors, cascoded replicas at 1/4 of M1 and M3, a diode replica at 1/3 of M6, line filters |
 | `umbar_core` | `gate source drain load peak_input peak_gain rf_out range vdd vss vss_gain vss_driver` | the four blocks, and a fill decap of 56 MIM units (about 75 pF) from vdd to `vss` through 52 ohm |
-| `umbar_coils` | `pad gate source drain load peak_input peak_gain vdd vss` | Lg (1.7 nH), Ls (50 pH), transformer (200 and 50 pH, k = 0.8), Lp1 (2.1 nH) and Lp2 (2.9 nH) as `umbar_peak`, each an `L` with a series `R` for its Q at 6.75 GHz |
+| `umbar_coils` | `pad gate source drain load peak_input peak_gain vdd vss` | Lg (1.7 nH), Ls (50 pH), transformer (200 and 50 pH, k = 0.8), Lp1 (2.1 nH) and Lp2 (2.9 nH) as `umbar_peak_input` and `umbar_peak_gain`, each an `L` with a series `R` for its Q at 6.75 GHz |
 | `umbar` | `rf_in rf_out range vdd vss vss_gain vss_driver` | `umbar_core` and `umbar_coils` |
 
 ## Ground pins
@@ -62,7 +62,7 @@ We add two coils in series with the stage loads, on the supply side:
 - Lp1 of 2.1 nH from vdd to `peak_input`, in series with R1 (51 ohm).
 - Lp2 of 2.9 nH from vdd to `peak_gain`, in series with R_L (53 ohm).
 
-Each coil has Q = 10 at 6.75 GHz (8.9 and 12.3 ohm of series resistance), like the other coils. Each is an instance of its own subcircuit, `umbar_peak`, inside `umbar_coils`, so that a block testbench of the input stage or the gain stage can take its coil along. The driver keeps its plain R_D, because the 50 ohm port sets most of its load. The changed plan first took 1.0 and 1.2 nH, and its review asked for the coils to be tuned at the slow corners, where the constant-gm bias runs about 37 % under its typical current. They were raised to 1.5 and 1.8 nH, and again to 2.1 and 2.4 nH when the ground pins cost gain. Lp2 went to 2.9 nH with the changes that made the chain robust to the bond. A scan of both coils at slow_cold (1.2 to 2.6 nH and 1.5 to 2.9 nH) found no pair with more than 0.05 dB over this one.
+Each coil has Q = 10 at 6.75 GHz (8.9 and 12.3 ohm of series resistance), like the other coils. Each is an instance of its own subcircuit (`umbar_peak_input`, `umbar_peak_gain`) inside `umbar_coils`, so that the model's block testbench of the input stage or the gain stage takes its coil along. The driver keeps its plain R_D, because the 50 ohm port sets most of its load. The changed plan first took 1.0 and 1.2 nH, and its review asked for the coils to be tuned at the slow corners, where the constant-gm bias runs about 37 % under its typical current. They were raised to 1.5 and 1.8 nH, and again to 2.1 and 2.4 nH when the ground pins cost gain. Lp2 went to 2.9 nH with the changes that made the chain robust to the bond. A scan of both coils at slow_cold (1.2 to 2.6 nH and 1.5 to 2.9 nH) found no pair with more than 0.05 dB over this one.
 
 The coils' series resistance carries DC, so the headroom sums count it. R1 was trimmed from 55 to 51 ohm to keep its drop and Lp1's under M2's threshold at fast_cold with the resistors at -10 %.
 
@@ -89,6 +89,18 @@ M3's drain feeds four cascode slots. Each slot has a load-side device to `out` a
 ## Bias
 
 A beta multiplier sets I_ref, and PMOS mirrors feed three replicas, each at its RF device's finger width (4u) and length. The beta multiplier has two cores of long devices (14u/2.1u, K = 8) whose PMOS pairs average each other, because the first block's 0.5 to 0.8 um2 devices gave a stage current sigma of 7.5 to 10 % at slow_cold. R_b is rppd, rsil and rhigh in series. The long devices moved the corner currents by up to 13 %, and the rsil adds the temperature slope and the rhigh the process spread that bring them back within 1.3 %. The replicas are 1/4 of M1 and M3 and 1/3 of M6. Those of M1 and M3 are cascoded by copies of their cascodes, with gates low-passed from vdd, and M1's replica has a source resistor for the coils' DC drop. Each bias line leaves through a series rppd that keeps its decap's time constant. The start-up is static: a weak pull-up charges a node that injects current into the loop while the NMOS diode voltage is low, and a sense device with the diode's threshold and length empties that node once the loop runs. It also starts the loop in an operating point found with the supply already at its final value.
+
+## Model
+
+The model is the command bench `model` of `signoff/umbar.toml` (`umbar/model.py`). At the corner of the run it simulates the extracted leaves that signoff hands it, block by block and as a whole chain, all at 6.75 GHz.
+
+- Each block is a two-port between bare ports, with a bias block of its own, the board ground model, the bench's supply and nothing of the next stage (`benches/blocks.sp`). The input stage runs from `rf_in` to `load` with the pad capacitance, every coil and Lp1. The gain stage runs from its coupling MIM to `gain_out` with Lp2, in both ranges. The driver runs from its coupling MIM into the port's 100 fF. A biased output is reached through an ideal bias tee.
+- The S-parameters (50 ohm) are cascaded with scikit-rf, so each stage's loading counts once. Each block's noise factor comes from `.noise` at the source impedance that it sees in the chain, the output impedance of the cascade ahead of it, realised as a silent resistor with a series L or C. Friis' formula in available gain cascades them.
+- The whole chain is the `sp` and `noise` benches' own circuit, run at 6.75 GHz in the same command. `gain_error_db` and `nf_error_db` are the larger difference of the two ranges.
+- `boost` is the primary current over the voltage on M1's gate, with the transformer as drawn over the same with k = 0, in the input stage's block testbench from 50 ohm.
+- The noise floor of each range is kT0 (-174 dBm/Hz) plus the NF plus 10 log of the 1.5 GHz band. The sensitivity adds 13.1 dB, the SNR that a single-pulse detector needs for a detection probability of 0.9 at a false-alarm probability of 1e-6 (Albersheim's estimate).
+
+The boost follows i_d/v_g = gm/(1 + j w L gm - w^2 L Cgs) with L = Ls + L_sec (1 - k/n). It reaches the ideal 1/(1 - k/n) = 1.67 only where the degeneration term dominates, and at 6.75 GHz it is 1.11 to 1.16 over the corners. The model reads the chain's gain 0.14 to 0.42 dB low. The difference is the chain's coupling through its shared supply and ground bonds, which a cascade of two-ports cannot hold (design notes).
 
 ## Layout
 

@@ -88,3 +88,11 @@ Each entry was met while drawing a leaf with its Magic script and checking it wi
 - **Longer bonds no longer stable.** With 0.15 nH bonds the re-centred extraction has k 0.78 at tt and 0.52 at fast_cold near 7 GHz, and the reverse gain rises 6 dB an octave, as through an inductance. The input sees the later stages only through the `vss` bounce at M1's source: with an ideal `vss` bond the reverse gain at 7 GHz falls from -32 to -54 dB. The bounce comes mostly from `vss_gain` through vdd. The gain stage's plain bypass ties vdd to `vss_gain`, and the input stage's decap and the bias block tie vdd to `vss`, so 1 V on the `vss_gain` bond puts 0.90 V on `vss` (0.24 V from `vss_driver`). The driver's wiring and junctions to the substrate and its gate feed's link into the bias line each add about 1 dB. Edits of the extracted netlist did not reach k of 1.2 at fast_cold: the driver feed at 2 kohm with the driver decap removed gave 0.75, and 10 pF with 20 ohm from `vss_gain` to `vss` then 0.95, limited by the gain peak near 5 GHz. Damping the input decap harder, moving it to `vss_gain`, putting M2's gate MIM or the gain bypass on `vss`, or a MIM between two ground pins made k worse. A fix has to cut the vdd link between `vss_gain` and `vss` and lower the 5 GHz peak. It is an open item.
 - **Fill decap through a small resistor.** The spare area beside the bias block was to hold MIM decap from vdd to `vss`. With an ideal 60 pF tied through 3 ohm, k in high gain fell to 0.18 at fast_cold with the specified bonds, and through 1 ohm to -0.47, because a stiff vdd to `vss` tie carries the later stages' load currents into M1's ground bond. Through 10, 20, 30, 50 and 100 ohm k was 1.05, 1.34, 1.38, 1.41 and 1.42 (1.42 without it), and with 0.15 nH bonds 50 ohm lifted k from 0.52 to 0.56. These were `sp` runs at fast_cold on the extracted leaves with an ideal R and C in `umbar_core`. The fill is 56 units of 30u through a 52 ohm rppd, and it gave k 1.41 there and 1.39 on the core's extraction.
 - **Tone bench too slow on the extraction.** The first `tone` bench did not finish in 30 minutes at tt on the extracted leaves. Its 5 ps time-point pulses put a breakpoint every 5 ps, and ngspice cut each interval into about four steps, so the 160 ns window took about 1.1 ps steps. Without the pulses, gear's own step control took 5.7 ps steps but read the gain 0.6 dB low, because gear damps a tone sampled 26 times a period. The tone bench now runs the trapezoidal method under its own step control, which read the gain within 0.05 dB of the AC analysis in a third of the time, and its window was 110 ns long. Later CI took 28 minutes on eight cores, against 14 minutes when it last landed, most of it the four tone runs of about 15 minutes each. A tone run at tt without the fill decap took as long, so the fill is not the cause. The tone is steady 2 ns after it starts, so the first toggle moved 15 ns earlier, and the window is 95 ns. At slow_cold that read the gain 20.516 against 20.518 dB and the settling 15.53 against 15.63 ns, in 14 % fewer steps. A looser reltol of 1e-3 for the tone alone let ngspice step over the tone at its 1 ns limit and read the gain as 0.6 dB, so the tone keeps 1e-4. The sign-off configurations now also run side by side. Run times here depend on what else the machine runs, which was not recorded for the runs above: a later `.ci/run` on a clean clone of 48ebc08, with the same figures, took 7 minutes, and the tone run at tt then took 230 s with the fill and 227 s without it, run side by side (`signoff sim signoff/umbar.toml tone --corner tt --samples 0`).
+
+## Model
+
+Figures are from the `model` bench (`signoff sim signoff/umbar.toml model --corner C`) on the extracted leaves, and from reruns of its decks with one change.
+
+- **Operating point behind a series capacitor.** The gain stage's input is a coupling MIM, and the first block noise bench fed it through the series C that realises the input stage's output impedance (185 - 3.9j ohm at slow_cold). Node `in` then floated at DC, ngspice found its operating point only through gmin stepping, and the gain stage came out at 14 mA instead of 6 mA with `gain_out` at 0.48 V. Its noise figure in the low range read 9.27 dB, against 8.42 dB with the same source impedance drawn as R parallel C, and the model's NF was 0.56 dB over the chain's at slow_cold. A silent 1 Gohm resistor holds the node at 0 V, as the `sp` port does, and the error fell to 0.24 dB.
+- **Gain read low through the shared bonds.** The model reads S21 at 6.75 GHz 0.14 to 0.42 dB under the chain, most at fast_cold. With the supply bond and every ground bond made ideal in all decks, the error at fast_cold fell to 0.06 dB, and with only the supply or only the grounds made ideal it was still 0.48 and 0.42 dB, with the model then reading high in the high range. The rest is the chain's coupling through the shared bonds, which no cascade of two-ports holds, and it is the same path that limits k with longer bonds (`crossing-ground-bond`). Adding the fill decap to every block bench made the error worse (0.54 dB at fast_cold), so the blocks keep the bench supply alone.
+- **Noise analysis at one frequency.** ngspice makes no integrated-noise plot for a one-point noise analysis, so the spectra stay the current plot and `setplot noise3` failed after the second range. The model writes each spectrum right after its analysis.
