@@ -18,7 +18,7 @@ The coils are lumped `L`, `K` and series `R` elements outside the drawn cells (`
 
 ## Results
 
-Every figure below comes from the extracted layout: `signoff/umbar.toml` simulates each of the four leaves from its own extraction (capacitance only), with the coils as lumped elements and the board ground model on every ground pin. The fill decap sits in `umbar_core` itself and is simulated there from its schematic. The last column is the whole core's flat extraction with `umbar_coils`, from `signoff/umbar_core.toml`, which also counts the wiring between the leaves. None comes from the model yet. They were printed by `signoff run`, called by `.ci/run` in a clean clone of commit 1eead4d with an empty HOME, which took 22 minutes on eight cores. A later run on commit 48ebc08, with no change to the circuits or benches, printed the same figures.
+Every figure below comes from the extracted layout: `signoff/umbar.toml` simulates each of the four leaves from its own extraction (capacitance only), with the coils as lumped elements and the board ground model on every ground pin. The fill decap sits in `umbar_core` itself and is simulated there from its schematic. The last column is the whole core's flat extraction with `umbar_coils`, from `signoff/umbar_core.toml`, which also counts the wiring between the leaves. The last two rows are the Python model's, which cascades the extracted blocks and is compared with the extracted chain in the same run. The figures were printed by `signoff run` of `signoff/umbar.toml` and `signoff/umbar_core.toml` on commit 64d2131 (8 minutes for the first on eight cores). Every row that the CI run of commit 1eead4d printed came out the same. `doc/datasheet.md` gives every row with its spread and source, and the main curves.
 
 | Row | Limit | tt | Worst corner | Core extraction, worst | Status |
 |---|---|---|---|---|---|
@@ -40,10 +40,11 @@ Every figure below comes from the extracted layout: `signoff/umbar.toml` simulat
 | Tone gain at 6.75 GHz from power-up (transient), tt | at least 16 dB | 24.58 dB | | | met |
 | Tone gain at 6.75 GHz from power-up, every corner | at least 16 dB | | 20.52 dB at slow_cold | | met |
 | Settling within 1 dB after a range toggle (stretch) | at most 20 ns | 10.21 ns | 15.53 ns at slow_cold | | met |
-| Boost of the input stage | 1 to 2 | | | | pending: no model yet |
-| Model against transistors, gain and noise figure | within 0.5 dB | | | | pending: no model yet |
+| Boost of the input stage (model) | 1 to 2 | 1.14 | 1.11 at slow_cold | | met |
+| Model against transistors, gain at 6.75 GHz | at most 0.5 dB | 0.26 dB | 0.42 dB at fast_cold | | met |
+| Model against transistors, noise figure at 6.75 GHz | at most 0.5 dB | 0.14 dB | 0.24 dB at slow_cold | | met |
 
-Every leaf and the core pass DRC and LVS in their own configurations, with one row of their own: the input stage's gain into the gain stage (at least 12 dB), the gain stage's step (10 to 14 dB), the driver's gain into the port (at least -4 dB) and the start-up with the bias drawn. Planted fault F1 (the start-up's injecting device cut, in the schematic and the layout) fails the row `startup`, and F3 (a dump-side drain strapped to `out` in the gain stage's layout script) fails LVS of `umbar_gain`, as they must. The crossing runs on the extracted leaves are in `doc/crossings.md`. With ground bonds longer than the specified 0.1 nH the extracted chain is not stable (`signoff/pending`).
+Every leaf and the core pass DRC and LVS in their own configurations, with one row of their own: the input stage's gain into the gain stage (at least 12 dB), the gain stage's step (10 to 14 dB), the driver's gain into the port (at least -4 dB) and the start-up with the bias drawn. Planted fault F1 (the start-up's injecting device cut, in the schematic and the layout) fails the row `startup`, F2 (the transformer secondary's dots reversed) takes the boost to 0.89 at tt and fails the row `boost`, and F3 (a dump-side drain strapped to `out` in the gain stage's layout script) fails LVS of `umbar_gain`, as they must. The crossing runs on the extracted leaves are in `doc/crossings.md`. With ground bonds longer than the specified 0.1 nH the extracted chain is not stable (`signoff/pending`).
 
 ## Pins
 
@@ -65,11 +66,11 @@ Every testbench returns each ground pin to the board ground through its own 0.1 
 |---|---|
 | `spice/` | one hand-written subcircuit a block, `umbar_core.sp` and `umbar.sp` above them |
 | `layout/` | one Magic Tcl script for each drawn cell (the four leaves and `umbar_core`), the procedures that the input stage and the driver share (`stage.tcl`), the marker layers that Magic leaves out of the resistors (`markers.py`), and the generator of the layout picture (`render.py`) |
-| `benches/` | the ngspice testbenches `sp`, `noise`, `startup` and `tone`, the block benches of the drawn leaves, the ground model `ground.sp`, and the `op` bench and configuration `crossings.toml` of the crossing runs |
-| `umbar/` | measurement code (`measure.py`), the figures of each bench (`post.py`), the coil reader (`coils.py`) and the crossing runs (`crossings.py`) |
-| `tests/` | pytest cases with known answers, inputs in `tests/cases/`, planted faults F1 (start-up) and F3 (layout) in `tests/faults/` |
+| `benches/` | the ngspice testbenches `sp`, `noise`, `startup` and `tone`, the block benches of the drawn leaves, the model's block wrappers `blocks.sp`, the ground model `ground.sp`, the `op` bench and configuration `crossings.toml` of the crossing runs, and the linearity benches with their configuration `linearity.toml` |
+| `umbar/` | measurement code (`measure.py`), the figures of each bench (`post.py`), the model (`model.py`, the command bench `model`), the coil reader (`coils.py`), the crossing runs (`crossings.py`), the linearity record (`linearity.py`) and the datasheet generator (`datasheet.py`) |
+| `tests/` | pytest cases with known answers, inputs in `tests/cases/`, planted faults F1 (start-up), F2 (transformer dots) and F3 (layout) in `tests/faults/` |
 | `signoff/` | the models configuration `umbar.toml` with the locked limits, one configuration of kind analog for each drawn cell with the corners they share (`corners.toml`), and the list of open items |
-| `doc/` | architecture, design review, design notes and the record of the crossing runs (`crossings.md`, written by `make crossings`) |
+| `doc/` | the datasheet (`datasheet.md` with its plots, written by `make datasheet` from `datasheet.in.md`), architecture, design review, design notes, and the records of the crossing runs (`crossings.md`, written by `make crossings`) and of the linearity runs (`linearity.md` and `linearity.csv`, written by `make linearity`) |
 
 ## Running
 

@@ -1,0 +1,89 @@
+{{generated}}
+
+# UMBAR datasheet
+
+UMBAR is a two-range low-noise amplifier for the {{band}} receive path of a UWB radar sensor, on IHP SG13G2. The input stage is a source-degenerated sg13_lv cascode with transformer-feedback gm-boosting: the cascode's drain current runs through the transformer primary, and the secondary, in the input device's source, feeds signal current back in phase. A current-steering cascode gain stage sets the range from the static `range` pin, a common-source driver feeds the mixer's switch gates, and a beta-multiplier bias with a static start-up sets every stage current through replicas.
+
+The delivered amplifier is `umbar`, the drawn `umbar_core` and the coils of `umbar_coils`. The gate coil, the degeneration coil, the transformer and the two shunt-peaking coils are not drawn, and their values below are the interface to the coils built outside the layout.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| `rf_in` | input | {{source_ohms}} ohm antenna port, through the pad |
+| `rf_out` | output | to the mixer's switch gates ({{load_ohms}} ohm in parallel with {{load_ff}} fF in every testbench) |
+| `range` | input | static CMOS level: high selects the high-gain range |
+| `vdd` | supply | {{vdd_typical}} V ({{vdd_min}} to {{vdd_max}} V) |
+| `vss` | ground | input stage, bias and substrate; the only ground that taps the substrate |
+| `vss_gain` | ground | gain stage sources and decoupling |
+| `vss_driver` | ground | driver sources and decoupling |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply | {{vdd_min}} to {{vdd_max}} V, {{vdd_typical}} V typical |
+| Temperature | {{temp_min}} to {{temp_max}} C |
+| Band | {{band}}, centre {{centre}} |
+| Source | {{source_ohms}} ohm, with {{pad_ff}} fF of pad capacitance at `rf_in` |
+| Load | {{load_ohms}} ohm in parallel with {{load_ff}} fF at `rf_out` |
+| Ground | each ground pin to the board ground through its own {{bond_nh}} nH and {{bond_ohms}} ohm |
+
+The rows below are held at these corners, and at the mismatch samples and extra conditions that a row names:
+
+{{corners}}
+
+## Performance
+
+Each figure carries its source:
+- extracted layout: `signoff/umbar.toml` simulates every drawn leaf from its own extraction (capacitance only), with the coils as lumped elements and the ground model on every ground pin. A block configuration simulates its one leaf in the same way.
+- core extraction: `signoff/umbar_core.toml` simulates the flat extraction of the whole core with the same coils, so it also counts the wiring between the leaves.
+- model: the Python model (`umbar/model.py`) cascades the two-ports and noise factors of the extracted blocks at {{centre}}. Its rows compare it with the extracted transistors of the same run.
+- schematic: a row simulated from the hand-written netlists.
+
+Typical is the value at tt. Worst is the value with the least margin to the limit over every corner and condition of the row: the least for a lower limit, the greatest for an upper limit, and the one nearest a bound for a window. For a row with mismatch samples, sigma is the standard deviation of the samples and the margin is the distance from their mean to the nearer bound, in sigmas. The status is the one that signoff printed. A row that a run did not produce is listed as not run.
+
+We read these runs:
+
+{{runs}}
+
+{{rows}}
+
+## Curves
+
+Every curve is at tt. Where another corner is worse in the row that the curve belongs to, that corner is drawn beside it as a dashed line. Each caption names the bench, the source of the figures and the run.
+
+{{plots}}
+
+## Noise floor and sensitivity
+
+The model bench gives the noise figure of each range at {{centre}}. The noise floor is kT0 ({{kt0}} dBm/Hz) over the {{bandwidth}} channel, raised by that noise figure. The sensitivity is the floor plus the SNR that a single-pulse detector needs for a detection probability of {{detection_probability}} at a false-alarm probability of {{false_alarm_probability}}, which is {{detection_snr}} dB by Albersheim's estimate. These are model figures, from the block noise factors of the extracted leaves cascaded by Friis' formula. The chain's own noise figure from .noise at the same frequency is printed beside them.
+
+{{sensitivity}}
+
+## Linearity
+
+{{linearity}}
+
+## Area
+
+![The drawn umbar_core](umbar_core.png)
+
+The picture is made by `layout/render.py` from the core's GDS. The areas are those that signoff reports for each drawn cell (`CELL.area_um2`).
+
+{{areas}}
+
+## Coils
+
+The coils are lumped `L` elements with a series `R` for their Q at {{centre}}, and one `K` element for the transformer, all in `spice/umbar_coils.sp`. A coil built for UMBAR must keep these values at {{centre}}, with its own parasitics counted against them.
+
+{{coils}}
+
+The transformer has a coupling of {{transformer_k}} and a turns ratio of {{transformer_n}}, so k/n is {{transformer_k_over_n}}, within the limit of {{transformer_limit}} that keeps the boost at most {{boost_limit}} and the loop stable. Its dots are checked by `umbar/coils.py`.
+
+## Caveats
+
+- The coils are lumped `L`, `K` and series `R` elements. The PDK has no inductor model and the extraction gives no inductance, so the coils' own capacitance and their coupling to the layout are not simulated.
+- `rf_in` has no DC path and no ESD device on chip. The pad and the gate coil are held at ground only through the source.
+- The noise of the whole chain comes from .noise. The model's noise figure is a Friis cascade of block noise factors taken from .noise on each block.
+- Every figure says whether it comes from the model, the schematic or the extracted layout, and which run made it.
