@@ -9,7 +9,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python)
 CONFIGS := $(CONFIG) $(DRAWN:%=signoff/%.toml)
 
-.PHONY: all venv layout test signoff check typical table crossings clean
+.PHONY: all venv layout test signoff check typical table crossings linearity datasheet clean
 
 all: typical table
 
@@ -47,6 +47,10 @@ build/gds/umbar_core.gds: $(patsubst %,build/gds/%.gds,umbar_input umbar_gain um
 crossings: venv layout
 	$(BIN)/python -m umbar.crossings
 
+# LINEARITY, NOT IN CI
+linearity: venv layout
+	$(BIN)/python -m umbar.linearity
+
 # WHAT CI RUNS
 test: venv
 	$(BIN)/python -m pytest -q
@@ -63,6 +67,10 @@ signoff-%:
 check: test layout signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# DATASHEET, FROM THE LAST RUNS UNDER build/signoff
+datasheet: venv
+	$(BIN)/python -m umbar.datasheet
 
 clean:
 	rm -rf build

@@ -96,7 +96,7 @@ The first cut missed its gain budget, and two shunt-peaking coils were added (``
 Review of the first circuit
 ---------------------------
 
-The first circuit met every binding row on its schematic at the four corners. A reviewer who had no part in it read and simulated it, and ran the crossings and a mismatch run at the slow corner, on the schematic. Three of its cases are closed here. Cases G4 (compression in the low range) and G5 (no DC path or ESD device on ``rf_in``) go with the linearity record and the datasheet.
+The first circuit met every binding row on its schematic at the four corners. A reviewer who had no part in it read and simulated it, and ran the crossings and a mismatch run at the slow corner, on the schematic. G1 to G3 were fixed. G4 and G5 are recorded, the first by the linearity record and the second as a caveat of the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -122,6 +122,16 @@ The first circuit met every binding row on its schematic at the four corners. A 
      - high
      - The beta multiplier is two cores of long devices (14u/2.1u), R_b is rppd, rsil and rhigh in series so that the corner currents stay where they were, and the replicas are 1/4 of M1 and M3 and 3/8 of M6. The stage current sigma at slow_cold fell from 7.6, 10.1 and 7.5 % to 1.8, 2.5 and 1.8 % (M1, M3, M6), and 20 samples at slow_cold now span 16.3 to 16.9 dB of S21. The power at tt rose from 17.4 to 21.3 mW.
      - row ``s21_high_mismatch_slow`` (20 samples at slow_cold)
+   * - G4
+     - At tt the input P1dB was about -26.6 dBm in high gain and -21.4 dBm in low gain on the schematic. In the low range M3 compresses ahead of the steering, so the low range buys only about 5 dB of compression for its step of about 13 dB.
+     - medium
+     - Recorded, not fixed. On the extracted leaves the chain's P1dB at tt is -29.2 dBm in high gain and -20.6 dBm in low gain, 8.6 dB apart for a step of 13.1 dB. The model's cascade of the blocks' own compression points lies within 0.2 dB of the chain in high gain at tt, slow_hot and slow_cold, and reads 0.4 to 1.0 dB high in low gain. An attenuating third range, ahead of M3, is the fix for a later version.
+     - the linearity record (``make linearity``, ``doc/linearity.md``, outside CI) and the datasheet's linearity table
+   * - G5
+     - ``rf_in`` has no DC path and no ESD device. The pad and the gate coil float at DC on chip and sit at 0 V only through the testbench's source.
+     - low
+     - Stated as a caveat in the datasheet. No DC path or ESD device is added in this release.
+     - none in this release; the datasheet's caveats
 
 Review of the ground pins
 -------------------------

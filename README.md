@@ -78,6 +78,10 @@ Every testbench returns each ground pin to the board ground through its own 0.1 
 
 `make crossings` runs the `sp`, `noise`, `startup` and `op` benches once at each crossing that the four corners leave out (slow and cold, fast and hot at both supplies, passives against transistors, and 0.2 nH on every ground pin) and writes `doc/crossings.md`. It runs four ngspice jobs at a time (`python -m umbar.crossings N` sets another number), took six minutes on the extracted leaves on an eight-core machine (commit b727311), and is not part of CI.
 
+`make linearity` measures the input P1dB of the whole amplifier in both ranges, and a two-tone IIP3, at tt, slow_hot and slow_cold on the extracted leaves, with the model's cascade of each block's compression point beside it, and writes `doc/linearity.md` and `doc/linearity.csv`. It took 48 minutes with three ngspice jobs at a time on an eight-core machine and is not part of CI.
+
+`make datasheet` writes `doc/datasheet.md` and its plots under `doc/plots/` from the template `doc/datasheet.in.md`, the runs that `signoff run` left under `build/signoff/` and the linearity record. It types in no figure by hand and stops when a run that it needs is missing.
+
 The project needs these tools on the machine:
 - `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 - ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`.
@@ -102,4 +106,4 @@ The field of 56 MIM units right of the bias block is the fill decap, about 75 pF
 
 ## Open items
 
-`signoff/pending` lists every row not met yet and every part of the specification that is not built yet: the model with its rows and planted fault F2, the datasheet, and the chain's stability with a ground bond longer than the specified 0.1 nH.
+`signoff/pending` lists every row not met yet and every part of the specification that is not built yet. The one item left is the chain's stability with a ground bond longer than the specified 0.1 nH, which no row of the specification holds.

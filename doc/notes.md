@@ -96,3 +96,12 @@ Figures are from the `model` bench (`signoff sim signoff/umbar.toml model --corn
 - **Operating point behind a series capacitor.** The gain stage's input is a coupling MIM, and the first block noise bench fed it through the series C that realises the input stage's output impedance (185 - 3.9j ohm at slow_cold). Node `in` then floated at DC, ngspice found its operating point only through gmin stepping, and the gain stage came out at 14 mA instead of 6 mA with `gain_out` at 0.48 V. Its noise figure in the low range read 9.27 dB, against 8.42 dB with the same source impedance drawn as R parallel C, and the model's NF was 0.56 dB over the chain's at slow_cold. A silent 1 Gohm resistor holds the node at 0 V, as the `sp` port does, and the error fell to 0.24 dB.
 - **Gain read low through the shared bonds.** The model reads S21 at 6.75 GHz 0.14 to 0.42 dB under the chain, most at fast_cold. With the supply bond and every ground bond made ideal in all decks, the error at fast_cold fell to 0.06 dB, and with only the supply or only the grounds made ideal it was still 0.48 and 0.42 dB, with the model then reading high in the high range. The rest is the chain's coupling through the shared bonds, which no cascade of two-ports holds, and it is the same path that limits k with longer bonds (`crossing-ground-bond`). Adding the fill decap to every block bench made the error worse (0.54 dB at fast_cold), so the blocks keep the bench supply alone.
 - **Noise analysis at one frequency.** ngspice makes no integrated-noise plot for a one-point noise analysis, so the spectra stay the current plot and `setplot noise3` failed after the second range. The model writes each spectrum right after its analysis.
+
+## Linearity
+
+Figures are from `make linearity` (`doc/linearity.md`) on the extracted leaves.
+
+- **Model's compression optimistic in low gain.** The cascade of the blocks' own P1dB agrees with the chain within 0.2 dB in high gain, but reads 0.4 to 1.0 dB high in low gain, most at slow_cold. The chain's bias shifts more under drive in low gain (0.73 dB of recovery at slow_cold, against at most 0.25 dB for a block alone), so the shared bias and supply are the likely cause. This was not confirmed, and the record gives both figures.
+- **Tone from a B source sets no time step.** Without a cap on the step, ngspice took 11 ps steps and the P1dB read 0.5 dB high. The linearity benches cap the step at 5 ps, and a rerun at tt with 2.5 ps moved P1dB and IIP3 by 0.07 dB.
+- **Points after a rejected step.** ngspice writes bursts of points a few femtoseconds apart whose values scatter by about 1e-4 V, and a cubic spline through them swung by 0.18 V and showed a false 4 dB drift. Points closer than 0.1 ps are dropped, and a step that drifts by more than 0.1 dB is an error.
+- **A 2e-17 H source element.** The model realises a purely real source with a vanishing series inductor, which is harmless in AC but held a transient to 3 ps steps. The linearity benches write 0 H in its place.
