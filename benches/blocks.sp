@@ -4,7 +4,8 @@
 * once. The supply, ports and range drive belong to the testbench.
 
 * INPUT STAGE
-* From the pad to load, with the pad capacitance, every coil and Lp1.
+* From the pad to load, with the pad capacitance, every coil and Lp1. Lp2 of
+* umbar_coils hangs from vdd with only its 10 fF wire load at the far end.
 .subckt block_input rf_in load vdd
 Cpad rf_in 0 100f
 Xcoils rf_in gate source drain load peak_input peak_gain vdd vss umbar_coils
@@ -14,7 +15,8 @@ Xground vss board_ground
 .ends block_input
 
 * GAIN STAGE
-* From the coupling MIM to gain_out, with Lp2.
+* From the coupling MIM to gain_out, with Lp2. The 10 fF wire load that
+* umbar_coils puts on peak_gain is left out.
 .subckt block_gain in out range vdd
 Xpeak vdd peak umbar_peak_gain
 Xgain in out peak range bias_gain vdd vss vss_gain umbar_gain

@@ -146,6 +146,18 @@ def test_linearity_missing_is_none_and_garbled_fails(tmp_path):
         datasheet.read_linearity(tmp_path / "figure.csv")
 
 
+def test_linearity_figure_recorded_as_missing_stays_missing(tmp_path):
+    record = "# x\ncorner,range,figure,value,unit,source\ntt,low,p1db_model_dbm,missing,dBm,model\ntt,low,p1db_dbm,-20.5,dBm,extracted layout\n"
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "doc/linearity.csv").write_text(record)
+    assert [row["value"] for row in datasheet.read_linearity(tmp_path / "doc/linearity.csv")[1]] == [None, -20.5]
+    text = datasheet.linearity_section(tmp_path)
+    assert "| tt | low | 1 dB compression point, model (`p1db_model_dbm`) | missing (see `doc/linearity.md`) | model |" in text
+    (tmp_path / "doc/linearity.csv").write_text(record.replace("missing", "n/a"))
+    with pytest.raises(DatasheetError, match="not a number"):
+        datasheet.read_linearity(tmp_path / "doc/linearity.csv")
+
+
 def test_linearity_section_shows_the_record_or_says_it_is_missing(tmp_path):
     assert "is missing" in datasheet.linearity_section(tmp_path)
     (tmp_path / "doc").mkdir()

@@ -149,3 +149,33 @@ def test_bench_circuit_keeps_the_circuit_only(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text("* title\n.include a.sp\nR1 a 0 50\n.control\nsp lin 1 1 1\n.endc\nC1 a 0 1p\n.end\n")
     assert model.bench_circuit(deck) == "R1 a 0 50\nC1 a 0 1p"
+
+
+STAND_IN = """.param vdd=1.2
+.subckt stand_in_coils in out
+Lprimary in middle 1n
+Rprimary middle out 10
+Lsecondary idle 0 1n
+{secondary}
+Ktransformer Lprimary Lsecondary 0.8
+.ends
+.subckt stand_in_input in coils
+Rgate in gate_m1 1
+Rlink gate_m1 coils 1m
+.ends
+.subckt block_input in out vdd
+Xinput in coils stand_in_input
+Xcoils coils out stand_in_coils
+.ends"""
+
+
+def test_boost_reads_a_coupling_and_refuses_one_that_did_not_move(run):
+    # A loaded secondary draws on the primary, so k = 0 moves the current. An
+    # open secondary carries none, and an alter that changed nothing would read
+    # exactly 1, inside the row.
+    preamble = run.preamble
+    run.preamble = preamble + "\n" + STAND_IN.format(secondary="Rsecondary idle 0 5")
+    assert abs(model.boost(run) - 1) > 0.01
+    run.preamble = preamble + "\n" + STAND_IN.format(secondary="")
+    with pytest.raises(model.ModelError, match="did not move"):
+        model.boost(run)

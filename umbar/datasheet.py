@@ -689,6 +689,10 @@ def read_linearity(path):
         entry = dict(zip(LINEARITY_COLUMNS, record))
         if entry["figure"] not in LINEARITY_FIGURES:
             raise DatasheetError(f"{path}, line {line}: unknown figure {entry['figure']!r}")
+        if entry["value"] == "missing":
+            entry["value"] = None
+            rows.append(entry)
+            continue
         try:
             entry["value"] = float(entry["value"])
         except ValueError:
@@ -708,7 +712,8 @@ def linearity_section(root=ROOT):
                 "It is made by `make linearity`, outside CI, and no linearity figure is given here.")
     note, rows = found
     lines = [[row["corner"], row["range"], f"{LINEARITY_FIGURES[row['figure']]} (`{row['figure']}`)",
-              with_unit(row["value"], row["unit"]), row["source"]] for row in rows]
+              "missing (see `doc/linearity.md`)" if row["value"] is None else with_unit(row["value"], row["unit"]),
+              row["source"]] for row in rows]
     return "\n".join([f"From `{LINEARITY}`, written by `make linearity` outside CI. Its own note: {note}", "",
                       table(["Corner", "Range", "Figure", "Value", "Source"], lines)])
 

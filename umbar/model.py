@@ -310,6 +310,9 @@ def boost(run):
         analysis, transconductance, "wrdata boost_uncoupled.dat transconductance"]))
     coupled, uncoupled = (measure.read_table(run.folder / f"boost_{name}.dat", ["transconductance"])["transconductance"][0]
                           for name in ("coupled", "uncoupled"))
+    # An alter that missed the coupling would read exactly 1, inside the row.
+    if abs(coupled - uncoupled) <= 1e-9 * abs(coupled):
+        raise ModelError("the transconductance did not move with k = 0, so the transformer's coupling was not changed")
     return float(abs(coupled) / abs(uncoupled))
 
 

@@ -18,7 +18,7 @@ The coils are lumped `L`, `K` and series `R` elements outside the drawn cells (`
 
 ## Results
 
-Every figure below comes from the extracted layout: `signoff/umbar.toml` simulates each of the four leaves from its own extraction (capacitance only), with the coils as lumped elements and the board ground model on every ground pin. The fill decap sits in `umbar_core` itself and is simulated there from its schematic. The last column is the whole core's flat extraction with `umbar_coils`, from `signoff/umbar_core.toml`, which also counts the wiring between the leaves. The last two rows are the Python model's, which cascades the extracted blocks and is compared with the extracted chain in the same run. The figures were printed by `signoff run` of `signoff/umbar.toml` and `signoff/umbar_core.toml` on commit 64d2131 (8 minutes for the first on eight cores). Every row that the CI run of commit 1eead4d printed came out the same. `doc/datasheet.md` gives every row with its spread and source, and the main curves.
+Every figure below comes from the extracted layout: `signoff/umbar.toml` simulates each of the four leaves from its own extraction (capacitance only), with the coils as lumped elements and the board ground model on every ground pin. The fill decap sits in `umbar_core` itself and is simulated there from its schematic. The last column is the whole core's flat extraction with `umbar_coils`, from `signoff/umbar_core.toml`, which also counts the wiring between the leaves. The last two rows are the Python model's, which cascades the extracted blocks and is compared with the extracted chain in the same run. The figures were printed by `signoff run`, called by `.ci/run` in a clean clone of commit bdc2d50 with an empty HOME, which took 10 minutes on eight cores. Every row that the CI run of commit 1eead4d printed came out the same. `doc/datasheet.md` gives every row with its spread and source, and the main curves.
 
 | Row | Limit | tt | Worst corner | Core extraction, worst | Status |
 |---|---|---|---|---|---|
