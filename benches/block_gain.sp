@@ -6,8 +6,7 @@
 
 * SUPPLY AND RANGE
 Vsupply supply 0 {vdd}
-Lbond supply bond 1n
-Rbond bond vdd 0.5
+Xpackage supply vdd vss vss_gain vss_driver umbar_package
 Vrange drive 0 {vrange}
 Rrange drive range 1k
 
@@ -15,9 +14,6 @@ Rrange drive range 1k
 Vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 Cpad rf_in 0 100f
 Xdut rf_in rf_out range vdd vss vss_gain vss_driver umbar
-Xground vss board_ground
-Xground_gain vss_gain board_ground
-Xground_driver vss_driver board_ground
 Cload rf_out 0 100f
 Vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 

@@ -4,8 +4,7 @@
 
 * SUPPLY AND RANGE
 Vsupply supply 0 {vdd}
-Lbond supply bond 1n
-Rbond bond vdd 0.5
+Xpackage supply vdd vss vss_gain vss_driver umbar_package
 Vrange drive 0 {vdd}
 Rrange drive range 1k
 
@@ -14,9 +13,6 @@ Vsource emf 0 dc 0 ac 1
 Rsource emf rf_in 50
 Cpad rf_in 0 100f
 Xdut rf_in rf_out range vdd vss vss_gain vss_driver umbar
-Xground vss board_ground
-Xground_gain vss_gain board_ground
-Xground_driver vss_driver board_ground
 Cload rf_out 0 100f
 Rload rf_out 0 50
 

@@ -6,31 +6,29 @@
 * INPUT STAGE
 * From the pad to load, with the pad capacitance, every coil and Lp1. Lp2 of
 * umbar_coils hangs from vdd with only its 10 fF wire load at the far end.
-.subckt block_input rf_in load vdd
+.subckt block_input rf_in load supply
 Cpad rf_in 0 100f
 Xcoils rf_in gate source drain load peak_input peak_gain vdd vss umbar_coils
 Xinput gate source drain load peak_input bias_input vdd vss umbar_input
 Xbias bias_input bias_gain bias_driver vdd vss umbar_bias
-Xground vss board_ground
+Xpackage supply vdd vss vss_gain vss_driver umbar_package
 .ends block_input
 
 * GAIN STAGE
 * From the coupling MIM to gain_out, with Lp2. The 10 fF wire load that
 * umbar_coils puts on peak_gain is left out.
-.subckt block_gain in out range vdd
+.subckt block_gain in out range supply
 Xpeak vdd peak umbar_peak_gain
 Xgain in out peak range bias_gain vdd vss vss_gain umbar_gain
 Xbias bias_input bias_gain bias_driver vdd vss umbar_bias
-Xground vss board_ground
-Xground_gain vss_gain board_ground
+Xpackage supply vdd vss vss_gain vss_driver umbar_package
 .ends block_gain
 
 * DRIVER
 * From the coupling MIM into the 100 fF of the output port.
-.subckt block_driver in rf_out vdd
+.subckt block_driver in rf_out supply
 Xdriver in rf_out bias_driver vdd vss vss_driver umbar_driver
 Xbias bias_input bias_gain bias_driver vdd vss umbar_bias
-Xground vss board_ground
-Xground_driver vss_driver board_ground
+Xpackage supply vdd vss vss_gain vss_driver umbar_package
 Cload rf_out 0 100f
 .ends block_driver

@@ -12,8 +12,7 @@
 
 * SUPPLY AND RANGE
 Vsupply supply 0 {vdd}
-Lbond supply bond 1n
-Rbond bond vdd 0.5
+Xpackage supply vdd vss vss_gain vss_driver umbar_package
 Vrange drive 0 {high_gain*vdd}
 Rrange drive range 1k
 
@@ -33,9 +32,6 @@ Bsource source 0 V=v(single)*sin(6.283185307*6.75e9*time)
 Rsource source rf_in {source_ohms}
 Cpad rf_in 0 100f
 Xdut rf_in rf_out range vdd vss vss_gain vss_driver umbar
-Xground vss board_ground
-Xground_gain vss_gain board_ground
-Xground_driver vss_driver board_ground
 Cload rf_out 0 100f
 Rload rf_out 0 50
 

@@ -13,8 +13,7 @@
 
 * SUPPLY AND RANGE
 Vsupply supply 0 {vdd}
-Lbond supply bond 1n
-Rbond bond vdd 0.5
+Xpackage supply vdd vss vss_gain vss_driver umbar_package
 Vrange drive 0 {high_gain*vdd}
 Rrange drive range 1k
 
@@ -27,7 +26,7 @@ Lsource source_r source_l {source_henries}
 Csource source_l in {source_farads}
 Rhold in 0 1G
 
-Xblock in out range vdd block_gain
+Xblock in out range supply block_gain
 
 * LOAD
 * An ideal bias tee keeps the load off the biased output node.

@@ -13,8 +13,7 @@
 
 * SUPPLY
 Vsupply supply 0 {vdd}
-Lbond supply bond 1n
-Rbond bond vdd 0.5
+Xpackage supply vdd vss vss_gain vss_driver umbar_package
 
 * SOURCE
 * Behind a series C the input floats at DC, and ngspice's operating point then
@@ -25,7 +24,7 @@ Lsource source_r source_l {source_henries}
 Csource source_l in {source_farads}
 Rhold in 0 1G
 
-Xblock in out vdd block_input
+Xblock in out supply block_input
 
 * LOAD
 * An ideal bias tee keeps the load off the biased output node.

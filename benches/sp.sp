@@ -6,8 +6,7 @@
 
 * SUPPLY AND RANGE
 Vsupply supply 0 {vdd}
-Lbond supply bond 1n
-Rbond bond vdd 0.5
+Xpackage supply vdd vss vss_gain vss_driver umbar_package
 Vrange drive 0 {vrange}
 Rrange drive range 1k
 
@@ -15,9 +14,6 @@ Rrange drive range 1k
 Vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 Cpad rf_in 0 100f
 Xdut rf_in rf_out range vdd vss vss_gain vss_driver umbar
-Xground vss board_ground
-Xground_gain vss_gain board_ground
-Xground_driver vss_driver board_ground
 Cload rf_out 0 100f
 Vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 
@@ -25,9 +21,12 @@ Vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 set wr_singlescale
 set wr_vecnames
 
-* Dense below 2 GHz, where the supply resonance sits, and across the band
+* Dense below 2 GHz, where the supply resonance sits, across the WLAN band
+* under ours, and across the band
 sp lin 151 0.5e9 2e9
 wrdata sp_high_low.dat S_1_1 S_2_1 S_1_2 S_2_2
+sp lin 15 5.15e9 5.85e9
+wrdata sp_high_wlan.dat S_1_1 S_2_1 S_1_2 S_2_2
 sp lin 61 6e9 7.5e9
 wrdata sp_high_band.dat S_1_1 S_2_1 S_1_2 S_2_2
 sp dec 100 0.5e9 20e9
@@ -37,6 +36,8 @@ alterparam vrange=0
 reset
 sp lin 151 0.5e9 2e9
 wrdata sp_low_low.dat S_1_1 S_2_1 S_1_2 S_2_2
+sp lin 15 5.15e9 5.85e9
+wrdata sp_low_wlan.dat S_1_1 S_2_1 S_1_2 S_2_2
 sp lin 61 6e9 7.5e9
 wrdata sp_low_band.dat S_1_1 S_2_1 S_1_2 S_2_2
 sp dec 100 0.5e9 20e9

@@ -6,8 +6,7 @@
 
 * SUPPLY AND RANGE
 Vsupply supply 0 PWL(0 0 1u {vdd})
-Lbond supply bond 1n
-Rbond bond vdd 0.5
+Xpackage supply vdd vss vss_gain vss_driver umbar_package
 * The tone is steady 2 ns after it starts, so high gain lasts 25 ns of tone,
 * then each range holds 35 ns after its toggle.
 Vrange drive 0 PWL(0 0 1u {vdd} 2.005u {vdd} 2.0051u 0 2.04u 0 2.0401u {vdd})
@@ -18,9 +17,6 @@ Vsource source 0 SIN(0 {amplitude} 6.75G 1.98u)
 Rsource source rf_in 50
 Cpad rf_in 0 100f
 Xdut rf_in rf_out range vdd vss vss_gain vss_driver umbar
-Xground vss board_ground
-Xground_gain vss_gain board_ground
-Xground_driver vss_driver board_ground
 Cload rf_out 0 100f
 Rload rf_out 0 50
 

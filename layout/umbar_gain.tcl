@@ -109,7 +109,7 @@ set slots {
   Xload2 6 high
   Xdump3 6 low
   Xdump4 6 low
-  Xload1 4 fixed
+  Xload1 5 fixed
   Xload3 6 high
   Xload4 6 high
   Xdump2 6 low
@@ -151,7 +151,8 @@ foreach {name nf gate} $slots {
   }
   if {[info exists bus($gate)]} {
     set bus_y $bus($gate)
-    rect metal2 [expr {$c-0.4}] [expr {$cascode_y+2.12}] [expr {$c+0.4}] [expr {$bus_y+0.6}]
+    # 0.82 wide, so that the riser meets the gate stubs of the five-finger slot without a notch
+    rect metal2 [expr {$c-0.41}] [expr {$cascode_y+2.12}] [expr {$c+0.41}] [expr {$bus_y+0.6}]
     rect via2 [expr {$c-0.3}] [expr {$bus_y+0.15}] [expr {$c+0.3}] [expr {$bus_y+0.45}]
   }
   set x [expr {$x + $w}]

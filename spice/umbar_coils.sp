@@ -7,11 +7,11 @@ Rpeak coil feed {2*3.14159265*6.75e9*inductance/10}
 * The two shunt-peaking coils have subcircuits of their own, so that the
 * model's block testbenches take the same coil as the chain.
 .subckt umbar_peak_input supply feed
-Xcoil supply feed umbar_peak inductance=2.1n
+Xcoil supply feed umbar_peak inductance=1.4n
 .ends umbar_peak_input
 
 .subckt umbar_peak_gain supply feed
-Xcoil supply feed umbar_peak inductance=2.9n
+Xcoil supply feed umbar_peak inductance=1.7n
 .ends umbar_peak_gain
 
 .subckt umbar_coils pad gate source drain load peak_input peak_gain vdd vss
@@ -20,8 +20,8 @@ Xcoil supply feed umbar_peak inductance=2.9n
 * the gate coil, 10 for the others.
 
 * GATE COIL
-Lgate pad gate_coil 1.7n
-Rgate gate_coil gate 4.807
+Lgate pad gate_coil 1.5n
+Rgate gate_coil gate 4.241
 
 * DEGENERATION AND SECONDARY
 * The secondary is written from its dotted end at vss. Reversing it turns the
@@ -39,8 +39,10 @@ Rprimary primary_coil drain 0.212
 Ktransformer Lprimary Lsecondary 0.8
 
 * SHUNT PEAKING
-* In series with R1 and R_L on their supply side, sized for the least in-band
-* gain at slow_cold.
+* In series with R1 and R_L on their supply side, sized with the gate coil for
+* a response flat across 6.0 to 7.5 GHz. Larger coils raise the least in-band
+* gain a little but move the peak under the band (2.1 and 2.9 nH peaked at
+* 4.9 GHz).
 Xpeak_input vdd peak_input umbar_peak_input
 Xpeak_gain vdd peak_gain umbar_peak_gain
 

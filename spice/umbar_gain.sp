@@ -25,10 +25,9 @@ Xm3f cascode gate vss_gain vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 * CASCODE SLOTS
 * Slot 1 stays on the load side in both ranges. Slots 2 to 4 follow the range pin.
 * 24u a device left M3 100 mV over saturation at slow_cold in the block bench, for
-* 0.16 dB of gain. Slot 1 is 16u, which sets the ideal step to 14.8 dB. In high gain
-* the four cascodes' output conductance against the peaked load takes 1.4 to 2.9 dB
-* of it at 6.75 GHz, most at ff and 85 C.
-Xload1 out fixed cascode vss sg13_lv_nmos w=16u l=0.13u ng=4
+* 0.16 dB of gain. Slot 1 is 20u, which sets the ideal step to 13.3 dB. Xdump1 is
+* always off and keeps its 16u.
+Xload1 out fixed cascode vss sg13_lv_nmos w=20u l=0.13u ng=5
 Xdump1 dump vss cascode vss sg13_lv_nmos w=16u l=0.13u ng=4
 Xload2 out high cascode vss sg13_lv_nmos w=24u l=0.13u ng=6
 Xdump2 dump low cascode vss sg13_lv_nmos w=24u l=0.13u ng=6

@@ -27,7 +27,8 @@ def write_table(path, scale_name, scale, columns):
 
 
 def write_sweeps(folder, gain, s11, s21, s12, s22):
-    for sweep, frequency in (("low", np.linspace(0.5e9, 2e9, 16)), ("band", np.linspace(6e9, 7.5e9, 61)),
+    for sweep, frequency in (("low", np.linspace(0.5e9, 2e9, 16)), ("wlan", np.linspace(5.15e9, 5.85e9, 15)),
+                             ("band", np.linspace(6e9, 7.5e9, 61)),
                              ("wide", np.geomspace(0.5e9, 20e9, 40))):
         ones = np.ones(len(frequency))
         write_table(folder / f"sp_{gain}_{sweep}.dat", "frequency", frequency,
@@ -125,6 +126,41 @@ def test_sp_figures_step_and_sign(tmp_path, high, low, step):
     assert figures["s21_high_min_db"] == pytest.approx(20 * math.log10(high), abs=1e-6)
     assert figures["s11_high_max_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-6)
     assert figures["s11_low_max_db"] == pytest.approx(20 * math.log10(0.25), abs=1e-6)
+
+
+
+def write_shaped(folder, gain, s21_db):
+    """Sweeps whose S21 in dB follows a function of frequency in GHz, with a quiet match."""
+    for sweep, frequency in (("low", np.linspace(0.5e9, 2e9, 16)), ("wlan", np.linspace(5.15e9, 5.85e9, 15)),
+                             ("band", np.linspace(6e9, 7.5e9, 61)), ("wide", np.geomspace(0.5e9, 20e9, 40))):
+        ones = np.ones(len(frequency))
+        s21 = 10 ** (s21_db(frequency / 1e9) / 20) + 0j
+        write_table(folder / f"sp_{gain}_{sweep}.dat", "frequency", frequency,
+                    {"S_1_1": 0.2 * ones + 0j, "S_2_1": s21, "S_1_2": 0.001 * ones + 0j, "S_2_2": 0.3 * ones + 0j})
+
+
+# Rising 2 dB across the band, and falling 2 dB, so that the WLAN figure sees
+# the band's lower edge as the greatest in one case and the least in the other.
+@pytest.mark.parametrize("shape, spread, wlan", [
+    (lambda f: 20 + 2 * (f - 6) / 1.5, 2.0, 20 + 2 * (5.85 - 6) / 1.5 - 20),
+    (lambda f: 22 - 2 * (f - 6) / 1.5, 2.0, 22 + 2 * (6 - 5.15) / 1.5 - 20),
+    (lambda f: 24 - 8 * ((f - 6.75) / 0.75) ** 2, 8.0, 24 - 8 * ((5.85 - 6.75) / 0.75) ** 2 - 16),
+])
+def test_band_spread_and_wlan_excess(tmp_path, shape, spread, wlan):
+    write_shaped(tmp_path, "high", shape)
+    write_shaped(tmp_path, "low", lambda f: shape(f) - 12)
+    figures = post.sp(tmp_path)
+    assert figures["s21_high_spread_db"] == pytest.approx(spread, abs=1e-6)
+    assert figures["s21_high_wlan_db"] == pytest.approx(wlan, abs=1e-6)
+    assert figures["step_db"] == pytest.approx(12, abs=1e-6)
+
+
+def test_band_figures_need_the_wlan_sweep(tmp_path):
+    write_shaped(tmp_path, "high", lambda f: 20 + 0 * f)
+    write_shaped(tmp_path, "low", lambda f: 8 + 0 * f)
+    (tmp_path / "sp_high_wlan.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        post.sp(tmp_path)
 
 
 # START-UP

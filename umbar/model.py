@@ -179,8 +179,6 @@ class Run:
 
 
 SUPPLY = """Vsupply supply 0 {vdd}
-Lbond supply bond 1n
-Rbond bond vdd 0.5
 .param vrange={vdd}
 Vrange drive 0 {vrange}
 Rrange drive range 1k"""
@@ -192,9 +190,9 @@ Cbias_tee out port 1u
 Vport2 port 0 dc 0 ac 0 portnum 2 z0 50"""
 
 BLOCKS = {
-    "input": "Xblock in out vdd block_input",
-    "gain": "Xblock in out range vdd block_gain",
-    "driver": "Xblock in out vdd block_driver",
+    "input": "Xblock in out supply block_input",
+    "gain": "Xblock in out range supply block_gain",
+    "driver": "Xblock in out supply block_driver",
 }
 
 

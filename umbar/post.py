@@ -9,10 +9,11 @@ import numpy as np
 from . import measure
 
 BAND = (6.0e9, 7.5e9)
+WLAN = (5.15e9, 5.85e9)
 STABILITY = (0.5e9, 20e9)
 CENTRE = 6.75e9
 SOURCE_OHMS = 50.0
-SWEEPS = ("low", "band", "wide")
+SWEEPS = ("low", "wlan", "band", "wide")
 
 
 def sp(folder):
@@ -23,7 +24,10 @@ def sp(folder):
         s21[gain] = measure.db20(network.s[:, 1, 0])
         k, delta = measure.rollett(network)
         if gain == "high":
-            figures["s21_high_min_db"] = measure.least(frequency, s21[gain], *BAND)
+            least = measure.least(frequency, s21[gain], *BAND)
+            figures["s21_high_min_db"] = least
+            figures["s21_high_spread_db"] = measure.greatest(frequency, s21[gain], *BAND) - least
+            figures["s21_high_wlan_db"] = measure.greatest(frequency, s21[gain], *WLAN) - least
         figures[f"s11_{gain}_max_db"] = measure.greatest(frequency, measure.db20(network.s[:, 0, 0]), *BAND)
         figures[f"k_{gain}_min"] = measure.least(frequency, k, *STABILITY)
         figures[f"delta_{gain}_max"] = measure.greatest(frequency, delta, *STABILITY)
