@@ -26,9 +26,12 @@ proc place {name device x y args} {
 # UNIT TYPES
 # Each entry: device, parameters, nets of the strips from left to right, gate net.
 # Long devices take 90 % via coverage, because full strips come within 0.21 of
-# the gate bars on metal2. The start-up devices are too small for any metal2 of
-# the generator and get their vias from the ties.
+# the gate bars on metal2. The start-up devices and the gain trim are too small
+# for any metal2 of the generator and get their vias from the ties. The replicas
+# and their cascodes are drawn as the RF cells are, with gate contacts at both
+# ends and the metal1 gate ring.
 set ring {guard 1 topc 1 botc 1 conn_gates 1}
+set rf "$ring gate_ring 1"
 set long "$ring viasrc 90 viadrn 90"
 set bare "$ring viasrc 0 viadrn 0 viagate 0"
 set units [dict create \
@@ -37,21 +40,22 @@ set units [dict create \
   X  [list sg13_lv_nmos "w 14 l 2.1 nf 1 $long" {vss vss} vss] \
   Ss [list sg13_lv_nmos "w 1 l 2.1 nf 1 $bare" {vss start} ngate] \
   Si [list sg13_lv_nmos "w 1 l 0.5 nf 1 $bare" {vss pgate} start] \
-  R  [list sg13_lv_pmos "w 24 l 1 nf 2 $long" {vdd ngate vdd} pgate] \
-  P  [list sg13_lv_pmos "w 24 l 1 nf 2 $long" {vdd pgate vdd} pgate] \
-  I  [list sg13_lv_pmos "w 24 l 1 nf 2 $long" {vdd input_line vdd} pgate] \
-  G  [list sg13_lv_pmos "w 24 l 1 nf 2 $long" {vdd gain_line vdd} pgate] \
-  V  [list sg13_lv_pmos "w 24 l 1 nf 2 $long" {vdd driver_line vdd} pgate] \
-  Y  [list sg13_lv_pmos "w 24 l 1 nf 1 $long" {vdd vdd} vdd] \
-  Tg [list sg13_lv_pmos "w 7.47 l 1 nf 1 $long" {vdd gain_line} pgate] \
-  Td [list sg13_lv_pmos "w 24.5 l 1 nf 1 $long" {vdd driver_line} pgate] \
+  Ba [list sg13_lv_pmos "w 12 l 1 nf 4 $long" {vdd pgate vdd ngate vdd} pgate] \
+  Bb [list sg13_lv_pmos "w 12 l 1 nf 4 $long" {vdd ngate vdd pgate vdd} pgate] \
+  I  [list sg13_lv_pmos "w 12 l 1 nf 2 $long" {vdd input_line vdd} pgate] \
+  G  [list sg13_lv_pmos "w 12 l 1 nf 2 $long" {vdd gain_line vdd} pgate] \
+  V  [list sg13_lv_pmos "w 12 l 1 nf 2 $long" {vdd driver_line vdd} pgate] \
+  Y  [list sg13_lv_pmos "w 12 l 1 nf 1 $long" {vdd vdd} vdd] \
+  Ti [list sg13_lv_pmos "w 10.4 l 1 nf 1 $long" {vdd input_line} pgate] \
+  Tg [list sg13_lv_pmos "w 1.3 l 1 nf 1 $bare" {vdd gain_line} pgate] \
+  Td [list sg13_lv_pmos "w 3.4 l 1 nf 1 $long" {vdd driver_line} pgate] \
   Pu [list sg13_lv_pmos "w 0.5 l 20 nf 1 $bare" {vdd start} vss] \
-  Ri [list sg13_lv_nmos "w 4 l 0.13 nf 2 $ring" {input_source input_middle input_source} input_line] \
-  Rg [list sg13_lv_nmos "w 4 l 0.13 nf 2 $ring" {vss gain_middle vss} gain_line] \
-  Rd [list sg13_lv_nmos "w 4 l 0.13 nf 2 $ring" {vss driver_line vss} driver_line] \
-  Ci [list sg13_lv_nmos "w 4 l 0.13 nf 2 $ring" {input_middle input_line input_middle} cascode_gate] \
-  Cg [list sg13_lv_nmos "w 3 l 0.13 nf 2 $ring" {gain_middle gain_line gain_middle} cascode_gate] \
-  Xr [list sg13_lv_nmos "w 4 l 0.13 nf 2 $ring" {vss vss vss} vss] \
+  Ri [list sg13_lv_nmos "w 4 l 0.13 nf 3 $rf" {input_source input_middle input_source input_middle} input_line] \
+  Ci [list sg13_lv_nmos "w 4 l 0.13 nf 2 $rf" {input_middle input_line input_middle} cascode_gate] \
+  Rg [list sg13_lv_nmos "w 4 l 0.13 nf 4 $rf" {vss gain_middle vss gain_middle vss} gain_line] \
+  Cg [list sg13_lv_nmos "w 4 l 0.13 nf 4 $rf" {gain_middle gain_line gain_middle gain_line gain_middle} cascode_gate] \
+  Rd [list sg13_lv_nmos "w 4 l 0.13 nf 4 $rf" {vss driver_line vss driver_line vss} driver_line] \
+  Xr [list sg13_lv_nmos "w 4 l 0.13 nf 2 $rf" {vss vss vss} vss] \
 ]
 
 # ROWS OF UNITS
@@ -269,22 +273,22 @@ set top [chain rbh rhigh {w 10 l 0.58 bar 0 guard 0} 1 rb_bottom vss $top $y]
 set top [chain clamp rhigh {w 0.5 l 15 bar 0 guard 0} 2 ngate vss $top $y]
 set top [chain pclamp rhigh {w 0.5 l 25 bar 0 guard 0} 4 vdd pgate $top $y]
 set top [chain casr rppd {w 0.5 l 10 bar 0 guard 0} 1 vdd cascode_gate $top $y]
-set top [chain fin rppd {w 1 l 2.06 bar 0 guard 0} 1 input_line bias_input $top $y]
-set top [chain fga rppd {w 1 l 2.92 bar 0 guard 0} 1 gain_line bias_gain $top $y]
-set top [chain fdr rppd {w 1 l 2.72 bar 0 guard 0} 1 driver_line bias_driver $top $y]
-set top [chain coil rsil {w 4 l 1.69 bar 0 guard 0} 1 input_source vss $top $y]
+set top [chain fin rppd {w 1 l 1.3 bar 0 guard 0} 1 input_line bias_input $top $y]
+set top [chain fga rppd {w 1 l 6.76 bar 0 guard 0} 1 gain_line bias_gain $top $y]
+set top [chain fdr rppd {w 1 l 8.15 bar 0 guard 0} 1 driver_line bias_driver $top $y]
+set top [chain coil rsil {w 2 l 3.57 bar 0 guard 0} 1 input_source vss $top $y]
 foreach line {input gain driver} {
   set top [chain bl$line rhigh {w 0.5 l 25 bar 0 guard 0} 16 ${line}_line vss $top $y]
 }
 lappend rows [list res $x0 $top [expr {$y + 30}]]
 set y [band res [expr {$y + 30}]]
 
+# Ba and Bb hold the PMOS pair as a cross-coupled quad, with the diode fingers at
+# top left and bottom right. The mirror units spread to both sides of it in both rows.
 foreach {name rail pattern} {
-  cas vss {Xr Ci Cg Ci Cg Cg Ci Cg Ci Xr}
-  rep vss {Xr Ri Rd Rg Ri Rd Ri Xr Rg Xr Xr Ri Rd Ri Rg Rd Ri Xr}
   core vss {Si X W D W W D W X Ss}
-  pb vdd {Tg Y V I G V I G V V P G I G V I G I V Y Td Pu}
-  pa vdd {Y I V G I V I G V R V G I G V I V I V Y}
+  pb vdd {Y Td V G I V G V G Bb G V G V I V G V I Pu Y}
+  pa vdd {Y Ti V G I V G V G Ba G V G V I G V Tg Y}
 } {
   set y [expr {$y + 1.0}]
   set top [row $name $x0 $y $rail $pattern]
@@ -320,6 +324,12 @@ foreach {name top bottom side} {
 }
 lappend rows [list mimb $x0 $x $ytab]
 set y [band mimb $ytab]
+
+# The replica array is the top row at the right, nearest the stages, with a dummy
+# at each end.
+set y [expr {$y + 1.0}]
+set top [row rep [expr {$x0 + 96}] $y vss {Xr Cg Rg Ri Rd Ci Xr}]
+set y [band rep $top]
 
 # WIRING
 ties

@@ -25,12 +25,26 @@ Xwide14 pgate ngate rb_top vss sg13_lv_nmos w=14u l=2.1u ng=1
 Xwide15 pgate ngate rb_top vss sg13_lv_nmos w=14u l=2.1u ng=1
 Xwide16 pgate ngate rb_top vss sg13_lv_nmos w=14u l=2.1u ng=1
 Xrb rb_top rb_middle vss rppd w=4u l=9.45u b=0 ; 630 ohm, 4u wide for 0.25 % width mismatch
-Xrb_silicide rb_middle rb_bottom vss rsil w=2u l=116.1u b=0 ; 405 ohm, 36 % of R_b sets the temperature slope
+* The rsil is written as its four drawn segments, because the model adds the end
+* resistance of every instance. As one 116.1u instance it ran the stage currents
+* 1.8 % above those of the extracted layout.
+Xrb_silicide1 rb_middle rb_silicide1 vss rsil w=2u l=29.025u b=0 ; 405 ohm in all, 36 % of R_b sets the temperature slope
+Xrb_silicide2 rb_silicide1 rb_silicide2 vss rsil w=2u l=29.025u b=0
+Xrb_silicide3 rb_silicide2 rb_silicide3 vss rsil w=2u l=29.025u b=0
+Xrb_silicide4 rb_silicide3 rb_bottom vss rsil w=2u l=29.025u b=0
 Xrb_high rb_bottom vss vss rhigh w=10u l=0.58u b=0 ; 96 ohm, 8.5 % of R_b sets the process spread
-Xpmos_ref1 ngate pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1 ; the mirror unit
-Xpmos_ref2 ngate pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xpmos_diode1 pgate pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xpmos_diode2 pgate pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
+* The PMOS pair is drawn as a cross-coupled quad of 12u fingers, like the mirror
+* fingers. Keep every PMOS finger at 12u or less: the kit's model loses current per
+* um on wider single fingers, and a 24u/1u finger gave only 7 % more than a 12u/1u
+* one at the same bias.
+Xpmos_ref1 ngate pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1 ; 34 uA at tt
+Xpmos_ref2 ngate pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xpmos_ref3 ngate pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xpmos_ref4 ngate pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xpmos_diode1 pgate pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xpmos_diode2 pgate pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xpmos_diode3 pgate pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xpmos_diode4 pgate pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
 Xngate_cap ngate vss cap_cmim w=15u l=15u
 Xpgate_cap pgate vdd cap_cmim w=15u l=15u
 
@@ -54,144 +68,98 @@ Xsense start ngate vss vss sg13_lv_nmos w=1u l=2.1u ng=1
 Xinject pgate start vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 
 * MIRRORS
-* One 24u/1u unit for every 62.5 uA of design current (about 67 uA at tt), long
-* for output resistance and wide enough to leave the mirror in saturation at
-* 1.08 V. The trim units set the gain and driver copies at typical, because a 4u
-* replica finger without trimmed width copies a few percent high.
-Xmirror_input1 input_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1 ; 22 units, 1.375 mA
-Xmirror_input2 input_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_input3 input_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_input4 input_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_input5 input_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_input6 input_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_input7 input_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_input8 input_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_input9 input_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_input10 input_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_input11 input_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_input12 input_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_input13 input_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_input14 input_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_input15 input_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_input16 input_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_input17 input_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_input18 input_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_input19 input_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_input20 input_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_input21 input_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_input22 input_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_gain1 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1 ; 18 units and a trim
-Xmirror_gain2 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_gain3 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_gain4 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_gain5 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_gain6 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_gain7 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_gain8 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_gain9 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_gain10 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_gain11 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_gain12 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_gain13 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_gain14 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_gain15 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_gain16 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_gain17 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_gain18 gain_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_gain_trim gain_line pgate vdd vdd sg13_lv_pmos w=7.47u l=1u ng=1 ; M3 draws 5.0 mA at tt with it
-Xmirror_driver1 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1 ; 26 units and a trim
-Xmirror_driver2 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_driver3 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_driver4 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_driver5 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_driver6 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_driver7 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_driver8 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_driver9 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_driver10 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_driver11 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_driver12 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_driver13 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_driver14 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_driver15 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_driver16 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_driver17 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_driver18 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_driver19 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_driver20 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_driver21 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_driver22 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_driver23 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_driver24 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_driver25 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_driver26 driver_line pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=1
-Xmirror_driver_trim driver_line pgate vdd vdd sg13_lv_pmos w=24.5u l=1u ng=1 ; M6 draws 5.2 mA at tt with it
+* One 12u/1u finger for every 31.25 uA of design current (33.8 uA at tt), the
+* diode's own finger. The trims set each stage current at typical.
+Xmirror_input1 input_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1 ; 10 fingers and a trim
+Xmirror_input2 input_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_input3 input_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_input4 input_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_input5 input_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_input6 input_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_input7 input_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_input8 input_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_input9 input_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_input10 input_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_input_trim input_line pgate vdd vdd sg13_lv_pmos w=10.4u l=1u ng=1 ; M1 draws 5.93 mA at tt with it
+Xmirror_gain1 gain_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1 ; 24 fingers and a trim
+Xmirror_gain2 gain_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_gain3 gain_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_gain4 gain_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_gain5 gain_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_gain6 gain_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_gain7 gain_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_gain8 gain_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_gain9 gain_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_gain10 gain_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_gain11 gain_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_gain12 gain_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_gain13 gain_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_gain14 gain_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_gain15 gain_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_gain16 gain_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_gain17 gain_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_gain18 gain_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_gain19 gain_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_gain20 gain_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_gain21 gain_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_gain22 gain_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_gain23 gain_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_gain24 gain_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_gain_trim gain_line pgate vdd vdd sg13_lv_pmos w=1.3u l=1u ng=1 ; M3 draws 4.90 mA at tt with it
+Xmirror_driver1 driver_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1 ; 26 fingers and a trim
+Xmirror_driver2 driver_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_driver3 driver_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_driver4 driver_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_driver5 driver_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_driver6 driver_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_driver7 driver_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_driver8 driver_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_driver9 driver_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_driver10 driver_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_driver11 driver_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_driver12 driver_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_driver13 driver_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_driver14 driver_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_driver15 driver_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_driver16 driver_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_driver17 driver_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_driver18 driver_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_driver19 driver_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_driver20 driver_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_driver21 driver_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_driver22 driver_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_driver23 driver_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_driver24 driver_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_driver25 driver_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_driver26 driver_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Xmirror_driver_trim driver_line pgate vdd vdd sg13_lv_pmos w=3.4u l=1u ng=1 ; M6 draws 5.14 mA at tt with it
 
 * CASCODE GATE LOW-PASS
 Xcascode_res vdd cascode_gate vss rppd w=0.5u l=10u b=0 ; 5.3 kohm
 Xcascode_cap cascode_gate vss cap_cmim w=26u l=26u ; 1 pF, corner near 30 MHz
 
 * INPUT REPLICA
-* 12 of M1's 48 fingers, each an instance of its own, so that the length mismatch
-* averages over the fingers as it does in M1.
-Xinput_cascode1 input_line cascode_gate input_middle vss sg13_lv_nmos w=4u l=0.13u ng=1 ; 32u, 1/4 of M2
-Xinput_cascode2 input_line cascode_gate input_middle vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xinput_cascode3 input_line cascode_gate input_middle vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xinput_cascode4 input_line cascode_gate input_middle vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xinput_cascode5 input_line cascode_gate input_middle vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xinput_cascode6 input_line cascode_gate input_middle vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xinput_cascode7 input_line cascode_gate input_middle vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xinput_cascode8 input_line cascode_gate input_middle vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xinput_replica1 input_middle input_line input_source vss sg13_lv_nmos w=4u l=0.13u ng=1 ; M1's finger, 1/4 of M1
-Xinput_replica2 input_middle input_line input_source vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xinput_replica3 input_middle input_line input_source vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xinput_replica4 input_middle input_line input_source vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xinput_replica5 input_middle input_line input_source vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xinput_replica6 input_middle input_line input_source vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xinput_replica7 input_middle input_line input_source vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xinput_replica8 input_middle input_line input_source vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xinput_replica9 input_middle input_line input_source vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xinput_replica10 input_middle input_line input_source vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xinput_replica11 input_middle input_line input_source vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xinput_replica12 input_middle input_line input_source vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xinput_coil_drop input_source vss vss rsil w=4u l=1.69u b=0 ; 5.2 ohm, 4 times 1.3 ohm
+* Each replica is one cell of its RF device, drawn like it, so it runs at the RF
+* device's current density.
+Xinput_cascode input_line cascode_gate input_middle vss sg13_lv_nmos w=8u l=0.13u ng=2 ; 1/16 of M2
+Xinput_replica input_middle input_line input_source vss sg13_lv_nmos w=12u l=0.13u ng=3 ; one of M1's 16 cells
+Xinput_coil_drop input_source vss vss rsil w=2u l=3.57u b=0 ; 17 ohm, 16 times the coils' 1.06 ohm
 
 * GAIN REPLICA
-Xgain_cascode1 gain_line cascode_gate gain_middle vss sg13_lv_nmos w=3u l=0.13u ng=1 ; 24u, 1/4 of the four cascodes
-Xgain_cascode2 gain_line cascode_gate gain_middle vss sg13_lv_nmos w=3u l=0.13u ng=1
-Xgain_cascode3 gain_line cascode_gate gain_middle vss sg13_lv_nmos w=3u l=0.13u ng=1
-Xgain_cascode4 gain_line cascode_gate gain_middle vss sg13_lv_nmos w=3u l=0.13u ng=1
-Xgain_cascode5 gain_line cascode_gate gain_middle vss sg13_lv_nmos w=3u l=0.13u ng=1
-Xgain_cascode6 gain_line cascode_gate gain_middle vss sg13_lv_nmos w=3u l=0.13u ng=1
-Xgain_cascode7 gain_line cascode_gate gain_middle vss sg13_lv_nmos w=3u l=0.13u ng=1
-Xgain_cascode8 gain_line cascode_gate gain_middle vss sg13_lv_nmos w=3u l=0.13u ng=1
-Xgain_replica1 gain_middle gain_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; M3's finger, 1/4 of M3
-Xgain_replica2 gain_middle gain_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xgain_replica3 gain_middle gain_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xgain_replica4 gain_middle gain_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xgain_replica5 gain_middle gain_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xgain_replica6 gain_middle gain_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+Xgain_cascode gain_line cascode_gate gain_middle vss sg13_lv_nmos w=16u l=0.13u ng=4 ; 0.43 V on the replica drain against 0.44 V on M3
+Xgain_replica gain_middle gain_line vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ; one of M3's six cells
 
 * DRIVER REPLICA
-* A plain diode at about 0.62 V against 0.59 V on M6's drain at tt.
-Xdriver_replica1 driver_line driver_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; M6's finger, 1/3 of M6
-Xdriver_replica2 driver_line driver_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xdriver_replica3 driver_line driver_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xdriver_replica4 driver_line driver_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xdriver_replica5 driver_line driver_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xdriver_replica6 driver_line driver_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xdriver_replica7 driver_line driver_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xdriver_replica8 driver_line driver_line vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+* A plain diode at 0.69 V against 0.60 V on M6's drain at tt, so it copies 3 %
+* high before the trim.
+Xdriver_replica driver_line driver_line vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ; one of M6's six cells
 
 * LINE FILTERS
-* The replicas are 8 to 11 times stronger than the former 1/32 copies, so each
-* line is fed through an rppd that brought its source impedance, and the decap's
-* time constant, back to the former 1.8, 4.8 and 5.6 ns. They were set before the
-* gain and driver replicas changed with the re-centring and were not measured
-* again. No DC current flows in them.
-Xfilter_input input_line bias_input vss rppd w=1u l=2.06u b=0 ; 600 ohm
-Xfilter_gain gain_line bias_gain vss rppd w=1u l=2.92u b=0 ; 820 ohm
-Xfilter_driver driver_line bias_driver vss rppd w=1u l=2.72u b=0 ; 770 ohm
+* Each rppd brings the line's source impedance, replica included, times its decap
+* to 1.8, 4.8 and 5.6 ns at tt. No DC current flows in them.
+Xfilter_input input_line bias_input vss rppd w=1u l=1.3u b=0 ; 400 ohm, 740 ohm with the replica
+Xfilter_gain gain_line bias_gain vss rppd w=1u l=6.76u b=0 ; 1.8 kohm, 1.98 kohm with the replica
+Xfilter_driver driver_line bias_driver vss rppd w=1u l=8.15u b=0 ; 2.16 kohm, 2.31 kohm with the replica
 Xinput_decap1 bias_input vss cap_cmim w=28.3u l=28.3u ; 2.4 pF, holds the line against RF from the gate feed
 Xinput_decap2 bias_input vss cap_cmim w=28.3u l=28.3u ; two 28.3u units have the area of one 40u side
 Xgain_decap1 bias_gain vss cap_cmim w=28.3u l=28.3u ; as on bias_input
