@@ -4,9 +4,10 @@
 * so a positive bond_coupling is that of two parallel wires. Neighbours in the
 * pad plan (doc/architecture.md) are coupled: the second vss pad with the first
 * vdd pad, and the two vdd pads. vss_gain sits beside the range pad and
-* vss_driver alone on the next edge, so neither has a bond neighbour. rf_in's
-* bond is part of the source. rf_out and range are on-chip nets, and the ports
-* return to the board ground directly.
+* vss_driver alone on the next edge, so neither has a ground or supply bond
+* beside it. The rf_in and range bonds are not modelled (rf_in's belongs to the
+* source, range is static), rf_out goes to the mixer on the same die, and the
+* ports return to the board ground directly.
 .param ground_inductance=0.1n supply_inductance=1n bond_coupling=0
 
 .subckt umbar_package supply vdd vss vss_gain vss_driver

@@ -9,7 +9,7 @@ Xcouple_2 in gate cap_cmim w=22.5u l=22.5u
 Xfeed bias gate vss rppd w=1u l=10u b=0           ; 2.7 kohm, corner near 40 MHz with the coupling MIM
 
 * TRANSCONDUCTOR
-* M3 is 96u in six RF cells at 5.0 mA (52 uA/um). The kit's RF model puts a fixed
+* M3 is 96u in six RF cells at 4.90 mA (51 uA/um). The kit's RF model puts a fixed
 * 40 ohm in series with the gate of every instance whatever its finger count, and
 * one large cell loses 1 dB at 7.5 GHz to it. Every finger is 4u like the replica's
 * fingers, so the bias copies the density exactly. Its gate capacitance loads the
@@ -55,8 +55,8 @@ Xinvp lowdrive range vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 Xinvn lowdrive range vss_gain vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * LOAD
-* R_L is fed from vdd through the peaking coil Lp2, whose 12.3 ohm adds 62 mV.
-Xload peak out vss rppd w=12.5u l=2.27u b=0       ; 53 ohm, 0.27 V at 5.0 mA
+* R_L is fed from vdd through the peaking coil Lp2, whose 7.2 ohm adds 35 mV.
+Xload peak out vss rppd w=12.5u l=2.27u b=0       ; 53 ohm, 0.26 V at 4.90 mA
 
 * DECOUPLING
 Xdampr vdd decap vss rppd w=20u l=2u b=0          ; 30 ohm
