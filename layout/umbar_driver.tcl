@@ -71,7 +71,7 @@ rect metal6 88 34.55 98.95 36.65
 # LOAD RESISTOR AND ITS SUPPLY
 foreach {name x} {xrd_cap1 1 xrd_cap2 32.5 xrd_cap3 64 xrd_cap4 95.5} { mim $name 30 $x 67.5 }
 rect metal6 16.6 82.1 133 84.1
-res rppd xrd 16 3.58 130 69
+res rppd xrd 13.2 3.58 130 69
 rect metal2 130.07 73.2 132 75.5
 stack 130.3 74 131.8 75.3 2 6
 rect metal2 137 66.6 139.93 69.2

@@ -25,7 +25,7 @@ Xm6c drain gate vss_driver vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 Xm6d drain gate vss_driver vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 Xm6e drain gate vss_driver vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 Xm6f drain gate vss_driver vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
-Xrd rd_top drain vss rppd w=16u l=3.58u b=0       ; 62 ohm, 0.59 V at 5.14 mA with its feed
+Xrd rd_top drain vss rppd w=13.2u l=3.58u b=0     ; 75 ohm, 0.65 V at 5.14 mA with its feed
 * 3.75 pF, 7 ohm at 6 GHz against the 50 ohm port, as four units of 25u
 Xoutput_1 drain out cap_cmim w=25u l=25u
 Xoutput_2 drain out cap_cmim w=25u l=25u
