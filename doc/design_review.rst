@@ -160,8 +160,8 @@ Splitting the ground changed ports of ``umbar_gain``, ``umbar_driver``, ``umbar_
    * - S3
      - Stability and S11 follow the bond closely. At tt, bonds of 0.12 nH gave k 0.40 and 0.15 nH gave k -0.09 on the circuit under review, and with S1 fixed 0.12 nH gave a low-gain S11 of -5.6 dB at fast_cold. The ``vss`` bond sits in M1's degeneration.
      - medium
-     - The loop ran through vdd and the input stage's MIMs on ``vss``, not through the later stages' bulks. M2's gate MIM returns to vdd, the input decap carries 33 ohm, the driver's gate feed is split around its own MIM on ``vss_driver``, and the ``rd_top`` feed is 63 ohm. On the schematic k stayed at least 1.4 at the four corners for bonds from 0.07 to 0.15 nH, and was 1.01 at tt with 0.2 nH. It cost about 1.6 dB of S21 at slow_cold, because part of the earlier gain came from the same feedback. The chain re-centred on the extraction has 4 dB more gain, and with 0.15 nH its k is 0.78 at tt and 0.52 at fast_cold again, now through vdd tying ``vss_gain`` to ``vss``. That is not fixed.
-     - rows ``k_high``, ``k_low``, ``s11_high``, ``s11_low`` at every corner with 0.1 nH; pending item ``crossing-ground-bond`` for longer bonds
+     - The loop ran through vdd and the input stage's MIMs on ``vss``, not through the later stages' bulks. M2's gate MIM returns to vdd, the input decap carries 33 ohm, the driver's gate feed is split around its own MIM on ``vss_driver``, and the ``rd_top`` feed is 63 ohm. On the schematic k stayed at least 1.4 at the four corners for bonds from 0.07 to 0.15 nH, and was 1.01 at tt with 0.2 nH. It cost about 1.6 dB of S21 at slow_cold, because part of the earlier gain came from the same feedback. The chain re-centred on the extraction has 4 dB more gain, and with 0.15 nH its k is 0.78 at tt and 0.52 at fast_cold again, now through vdd tying ``vss_gain`` to ``vss``. The pad plan of V2 fixed it.
+     - rows ``k_high``, ``k_low``, ``s11_high``, ``s11_low`` at every corner, rows ``k_high_package`` and ``s11_high_package``
    * - S4
      - The plan still quoted the step (10.4 to 11.1 dB) and S21 (21.8 and 17.0 dB) from before the split.
      - low
@@ -183,10 +183,10 @@ The extraction cost 4.2 dB of S21 at slow_cold, and the chain was re-centred on 
      - Fix, or reason for none
      - Test or run that covers it
    * - E1
-     - The stability margin ends near 0.115 nH of bond. At fast_cold on the extraction k in high gain is 1.42 at 0.10 nH, 1.14 at 0.11 nH, 0.92 at 0.12 nH (7.15 GHz, in band) and 0.75 at 0.13 nH. The re-centring took about 0.3 off k and the extraction another 0.4.
+     - The stability margin ends near 0.115 nH of bond. At fast_cold on the extraction with the fill decap, k in high gain is 1.39 at 0.10 nH, 1.14 at 0.11 nH and 0.94 at 0.12 nH (6.85 GHz, in band). The re-centring took about 0.3 off k and the extraction another 0.4.
      - high
-     - Not fixed. The path (vdd tying ``vss_gain`` to ``vss``) and the edits tried are in the design notes. The rows hold with the specified 0.1 nH.
-     - pending item ``crossing-ground-bond``
+     - Fixed with V1 and V2 below: two bonds each on ``vss`` and vdd, and the flatter band. k in high gain is at least 1.32 over the package set at every corner.
+     - rows ``k_high_package`` and ``s11_high_package``
    * - E2
      - The budget gave M6 6.0 mA, M3 5.1 mA and the bias 3.6 mA. The extracted fingers at tt draw 5.14 and 4.90 mA, and the bias about 4.6 mA. The total of 20.65 mA and 24.8 mW agrees.
      - medium
@@ -222,3 +222,88 @@ The core's spare area beside the bias block was to be filled with MIM decap, whi
      - high
      - The fill is drawn in ``layout/umbar_core.tcl`` in the same change, and LVS of the core passes.
      - LVS of ``signoff/umbar_core.toml``
+
+Review of the drawn core
+------------------------
+
+The drawn and extracted core, with the fill decap, was read and simulated by three reviewers who had no part in it: one on the response and the package, one on independent figures, linearity and operating points, and one on the waveforms, the extraction and the layout. Every figure came from the ``sp``, ``noise``, ``startup`` and ``tone`` benches on the extracted leaves with the ground model of the time, or from a ``run.sp`` of them rerun with one change. An independent AC and noise deck reproduced every README figure within 0.001 dB at tt and slow_hot. Every RF device was saturated at the four corners in both ranges, start-up was clean at tt and slow_cold, and pad capacitance (50 to 250 fF), load capacitance (50 to 200 fF) and load resistance (35 to 75 ohm) moved no row. Seven cases were raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - V1
+     - High-gain S21 peaked at 29.2 dB at 4.9 GHz on the extracted core at tt and fell from 27.2 dB at 6.0 GHz to 21.8 dB at 7.5 GHz. The WLAN band under ours got 6 to 7 dB more gain than the band's upper edge, at every corner.
+     - high
+     - The coils were retuned to Lg 1.5 nH, Lp1 1.4 nH and Lp2 1.7 nH, and R_D raised from 62 to 75 ohm. The spread across the band is 2.7 to 2.8 dB at the four corners. The peak sits near 5.7 GHz, so the WLAN band still gets 2.8 to 3.0 dB more than the least in-band gain, and the stretch row is missed. Flattening cost 0.7 to 0.9 dB of the least in-band S21 at slow_cold, because the old coils were close to the largest gain at 7.5 GHz that the loads allow (design notes).
+     - rows ``s21_high_spread`` in ``signoff/umbar.toml`` and ``signoff/umbar_core.toml``, stretch row ``s21_high_wlan``
+   * - V2
+     - k in high gain fell under 1 with 0.12 nH on every ground pin at fast_cold (0.936 at 6.85 GHz) and with 0.15 nH at tt (0.833). 0.2 nH on ``vss`` alone gave k 0.61 and S11 -5.3 dB at tt, 0.3 of coupling between every pair of bonds gave k 0.15 at tt, and a 2 nH supply bond gave k 0.83 at 0.5 GHz at fast_cold.
+     - high
+     - The pad plan puts two ``vss`` pads on both sides of ``rf_in`` and two vdd pads beside them, with the range pad between them and ``vss_gain``, and ``vss_driver`` on the next edge. ``benches/ground.sp`` models every ground and supply bond of the plan with ``ground_inductance``, ``supply_inductance`` and ``bond_coupling``. Over the package set k in high gain is at least 1.32 and S11 at most -7.25 dB at the four corners. With 0.2 nH on every ground bond k is 1.32 at tt (``tt_ground_double`` in ``doc/crossings.md``). A second supply net for the later stages was tried and not built (design notes).
+     - rows ``k_high_package`` and ``s11_high_package``, crossing ``tt_ground_double``
+   * - V3
+     - The bias block drew 4.69 of 20.65 mA at tt, of which the replicas drew about 4.5 mA. Power was 24.8 mW at tt.
+     - medium
+     - Each replica is one cell of its RF device (1/16 of M1, 1/6 of M3 and M6), and the mirrors use 12u fingers. The bias block draws 2.35 mA and the supply power is 21.83 mW at tt. The design target of 20 mW is not met, because the least in-band S21 at slow_cold leaves no room to cut the stage currents (design notes).
+     - row ``power``, rows ``gain_step_mismatch`` and ``s21_high_mismatch_slow``
+   * - V4
+     - The replicas sat 370 to 460 um from M1, M3 and M6 in two-finger cells without gate rings, and the beta multiplier's PMOS pair was two single units in different rows.
+     - medium
+     - The replicas are drawn like the RF cells (gate contacts at both ends, metal1 gate ring) in one row with dummies at its ends, at the corner of the bias block nearest the stages (178 to 279 um from their RF devices). The PMOS pair is a cross-coupled quad of 12u fingers.
+     - LVS of ``signoff/umbar_bias.toml`` and ``signoff/umbar_core.toml``, the mismatch rows, the layout picture
+   * - V5
+     - The range lines cross near mid-rail, so both slot groups are half on for 3.7 to 6.5 ns and M3 leaves saturation, and M6's current swings from 2.8 to 7.3 mA and takes about 25 ns to come within 2 %.
+     - low
+     - Not changed in this release. The stretch row ``toggle`` is met (15.1 ns at slow_cold), and make-before-break steering with a stiffer feed for M6's gate is left for the next change of the gain stage.
+     - stretch row ``toggle``
+   * - V6
+     - Size comments and review figures were stale: the driver's ``Xfeed`` (255 ohm, not 200), the drop of Lp1, the stage currents (4.90 and 5.14 mA) and case E1.
+     - low
+     - Corrected from runs of the circuit as it lands, and E1 gives the figures with the fill.
+     - ``spice/``, this file
+   * - V7
+     - At tt the input P1dB was -29.3 dBm in high gain and about -20.5 dBm in low gain, and the two-tone IIP3 in high gain -19.6 dBm.
+     - record
+     - Recorded by the linearity record, rerun on the retuned circuit, and the datasheet. The attenuating third range is the later fix for the low range.
+     - ``make linearity`` (``doc/linearity.md``)
+
+Review of the pad plan and the retune
+-------------------------------------
+
+The changes for V1 to V4 (pad plan and bench model, coils, slot 1, bias replicas) were read by a reviewer who had no part in them, with the specification and the changed plan, before they were built. The reviewer built its own decks from the extracted leaves with every change in, and ran the four corners, the 32 package cases and the crossings. It found S21, S11, k and abs(delta) in both ranges, the step (12.1 to 12.3 dB, 11.5 dB at ff and 85 C), the noise figure (3.14 dB worst) and the package cases in low gain sound, and the bias replicas' noise negligible at M1's gate. Four faults were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - B1
+     - The plan put an ``rf_out`` pad between ``vss_gain`` and ``vss_driver`` and left its bond out of the model. An ``rf_out`` bond of 0.5 nH coupled 0.3 to both neighbours gave S11 -5.91 dB at fast_cold, and 0.7 nH with 0.15 nH ground bonds gave k 0.96 at 6.06 GHz.
+     - high
+     - ``rf_out`` drives the mixer on the same die and has no pad. ``vss_driver`` moved to the next edge, so no ground pad of a later stage has a bond beside it. The ``rf_in`` bond belongs to the source and its coupling to the flanking ``vss`` bonds is not modelled, which is stated in ``benches/ground.sp``.
+     - rows ``k_high_package`` and ``s11_high_package``; the ``rf_in`` coupling is covered by no run
+   * - B2
+     - The first coil set left the spread at 2.97 to 2.99 dB at the corners, 0.01 dB inside the row, and 3.04 to 3.22 dB at the 1.32 V crossings and at ff with wcs passives.
+     - medium
+     - The coils were retuned (Lg 1.5 nH, Lp1 1.4 nH, Lp2 1.7 nH), for 2.7 to 2.8 dB at the corners. At ff with wcs passives and 85 C the spread is still 3.00 dB at 1.08 V and 3.12 dB at 1.32 V. A smaller Lp2 or gate coil would mend it at the cost of S21 at slow_cold or S11, which are as tight, so it is listed.
+     - ``s21_high_spread`` at the corners; ``fast_wcs_hot_low`` and ``fast_wcs_hot_high`` in ``doc/crossings.md``, listed in the README
+   * - B3
+     - The plan quoted its package figures at Lg 1.7 nH, not at the proposed 1.55 nH (k 1.19 and S11 -7.23 dB, not 1.21 and -8.06 dB), and a one-bond figure (k 0.84 at 0.5 GHz) was taken with 0.05 nH ground bonds and coupling, not as stated.
+     - low
+     - The plan and the notes quote the figures of the circuit as built, each with its run.
+     - ``doc/architecture.md``, design notes
+   * - B4
+     - The stretch row ``s21_high_wlan`` is missed at every corner (3.0 to 3.2 dB with the first coil set) and up to 3.6 dB at the crossings, and the plan gave no figure.
+     - low
+     - Stated as missed, with its figure (2.8 to 3.0 dB after the retune), in the README and the datasheet.
+     - stretch row ``s21_high_wlan``

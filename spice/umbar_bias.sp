@@ -132,7 +132,7 @@ Xmirror_driver23 driver_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
 Xmirror_driver24 driver_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
 Xmirror_driver25 driver_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
 Xmirror_driver26 driver_line pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=1
-Xmirror_driver_trim driver_line pgate vdd vdd sg13_lv_pmos w=3.4u l=1u ng=1 ; M6 draws 5.14 mA at tt with it
+Xmirror_driver_trim driver_line pgate vdd vdd sg13_lv_pmos w=3.4u l=1u ng=1 ; M6 draws 5.01 mA at tt with it, with R_D at 75 ohm
 
 * CASCODE GATE LOW-PASS
 Xcascode_res vdd cascode_gate vss rppd w=0.5u l=10u b=0 ; 5.3 kohm

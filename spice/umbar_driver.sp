@@ -15,7 +15,7 @@ Xfeed_cap feed vss_driver cap_cmim w=30u l=30u    ; 1.35 pF, 20 ohm at 6 GHz aga
 Xgate_feed feed gate vss rppd w=1u l=3.6u b=0     ; 1.0 kohm, sets the coupling time constant
 
 * OUTPUT DEVICE
-* M6 is 96u in six RF cells of 4u fingers at 5.14 mA, for the same gate resistance
+* M6 is 96u in six RF cells of 4u fingers at 5.01 mA, for the same gate resistance
 * reason as M3. Its input capacitance sits on the gain stage's peaked load, and at
 * that current the extracted chain gained 0.4 dB more at slow_cold with 96u than
 * with 128u.
@@ -25,7 +25,7 @@ Xm6c drain gate vss_driver vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 Xm6d drain gate vss_driver vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 Xm6e drain gate vss_driver vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 Xm6f drain gate vss_driver vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
-Xrd rd_top drain vss rppd w=13.2u l=3.58u b=0     ; 75 ohm, 0.65 V at 5.14 mA with its feed
+Xrd rd_top drain vss rppd w=13.2u l=3.58u b=0     ; 75 ohm, 0.64 V at 5.01 mA with its feed
 * 3.75 pF, 7 ohm at 6 GHz against the 50 ohm port, as four units of 25u
 Xoutput_1 drain out cap_cmim w=25u l=25u
 Xoutput_2 drain out cap_cmim w=25u l=25u

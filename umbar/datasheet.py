@@ -819,7 +819,9 @@ def conditions(configuration, root=ROOT):
         "pad_ff": (SP_DECK, r"^Cpad\s+\S+\s+\S+\s+(\S+)", 1e15),
         "load_ff": (SP_DECK, r"^Cload\s+\S+\s+\S+\s+(\S+)", 1e15),
         "bond_nh": (GROUND, r"^\.param\s+ground_inductance\s*=\s*(\S+)", 1e9),
-        "bond_ohms": (GROUND, r"^Rbond\s+\S+\s+\S+\s+(\S+)", 1),
+        "supply_nh": (GROUND, r"^\.param\s.*\bsupply_inductance\s*=\s*(\S+)", 1e9),
+        "bond_ohms": (GROUND, r"^Rvss_1\s+\S+\s+\S+\s+(\S+)", 1),
+        "board_ohms": (GROUND, r"^Rboard\s+\S+\s+\S+\s+(\S+)", 1),
     }
     values = {name: f"{deck_value(path, pattern, root) * scale:g}" for name, (path, pattern, scale) in patterns.items()}
     values.update({"vdd_typical": f"{nominal['vdd']:g}", "vdd_min": f"{min(supplies):g}", "vdd_max": f"{max(supplies):g}",

@@ -18,47 +18,68 @@ The coils are lumped `L`, `K` and series `R` elements outside the drawn cells (`
 
 ## Results
 
-Every figure below comes from the extracted layout: `signoff/umbar.toml` simulates each of the four leaves from its own extraction (capacitance only), with the coils as lumped elements and the board ground model on every ground pin. The fill decap sits in `umbar_core` itself and is simulated there from its schematic. The last column is the whole core's flat extraction with `umbar_coils`, from `signoff/umbar_core.toml`, which also counts the wiring between the leaves. The last two rows are the Python model's, which cascades the extracted blocks and is compared with the extracted chain in the same run. The figures were printed by `signoff run`, called by `.ci/run` in a clean clone of commit bdc2d50 with an empty HOME, which took 10 minutes on eight cores. Every row that the CI run of commit 1eead4d printed came out the same. `doc/datasheet.md` gives every row with its spread and source, and the main curves.
+Every figure below comes from the extracted layout: `signoff/umbar.toml` simulates each of the four leaves from its own extraction (capacitance only), with the coils as lumped elements and the package model of the pad plan at its defaults. The fill decap sits in `umbar_core` itself and is simulated there from its schematic. The column "Core extraction" is the whole core's flat extraction with `umbar_coils`, from `signoff/umbar_core.toml`, which also counts the wiring between the leaves. The model's rows compare its cascade of the extracted blocks with the extracted chain in the same run. The figures were printed by `signoff run` on commit daa2531 (`make signoff`, eight cores, about 8 minutes); the later commits change documents and comments only. `doc/datasheet.md` gives every row with its spread and source, and the main curves.
 
 | Row | Limit | tt | Worst corner | Core extraction, worst | Status |
 |---|---|---|---|---|---|
-| S21, high gain, least over 6.0 to 7.5 GHz | at least 16 dB | 21.80 dB | 17.53 dB at slow_cold | 17.46 dB | met |
-| S21, high gain, 20 mismatch samples at slow_cold | at least 16 dB | | 17.09 to 17.94 dB | | met |
-| Noise figure, high gain, greatest over the band | at most 4.5 dB | 2.18 dB | 2.97 dB at slow_hot | 2.97 dB | met |
-| Noise figure at typical (stretch) | at most 3.5 dB | 2.18 dB | | | met |
-| S11, high gain, greatest over the band | at most -6 dB | -8.62 dB | -7.69 dB at slow_cold | -7.56 dB | met |
-| S11, low gain, greatest over the band | at most -6 dB | -10.71 dB | -8.95 dB at slow_cold | -8.88 dB | met |
-| Rollett k, high gain, least over 0.5 to 20 GHz | above 1 | 1.92 | 1.41 at fast_cold | 1.39 | met |
-| abs(delta), high gain, greatest over 0.5 to 20 GHz | below 1 | 0.653 | 0.677 at fast_cold | 0.677 | met |
-| Rollett k, low gain | above 1 | 9.72 | 7.81 at fast_cold | 7.80 | met |
-| abs(delta), low gain | below 1 | 0.669 | 0.700 at fast_cold | 0.700 | met |
-| Gain step at 6.75 GHz | 10 to 14 dB | 13.09 dB | 13.46 dB at slow_cold | 13.47 dB | met |
-| Gain step, 20 mismatch samples at tt | 10 to 14 dB | 12.90 to 13.23 dB | | | met |
-| Gain step at ff, bcs passives, 85 C, 1.08 and 1.32 V | 10 to 14 dB | | 11.99 dB at 1.32 V | | met |
-| Bias current error 5 us after a 10 us ramp | at most 10 % | under 1e-7 % | 2.2e-8 % at fast_cold | | met |
-| Supply power, high gain, tt | at most 28 mW | 24.78 mW | | | met |
-| Tone gain at 6.75 GHz from power-up (transient), tt | at least 16 dB | 24.58 dB | | | met |
-| Tone gain at 6.75 GHz from power-up, every corner | at least 16 dB | | 20.52 dB at slow_cold | | met |
-| Settling within 1 dB after a range toggle (stretch) | at most 20 ns | 10.21 ns | 15.53 ns at slow_cold | | met |
+| S21, high gain, least over 6.0 to 7.5 GHz | at least 16 dB | 21.42 dB | 17.14 dB at slow_cold | 17.08 dB | met |
+| S21, high gain, 20 mismatch samples at slow_cold | at least 16 dB | | 16.43 to 17.61 dB | | met |
+| S21 spread, high gain, over 6.0 to 7.5 GHz | at most 3 dB | 2.79 dB | 2.80 dB at slow_hot | 2.82 dB | met |
+| WLAN excess, high gain, greatest over 5.15 to 5.85 GHz minus least in band (stretch) | at most 0 dB | 2.90 dB | 3.01 dB at slow_hot | 3.04 dB | missed |
+| Noise figure, high gain, greatest over the band | at most 4.5 dB | 2.31 dB | 3.17 dB at slow_hot | 3.17 dB | met |
+| Noise figure at typical (stretch) | at most 3.5 dB | 2.31 dB | | | met |
+| S11, high gain, greatest over the band | at most -6 dB | -8.08 dB | -7.77 dB at slow_cold | -7.77 dB | met |
+| S11, low gain, greatest over the band | at most -6 dB | -8.65 dB | -7.90 dB at slow_cold | -7.90 dB | met |
+| Rollett k, high gain, least over 0.5 to 20 GHz | above 1 | 4.62 | 3.51 at fast_cold | 3.50 | met |
+| abs(delta), high gain, greatest over 0.5 to 20 GHz | below 1 | 0.646 | 0.674 at fast_cold | 0.674 | met |
+| Rollett k, low gain | above 1 | 18.5 | 14.1 at fast_cold | 14.1 | met |
+| abs(delta), low gain | below 1 | 0.652 | 0.683 at fast_cold | 0.683 | met |
+| Rollett k, high gain, every package case | above 1 | | 1.32 at fast_cold | | met |
+| S11, high gain, every package case | at most -6 dB | | -7.25 dB at fast_cold | | met |
+| Gain step at 6.75 GHz | 10 to 14 dB | 12.31 dB | 12.40 dB at slow_cold | 12.40 dB | met |
+| Gain step, 20 mismatch samples at tt | 10 to 14 dB | 12.20 to 12.48 dB | | | met |
+| Gain step at ff, bcs passives, 85 C, 1.08 and 1.32 V | 10 to 14 dB | | 11.58 dB at 1.08 V | | met |
+| Bias current error 5 us after a 10 us ramp | at most 10 % | 1.9e-9 % | 2.2e-9 % at slow_hot | | met |
+| Supply power, high gain, tt | at most 28 mW | 21.83 mW | | | met |
+| Tone gain at 6.75 GHz from power-up (transient), tt | at least 16 dB | 23.02 dB | | | met |
+| Tone gain at 6.75 GHz from power-up, every corner | at least 16 dB | | 18.75 dB at slow_cold | | met |
+| Settling within 1 dB after a range toggle (stretch) | at most 20 ns | 10.10 ns | 14.77 ns at slow_cold | | met |
 | Boost of the input stage (model) | 1 to 2 | 1.14 | 1.11 at slow_cold | | met |
-| Model against transistors, gain at 6.75 GHz | at most 0.5 dB | 0.26 dB | 0.42 dB at fast_cold | | met |
-| Model against transistors, noise figure at 6.75 GHz | at most 0.5 dB | 0.14 dB | 0.24 dB at slow_cold | | met |
+| Model against transistors, gain at 6.75 GHz | at most 0.5 dB | 0.12 dB | 0.25 dB at fast_cold | | met |
+| Model against transistors, noise figure at 6.75 GHz | at most 0.5 dB | 0.07 dB | 0.11 dB at slow_cold | | met |
 
-Every leaf and the core pass DRC and LVS in their own configurations, with one row of their own: the input stage's gain into the gain stage (at least 12 dB), the gain stage's step (10 to 14 dB), the driver's gain into the port (at least -4 dB) and the start-up with the bias drawn. Planted fault F1 (the start-up's injecting device cut, in the schematic and the layout) fails the row `startup`, F2 (the transformer secondary's dots reversed) takes the boost to 0.89 at tt and fails the row `boost`, and F3 (a dump-side drain strapped to `out` in the gain stage's layout script) fails LVS of `umbar_gain`, as they must. The crossing runs on the extracted leaves are in `doc/crossings.md`. With ground bonds longer than the specified 0.1 nH the extracted chain is not stable (`signoff/pending`).
+The package cases are ground bonds of 0.05 and 0.15 nH, supply bonds of 0.5 and 2 nH and a coupling of 0 and 0.3 between neighbouring bonds, every combination at every corner.
+
+At tt the amplifier draws 18.19 mA (21.83 mW) in high gain: 5.93 mA in the input stage, 4.90 mA in the gain stage, 5.01 mA in the driver and 2.35 mA in the bias block (an operating point of the same extracted chain, with the bias as the remainder). The design target of 20 mW is not met (`doc/architecture.md`, Budgets).
+
+Every leaf and the core pass DRC and LVS in their own configurations, with one row of their own: the input stage's gain into the gain stage (at least 12 dB), the gain stage's step (10 to 14 dB), the driver's gain into the port (at least -4 dB) and the start-up with the bias drawn. Planted fault F1 (the start-up's injecting device cut, in the schematic and the layout) fails the row `startup`, F2 (the transformer secondary's dots reversed) takes the boost to 0.89 at tt and fails the row `boost`, and F3 (a dump-side drain strapped to `out` in the gain stage's layout script) fails LVS of `umbar_gain`, as they must. The crossing runs on the extracted leaves are in `doc/crossings.md`.
 
 ## Pins
 
 | Pin | Direction | Description |
 |---|---|---|
 | `rf_in` | input | 50 ohm antenna port, through the pad |
-| `rf_out` | output | to the mixer's switch gates (50 ohm in parallel with 100 fF in every testbench) |
+| `rf_out` | output | to the mixer's switch gates on the same die (50 ohm in parallel with 100 fF in every testbench) |
 | `range` | input | static CMOS level: high selects the high-gain range |
-| `vdd` | supply | 1.2 V (1.08 to 1.32 V) |
-| `vss` | ground | input stage, bias and substrate; the only ground that taps the substrate |
+| `vdd` | supply | 1.2 V (1.08 to 1.32 V), two pads |
+| `vss` | ground | input stage, bias and substrate, two pads on both sides of `rf_in`; the only ground that taps the substrate |
 | `vss_gain` | ground | gain stage sources and decoupling |
 | `vss_driver` | ground | driver sources and decoupling |
 
-Every testbench returns each ground pin to the board ground through its own 0.1 nH and 0.1 ohm (`benches/ground.sp`), and both ports and the supply to the board ground directly.
+The pads sit in this order along the die edge, each with the bond inductance of the testbenches:
+
+| Order | Pad | Bond |
+|---|---|---|
+| 1 | `vss` | 0.1 nH |
+| 2 | `rf_in` | part of the source |
+| 3 | `vss` | 0.1 nH |
+| 4 | `vdd` | 1 nH |
+| 5 | `vdd` | 1 nH |
+| 6 | `range` | static |
+| 7 | `vss_gain` | 0.1 nH |
+| 8 | `vss_driver` | 0.1 nH, on the next edge |
+
+Every testbench takes each ground and supply bond from `benches/ground.sp` (`ground_inductance`, `supply_inductance` and `bond_coupling`, the coupling between neighbouring bonds), each with 0.1 ohm, and the board supply with 0.4 ohm. Both ports return to the board ground directly.
 
 ## Files
 
@@ -66,7 +87,7 @@ Every testbench returns each ground pin to the board ground through its own 0.1 
 |---|---|
 | `spice/` | one hand-written subcircuit a block, `umbar_core.sp` and `umbar.sp` above them |
 | `layout/` | one Magic Tcl script for each drawn cell (the four leaves and `umbar_core`), the procedures that the input stage and the driver share (`stage.tcl`), the marker layers that Magic leaves out of the resistors (`markers.py`), and the generator of the layout picture (`render.py`) |
-| `benches/` | the ngspice testbenches `sp`, `noise`, `startup` and `tone`, the block benches of the drawn leaves, the model's block wrappers `blocks.sp`, the ground model `ground.sp`, the `op` bench and configuration `crossings.toml` of the crossing runs, and the linearity benches with their configuration `linearity.toml` |
+| `benches/` | the ngspice testbenches `sp`, `noise`, `startup` and `tone`, the block benches of the drawn leaves, the model's block wrappers `blocks.sp`, the package model `ground.sp`, the `op` bench and configuration `crossings.toml` of the crossing runs, and the linearity benches with their configuration `linearity.toml` |
 | `umbar/` | measurement code (`measure.py`), the figures of each bench (`post.py`), the model (`model.py`, the command bench `model`), the coil reader (`coils.py`), the crossing runs (`crossings.py`), the linearity record (`linearity.py`) and the datasheet generator (`datasheet.py`) |
 | `tests/` | pytest cases with known answers, inputs in `tests/cases/`, planted faults F1 (start-up), F2 (transformer dots) and F3 (layout) in `tests/faults/` |
 | `signoff/` | the models configuration `umbar.toml` with the locked limits, one configuration of kind analog for each drawn cell with the corners they share (`corners.toml`), and the list of open items |
@@ -99,11 +120,15 @@ The picture is made by `layout/render.py` from `build/gds/umbar_core.gds`. The i
 | `umbar_input` | 14,452 um2 |
 | `umbar_gain` | 28,056 um2 |
 | `umbar_driver` | 21,262 um2 |
-| `umbar_bias` | 40,560 um2 |
-| `umbar_core` | 243,875 um2 (468 x 521 um) |
+| `umbar_bias` | 34,788 um2 |
+| `umbar_core` | 235,170 um2 (468 x 502.5 um) |
 
 The field of 56 MIM units right of the bias block is the fill decap, about 75 pF from vdd to `vss` through a 52 ohm rppd, on 264 x 230 um. The leaves and the fill field cover 68 % of the core's outline. The rest is wiring channels and the strip under the driver.
 
 ## Open items
 
-`signoff/pending` lists every row not met yet and every part of the specification that is not built yet. The one item left is the chain's stability with a ground bond longer than the specified 0.1 nH, which no row of the specification holds.
+`signoff/pending` lists every row not met yet and every part of the specification that is not built yet, and it is empty. These are known and are not rows of the specification:
+- The stretch row `s21_high_wlan` is missed (2.8 to 3.0 dB), because the peak sits near 5.7 GHz.
+- The spread across the band is 3.00 and 3.12 dB at the crossings of fast devices with wcs passives at 85 C (`doc/crossings.md`), over the 3 dB of the corners' row.
+- The power is 21.8 mW at tt against the design target of 20 mW.
+- The range toggle still half-opens both slot groups for a few nanoseconds (review case V5). The stretch row `toggle` is met.

@@ -2,7 +2,7 @@
 
 UMBAR is a two-range low-noise amplifier for the 6.0 to 7.5 GHz receive path of a UWB radar sensor on IHP SG13G2. It runs from one 1.2 V supply (1.08 to 1.32 V, -40 to 85 C). A 50 ohm antenna port drives it through the pad, and it drives the mixer's switch gates, modelled as 50 ohm in parallel with 100 fF. The range pin is a static CMOS level. High selects the full gain, low takes about 12 dB out.
 
-The circuit follows the reviewed plan with two changes, the shunt-peaking coils and the three ground pins described below. The reviews of both are in `design_review.rst`.
+The circuit follows the reviewed plan with three changes, the shunt-peaking coils, the three ground pins and the pad plan described below. The reviews of each are in `design_review.rst`.
 
 ## Signal chain
 
@@ -25,16 +25,16 @@ The circuit follows the reviewed plan with two changes, the shunt-peaking coils 
 | Cell | Ports | Contents |
 |---|---|---|
 | `umbar_input` | `gate source drain load peak bias vdd vss` | DC-block MIM, M1 (16 RF cells, 192u), M2 cascode (8 RF cells, 128u) with its gate low-passed from vdd, R1 (rppd, 51 ohm) from `peak` to `load`, M1's gate feed (rhigh, 16.5 kohm) from `bias`, damped decap |
-| `umbar_gain` | `in out peak range bias vdd vss vss_gain` | 1.5 pF coupling MIM and feed, M3 (6 RF cells, 96u, 4.9 mA), four cascode slots of one load-side and one dump-side device each, range inverter, low-passed gate lines, R_L (rppd, 53 ohm) from `peak` to `out`, dump node with its feed and decap, decap |
-| `umbar_driver` | `in out bias vdd vss vss_driver` | 1.45 pF coupling MIM, split gate feed around a MIM on `vss_driver`, M6 (6 RF cells, 96u, 5.1 mA), R_D (rppd, 62 ohm) from its own decoupled node `rd_top`, output MIM, damped decap |
-| `umbar_bias` | `bias_input bias_gain bias_driver vdd vss` | two-core beta multiplier with a three-part R_b, static start-up, PMOS mirrors, cascoded replicas at 1/4 of M1 and M3, a diode replica at 1/3 of M6, line filters |
+| `umbar_gain` | `in out peak range bias vdd vss vss_gain` | 1.5 pF coupling MIM and feed, M3 (6 RF cells, 96u, 4.90 mA), four cascode slots of one load-side and one dump-side device each, range inverter, low-passed gate lines, R_L (rppd, 53 ohm) from `peak` to `out`, dump node with its feed and decap, decap |
+| `umbar_driver` | `in out bias vdd vss vss_driver` | 1.45 pF coupling MIM, split gate feed around a MIM on `vss_driver`, M6 (6 RF cells, 96u, 5.01 mA), R_D (rppd, 75 ohm) from its own decoupled node `rd_top`, output MIM, damped decap |
+| `umbar_bias` | `bias_input bias_gain bias_driver vdd vss` | two-core beta multiplier with a three-part R_b, static start-up, PMOS mirrors of 12u fingers, one replica cell of each RF device (1/16 of M1 and 1/6 of M3, each cascoded, and a diode at 1/6 of M6), line filters |
 | `umbar_core` | `gate source drain load peak_input peak_gain rf_out range vdd vss vss_gain vss_driver` | the four blocks, and a fill decap of 56 MIM units (about 75 pF) from vdd to `vss` through 52 ohm |
-| `umbar_coils` | `pad gate source drain load peak_input peak_gain vdd vss` | Lg (1.7 nH), Ls (50 pH), transformer (200 and 50 pH, k = 0.8), Lp1 (2.1 nH) and Lp2 (2.9 nH) as `umbar_peak_input` and `umbar_peak_gain`, each an `L` with a series `R` for its Q at 6.75 GHz |
+| `umbar_coils` | `pad gate source drain load peak_input peak_gain vdd vss` | Lg (1.5 nH), Ls (50 pH), transformer (200 and 50 pH, k = 0.8), Lp1 (1.4 nH) and Lp2 (1.7 nH) as `umbar_peak_input` and `umbar_peak_gain`, each an `L` with a series `R` for its Q at 6.75 GHz |
 | `umbar` | `rf_in rf_out range vdd vss vss_gain vss_driver` | `umbar_core` and `umbar_coils` |
 
 ## Ground pins
 
-Each ground pin of `umbar` reaches the board ground through its own bond, which every testbench models as 0.1 nH and 0.1 ohm from `benches/ground.sp` (the parameter `ground_inductance`). Both ports and the supply return to the board ground. The first circuit had one ground, and with a common 50 pH and 0.1 ohm its k fell to 0.20 at 6.97 GHz, so the ground is split into three pins.
+The first circuit had one ground, and with a common 50 pH and 0.1 ohm its k fell to 0.20 at 6.97 GHz, so the ground is split into three pins.
 
 | Pin | Carries | Taps the substrate |
 |---|---|---|
@@ -52,55 +52,78 @@ Every stage closes its signal current on its own ground. The rules that came out
 - The input stage's decap carries 33 ohm, so vdd ripple from the later stages does not become `vss` current.
 - The fill decap in the core's spare area carries 52 ohm for the same reason. It holds vdd below about 40 MHz and is a weak path above. Tied through 3 ohm, it took k in high gain to 0.18 at fast_cold with the specified bonds.
 
-On the schematic, these kept k at least 1.4 at the four corners for bonds from 0.07 to 0.15 nH (`sp` runs with `--at ground_inductance`). The chain re-centred on the extraction (see Layout) has more gain, and with 0.15 nH bonds its k falls to 0.78 at tt and 0.52 at fast_cold (0.83 and 0.56 with the fill decap), through the bounce of `vss_gain` and `vss_driver`. With the fill and the specified 0.1 nH it keeps k of at least 1.41 (1.39 on the core's extraction), and 0.07 nH gives at least 1.54. The review of the split and the cases behind each rule are in `design_review.rst`.
+These rules kept the chain stable with the specified 0.1 nH bonds, but one bond on `vss` and one on vdd left no margin for a real package: k in high gain fell under 1 with 0.12 nH ground bonds at fast_cold and with a 2 nH supply bond. The pad plan below fixed that.
+
+## Pads and bonds
+
+UMBAR has nine pads in one row along the die edge, with the input at one end:
+
+| Order | Pad | Bond in the testbenches | Coupled to |
+|---|---|---|---|
+| 1 | `vss` | `ground_inductance`, 0.1 nH | |
+| 2 | `rf_in` | part of the source, not modelled | |
+| 3 | `vss` | `ground_inductance`, 0.1 nH | pad 4 |
+| 4 | `vdd` | `supply_inductance`, 1 nH | pads 3 and 5 |
+| 5 | `vdd` | `supply_inductance`, 1 nH | pad 4 |
+| 6 | `range` | static, not modelled | |
+| 7 | `vss_gain` | `ground_inductance`, 0.1 nH | |
+| 8 | `vss_driver` | `ground_inductance`, 0.1 nH, on the next edge | |
+
+`rf_out` drives the mixer on the same die and has no pad. Every testbench takes the bonds from `umbar_package` in `benches/ground.sp`: each bond is its own inductor and 0.1 ohm from the pad to the board, and the board supply reaches the vdd bonds through 0.4 ohm. `bond_coupling` (0 by default) is the coupling coefficient of every pair of modelled bonds that are neighbours, written pad to board. The ports return to the board ground directly.
+
+The two `vss` bonds on both sides of `rf_in` halve the inductance in M1's degeneration, which set both the match and the feedback path, and the second vdd bond halves the supply bond. No two ground pads of different stages are neighbours, and neither later ground has a supply bond beside it, because a vdd bond next to `vss_gain` took S11 to -4.4 dB with 0.3 of coupling. A second supply net for the gain stage and driver was tried and not built, because it gave a new mode near 12 GHz (design notes).
+
+The rows `k_high_package` and `s11_high_package` hold k and S11 in high gain over ground bonds of 0.05 and 0.15 nH, supply bonds of 0.5 and 2 nH and a coupling of 0 and 0.3, at every corner. The least k is 1.32 (fast_cold, 0.05 nH, 2 nH, 0.3, near 0.6 GHz) and the worst S11 -7.25 dB (fast_cold, 0.15 nH, 2 nH, no coupling). With 0.2 nH on every ground bond k is 1.32 at tt (`doc/crossings.md`).
 
 ## Shunt-peaking coils
 
 The resistive stages cannot give the budgeted gain on this kit. The first cut measured, at tt and 7.5 GHz, +4.4 dB from the source to `load` (plan +7 dB) and +2.3 dB through the gain stage and driver (plan +7 dB). The limits are the headroom rules, which cap R1's drop and I R_L at about 0.35 V and 0.3 V, and gm/Id of about 6 at the current densities that keep the input capacitance low. The whole amplifier gave S21 of 10.4 dB at 7.5 GHz and 12.4 dB at 6.75 GHz.
 
 We add two coils in series with the stage loads, on the supply side:
-- Lp1 of 2.1 nH from vdd to `peak_input`, in series with R1 (51 ohm).
-- Lp2 of 2.9 nH from vdd to `peak_gain`, in series with R_L (53 ohm).
+- Lp1 of 1.4 nH from vdd to `peak_input`, in series with R1 (51 ohm).
+- Lp2 of 1.7 nH from vdd to `peak_gain`, in series with R_L (53 ohm).
 
-Each coil has Q = 10 at 6.75 GHz (8.9 and 12.3 ohm of series resistance), like the other coils. Each is an instance of its own subcircuit (`umbar_peak_input`, `umbar_peak_gain`) inside `umbar_coils`, so that the model's block testbench of the input stage or the gain stage takes its coil along. The driver keeps its plain R_D, because the 50 ohm port sets most of its load. The changed plan first took 1.0 and 1.2 nH, and its review asked for the coils to be tuned at the slow corners, where the constant-gm bias runs about 37 % under its typical current. They were raised to 1.5 and 1.8 nH, and again to 2.1 and 2.4 nH when the ground pins cost gain. Lp2 went to 2.9 nH with the changes that made the chain robust to the bond. A scan of both coils at slow_cold (1.2 to 2.6 nH and 1.5 to 2.9 nH) found no pair with more than 0.05 dB over this one.
+Each coil has Q = 10 at 6.75 GHz (5.9 and 7.2 ohm of series resistance), like the other coils. Each is an instance of its own subcircuit (`umbar_peak_input`, `umbar_peak_gain`) inside `umbar_coils`, so that the model's block testbench of the input stage or the gain stage takes its coil along. The driver keeps its plain R_D, because the 50 ohm port sets most of its load.
+
+The coils were first sized for the largest least in-band gain at slow_cold, which took them to 2.1 and 2.9 nH and put the peak at 4.9 GHz, 5.4 dB over the band's upper edge at tt. With R1 and R_L in series with the coils, a resonance inside the band lowers the load impedance at 7.5 GHz, so a flat band costs gain at its top corner. Lp1 of 1.4 nH, Lp2 of 1.7 nH and a gate coil of 1.5 nH (was 1.7 nH) give a spread of 2.7 to 2.8 dB across the band at the four corners (row `s21_high_spread`), at the price of 0.7 to 0.9 dB of the least S21 at slow_cold, and R_D went from 62 to 75 ohm to buy 0.4 dB of it back. The peak sits near 5.7 GHz, and the WLAN band from 5.15 to 5.85 GHz still gets 2.8 to 3.0 dB more gain than the least in-band gain (stretch row `s21_high_wlan`, missed).
 
 The coils' series resistance carries DC, so the headroom sums count it. R1 was trimmed from 55 to 51 ohm to keep its drop and Lp1's under M2's threshold at fast_cold with the resistors at -10 %.
 
 ## Budgets
 
-Stage gains are from an AC rerun of the `sp` bench at tt and slow_cold on the extracted leaves with the ground model (source to `load` as 2 v(load)/Vs, then `load` to the gain stage's output, then to `rf_out`), so they add up to S21. Currents are the `startup` bench's supply current and, for each stage, the drain currents of its extracted fingers summed in an operating point at tt. The bias is the remainder.
+Stage gains are from an AC rerun of the `sp` bench at tt and slow_cold on the extracted leaves with the package model at its defaults (source to `load` as 2 v(load)/Vs, then `load` to the gain stage's output, then to `rf_out`), so they add up to S21. Currents come from an operating point of the same deck at tt: M1's through Lp1, M3's through the `vss_gain` bond, M6's through the `vss_driver` bond, and the bias as the remainder of the supply current.
 
 | Block | Current, tt | Gain at 6.75 GHz, tt / slow_cold | Gain at 7.5 GHz, tt / slow_cold |
 |---|---|---|---|
-| Input network and stage (Vs to `load`) | 6.0 mA | +16.6 / +15.3 dB | +15.4 / +13.8 dB |
-| Gain stage | 4.9 mA | +9.9 / +8.3 dB | +8.2 / +6.7 dB |
-| Driver, into the port | 5.1 mA | -1.8 / -2.9 dB | -1.9 / -3.0 dB |
-| Bias | 4.6 mA | | |
-| Total | 20.7 mA, 24.9 mW | S21 24.6 / 20.7 dB | S21 21.7 / 17.5 dB |
+| Input network and stage (Vs to `load`) | 5.93 mA | +15.9 / +14.4 dB | +14.7 / +13.2 dB |
+| Gain stage | 4.90 mA | +8.7 / +7.0 dB | +8.2 / +6.5 dB |
+| Driver, into the port | 5.01 mA | -1.4 / -2.5 dB | -1.5 / -2.6 dB |
+| Bias | 2.35 mA | | |
+| Total | 18.19 mA, 21.8 mW | S21 23.2 / 18.9 dB | S21 21.4 / 17.1 dB |
 
-The least in-band S21 is 17.5 dB at slow_cold, under the design target of 18 dB. The extraction first cost 4.2 dB there. The gain stage and the driver took more current at smaller widths (M3 96u at 4.9 mA with R_L at 53 ohm, M6 96u at 5.1 mA with R_D at 62 ohm), and both coupling MIMs were halved, because the bottom plate of each put about 56 fF on the next gate. The power at tt went from 21.3 to 24.9 mW.
+The least in-band S21 is 17.1 dB at slow_cold, under the first plan's design target of 18 dB, and 16.4 dB in the worst of 20 mismatch samples there. The power went from 24.8 to 21.8 mW at tt with the smaller replicas. The design target of 20 mW would need about 1.7 mA less in the stages, which the gain at slow_cold does not allow.
 
-At the four corners every RF device is saturated, least M3 with 55 mV and M1 with 91 mV over the saturation voltage at slow_hot. With fast devices at 85 C, M2 (-43 and -73 mV at 1.08 and 1.32 V) and the gain stage's load-side cascodes (-7 mV at 1.32 V) are not, and with slow devices, bcs passives and 85 C M3 is 11 mV under it (`doc/crossings.md`). No row is missed there.
+The `op` bench of the crossing runs (on the schematic, `doc/crossings.md`) finds every RF device saturated at slow_cold, least M3 with 126 mV over the saturation voltage. With fast devices at 85 C, M2 is 13 and 36 mV under it at 1.08 and 1.32 V, and with slow devices, bcs passives and 85 C M3 is 6 mV under it. No row of the specification is missed there.
 
 ## Range control
 
-M3's drain feeds four cascode slots. Each slot has a load-side device to `out` and a dump-side device to the dump node, and exactly one of the pair is on. High gain puts all four slots on the load side, low gain leaves slot 1. M3 sees the same cascode node in both ranges, so its bias, its input impedance and the supply current do not change, and the step is set by geometry. Slot 1 is 16u and slots 2 to 4 are 24u, so the ideal step is 14.8 dB. In high gain the cascodes' output conductance against the peaked load takes 1.4 to 2.9 dB of it, most with fast devices at 85 C, and the step is 12.9 to 13.4 dB at the four corners on the extraction and 11.9 dB at ff, 85 C and 1.32 V. The driver is AC-coupled with a time constant under 4 ns.
+M3's drain feeds four cascode slots. Each slot has a load-side device to `out` and a dump-side device to the dump node, and exactly one of the pair is on. High gain puts all four slots on the load side, low gain leaves slot 1. M3 sees the same cascode node in both ranges, so its bias, its input impedance and the supply current do not change, and the step is set by geometry. Slot 1 is 20u and slots 2 to 4 are 24u, so the ideal step is 13.3 dB. In high gain the cascodes' output conductance against the peaked load takes up to 1.7 dB of it, most with fast devices at 85 C, and the step is 12.2 to 12.4 dB at the four corners on the extraction and 11.6 dB at ff, bcs passives and 85 C. Slot 1 was 16u, for an ideal step of 14.8 dB, until the flatter loads left less of that loss and took the step to 13.8 dB at slow_cold. The driver is AC-coupled with a time constant under 4 ns.
 
 ## Bias
 
-A beta multiplier sets I_ref, and PMOS mirrors feed three replicas, each at its RF device's finger width (4u) and length. The beta multiplier has two cores of long devices (14u/2.1u, K = 8) whose PMOS pairs average each other, because the first block's 0.5 to 0.8 um2 devices gave a stage current sigma of 7.5 to 10 % at slow_cold. R_b is rppd, rsil and rhigh in series. The long devices moved the corner currents by up to 13 %, and the rsil adds the temperature slope and the rhigh the process spread that bring them back within 1.3 %. The replicas are 1/4 of M1 and M3 and 1/3 of M6. Those of M1 and M3 are cascoded by copies of their cascodes, with gates low-passed from vdd, and M1's replica has a source resistor for the coils' DC drop. Each bias line leaves through a series rppd that keeps its decap's time constant. The start-up is static: a weak pull-up charges a node that injects current into the loop while the NMOS diode voltage is low, and a sense device with the diode's threshold and length empties that node once the loop runs. It also starts the loop in an operating point found with the supply already at its final value.
+A beta multiplier sets I_ref, and PMOS mirrors feed three replicas, each at its RF device's finger width (4u), length and finger count. The beta multiplier has two cores of long devices (14u/2.1u, K = 8) whose PMOS pairs average each other, because the first block's 0.5 to 0.8 um2 devices gave a stage current sigma of 7.5 to 10 % at slow_cold. R_b is rppd, rsil and rhigh in series. The long devices moved the corner currents by up to 13 %, and the rsil adds the temperature slope and the rhigh the process spread that bring them back within 1.3 %. Each replica is one cell of its RF device, drawn like it: 1/16 of M1 (3 fingers), 1/6 of M3 and 1/6 of M6 (4 fingers each). Those of M1 and M3 are cascoded by scaled copies of their cascodes, with gates low-passed from vdd, and M1's replica has a source resistor for the coils' DC drop. The mirrors are 12u/1u PMOS fingers with a trim finger for each stage, because the kit's model gives a wide single finger little more current than a 12u one. The replicas and mirrors draw 2.35 mA at tt (4.69 mA with the former 1/4 and 1/3 replicas). Each bias line leaves through a series rppd that keeps its decap's time constant. The start-up is static: a weak pull-up charges a node that injects current into the loop while the NMOS diode voltage is low, and a sense device with the diode's threshold and length empties that node once the loop runs. It also starts the loop in an operating point found with the supply already at its final value.
 
 ## Model
 
 The model is the command bench `model` of `signoff/umbar.toml` (`umbar/model.py`). At the corner of the run it simulates the extracted leaves that signoff hands it, block by block and as a whole chain, all at 6.75 GHz.
 
-- Each block is a two-port between bare ports, with a bias block of its own, the board ground model, the bench's supply and nothing of the next stage (`benches/blocks.sp`). The input stage runs from `rf_in` to `load` with the pad capacitance, every coil and Lp1. The gain stage runs from its coupling MIM to `gain_out` with Lp2, in both ranges. The driver runs from its coupling MIM into the port's 100 fF. A biased output is reached through an ideal bias tee.
+- Each block is a two-port between bare ports, with a bias block of its own, the package model, the bench's supply and nothing of the next stage (`benches/blocks.sp`). The input stage runs from `rf_in` to `load` with the pad capacitance, every coil and Lp1. The gain stage runs from its coupling MIM to `gain_out` with Lp2, in both ranges. The driver runs from its coupling MIM into the port's 100 fF. A biased output is reached through an ideal bias tee.
 - The S-parameters (50 ohm) are cascaded with scikit-rf, so each stage's loading counts once. Each block's noise factor comes from `.noise` at the source impedance that it sees in the chain, the output impedance of the cascade ahead of it, realised as a silent resistor with a series L or C. Friis' formula in available gain cascades them.
 - The whole chain is the `sp` and `noise` benches' own circuit, run at 6.75 GHz in the same command. `gain_error_db` and `nf_error_db` are the larger difference of the two ranges.
 - `boost` is the primary current over the voltage on M1's gate, with the transformer as drawn over the same with k = 0, in the input stage's block testbench from 50 ohm.
 - The noise floor of each range is kT0 (-174 dBm/Hz) plus the NF plus 10 log of the 1.5 GHz band. The sensitivity adds 13.1 dB, the SNR that a single-pulse detector needs for a detection probability of 0.9 at a false-alarm probability of 1e-6 (Albersheim's estimate).
 
-The boost follows i_d/v_g = gm/(1 + j w L gm - w^2 L Cgs) with L = Ls + L_sec (1 - k/n). It reaches the ideal 1/(1 - k/n) = 1.67 only where the degeneration term dominates, and at 6.75 GHz it is 1.11 to 1.16 over the corners. The model reads the chain's gain 0.14 to 0.42 dB low. The difference is the chain's coupling through its shared supply and ground bonds, which a cascade of two-ports cannot hold (design notes).
+The boost follows i_d/v_g = gm/(1 + j w L gm - w^2 L Cgs) with L = Ls + L_sec (1 - k/n). It reaches the ideal 1/(1 - k/n) = 1.67 only where the degeneration term dominates, and at 6.75 GHz it is 1.11 to 1.16 over the corners. The model reads the chain's gain up to 0.25 dB low (fast_cold). The difference is the chain's coupling through its shared supply and ground bonds, which a cascade of two-ports cannot hold (design notes).
 
 ## Layout
 
@@ -109,10 +132,10 @@ Each leaf is drawn by a short Magic script under `layout/` from the kit's device
 | Cell | Area (um2) | Matching and structure |
 |---|---|---|
 | `umbar_input` | 14,452 | M1 and M2 as rows of RF cells with gate contacts at both ends, one source and one drain strap each, MIMs as units of at most 30 um |
-| `umbar_gain` | 28,056 | M3 as one row; the eight steering devices in one common-centroid row with slot 1 in the middle and dummies at the ends; source and drain metal on opposite halves of each finger to keep the `cascode` node small |
+| `umbar_gain` | 28,056 | M3 as one row; the eight steering devices in one common-centroid row with slot 1 (five fingers) in the middle and dummies at the ends; source and drain metal on opposite halves of each finger to keep the `cascode` node small |
 | `umbar_driver` | 21,262 | M6 as one row on a `vss_driver` Metal5 sheet, MIMs as units |
-| `umbar_bias` | 40,560 | beta-multiplier cores common-centroid with dummies, the replicas and their cascodes interleaved in rows with dummies, the mirror units in two rows around the reference and diode pairs |
-| `umbar_core` | 243,875 | input stage, gain stage and driver abutted left to right with their RF pins aligned, the bias block under the input stage, `vss` and `vdd` on TopMetal2 |
+| `umbar_bias` | 34,788 | beta-multiplier cores common-centroid with dummies, the PMOS reference and diode pair as a cross-coupled quad with the mirror fingers on both sides, the replicas and their cascodes drawn like the RF cells in one row with dummies at the corner nearest the stages |
+| `umbar_core` | 235,170 | input stage, gain stage and driver abutted left to right with their RF pins aligned, the bias block under the input stage, `vss` and `vdd` on TopMetal2 |
 
 Every leaf and the core have a configuration of kind analog (`signoff/umbar_LEAF.toml`, `signoff/umbar_core.toml`) that checks DRC, LVS and extraction and holds one row of that block alone, or, for the core, the `sp` and `noise` rows on its flat extraction with `umbar_coils` and the ground model. `signoff/umbar.toml` simulates every leaf from its extraction. The spare area beside the bias block holds the fill decap: 56 MIM units of 30u in a field whose Metal5 bottom plates are one `vss` sheet, fed from the bias block's vdd rail through its rppd.
 

@@ -11,10 +11,10 @@ The delivered amplifier is `umbar`, the drawn `umbar_core` and the coils of `umb
 | Pin | Direction | Description |
 |---|---|---|
 | `rf_in` | input | {{source_ohms}} ohm antenna port, through the pad |
-| `rf_out` | output | to the mixer's switch gates ({{load_ohms}} ohm in parallel with {{load_ff}} fF in every testbench) |
+| `rf_out` | output | to the mixer's switch gates on the same die, no pad ({{load_ohms}} ohm in parallel with {{load_ff}} fF in every testbench) |
 | `range` | input | static CMOS level: high selects the high-gain range |
-| `vdd` | supply | {{vdd_typical}} V ({{vdd_min}} to {{vdd_max}} V) |
-| `vss` | ground | input stage, bias and substrate; the only ground that taps the substrate |
+| `vdd` | supply | {{vdd_typical}} V ({{vdd_min}} to {{vdd_max}} V), two pads |
+| `vss` | ground | input stage, bias and substrate, two pads on both sides of `rf_in`; the only ground that taps the substrate |
 | `vss_gain` | ground | gain stage sources and decoupling |
 | `vss_driver` | ground | driver sources and decoupling |
 
@@ -27,7 +27,7 @@ The delivered amplifier is `umbar`, the drawn `umbar_core` and the coils of `umb
 | Band | {{band}}, centre {{centre}} |
 | Source | {{source_ohms}} ohm, with {{pad_ff}} fF of pad capacitance at `rf_in` |
 | Load | {{load_ohms}} ohm in parallel with {{load_ff}} fF at `rf_out` |
-| Ground | each ground pin to the board ground through its own {{bond_nh}} nH and {{bond_ohms}} ohm |
+| Package | two `vss` and two `vdd` bonds, one `vss_gain` and one `vss_driver` bond, {{bond_nh}} nH for a ground bond and {{supply_nh}} nH for a supply bond, each with {{bond_ohms}} ohm, and {{board_ohms}} ohm to the board supply; no coupling between bonds (the package rows vary all three) |
 
 The rows below are held at these corners, and at the mismatch samples and extra conditions that a row names:
 
@@ -36,7 +36,7 @@ The rows below are held at these corners, and at the mismatch samples and extra 
 ## Performance
 
 Each figure carries its source:
-- extracted layout: `signoff/umbar.toml` simulates every drawn leaf from its own extraction (capacitance only), with the coils as lumped elements and the ground model on every ground pin. A block configuration simulates its one leaf in the same way.
+- extracted layout: `signoff/umbar.toml` simulates every drawn leaf from its own extraction (capacitance only), with the coils as lumped elements and the package model of the pad plan. A block configuration simulates its one leaf in the same way.
 - core extraction: `signoff/umbar_core.toml` simulates the flat extraction of the whole core with the same coils, so it also counts the wiring between the leaves.
 - model: the Python model (`umbar/model.py`) cascades the two-ports and noise factors of the extracted blocks at {{centre}}. Its rows compare it with the extracted transistors of the same run.
 - schematic: a row simulated from the hand-written netlists.
@@ -86,4 +86,7 @@ The transformer has a coupling of {{transformer_k}} and a turns ratio of {{trans
 - The coils are lumped `L`, `K` and series `R` elements. The PDK has no inductor model and the extraction gives no inductance, so the coils' own capacitance and their coupling to the layout are not simulated.
 - `rf_in` has no DC path and no ESD device on chip. The pad and the gate coil are held at ground only through the source.
 - The noise of the whole chain comes from .noise. The model's noise figure is a Friis cascade of block noise factors taken from .noise on each block.
+- The peak of the high-gain response sits near 5.7 GHz, so the 5.15 to 5.85 GHz WLAN band gets about 3 dB more gain than the least in-band gain (stretch row `s21_high_wlan`).
+- At the crossings of fast devices with wcs passives at 85 C the spread across the band is 3.0 to 3.1 dB (`doc/crossings.md`).
+- The bond of `rf_in` is counted in the source, and its coupling to the two `vss` bonds beside it is not simulated.
 - Every figure says whether it comes from the model, the schematic or the extracted layout, and which run made it.

@@ -105,3 +105,23 @@ Figures are from `make linearity` (`doc/linearity.md`) on the extracted leaves.
 - **Tone from a B source sets no time step.** Without a cap on the step, ngspice took 11 ps steps and the P1dB read 0.5 dB high. The linearity benches cap the step at 5 ps, and a rerun at tt with 2.5 ps moved P1dB and IIP3 by 0.07 dB.
 - **Points after a rejected step.** ngspice writes bursts of points a few femtoseconds apart whose values scatter by about 1e-4 V, and a cubic spline through them swung by 0.18 V and showed a false 4 dB drift. Points closer than 0.1 ps are dropped, and a step that drifts by more than 0.1 dB is an error.
 - **A 2e-17 H source element.** The model realises a purely real source with a vanishing series inductor, which is harmless in AC but held a transient to 3 ps steps. The linearity benches write 0 H in its place.
+
+## Band and package
+
+Figures are from `sp` runs on the extracted leaves, with one change each unless stated.
+
+- **Peak under the band.** With Lp1 at 2.1 nH and Lp2 at 2.9 nH the high-gain S21 peaked at 4.9 GHz and fell 5.4 dB across the band at tt. Those coils gave close to the largest S21 at 7.5 GHz that the loads allow: with R1 in series with the coil, raising the resonance into the band lowers the impedance at 7.5 GHz, so smaller coils flatten the band by taking gain off its lower half, not by adding any at its top. No coil pair flattened the band without costing 0.7 to 0.9 dB of the least in-band S21 at slow_cold. A smaller gate coil tilts the gain upwards at the price of S11. We took Lg 1.5 nH, Lp1 1.4 nH and Lp2 1.7 nH, and R_D went from 62 to 75 ohm to buy back 0.4 dB at slow_cold. The WLAN band still gets 2.8 to 3.0 dB more gain than the least in-band gain, because the peak stays near 5.7 GHz.
+- **Step at the limit with a flatter load.** The flatter gain-stage load leaves less of the cascodes' output-conductance loss in high gain, so the step rose to 13.8 dB at slow_cold and 14.1 dB at fast_cold with 0.15 nH bonds. Slot 1 went from 16u to 20u, which sets the ideal step to 13.3 dB.
+- **A notch on the fifth finger.** With slot 1 at five fingers, its 0.8 um gate riser on metal2 left 10 nm gaps to the generator's gate stubs on both sides (M2.b). The riser is 0.82 um wide and meets the stubs.
+- **One ground bond on `vss` is M1's degeneration.** At fast_cold with 0.15 nH bonds k in high gain fell to 0.80 near 7.5 GHz and S11 to -5.4 dB, because the bond adds to Ls and the secondary and moves both the match and the feedback. Two `vss` bonds on both sides of `rf_in` halve it, and k became 1.63.
+- **A second supply net made a new mode.** With the gain stage and the driver on a `vdd_out` net of their own, k at tt fell to 1.20 at 12.9 GHz with the default bonds and to -0.38 at 11.7 GHz with 0.15 nH. Making the `vss` bond ideal brought k to 7.6, so the path still ends in M1's source, through the bulks and substrate terminals on `vss`, and the single vdd net with its damped decaps held it better. The split was not built.
+- **Long supply bond at low frequency.** With one 2 nH supply bond, two 0.05 nH `vss` bonds and 0.3 of coupling, k in high gain fell to 0.84 near 0.5 GHz at fast_cold (1.07 with 0.1 nH ground bonds and no coupling), where S11 is about -0.1 dB and any supply feedback counts. A 15 ohm fill rppd raised it only to 1.04 and cost S11, so vdd got a second bond instead, and k is at least 1.2 over the package set.
+- **Pad orders with vdd beside `vss_gain`.** Orders that separated the later grounds by a vdd pad (for example vss, rf_in, vss, vdd, vss_gain, vdd, vss_driver) kept k above 1.5 but took S11 to -4.4 dB (fast_cold, 0.15 nH, 0.5 nH, coupling 0.3). The plan keeps both vdd pads beside the input's ground and the range pad between them and `vss_gain`.
+
+## Bias power
+
+- **Replica size.** With each replica one cell of its RF device, the replicas draw 0.37, 0.81 and 0.88 mA at the RF devices' current density, and the beta multiplier 0.27 mA, so the bias block takes 2.35 mA at tt (4.69 mA before). The supply power is 21.8 mW at tt. The design target of 20 mW is not met: it needs about 1.7 mA less in the stages, and the least in-band S21 at slow_cold (17.1 dB nominal, 16.4 dB in the worst mismatch sample) leaves no room for it.
+- **Wide PMOS fingers lose current.** A gain mirror of 22 fingers with a 25.3u trim gave M3 4.72 mA instead of 4.90 mA, because the trim carried 40 uA against 33.6 uA for a 12u finger. In the kit's model a single finger gains little current per um above about 15u (24u/1u gives only 7 % more than 12u/1u, and 30u less). Every PMOS finger is 12u or narrower.
+- **Schematic 1.8 % high.** The schematic bias ran the stage currents 1.8 % over the extraction (M1 6.03 against 5.92 mA), because the rsil model adds an end resistance to every instance and the layout draws R_b's rsil as four segments. The schematic writes the four segments, and the two agree within 0.02 %.
+- **Trim too small for generator vias.** The 1.3u gain trim drawn with 90 % via coverage gave eight M2.b errors between its strips' metal2 and the gate bars. It is drawn without generator vias, like the start-up devices.
+- **F1 after the redraw.** The planted start-up fault no longer applied to the new unit list, so its patch was regenerated with the same change. It still takes the start-up error to 100 % at tt.
