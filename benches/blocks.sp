@@ -1,5 +1,5 @@
 * UMBAR BLOCKS BETWEEN BARE PORTS
-* Each block carries its own bias block and its own ground bonds, and nothing
+* Each block carries its own bias block and its own package model, and nothing
 * of the next stage, so that a cascade of their two-ports counts every loading
 * once. The supply, ports and range drive belong to the testbench.
 

@@ -56,7 +56,7 @@ These rules kept the chain stable with the specified 0.1 nH bonds, but one bond 
 
 ## Pads and bonds
 
-UMBAR has nine pads in one row along the die edge, with the input at one end:
+UMBAR has eight pads. Seven sit in one row along the die edge with the input at one end, and `vss_driver` sits on the next edge:
 
 | Order | Pad | Bond in the testbenches | Coupled to |
 |---|---|---|---|
@@ -71,7 +71,7 @@ UMBAR has nine pads in one row along the die edge, with the input at one end:
 
 `rf_out` drives the mixer on the same die and has no pad. Every testbench takes the bonds from `umbar_package` in `benches/ground.sp`: each bond is its own inductor and 0.1 ohm from the pad to the board, and the board supply reaches the vdd bonds through 0.4 ohm. `bond_coupling` (0 by default) is the coupling coefficient of every pair of modelled bonds that are neighbours, written pad to board. The ports return to the board ground directly.
 
-The two `vss` bonds on both sides of `rf_in` halve the inductance in M1's degeneration, which set both the match and the feedback path, and the second vdd bond halves the supply bond. No two ground pads of different stages are neighbours, and neither later ground has a supply bond beside it, because a vdd bond next to `vss_gain` took S11 to -4.4 dB with 0.3 of coupling. A second supply net for the gain stage and driver was tried and not built, because it gave a new mode near 12 GHz (design notes).
+The two `vss` bonds on both sides of `rf_in` halve the inductance in M1's degeneration, which sets both the match and the feedback path, and the second vdd bond halves the supply bond. No two ground pads of different stages are neighbours, and neither later ground has a supply bond beside it, because a vdd bond next to `vss_gain` took S11 to -4.4 dB with 0.3 of coupling. A second supply net for the gain stage and driver was tried and not built, because it gave a new mode near 12 GHz (design notes).
 
 The rows `k_high_package` and `s11_high_package` hold k and S11 in high gain over ground bonds of 0.05 and 0.15 nH, supply bonds of 0.5 and 2 nH and a coupling of 0 and 0.3, at every corner. The least k is 1.32 (fast_cold, 0.05 nH, 2 nH, 0.3, near 0.6 GHz) and the worst S11 -7.25 dB (fast_cold, 0.15 nH, 2 nH, no coupling). With 0.2 nH on every ground bond k is 1.32 at tt (`doc/crossings.md`).
 
