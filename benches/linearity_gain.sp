@@ -13,7 +13,6 @@
 
 * SUPPLY AND RANGE
 Vsupply supply 0 {vdd}
-Xpackage supply vdd vss vss_gain vss_driver umbar_package
 Vrange drive 0 {high_gain*vdd}
 Rrange drive range 1k
 

@@ -13,7 +13,6 @@
 
 * SUPPLY
 Vsupply supply 0 {vdd}
-Xpackage supply vdd vss vss_gain vss_driver umbar_package
 
 * SOURCE
 * Behind a series C the input floats at DC, and ngspice's operating point then
