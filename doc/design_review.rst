@@ -270,7 +270,7 @@ The drawn and extracted core, with the fill decap, was read and simulated by thr
    * - V7
      - At tt the input P1dB was -29.3 dBm in high gain and about -20.5 dBm in low gain, and the two-tone IIP3 in high gain -19.6 dBm.
      - record
-     - Recorded by the linearity record, rerun on the retuned circuit, and the datasheet. The attenuating third range is the later fix for the low range.
+     - Recorded by the linearity record, rerun on the retuned circuit, and the datasheet. The model's cascade is missing at tt and slow_cold, where the gain stage's block runs stop (design notes). The attenuating third range is the later fix for the low range.
      - ``make linearity`` (``doc/linearity.md``)
 
 Review of the pad plan and the retune
