@@ -101,7 +101,7 @@ Figures are from the `model` bench (`signoff sim signoff/umbar.toml model --corn
 
 Figures are from `make linearity` (`doc/linearity.md`) on the extracted leaves.
 
-- **Model's compression optimistic in low gain.** The cascade of the blocks' own P1dB agrees with the chain within 0.2 dB in high gain, but reads 0.4 to 1.0 dB high in low gain, most at slow_cold. The chain's bias shifts more under drive in low gain (0.73 dB of recovery at slow_cold, against at most 0.25 dB for a block alone), so the shared bias and supply are the likely cause. This was not confirmed, and the record gives both figures.
+- **Model's compression optimistic in low gain.** In the record of the circuit before the retune, the cascade of the blocks' own P1dB agreed with the chain within 0.2 dB in high gain, but read 0.4 to 1.0 dB high in low gain, most at slow_cold. On the retuned circuit it reads 0.38 dB high in low gain at slow_hot, the one corner with a cascade. The chain's bias shifts more under drive in low gain (0.73 dB of recovery at slow_cold, against at most 0.25 dB for a block alone), so the shared bias and supply are the likely cause. This was not confirmed, and the record gives both figures.
 - **Tone from a B source sets no time step.** Without a cap on the step, ngspice took 11 ps steps and the P1dB read 0.5 dB high. The linearity benches cap the step at 5 ps, and a rerun at tt with 2.5 ps moved P1dB and IIP3 by 0.07 dB.
 - **Points after a rejected step.** ngspice writes bursts of points a few femtoseconds apart whose values scatter by about 1e-4 V, and a cubic spline through them swung by 0.18 V and showed a false 4 dB drift. Points closer than 0.1 ps are dropped, and a step that drifts by more than 0.1 dB is an error.
 - **A 2e-17 H source element.** The model realises a purely real source with a vanishing series inductor, which is harmless in AC but held a transient to 3 ps steps. The linearity benches write 0 H in its place.
