@@ -146,12 +146,12 @@ Xinput_replica input_middle input_line input_source vss sg13_lv_nmos w=12u l=0.1
 Xinput_coil_drop input_source vss vss rsil w=2u l=3.57u b=0 ; 17 ohm, 16 times the coils' 1.06 ohm
 
 * GAIN REPLICA
-Xgain_cascode gain_line cascode_gate gain_middle vss sg13_lv_nmos w=16u l=0.13u ng=4 ; 0.43 V on the replica drain against 0.44 V on M3
+Xgain_cascode gain_line cascode_gate gain_middle vss sg13_lv_nmos w=16u l=0.13u ng=4 ; 0.43 V on the replica drain against 0.45 V on M3
 Xgain_replica gain_middle gain_line vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ; one of M3's six cells
 
 * DRIVER REPLICA
-* A plain diode at 0.69 V against 0.60 V on M6's drain at tt, so it copies 3 %
-* high before the trim.
+* A plain diode at 0.69 V against 0.55 V on M6's drain at tt, so the trim, not
+* the ratio, sets M6's current.
 Xdriver_replica driver_line driver_line vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ; one of M6's six cells
 
 * LINE FILTERS

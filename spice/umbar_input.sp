@@ -47,7 +47,7 @@ XCgate_m2_3 gate_m2 vdd cap_cmim w=29u l=29u
 
 * LOAD
 * R1 is fed from vdd through the peaking coil Lp1. Its drop and the coil's
-* (0.30 V and 35 mV at 5.93 mA) stay under the threshold of M2, so M2 stays
+* (0.31 V and 35 mV at 5.93 mA) stay under the threshold of M2, so M2 stays
 * saturated with its gate at vdd.
 XR1 peak load vss rppd w=20u l=3.7u b=0         $ 51 ohm
 

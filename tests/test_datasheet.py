@@ -199,3 +199,27 @@ def test_fill_needs_every_placeholder_and_every_value():
         datasheet.fill("a {{one}} b {{two}}", {"one": "1"})
     with pytest.raises(DatasheetError, match="no place for three"):
         datasheet.fill("a {{one}}", {"one": "1", "three": "3"})
+
+
+# PACKAGE
+
+def write_package(root, resistances):
+    (root / "benches").mkdir()
+    lines = [f"R{name} {name} {name}_1 {value}" for name, value in resistances]
+    (root / "benches/ground.sp").write_text("\n".join(lines) + "\nRboard supply board 0.4\n")
+
+
+def test_bond_resistance_is_stated_once():
+    assert datasheet.bond_ohms(ROOT) == pytest.approx(0.1)
+
+
+def test_unequal_bonds_refuse_one_figure(tmp_path):
+    write_package(tmp_path, [("vss_1", "0.1"), ("vdd_1", "0.2")])
+    with pytest.raises(DatasheetError):
+        datasheet.bond_ohms(tmp_path)
+
+
+def test_package_without_bonds_fails(tmp_path):
+    write_package(tmp_path, [])
+    with pytest.raises(DatasheetError):
+        datasheet.bond_ohms(tmp_path)

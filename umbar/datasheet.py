@@ -806,6 +806,17 @@ def deck_value(path, pattern, root=ROOT):
     return coils.number(found[1], {})
 
 
+def bond_ohms(root=ROOT):
+    """The series resistance of every bond in the package model, which the datasheet states once."""
+    found = re.findall(r"^R(?:vss|vdd)\w*\s+\S+\s+\S+\s+(\S+)", need(GROUND, root).read_text(), re.I | re.M)
+    if not found:
+        raise DatasheetError(f"{GROUND}: no bond resistor")
+    values = {coils.number(value, {}) for value in found}
+    if len(values) != 1:
+        raise DatasheetError(f"{GROUND}: the bonds have different resistances {sorted(values)}")
+    return values.pop()
+
+
 def conditions(configuration, root=ROOT):
     corners = configuration.corners
     if not any(corner["name"] == TYPICAL for corner in corners):
@@ -820,10 +831,10 @@ def conditions(configuration, root=ROOT):
         "load_ff": (SP_DECK, r"^Cload\s+\S+\s+\S+\s+(\S+)", 1e15),
         "bond_nh": (GROUND, r"^\.param\s+ground_inductance\s*=\s*(\S+)", 1e9),
         "supply_nh": (GROUND, r"^\.param\s.*\bsupply_inductance\s*=\s*(\S+)", 1e9),
-        "bond_ohms": (GROUND, r"^Rvss_1\s+\S+\s+\S+\s+(\S+)", 1),
         "board_ohms": (GROUND, r"^Rboard\s+\S+\s+\S+\s+(\S+)", 1),
     }
     values = {name: f"{deck_value(path, pattern, root) * scale:g}" for name, (path, pattern, scale) in patterns.items()}
+    values["bond_ohms"] = f"{bond_ohms(root):g}"
     values.update({"vdd_typical": f"{nominal['vdd']:g}", "vdd_min": f"{min(supplies):g}", "vdd_max": f"{max(supplies):g}",
                    "temp_min": f"{min(temperatures):g}", "temp_max": f"{max(temperatures):g}"})
     rows = [[f"`{corner['name']}`", corner.get("process", ""), f"{corner['vdd']:g} V", f"{corner['temp']:g} C",
