@@ -223,3 +223,20 @@ def test_package_without_bonds_fails(tmp_path):
     write_package(tmp_path, [])
     with pytest.raises(DatasheetError):
         datasheet.bond_ohms(tmp_path)
+
+
+# RUN PROVENANCE
+
+class Named:
+    path = "signoff/umbar.toml"
+
+
+def test_run_with_changed_sources_is_not_of_the_commit():
+    run = Run(Named(), Path("build/signoff/umbar"), report={"verdict": "PASS"}, changed=["spice/umbar_bias.sp"])
+    assert "differ from commit abc1234" in run.describe("abc1234")
+    assert "sources of commit" not in run.describe("abc1234")
+
+
+def test_run_with_unchanged_sources_is_of_the_commit():
+    run = Run(Named(), Path("build/signoff/umbar"), report={"verdict": "PASS"})
+    assert run.describe("abc1234") == "signoff run of signoff/umbar.toml on the sources of commit abc1234, verdict PASS"

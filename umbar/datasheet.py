@@ -280,10 +280,13 @@ class Run:
         return self.folder / "spec" / bench / where.replace(" ", "_").replace("=", "_")
 
     def describe(self, commit):
+        # A run is only known by the digests of what it read, so a run whose sources
+        # differ from the commit is not said to be of that commit.
+        where = f"on sources that differ from commit {commit}" if self.changed else f"on the sources of commit {commit}"
         if self.report is not None:
-            return f"signoff run of {self.configuration.path} on commit {commit}, verdict {self.report.get('verdict', 'not recorded')}"
+            return f"signoff run of {self.configuration.path} {where}, verdict {self.report.get('verdict', 'not recorded')}"
         if self.values is not None:
-            return f"signoff sim of {self.configuration.path} on commit {commit}, not a sign-off"
+            return f"signoff sim of {self.configuration.path} {where}, not a sign-off"
         return f"no run of {self.configuration.path}"
 
 
@@ -440,7 +443,7 @@ def runs_section(runs, commit_text):
         if not run.present:
             line += " Its rows are listed as not run."
         if run.changed:
-            line += f" Source files that it read have changed since: {', '.join(f'`{name}`' for name in run.changed)}."
+            line += f" The files that differ: {', '.join(f'`{name}`' for name in sorted(set(run.changed)))}."
         lines.append(line)
     return "\n".join(lines)
 
