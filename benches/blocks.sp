@@ -1,7 +1,9 @@
 * UMBAR BLOCKS BETWEEN BARE PORTS
 * Each block carries its own bias block and its own package model, and nothing
 * of the next stage, so that a cascade of their two-ports counts every loading
-* once. The supply, ports and range drive belong to the testbench.
+* once. The supply, ports and range drive belong to the testbench. Each carries
+* the pad protection too: the input stage with rf_in at its pad and the range pad
+* held high, the later stages with the rf_in diodes returned to vss.
 
 * INPUT STAGE
 * From the pad to load, with the pad capacitance, every coil and Lp1. Lp2 of
@@ -12,6 +14,7 @@ Xcoils rf_in gate source drain load peak_input peak_gain vdd vss umbar_coils
 Xinput gate source drain load peak_input bias_input vdd vss umbar_input
 Xbias bias_input bias_gain bias_driver vdd vss umbar_bias
 Xpackage supply vdd vss vss_gain vss_driver umbar_package
+Xesd rf_in vdd vdd vss vss_gain vss_driver umbar_esd
 .ends block_input
 
 * GAIN STAGE
@@ -22,6 +25,7 @@ Xpeak vdd peak umbar_peak_gain
 Xgain in out peak range bias_gain vdd vss vss_gain umbar_gain
 Xbias bias_input bias_gain bias_driver vdd vss umbar_bias
 Xpackage supply vdd vss vss_gain vss_driver umbar_package
+Xesd vss range vdd vss vss_gain vss_driver umbar_esd
 .ends block_gain
 
 * DRIVER
@@ -30,5 +34,6 @@ Xpackage supply vdd vss vss_gain vss_driver umbar_package
 Xdriver in rf_out bias_driver vdd vss vss_driver umbar_driver
 Xbias bias_input bias_gain bias_driver vdd vss umbar_bias
 Xpackage supply vdd vss vss_gain vss_driver umbar_package
+Xesd vss vdd vdd vss vss_gain vss_driver umbar_esd
 Cload rf_out 0 100f
 .ends block_driver

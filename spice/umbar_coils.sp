@@ -20,8 +20,8 @@ Xcoil supply feed umbar_peak inductance=1.7n
 * the gate coil, 10 for the others.
 
 * GATE COIL
-Lgate pad gate_coil 1.5n
-Rgate gate_coil gate 4.241
+Lgate pad gate_coil 1.6n
+Rgate gate_coil gate 4.524
 
 * DEGENERATION AND SECONDARY
 * The secondary is written from its dotted end at vss. Reversing it turns the

@@ -1,0 +1,27 @@
+.subckt umbar_esd rf_in range vdd vss vss_gain vss_driver
+
+* The kit's 2 kV diodes and supply clamp, at the pads. Magic does not extract the
+* kit's ESD diodes, so these stay outside the drawn core.
+
+* RF INPUT
+* About 22 fF to vdd and 33 fF to vss at 6.75 GHz, taken into the gate coil's match
+Xrf_in_up vdd rf_in vss diodevdd_2kv
+Xrf_in_down vdd rf_in vss diodevss_2kv
+
+* RANGE PIN
+Xrange_up vdd range vss diodevdd_2kv
+Xrange_down vdd range vss diodevss_2kv
+
+* SUPPLY CLAMP
+Xclamp vdd vss nmoscl_2
+
+* GROUND PAIRS
+* vss is the substrate ground. Each later ground reaches it through a diode each
+* way: the kit's vss diode from the substrate, and a vdd diode whose well sits on
+* vss.
+Xgain_up vss vss_gain vss diodevdd_2kv
+Xgain_down vdd vss_gain vss diodevss_2kv
+Xdriver_up vss vss_driver vss diodevdd_2kv
+Xdriver_down vdd vss_driver vss diodevss_2kv
+
+.ends umbar_esd
