@@ -6,7 +6,6 @@ BENCHES := sp noise startup tone
 CORNER ?= tt
 DRAWN := umbar_input umbar_gain umbar_driver umbar_bias umbar_core
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python)
 CONFIGS := $(CONFIG) $(DRAWN:%=signoff/%.toml)
 
 .PHONY: all venv layout test signoff check typical table crossings linearity datasheet clean
@@ -33,11 +32,12 @@ table:
 layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl layout/markers.py
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module, for the marker layers"; exit 1; }
 	@mkdir -p build/gds
 	rm -f $@
 	$(MAGIC) $< < /dev/null > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
 	@test -s $@ || { tail -20 build/gds/$*.log; echo "$< wrote no $@"; exit 1; }
-	$(KLAYOUT_PYTHON) layout/markers.py $@
+	$(PYTHON_EXE) layout/markers.py $@
 
 build/gds/umbar_input.gds build/gds/umbar_driver.gds: layout/stage.tcl
 

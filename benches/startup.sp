@@ -19,10 +19,16 @@ Rload rf_out 0 50
 .control
 set wr_singlescale
 set wr_vecnames
-save supply i(Vsupply)
+save supply i(Vsupply) l.xdut.xcoils.xpeak_input.xcoil.lpeak#branch l.xpackage.lvss_gain#branch l.xpackage.lvss_driver#branch
 tran 10n 40u
 let supply_current = -i(Vsupply)
 let supply_volts = v(supply)
-wrdata startup.dat supply_current supply_volts
+* STAGE CURRENTS
+* The input stage draws through Lp1. The gain stage and the driver return
+* through their own ground bonds, and the bias block is the remainder.
+let input_current = l.xdut.xcoils.xpeak_input.xcoil.lpeak#branch
+let gain_current = l.xpackage.lvss_gain#branch
+let driver_current = l.xpackage.lvss_driver#branch
+wrdata startup.dat supply_current supply_volts input_current gain_current driver_current
 .endc
 .end

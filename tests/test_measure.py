@@ -109,6 +109,16 @@ def test_picks_in_both_orders(values, lowest, highest):
     assert measure.greatest(frequency, values, 6e9, 7.5e9) == highest
 
 
+@pytest.mark.parametrize("position", [0, 1, 2, 3])
+def test_least_and_greatest_at_every_position(position):
+    frequency = [6.0e9, 6.5e9, 7.0e9, 7.5e9]
+    values = [5.0, 5.0, 5.0, 5.0]
+    values[position] = 1.0
+    assert measure.least(frequency, values, 6e9, 7.5e9) == 1.0
+    values[position] = 9.0
+    assert measure.greatest(frequency, values, 6e9, 7.5e9) == 9.0
+
+
 def test_pick_keeps_band_edges_and_refuses_an_empty_band():
     frequency, values = [5.9e9, 6.0e9, 7.5e9, 7.6e9], [-20.0, -7.0, -6.5, 0.0]
     assert measure.greatest(frequency, values, 6e9, 7.5e9) == -6.5
@@ -177,23 +187,38 @@ def test_bias_that_never_starts_is_full_error():
 def test_startup_figures(tmp_path):
     time = np.linspace(0, 40e-6, 4001)
     current = np.where(time < 15.5e-6, 9e-3, 12e-3)
-    write_table(tmp_path / "startup.dat", "time", time, {"supply_current": current, "supply_volts": np.full(len(time), 1.2)})
+    stages = {"input_current": np.where(time < 20e-6, 1e-3, 5e-3), "gain_current": np.full(len(time), 4e-3),
+              "driver_current": np.full(len(time), 2.5e-3)}
+    write_table(tmp_path / "startup.dat", "time", time,
+                {"supply_current": current, "supply_volts": np.full(len(time), 1.2), **stages})
     figures = post.startup(tmp_path)
     assert figures["settle_error_pct"] == pytest.approx(25.0, abs=0.5)
     assert figures["power_mw"] == pytest.approx(14.4, abs=0.01)
+    assert (figures["input_ma"], figures["gain_ma"], figures["driver_ma"]) == pytest.approx((5.0, 4.0, 2.5))
+    assert figures["bias_ma"] == pytest.approx(0.5)
+
+
+def test_startup_needs_every_stage_current(tmp_path):
+    time = np.linspace(0, 40e-6, 401)
+    write_table(tmp_path / "startup.dat", "time", time, {"supply_current": np.full(len(time), 12e-3),
+                "supply_volts": np.full(len(time), 1.2), "input_current": np.full(len(time), 5e-3),
+                "gain_current": np.full(len(time), 4e-3)})
+    with pytest.raises(measure.MeasureError):
+        post.startup(tmp_path)
 
 
 # TONES
 
-def tone_file(path, start_high=True, tau=2e-9):
+def tone_file(path, start_high=True, tau=2e-9, rising_tau=None):
     """A 6.75 GHz source of 1 mV and an output of 3 mV in high gain and 0.75 mV in low gain, toggled at 2.05 and 2.10 us."""
+    rising_tau = rising_tau or tau
     time = np.arange(1.99e-6, 2.15e-6, 1e-12)
     first, second = 2.05e-6, 2.10e-6
     amplitude = np.full(len(time), 3e-3)
     after = time > first
     amplitude[after] = 0.75e-3 + (3e-3 - 0.75e-3) * np.exp(-(time[after] - first) / tau)
     after = time > second
-    amplitude[after] = 3e-3 + (0.75e-3 - 3e-3) * np.exp(-(time[after] - second) / tau)
+    amplitude[after] = 3e-3 + (0.75e-3 - 3e-3) * np.exp(-(time[after] - second) / rising_tau)
     phase = 2 * np.pi * 6.75e9 * (time - 2e-6)
     source = np.where(time >= 2e-6, 1e-3 * np.sin(phase), 0)
     output = np.where(time >= 2e-6, amplitude * np.sin(phase + 1.1), 0)
@@ -216,6 +241,14 @@ def test_tone_gains_and_settling(tmp_path):
 def test_tone_settling_scales_with_time_constant(tmp_path):
     tone_file(tmp_path / "tone.dat", tau=4e-9)
     assert post.tone(tmp_path)["settle_ns"] == pytest.approx(4 * math.log(3 / (10 ** (1 / 20) - 1)), abs=0.3)
+
+
+def test_tone_settling_takes_the_slower_rising_toggle(tmp_path):
+    # Rising, 2.25 mV short of 3 mV decays to 0.326 mV in 3 ns ln(2.25/0.326),
+    # 5.8 ns. Falling with 1 ns takes 3.2 ns and must not be picked.
+    tone_file(tmp_path / "tone.dat", tau=1e-9, rising_tau=3e-9)
+    rising = 3 * math.log(2.25 / (3 * (1 - 10 ** (-1 / 20))))
+    assert post.tone(tmp_path)["settle_ns"] == pytest.approx(rising, abs=0.3)
 
 
 def test_tone_refuses_a_drive_that_starts_low(tmp_path):
@@ -256,7 +289,8 @@ def test_garbled_file_fails(tmp_path, text, words):
 
 def test_post_prints_figures(tmp_path, monkeypatch, capsys):
     time = np.linspace(0, 40e-6, 401)
-    write_table(tmp_path / "startup.dat", "time", time, {"supply_current": np.full(401, 10e-3), "supply_volts": np.full(401, 1.2)})
+    write_table(tmp_path / "startup.dat", "time", time, {"supply_current": np.full(401, 10e-3), "supply_volts": np.full(401, 1.2),
+                **{name: np.full(401, 3e-3) for name in ("input_current", "gain_current", "driver_current")}})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["startup"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)

@@ -179,3 +179,37 @@ def test_boost_reads_a_coupling_and_refuses_one_that_did_not_move(run):
     run.preamble = preamble + "\n" + STAND_IN.format(secondary="")
     with pytest.raises(model.ModelError, match="did not move"):
         model.boost(run)
+
+
+TRANSCONDUCTOR = """.param vdd=1.2
+.subckt stand_in_input in drain source
+Rgate in gate_m1 1m
+Gm1 drain source gate_m1 source 0.1
+.ends
+.subckt stand_in_coils load drain source
+Lprimary load drain 0.25n
+Lsecondary {secondary} 1n
+Ktransformer Lprimary Lsecondary 0.8
+.ends
+.subckt block_input in out vdd
+Xinput in drain source stand_in_input
+Xcoils out drain source stand_in_coils
+.ends"""
+
+
+def boost_by_hand(mutual):
+    # The drain current runs through both windings, so the source sits at
+    # j w (Ls + mutual) I, and I / Vg = gm / (1 + j w gm (Ls + mutual)).
+    omega, gm, secondary = 2 * math.pi * model.CENTRE, 0.1, 1e-9
+    return abs(1 + 1j * omega * gm * secondary) / abs(1 + 1j * omega * gm * (secondary + mutual))
+
+
+@pytest.mark.parametrize("secondary, mutual", [("0 source", -0.4e-9), ("source 0", 0.4e-9)])
+def test_boost_of_an_ideal_transconductor(run, secondary, mutual):
+    # As drawn the secondary's dot is at ground, and the mutual inductance of
+    # 0.8 sqrt(1n 0.25n) cancels part of the degeneration (1.594). Reversed
+    # dots add it (0.724).
+    run.preamble += "\n" + TRANSCONDUCTOR.format(secondary=secondary)
+    expected = boost_by_hand(mutual)
+    assert expected == pytest.approx(1.594 if mutual < 0 else 0.724, abs=0.001)
+    assert model.boost(run) == pytest.approx(expected, rel=1e-3)

@@ -46,14 +46,22 @@ def noise(folder):
 
 
 def startup(folder):
-    table = measure.read_table(folder / "startup.dat", ["supply_current", "supply_volts"])
+    stages = ["input_current", "gain_current", "driver_current"]
+    table = measure.read_table(folder / "startup.dat", ["supply_current", "supply_volts", *stages])
     time, current = table["scale"], table["supply_current"]
     end = time[-1]
     early = measure.window_mean(time, current, 14.9e-6, 15e-6)
     final = measure.window_mean(time, current, end - 1e-6, end)
     power = measure.window_mean(time, current * table["supply_volts"], end - 1e-6, end)
-    return {"settle_error_pct": measure.settle_error_pct(early, final), "power_mw": power * 1e3,
-            "supply_final_ma": final * 1e3}
+    figures = {"settle_error_pct": measure.settle_error_pct(early, final), "power_mw": power * 1e3,
+               "supply_final_ma": final * 1e3}
+    remainder = final
+    for name in stages:
+        stage = measure.window_mean(time, table[name], end - 1e-6, end)
+        figures[name.replace("_current", "_ma")] = stage * 1e3
+        remainder -= stage
+    figures["bias_ma"] = remainder * 1e3
+    return figures
 
 
 def tone(folder):
