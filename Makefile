@@ -49,7 +49,7 @@ crossings: venv layout
 
 # LINEARITY, NOT IN CI
 linearity: venv layout
-	$(BIN)/python -m umbar.linearity
+	$(BIN)/python -m umbar.linearity $(LINEARITY_CORNERS)
 
 # WHAT CI RUNS
 test: venv

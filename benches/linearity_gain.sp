@@ -6,9 +6,9 @@
 
 * The source and the load are those that the block sees in the chain at
 * 6.75 GHz, each a resistor with a series L or C. umbar/linearity.py sets the
-* unused element of each to 0 H or 1 F, which is a short at the tone.
-.param source_ohms=50 source_henries=0 source_farads=1
-.param load_ohms=50 load_henries=0 load_farads=1 high_gain=1
+* unused element of each to 0 H or 1 nF, which is a short at the tone.
+.param source_ohms=50 source_henries=0 source_farads=1n
+.param load_ohms=50 load_henries=0 load_farads=1n high_gain=1
 .param single_start=2n
 
 * SUPPLY AND RANGE

@@ -186,8 +186,8 @@ def test_terminations_from_matched_blocks():
     assert capacitive["source_farads"] == pytest.approx(1 / (2 * np.pi * 6.75e9 * 50))
     assert capacitive["source_henries"] == 0 and capacitive["source_ohms"] == pytest.approx(100)
     inductive = linearity.elements(100 + 50j, "load")
-    assert inductive["load_henries"] == pytest.approx(50 / (2 * np.pi * 6.75e9)) and inductive["load_farads"] == 1
-    assert linearity.elements(50 + 0j, "load") == {"load_ohms": 50, "load_henries": 0, "load_farads": 1}
+    assert inductive["load_henries"] == pytest.approx(50 / (2 * np.pi * 6.75e9)) and inductive["load_farads"] == 1e-9
+    assert linearity.elements(50 + 0j, "load") == {"load_ohms": 50, "load_henries": 0, "load_farads": 1e-9}
 
 
 # MISSING AND GARBLED INPUT

@@ -51,11 +51,13 @@ STAIRCASES = {
     ("driver", "low"): (-30, -18, 2),
 }
 PAIRS = {"high": (-50, 6), "low": (-40, 6)}  # two-tone levels, first and stride, dBm a tone
-# An unused series element is 0 H or 1 F. The series inductor of a few fH that
-# model.source_elements gives for a real impedance held the input stage's
-# transient to steps of about 3 ps.
+# An unused series element is 0 H or 1 nF (24 mohm at the tone). The series
+# inductor of a few fH that model.source_elements gives for a real impedance held
+# the input stage's transient to steps of about 3 ps. A 1 F capacitor behind the
+# source's series inductor stopped the gain stage's block runs with "timestep too
+# small" under trapezoidal integration, and 1 nF lets the same run finish.
 NEUTRAL_HENRIES = 0.0
-NEUTRAL_FARADS = 1.0
+NEUTRAL_FARADS = 1e-9
 LEAST_OHMS = 1e-3  # reactance below this is left out
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -410,21 +412,21 @@ def range_at(name):
     return {"high_gain": 1 if name == "high" else 0}
 
 
-def characterise(runs):
+def characterise(runs, corners=CORNERS):
     """Figures as {(corner, range): {...}}, and the reason for each missing one as {(corner, range, what): reason}."""
-    models = {corner: runs.submit(f"model_{corner}", ["model"], corner) for corner in CORNERS}
-    startups = {corner: runs.submit(f"startup_{corner}", ["startup"], corner) for corner in CORNERS}
+    models = {corner: runs.submit(f"model_{corner}", ["model"], corner) for corner in corners}
+    startups = {corner: runs.submit(f"startup_{corner}", ["startup"], corner) for corner in corners}
     chains = {}
-    for corner in CORNERS:
+    for corner in corners:
         for name in RANGES:
             pair_first, pair_stride = PAIRS[name]
             chains[corner, name] = runs.submit(f"chain_{corner}_{name}", ["linearity"], corner, {
                 **range_at(name), **staircase_at("chain", name), "pair_first": pair_first, "pair_stride": pair_stride})
 
     # BLOCKS, ONCE THE MODEL OF THEIR CORNER HAS RUN
-    results = {(corner, name): {} for corner in CORNERS for name in RANGES}
+    results = {(corner, name): {} for corner in corners for name in RANGES}
     failures, blocks = {}, {}
-    for corner in CORNERS:
+    for corner in corners:
         try:
             # The model prints its figures only once every simulation has run.
             printed = figures_of(models[corner], "model", [f"chain_gain_{name}_db" for name in RANGES],
@@ -445,7 +447,7 @@ def characterise(runs):
                 blocks[corner, name, block] = runs.submit(f"{block}_{corner}_{name}", [BLOCK_BENCHES[block]], corner, at)
 
     # CHAIN
-    for corner in CORNERS:
+    for corner in corners:
         try:
             startup = figures_of(startups[corner], "startup", ["supply_final_ma"], judged=True)["supply_final_ma"]
         except LinearityError as error:
@@ -505,11 +507,15 @@ def figure(results, failures, corner, name, key):
     return chain[key]
 
 
+def corners_of(results):
+    return list(dict.fromkeys(corner for corner, _ in results))
+
+
 def rows(results, failures):
     """CSV rows (corner, range, figure, value, source) in the order of the record, None for a missing value."""
     sources = {"p1db_dbm": "extracted layout", "p1db_model_dbm": "model", "iip3_dbm": "extracted layout"}
     return [(corner, name, key, figure(results, failures, corner, name, key), source)
-            for corner in CORNERS for name in RANGES for key, source in sources.items()]
+            for corner in corners_of(results) for name in RANGES for key, source in sources.items()]
 
 
 def write_table(path, found, commit):
@@ -535,7 +541,7 @@ def write_record(path, results, failures, log, seconds, commit):
         "",
         "We measure the input 1 dB compression point (P1dB) of the whole amplifier in both ranges, as available "
         "power from the 50 ohm source, with every transistor in transient on the extracted leaves of "
-        "`signoff/umbar.toml`, at tt, slow_hot and slow_cold. The same transient gives a two-tone IIP3 in both "
+        f"`signoff/umbar.toml`, at {' and '.join(corners_of(results))}. The same transient gives a two-tone IIP3 in both "
         "ranges. A model of the compression is cascaded from each block's own P1dB, measured between the impedances "
         "that the block sees in the chain at 6.75 GHz.",
         "",
@@ -547,7 +553,7 @@ def write_record(path, results, failures, log, seconds, commit):
         "| Corner | Range | P1dB, chain (dBm) | P1dB, model cascade (dBm) | Model less chain (dB) | IIP3 (dBm) |",
         "|---|---|---|---|---|---|",
     ]
-    for corner in CORNERS:
+    for corner in corners_of(results):
         for name in RANGES:
             chain, cascade, iip3 = (figure(results, failures, corner, name, key)
                                     for key in ("p1db_dbm", "p1db_model_dbm", "iip3_dbm"))
@@ -577,7 +583,7 @@ def write_record(path, results, failures, log, seconds, commit):
         "",
         "| Corner | Range | Idle (mA) | Startup (mA) | Gain (dB) | S21, AC (dB) | Recovery (dB) | Drift (dB) | IIP3, upper level (dBm) | IM3 slope (dB/dB) |",
         "|---|---|---|---|---|---|---|---|---|---|"]
-    for corner in CORNERS:
+    for corner in corners_of(results):
         for name in RANGES:
             entry = results[corner, name]
             chain = entry.get("chain")
@@ -600,7 +606,7 @@ def write_record(path, results, failures, log, seconds, commit):
         "",
         "| Corner | Range | Block | Source (ohm) | Load (ohm) | Gain, transient (dB) | Gain, S-matrix (dB) | P1dB (dBm) | Recovery (dB) |",
         "|---|---|---|---|---|---|---|---|---|"]
-    for corner in CORNERS:
+    for corner in corners_of(results):
         for name in RANGES:
             found = results[corner, name].get("blocks", {})
             for block in BLOCK_BENCHES:
@@ -613,7 +619,7 @@ def write_record(path, results, failures, log, seconds, commit):
                              f"{load.real:.1f} {load.imag:+.1f}j | {figures['gain_db']:.2f} | "
                              f"{figures['sparameter_gain_db']:.2f} | {figures['p1db_dbm']:.2f} | {figures['recovery_db']:+.3f} |")
     lines += ["", "| Corner | Range | G1 (dB) | G2 (dB) |", "|---|---|---|---|"]
-    for corner in CORNERS:
+    for corner in corners_of(results):
         for name in RANGES:
             gains = results[corner, name].get("available_gains_db")
             lines.append(f"| {corner} | {name} | " + (" | ".join(f"{gain:.2f}" for gain in gains) if gains else "missing | missing") + " |")
@@ -670,14 +676,15 @@ def main(argv):
             print(f"usage: python -m umbar.linearity post {{{'|'.join(POSTS)}}}", file=sys.stderr)
             return 2
         return post(argv[1])
-    if argv:
-        print("usage: python -m umbar.linearity [post chain|block]", file=sys.stderr)
+    if any(corner not in CORNERS for corner in argv):
+        print(f"usage: python -m umbar.linearity [post chain|block] [{'|'.join(CORNERS)} ...]", file=sys.stderr)
         return 2
+    corners = tuple(argv) or CORNERS
     began = time.monotonic()
     OUT.mkdir(parents=True, exist_ok=True)
     runs = Runs(WORKERS)
     try:
-        results, failures = characterise(runs)
+        results, failures = characterise(runs, corners)
     finally:
         runs.close()
     seconds = time.monotonic() - began

@@ -49,6 +49,24 @@ We read these runs:
 
 {{rows}}
 
+## Protection
+
+Every pad carries the PDK's ESD devices, in `spice/umbar_esd.sp`, and every testbench and every block wrapper of the model simulates them. `rf_in` and `range` each have a `diodevdd_2kv` to `vdd` and a `diodevss_2kv` from `vss`. A `nmoscl_2` clamps `vdd` to `vss`, and each later ground has a diode each way to `vss`. The devices are not drawn, because Magic does not extract the PDK's ESD diodes, so they sit at the pads outside `umbar_core`.
+
+The rating is the PDK's device class (2 kV HBM for the diodes). No discharge was simulated, because the diode models carry several hundred ohms of series resistance and are not meant for one. The table gives the path for each pin pair, for a positive zap on the first pin.
+
+| Pin pair | Path, first pin positive | Path, second pin positive |
+|---|---|---|
+| `rf_in`, `vdd` | `diodevdd_2kv` at `rf_in` | clamp, then `diodevss_2kv` at `rf_in` |
+| `rf_in`, `vss` | `diodevdd_2kv` at `rf_in`, then the clamp | `diodevss_2kv` at `rf_in` |
+| `rf_in`, `vss_gain` or `vss_driver` | `diodevdd_2kv` at `rf_in`, the clamp, then the ground diode to that pin | the ground diode to `vss`, then `diodevss_2kv` at `rf_in` |
+| `rf_in`, `range` | `diodevdd_2kv` at `rf_in`, the clamp, then `diodevss_2kv` at `range` | the same with the pins exchanged |
+| `range`, `vdd`, `vss` or a later ground | as for `rf_in`, through the diodes at `range` | as for `rf_in` |
+| `vdd`, `vss` | clamp | the clamp's drain junction and the diodes' well junctions |
+| `vdd`, `vss_gain` or `vss_driver` | clamp, then the ground diode to that pin | the ground diode to `vss`, then the clamp's drain junction |
+| `vss`, `vss_gain` or `vss_driver` | ground diode | ground diode |
+| `vss_gain`, `vss_driver` | two ground diodes in series through `vss` | the same |
+
 ## Curves
 
 Every curve is at tt. Where another corner is worse in the row that the curve belongs to, that corner is drawn beside it as a dashed line. Each caption names the bench, the source of the figures and the run.
@@ -84,7 +102,8 @@ The transformer has a coupling of {{transformer_k}} and a turns ratio of {{trans
 ## Caveats
 
 - The coils are lumped `L`, `K` and series `R` elements. The PDK has no inductor model and the extraction gives no inductance, so the coils' own capacitance and their coupling to the layout are not simulated.
-- `rf_in` has no DC path and no ESD device on chip. The pad and the gate coil are held at ground only through the source.
+- `rf_in` has no DC path on chip other than the leakage of its ESD diodes. The pad and the gate coil are held at ground through the source.
+- The ESD devices are simulated at the pads as the PDK's models, but they are not drawn, and no discharge was simulated.
 - The noise of the whole chain comes from .noise. The model's noise figure is a Friis cascade of block noise factors taken from .noise on each block.
 - The peak of the high-gain response sits near 5.7 GHz, so the 5.15 to 5.85 GHz WLAN band gets about 3 dB more gain than the least in-band gain (stretch row `s21_high_wlan`).
 - At the crossings of fast devices with wcs passives at 85 C the spread across the band is 3.0 to 3.1 dB (`doc/crossings.md`).

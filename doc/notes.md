@@ -105,7 +105,7 @@ Figures are from `make linearity` (`doc/linearity.md`) on the extracted leaves.
 - **Tone from a B source sets no time step.** Without a cap on the step, ngspice took 11 ps steps and the P1dB read 0.5 dB high. The linearity benches cap the step at 5 ps, and a rerun at tt with 2.5 ps moved P1dB and IIP3 by 0.07 dB.
 - **Points after a rejected step.** ngspice writes bursts of points a few femtoseconds apart whose values scatter by about 1e-4 V, and a cubic spline through them swung by 0.18 V and showed a false 4 dB drift. Points closer than 0.1 ps are dropped, and a step that drifts by more than 0.1 dB is an error.
 - **A 2e-17 H source element.** The model realises a purely real source with a vanishing series inductor, which is harmless in AC but held a transient to 3 ps steps. The linearity benches write 0 H in its place.
-- **Gain-stage block runs stop at tt and slow_cold.** On the retuned circuit every gain-stage block run of the linearity record at tt and slow_cold stops with "timestep too small" at node `range`, between 8 and 40 ns into the tone, in both ranges, and the record has no model cascade there. The slow_hot runs and every chain run finish. The block benches first carried a second package beside the one inside the block wrapper, which was removed, and reruns of one failing case with the former supply and ground bonds or without the coupling elements stopped in the same way. The cause is not found.
+- **Gain-stage block runs stopped at tt and slow_cold.** Every gain-stage block run of the linearity record at tt and slow_cold stopped with "timestep too small", first at node `range` and, once the range pad carried its ESD diodes, at node `source_l` between the source's series inductor and its series capacitor. An unused series capacitor was 1 F, whose companion conductance under trapezoidal integration swamps the matrix. A rerun of the failing tt case with 1 nF finished all 80 ns, and with Gear integration in place of trapezoidal it stopped at 2.3 ns. The unused capacitor is now 1 nF (24 mohm at the tone).
 
 ## Band and package
 
