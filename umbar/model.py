@@ -129,7 +129,8 @@ def corner_preamble(header, netlist):
             raise ModelError(f"{path}: no such file")
     return "\n".join([
         f".include {header}", f".include {netlist}",
-        own_text(ROOT / "spice/umbar_coils.sp"), own_text(ROOT / "spice/umbar_core.sp"), own_text(ROOT / "spice/umbar.sp"),
+        own_text(ROOT / "spice/umbar_coils.sp"), own_text(ROOT / "spice/umbar_core.sp"), own_text(ROOT / "spice/umbar_esd.sp"),
+        own_text(ROOT / "spice/umbar.sp"),
         f".include {ROOT / 'benches/ground.sp'}", f".include {ROOT / 'benches/blocks.sp'}"])
 
 
