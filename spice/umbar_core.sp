@@ -10,12 +10,15 @@ Xdriver gain_out rf_out bias_driver vdd vss vss_driver umbar_driver
 Xbias bias_input bias_gain bias_driver vdd vss umbar_bias
 * FILL DECAP
 * The spare area beside the bias block holds 56 MIM units of 30u (about 75 pF)
-* from vdd to vss through 52 ohm. It holds vdd below about 40 MHz. Above that the
-* rppd keeps it a weak path to vss, because a stiff vdd to vss tie carries the
-* later stages' load currents into M1's ground bond: with 3 ohm in place of the
-* 52 ohm, k in high gain fell to 0.18 at fast_cold on the specified bonds.
+* from vdd to vss through 15 ohm. It is the damper of the supply resonance with
+* the bond wires (near 0.6 GHz with 2 nH bonds), where the rf_in vdd diode
+* carries vdd ripple into the input. With 52 ohm, k in high gain fell to 1.03 at
+* fast_cold with 2 nH supply bonds and 0.3 coupling.
+* Do not go much lower. A stiff vdd to vss tie carries the later stages' load
+* currents into M1's ground bond: with 5 ohm, k fell to 0.82 near 5.5 GHz at
+* fast_cold with 0.2 nH ground bonds.
 * The bottom plates (Metal5) are on vss, so their substrate capacitance is idle.
-Xfill_r vdd fill vss rppd w=12u l=2.16u b=0 ; 52 ohm, about 4 ns with the MIMs
+Xfill_r vdd fill vss rppd w=42u l=2.16u b=0 ; 15 ohm, about 1.1 ns with the MIMs
 Xfill_1 fill vss cap_cmim w=30u l=30u
 Xfill_2 fill vss cap_cmim w=30u l=30u
 Xfill_3 fill vss cap_cmim w=30u l=30u

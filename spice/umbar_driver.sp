@@ -47,7 +47,11 @@ Xrd_cap3 rd_top vss_driver cap_cmim w=30u l=30u
 Xrd_cap4 rd_top vss_driver cap_cmim w=30u l=30u
 
 * DECOUPLING
-Xdampr vdd decap vss rppd w=20u l=2u b=0          ; 30 ohm
+* This decap couples the vss_driver bond, which carries the port current, into
+* vdd, and vdd reaches the input stage. With 30 ohm, k fell to 0.92 near 7.9 GHz
+* at fast_cold with 0.2 nH ground bonds. More than about 45 ohm tilts the band,
+* and the spread at ff, 85 C and 1.32 V goes over 3 dB.
+Xdampr vdd decap vss rppd w=20u l=3.2u b=0        ; 45 ohm
 * 5 pF, the 58u square's area in four units of 29u
 Xdampc_1 decap vss_driver cap_cmim w=29u l=29u
 Xdampc_2 decap vss_driver cap_cmim w=29u l=29u

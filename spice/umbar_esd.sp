@@ -16,12 +16,13 @@ Xrange_down vdd range vss diodevss_2kv
 Xclamp vdd vss nmoscl_2
 
 * GROUND PAIRS
-* vss is the substrate ground. Each later ground reaches it through a diode each
-* way: the kit's vss diode from the substrate, and a vdd diode whose well sits on
-* vss.
-Xgain_up vss vss_gain vss diodevdd_2kv
+* vss is the substrate ground. Each later ground reaches it from the substrate
+* through the kit's vss diode, and returns through a vdd diode and the clamp.
+* With that diode's well on vss, its junction put another 30 fF between the
+* grounds, and k with 0.2 nH ground bonds was 0.01 lower.
+Xgain_up vdd vss_gain vss diodevdd_2kv
 Xgain_down vdd vss_gain vss diodevss_2kv
-Xdriver_up vss vss_driver vss diodevdd_2kv
+Xdriver_up vdd vss_driver vss diodevdd_2kv
 Xdriver_down vdd vss_driver vss diodevss_2kv
 
 .ends umbar_esd

@@ -59,7 +59,10 @@ Xinvn lowdrive range vss_gain vss sg13_lv_nmos w=2u l=0.13u ng=1
 Xload peak out vss rppd w=12.5u l=2.27u b=0       ; 53 ohm, 0.26 V at 4.90 mA
 
 * DECOUPLING
-Xdampr vdd decap vss rppd w=20u l=2u b=0          ; 30 ohm
+* Nearly undamped, so that vdd stays tied to vss_gain in band.
+* With 30 ohm, high-gain S11 at 6 GHz was 0.8 dB worse at fast_cold with 0.15 nH
+* ground bonds and 2 nH supply bonds.
+Xdampr vdd decap vss rppd w=50u l=0.5u b=0        ; 4 ohm
 * Each 5 pF MIM is four 29u units, a 58u square.
 Xdampc_1 decap vss_gain cap_cmim w=29u l=29u           ; 5 pF in four
 Xdampc_2 decap vss_gain cap_cmim w=29u l=29u
