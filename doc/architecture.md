@@ -18,7 +18,7 @@ The circuit follows the reviewed plan with three changes, the shunt-peaking coil
                 Lp1 (vdd to peak_input), Lp2 (vdd to peak_gain)
 ```
 
-`umbar` is the delivered amplifier, `umbar_core` plus `umbar_coils`. The coils sit outside every drawn cell.
+`umbar` is the delivered amplifier, `umbar_core` with `umbar_coils` and the pad protection `umbar_esd`. The coils and the ESD devices sit outside every drawn cell.
 
 ## Blocks and ports
 
@@ -30,7 +30,8 @@ The circuit follows the reviewed plan with three changes, the shunt-peaking coil
 | `umbar_bias` | `bias_input bias_gain bias_driver vdd vss` | two-core beta multiplier with a three-part R_b, static start-up, PMOS mirrors of 12u fingers, one replica cell of each RF device (1/16 of M1 and 1/6 of M3, each cascoded, and a diode at 1/6 of M6), line filters |
 | `umbar_core` | `gate source drain load peak_input peak_gain rf_out range vdd vss vss_gain vss_driver` | the four blocks, and a fill decap of 56 MIM units (about 75 pF) from vdd to `vss` through 52 ohm |
 | `umbar_coils` | `pad gate source drain load peak_input peak_gain vdd vss` | Lg (1.5 nH), Ls (50 pH), transformer (200 and 50 pH, k = 0.8), Lp1 (1.4 nH) and Lp2 (1.7 nH) as `umbar_peak_input` and `umbar_peak_gain`, each an `L` with a series `R` for its Q at 6.75 GHz |
-| `umbar` | `rf_in rf_out range vdd vss vss_gain vss_driver` | `umbar_core` and `umbar_coils` |
+| `umbar_esd` | `rf_in range vdd vss vss_gain vss_driver` | the PDK's ESD devices at the pads: a `diodevdd_2kv` and a `diodevss_2kv` at `rf_in` and at `range`, an `nmoscl_2` clamp from vdd to `vss`, and a diode each way between `vss` and each later ground |
+| `umbar` | `rf_in rf_out range vdd vss vss_gain vss_driver` | `umbar_core`, `umbar_coils` and `umbar_esd` |
 
 ## Ground pins
 
@@ -50,7 +51,9 @@ Every stage closes its signal current on its own ground. The rules that came out
 - M2's gate MIM returns to vdd, where the input stage's load current closes. On `vss` it carried M2's gate current into M1's source.
 - The driver's gate feed is split around its own MIM on `vss_driver`, so the gate signal does not return through the bias line's decap on `vss`.
 - The input stage's decap carries 33 ohm, so vdd ripple from the later stages does not become `vss` current.
-- The fill decap in the core's spare area carries 52 ohm for the same reason. It holds vdd below about 40 MHz and is a weak path above. Tied through 3 ohm, it took k in high gain to 0.18 at fast_cold with the specified bonds.
+- The fill decap in the core's spare area carries 15 ohm. It is the damper of the supply resonance with the bonds (near 0.6 GHz with 2 nH supply bonds), where the vdd diode at `rf_in` carries vdd ripple into the input. At 52 ohm the pad protection took k in high gain to 1.03 at fast_cold over the package set. Much lower is a stiff vdd to `vss` tie, and at 5 ohm k fell to 0.82 near 5.5 GHz with 0.2 nH ground bonds.
+- The driver's decap carries 45 ohm. It couples the `vss_driver` bond, which carries the port's return current, into vdd, and at 30 ohm k fell to 0.92 near 7.9 GHz at fast_cold with 0.2 nH ground bonds. Above about 45 ohm the band tilts and the spread at ff, 85 C and 1.32 V passes 3 dB.
+- The gain stage's decap carries 4 ohm, so that vdd stays tied to `vss_gain` in band. At 30 ohm the high-gain S11 at 6 GHz was 0.8 dB worse at fast_cold with 0.15 nH ground and 2 nH supply bonds.
 
 These rules kept the chain stable with the specified 0.1 nH bonds, but one bond on `vss` and one on vdd left no margin for a real package: k in high gain fell under 1 with 0.12 nH ground bonds at fast_cold and with a 2 nH supply bond. The pad plan below fixed that.
 
@@ -74,6 +77,12 @@ UMBAR has eight pads. Seven sit in one row along the die edge with the input at 
 The two `vss` bonds on both sides of `rf_in` halve the inductance in M1's degeneration, which sets both the match and the feedback path, and the second vdd bond halves the supply bond. No two ground pads of different stages are neighbours, and neither later ground has a supply bond beside it, because a vdd bond next to `vss_gain` took S11 to -4.4 dB with 0.3 of coupling. A second supply net for the gain stage and driver was tried and not built, because it gave a new mode near 12 GHz (design notes).
 
 The rows `k_high_package` and `s11_high_package` hold k and S11 in high gain over ground bonds of 0.05 and 0.15 nH, supply bonds of 0.5 and 2 nH and a coupling of 0 and 0.3, at every corner. The least k is 1.32 (fast_cold, 0.05 nH, 2 nH, 0.3, near 0.6 GHz) and the worst S11 -7.25 dB (fast_cold, 0.15 nH, 2 nH, no coupling). With 0.2 nH on every ground bond k is 1.32 at tt (`doc/crossings.md`).
+
+## Pad protection
+
+Every pad carries the PDK's ESD devices (`spice/umbar_esd.sp`), instantiated in `umbar` beside the coils, so that every testbench and every block wrapper of the model simulates them. `rf_in` and `range` each have a `diodevdd_2kv` to vdd and a `diodevss_2kv` from `vss`. An `nmoscl_2` clamps vdd to `vss`. Each later ground has a `diodevss_2kv` from `vss` (the substrate) and a `diodevdd_2kv` to vdd, whose path back to `vss` is the clamp. With that diode's well on `vss` its junction put another 30 fF between the grounds. Every pair of pins thus has a discharge path (the datasheet's table). The devices are not drawn, because Magic does not extract the PDK's ESD diodes.
+
+At 6.75 GHz the pair at `rf_in` adds about 22 and 33 fF. The gate coil went from 1.5 to 1.6 nH to take S11 back (-8.24 dB at tt, was -8.08 dB). The vdd diode at `rf_in` also ties the input to vdd, so the supply resonance with the bonds reaches `rf_in`, and the fill decap now damps it (ground pin rules above).
 
 ## Shunt-peaking coils
 

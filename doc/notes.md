@@ -126,3 +126,12 @@ Figures are from `sp` runs on the extracted leaves, with one change each unless 
 - **Schematic 1.8 % high.** The schematic bias ran the stage currents 1.8 % over the extraction (M1 6.03 against 5.92 mA), because the rsil model adds an end resistance to every instance and the layout draws R_b's rsil as four segments. The schematic writes the four segments, and the two agree within 0.02 %.
 - **Trim too small for generator vias.** The 1.3u gain trim drawn with 90 % via coverage gave eight M2.b errors between its strips' metal2 and the gate bars. It is drawn without generator vias, like the start-up devices.
 - **F1 after the redraw.** The planted start-up fault no longer applied to the new unit list, so its patch was regenerated with the same change. It still takes the start-up error to 100 % at tt.
+
+## Protection and stresses together
+
+Figures are from `signoff sim` on the extracted leaves unless a note names the schematic.
+
+- **The `rf_in` vdd diode brought the supply resonance in.** With the pad protection in, k in high gain fell from 1.32 to 1.03 at fast_cold over the package set (2 nH supply bonds, 0.05 nH ground bonds, 0.3 coupling), near 0.58 GHz where S11 is -0.1 dB. Without the `rf_in` diodes it was 1.33, and without the clamp, the range diodes or the ground pairs it stayed at 1.03. With the vdd diode on an ideal supply it was 1.33, so the path is vdd ripple through the diode's junction. The fill decap, which damps that resonance, went from 52 to 15 ohm.
+- **Driver decap and the port's ground bond.** With 0.2 nH on every ground bond k was 0.92 near 7.9 GHz at fast_cold. `vss_driver` alone at 0.1 nH gave 1.29, and the driver's decap removed gave 1.27, because that decap couples the bond that carries the port current into vdd, which reaches the input stage. The bulks and resistor bodies of the later stages were not the path (moving them to their own grounds changed k by under 0.02). The decap's damping went from 30 to 45 ohm. More tilts the band, and the spread at ff, 85 C and 1.32 V then passes 3 dB.
+- **Settings that traded one row for another.** A 10 ohm fill held the package set (k 1.32) but left 0.96 with 0.2 nH bonds, and 5 or 3 ohm made a mode near 5.5 GHz (0.82 and 0.63). Removing the driver's decap, or returning it to `vss`, took S11 to -5.3 and -4.4 dB with 0.2 nH bonds. A grid of 108 settings of fill and driver damping found none that held k with 0.2 nH bonds, S11 with 0.15 nH bonds and the hot fast spread together, until the gain stage's decap went from 30 to 4 ohm, which gave back 0.3 to 0.8 dB of S11 at 0.15 nH at almost no cost in k.
+- **Model decks without the pad protection.** The model writes its own decks from the netlists, and it did not read `spice/umbar_esd.sp`, so the chain deck stopped on an unknown subcircuit. It now reads it with the coils and the core.
