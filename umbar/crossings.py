@@ -1,4 +1,4 @@
-"""Runs the shortest benches at the crossings outside the lock's corners and writes doc/crossings.md."""
+"""Runs the shortest benches at the lock's corners and at the crossings outside them, and writes doc/crossings.md."""
 
 import re
 import subprocess
@@ -12,7 +12,10 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # name, what it crosses
 CROSSINGS = (
+    ("tt", "tt, 1.2 V, 27 C (a corner of the lock)"),
+    ("slow_hot", "ss, wcs passives, 85 C, 1.08 V (a corner of the lock)"),
     ("slow_cold", "ss, wcs passives, -40 C, 1.08 V (slow and cold, a corner of the lock)"),
+    ("fast_cold", "ff, bcs passives, -40 C, 1.32 V (a corner of the lock)"),
     ("fast_hot_low", "ff, bcs passives, 85 C, 1.08 V (fast and hot at low supply)"),
     ("fast_hot_high", "ff, bcs passives, 85 C, 1.32 V (fast and hot at high supply)"),
     ("slow_bcs_cold", "ss, bcs passives, -40 C, 1.08 V (passives against transistors)"),
@@ -88,7 +91,7 @@ def main(argv):
              "Each crossing runs the `sp`, `noise` and `startup` benches once on the netlists that `signoff/umbar.toml` lists,",
              "which are the extraction of every drawn leaf, with the ground model of the benches.",
              "The `op` bench runs on the schematic, because the extraction renumbers the devices that it probes.",
-             "It gives each RF device's drain-source voltage over the model's saturation voltage (margin, mV).",
+             "It gives each RF device's drain-source voltage over the model's saturation voltage (margin, mV), in both ranges.",
              "signoff sim exits with 1 where a row is missed, including a row that the specification sets at typical only (power).",
              "", "| Crossing | Conditions | Every bench gave figures | signoff sim exit |", "|---|---|---|---|"]
     sections, failures = [], 0
