@@ -209,14 +209,14 @@ for {set y [expr {$fill_bottom + 4}]} {$y < $fill_top - 20} {set y [expr {$y + $
 
 set rx [expr {$fill_left + 2}]
 set ry [expr {$fill_top + 4}]
-device Xfill_r $rx $ry rppd w 12 l 2.16 bar 0 guard 0
+device Xfill_r $rx $ry rppd w 42 l 2.16 bar 0 guard 0
 lassign [locate bias/vdd] - - rail_low rail_right rail_high
-rect metal4 [expr {$rail_right - 1}] $rail_low [expr {$rx + 13}] $rail_high
-rect metal2 [expr {$rx + 0.07}] [expr {$ry + 2.7}] [expr {$rx + 11.93}] $rail_high
-stack [expr {$rx + 0.5}] [expr {$rail_low - 0.2}] [expr {$rx + 11.5}] $rail_high 2 4
-rect metal2 [expr {$rx + 0.07}] [expr {$fill_top + 0.8}] [expr {$rx + 11.93}] [expr {$ry + 0.3}]
-stack [expr {$rx + 0.5}] [expr {$fill_top + 0.8}] [expr {$rx + 11.5}] [expr {$ry - 0.3}] 2 6
-rect metal6 [expr {$rx + 0.5}] [expr {$fill_top - 2}] [expr {$rx + 11.5}] [expr {$ry - 0.3}]
+rect metal4 [expr {$rail_right - 1}] $rail_low [expr {$rx + 43}] $rail_high
+rect metal2 [expr {$rx + 0.07}] [expr {$ry + 2.7}] [expr {$rx + 41.93}] $rail_high
+stack [expr {$rx + 0.5}] [expr {$rail_low - 0.2}] [expr {$rx + 41.5}] $rail_high 2 4
+rect metal2 [expr {$rx + 0.07}] [expr {$fill_top + 0.8}] [expr {$rx + 41.93}] [expr {$ry + 0.3}]
+stack [expr {$rx + 0.5}] [expr {$fill_top + 0.8}] [expr {$rx + 41.5}] [expr {$ry - 0.3}] 2 6
+rect metal6 [expr {$rx + 0.5}] [expr {$fill_top - 2}] [expr {$rx + 41.5}] [expr {$ry - 0.3}]
 
 # PORTS
 foreach {name port} {gate input/gate source input/source drain input/drain} {

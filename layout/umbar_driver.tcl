@@ -87,12 +87,12 @@ stack 137.2 81.5 139.7 82.8 2 5
 # DECOUPLING
 foreach {name x} {xdampc_1 1 xdampc_2 32 xdampc_3 63 xdampc_4 94} { mim $name 29 $x 100 }
 rect metal6 16.1 114.1 109.1 116.1
-res rppd xdampr 20 2 133 105
+res rppd xdampr 20 3.2 133 105
 rect metal2 133.07 103 135 105.2
 stack 133.3 103.2 134.8 104.5 2 6
 rect metal6 120 102.75 135.25 104.95
-rect metal2 150 107.6 152.93 109.5
-stack 150.2 108.2 152.7 109.4 2 5
+rect metal2 150 108.8 152.93 110.7
+stack 150.2 109.4 152.7 110.6 2 5
 
 select top cell
 drc check

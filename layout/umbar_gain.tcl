@@ -218,7 +218,10 @@ place Xlowr 127.5 133.0 rppd Xlowr w 1 l 4 bar 0 guard 0
 place Xhighr 131.5 133.0 rppd Xhighr w 1 l 15 bar 0 guard 0
 rect metal2 123.7 $bus(fixed) 124.3 133.3
 rect via2 123.8 [expr {$bus(fixed)+0.1}] 124.2 [expr {$bus(fixed)+0.5}]
-rect metal2 123.7 137.5 124.3 $top
+# Fixed line climbs to vdd on Metal3 over the decap end of Xdampr
+rect metal2 123.7 137.5 124.3 156.1
+rect via2 123.8 155.6 124.2 156.0
+rect metal3 123.7 155.5 124.3 $top
 rect metal2 127.7 $bus(low) 128.3 133.3
 rect via2 127.8 [expr {$bus(low)+0.1}] 128.2 [expr {$bus(low)+0.5}]
 rect metal2 127.7 137.5 128.3 139.6
@@ -282,8 +285,9 @@ rect metal4 69.0 [expr {$cascode_y+1.5}] 70.5 158.3
 rect metal2 61.0 161.0 79.0 $top
 
 # DECOUPLING
-place Xdampr 140.0 158.5 rppd Xdampr w 20 l 2 bar 0 guard 0
-rect metal2 141.0 161.0 159.0 $top
+place Xdampr 116.5 158.5 rppd Xdampr w 50 l 0.5 bar 0 guard 0
+rect metal2 117.0 156.5 166.0 158.8
+rect metal2 117.5 159.5 165.5 $top
 
 # LOAD
 place Xload 145.0 130.0 rppd Xload w 12.5 l 2.27 bar 0 guard 0
