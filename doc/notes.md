@@ -135,3 +135,15 @@ Figures are from `signoff sim` on the extracted leaves unless a note names the s
 - **Driver decap and the port's ground bond.** With 0.2 nH on every ground bond k was 0.92 near 7.9 GHz at fast_cold. `vss_driver` alone at 0.1 nH gave 1.29, and the driver's decap removed gave 1.27, because that decap couples the bond that carries the port current into vdd, which reaches the input stage. The bulks and resistor bodies of the later stages were not the path (moving them to their own grounds changed k by under 0.02). The decap's damping went from 30 to 45 ohm. More tilts the band, and the spread at ff, 85 C and 1.32 V then passes 3 dB.
 - **Settings that traded one row for another.** A 10 ohm fill held the package set (k 1.32) but left 0.96 with 0.2 nH bonds, and 5 or 3 ohm made a mode near 5.5 GHz (0.82 and 0.63). Removing the driver's decap, or returning it to `vss`, took S11 to -5.3 and -4.4 dB with 0.2 nH bonds. A grid of 108 settings of fill and driver damping found none that held k with 0.2 nH bonds, S11 with 0.15 nH bonds and the hot fast spread together, until the gain stage's decap went from 30 to 4 ohm, which gave back 0.3 to 0.8 dB of S11 at 0.15 nH at almost no cost in k.
 - **Model decks without the pad protection.** The model writes its own decks from the netlists, and it did not read `spice/umbar_esd.sp`, so the chain deck stopped on an unknown subcircuit. It now reads it with the coils and the core.
+
+## Gain at slow_cold on the long bonds
+
+The row `s21_high_mismatch_package` asks for 16 dB of least in-band S21 in every one of 20 mismatch samples at slow_cold with 0.15 nH ground and 2 nH supply bonds. It is missed, and these are its recorded attempts. Figures are from sample 3, the worst, unless a note says otherwise. "Extraction, patched" means the extracted leaf with the changed resistors written into its netlist by hand, not a new extraction.
+
+1. **Pad protection with the old damping (landed before the change below).** 15.44 dB, 12 of 20 samples under 16 dB.
+2. **Supply damping (landed).** With the fill decap at 15 ohm and the driver and gain decaps at 45 and 4 ohm, 15.77 dB, 2 of 20 under 16 dB. This is the best figure of the landed circuit.
+3. **Tuned first-stage load.** R1 cut to 10 ohm in series with Lp1 (1.3 nH), a 200 ohm rppd from vdd to `load` across them, gate coil 1.9 nH and Ldegen 90 pH. The row was met (16.83 dB least, extraction patched), the spread fell to 1.4 dB, and M2 kept 294 mV over its saturation voltage at ff, 85 C. It took the model's `model_gain` to 0.91 dB at slow_cold on the schematic leaf and 1.39 to 1.55 dB at the four corners on the patched extraction, against 0.5 dB. The cause is a loop through vdd: the gain stage ties vdd to `vss_gain` through its decap and bypass, so vdd carries M3's signal current, and the tank hangs from vdd and multiplies it at `load`. With an ideal vdd the chain and the cascade agreed within 0.02 dB. Feeding the tank from a supply node of its own overshot (-0.85 to -1.48 dB). The noise figure rose from 3.20 to 3.36 dB at slow_hot.
+4. **The same tank with R1 at 15 or 20 ohm.** At 15 ohm, with the fill decap added to every block wrapper, `model_gain` was 0.39 to 0.50 dB on the schematic leaf but 0.67 to 0.76 dB on the patched extraction, and the row was 16.16 dB. At 20 ohm `model_gain` was 0.43 dB but the row fell to 15.61 dB.
+5. **Coils and R_D on the landed circuit.** Lp1 1.6 nH gave 16.10 dB and Lp2 1.9 nH 16.09 dB, but the spread at slow_cold rose to 3.24 and 3.12 dB. R_D at 95 ohm gave 16.08 dB, but the spread at ff, 85 C and 1.32 V went to 3.04 dB and k with 0.2 nH ground bonds at fast_cold fell to 1.01 (0.97 at 105 ohm).
+
+Each lever that raises the least in-band gain at slow_cold costs another row by about as much, because the band's least is at 7.5 GHz and the peak near 5.7 GHz. The tank removes that tilt, and it is the way on once the stages no longer share a signal path through vdd.
