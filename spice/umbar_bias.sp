@@ -2,10 +2,11 @@
 
 * BETA MULTIPLIER
 * Two cores of one diode and eight wide devices share ngate, pgate and R_b, so I_ref is
-* 125 uA a branch. The devices are long for matching (sigma of Vt under 1 mV), which
-* flattens the current over temperature. R_b is split over rppd, rsil and rhigh to bring
-* back the corner spread of the former 2u/0.3u core: rsil adds the positive temperature
-* coefficient and rhigh the wider process spread.
+* 125 uA a branch. The devices are long for matching (sigma of Vt under 1 mV). R_b is
+* split over rppd, rsil and rhigh to bring back the corner spread of the former 2u/0.3u
+* core: rsil adds the positive temperature coefficient and rhigh the wider process
+* spread. The loop is constant-gm, so the currents still rise with temperature: at tt
+* M1 draws 4.78, 5.93 and 7.06 mA at -40, 27 and 85 C (startup bench, +48 %).
 Xdiode1 ngate ngate vss vss sg13_lv_nmos w=14u l=2.1u ng=1 ; 29 um2 a device, strong inversion at 62.5 uA
 Xdiode2 ngate ngate vss vss sg13_lv_nmos w=14u l=2.1u ng=1
 Xwide1 pgate ngate rb_top vss sg13_lv_nmos w=14u l=2.1u ng=1 ; K = 8 for each diode

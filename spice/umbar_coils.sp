@@ -20,7 +20,7 @@ Xcoil supply feed umbar_peak inductance=1.7n
 * the gate coil, 10 for the others.
 
 * GATE COIL
-Lgate pad gate_coil 1.6n
+Lgate pad gate_coil 1.6n   $ 1.5n before the pad's ESD diodes
 Rgate gate_coil gate 4.524
 
 * DEGENERATION AND SECONDARY
@@ -40,9 +40,9 @@ Ktransformer Lprimary Lsecondary 0.8
 
 * SHUNT PEAKING
 * In series with R1 and R_L on their supply side, sized with the gate coil for
-* a response flat across 6.0 to 7.5 GHz. Larger coils raise the least in-band
-* gain a little but move the peak under the band (2.1 and 2.9 nH peaked at
-* 4.9 GHz).
+* a spread under 3 dB across 6.0 to 7.5 GHz. The peak still sits near 5.7 GHz.
+* Larger coils raise the least in-band gain but tilt the band further (2.1 and
+* 2.9 nH peaked at 4.9 GHz).
 Xpeak_input vdd peak_input umbar_peak_input
 Xpeak_gain vdd peak_gain umbar_peak_gain
 
