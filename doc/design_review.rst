@@ -130,8 +130,8 @@ The first circuit met every binding row on its schematic at the four corners. A 
    * - G5
      - ``rf_in`` has no DC path and no ESD device. The pad and the gate coil float at DC on chip and sit at 0 V only through the testbench's source.
      - low
-     - Stated as a caveat in the datasheet. No DC path or ESD device is added in this release.
-     - none in this release; the datasheet's caveats
+     - The PDK's 2 kV diode pair now sits at ``rf_in`` (case W5), and its leakage is the only DC path on chip. The pad and the gate coil sit at 0 V through the testbench's source, which the datasheet states.
+     - every row, with the ESD devices in every bench; the datasheet's caveats
 
 Review of the ground pins
 -------------------------
@@ -258,9 +258,9 @@ The drawn and extracted core, with the fill decap, was read and simulated by thr
      - The replicas are drawn like the RF cells (gate contacts at both ends, metal1 gate ring) in one row with dummies at its ends, at the corner of the bias block nearest the stages (178 to 279 um from their RF devices). The PMOS pair is a cross-coupled quad of 12u fingers.
      - LVS of ``signoff/umbar_bias.toml`` and ``signoff/umbar_core.toml``, the mismatch rows, the layout picture
    * - V5
-     - The range lines cross near mid-rail, so both slot groups are half on for 3.7 to 6.5 ns and M3 leaves saturation, and M6's current swings from 2.8 to 7.3 mA and takes about 25 ns to come within 2 %.
+     - The range lines cross near mid-rail, so both slot groups are half on for a few nanoseconds and the ``cascode`` node dips under M3's saturation voltage for 1 to 3 ns. At tt M6's current swings from 5.01 to 6.87 mA and down to 2.85 mA and recovers with a 14 to 15 ns tail, and a 31.6 mV baseband pulse reaches ``rf_out`` (case W6).
      - low
-     - Not changed in this release. The stretch row ``toggle`` is met (15.1 ns at slow_cold), and make-before-break steering with a stiffer feed for M6's gate is left for the next change of the gain stage.
+     - Not changed in this release. The stretch row ``toggle`` is met (README), and make-before-break steering with a stiffer feed for M6's gate is left for the next change of the gain stage.
      - stretch row ``toggle``
    * - V6
      - Size comments and review figures were stale: the driver's ``Xfeed`` (255 ohm, not 200), the drop of Lp1, the stage currents (4.90 and 5.14 mA) and case E1.
@@ -307,3 +307,95 @@ The changes for V1 to V4 (pad plan and bench model, coils, slot 1, bias replicas
      - low
      - Stated as missed, with its figure (2.8 to 3.0 dB after the retune), in the README and the datasheet.
      - stretch row ``s21_high_wlan``
+
+Review of the retuned core
+--------------------------
+
+The retuned core, with the model and the datasheet, was read and simulated by reviewers who had no part in it, on the extracted leaves. They found that the margins held each stress alone but not two together, that ``rf_in`` had no protection, and that some records were stale. Each case below names the row or run that now covers it. Figures of the fixes are from the ``signoff`` runs of the circuit as it lands (README).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - W1
+     - At slow_cold the worst package of the package rows (0.15 nH ground bonds, 2 nH supply bonds) took 0.85 dB of the least in-band S21, and mismatch has a sigma of 0.29 dB. Together they failed: sample 3 of the fixed-seed run gave 15.59 dB.
+     - high
+     - Not met. The supply damping of W2 and W5 took sample 3 from 15.44 dB (with the pad protection) to 15.77 dB, and 2 of 20 samples stay under 16 dB. A tuned first-stage load met the row but broke ``model_gain``, and larger coils or R_D met it but broke the hot fast spread or k with 0.2 nH bonds (design notes, five recorded attempts). The row stays open with its best figure.
+     - project row ``s21_high_mismatch_package`` (open in ``signoff/pending``)
+   * - W2
+     - With 0.2 nH on every ground bond, k in high gain was 0.930 at 8.11 GHz at fast_cold.
+     - high
+     - The path was the driver's damped decap, which coupled the ``vss_driver`` bond (the port's return) into vdd, and vdd reaches the input stage. With ``vss_driver`` alone at 0.1 nH k was 1.29. The driver's decap carries 45 ohm (was 30), the fill decap 15 ohm (was 52) and the gain stage's decap 4 ohm (was 30).
+     - project row ``k_high_bond_double`` in ``signoff/umbar.toml`` and ``signoff/umbar_core.toml``
+   * - W3
+     - At ff, bcs passives and 85 C, M2's Vds was 13 and 37 mV under its saturation voltage at 1.08 and 1.32 V, because its gate sits at vdd and R1's drop grows with the current, which rises 48 % from -40 to 85 C at tt. The bias comment said that the long devices flatten the current.
+     - medium
+     - The spread at that crossing is held as a row. The comment in ``spice/umbar_bias.sp`` now gives the slope from the ``startup`` bench (4.78, 5.93 and 7.06 mA at -40, 27 and 85 C). M2 is still 36 mV under at 1.32 V and the load-side cascode keeps only 35 mV, so the 50 mV design target is missed there. The tuned load of W1 gave M2 294 mV but is not built.
+     - project row ``s21_high_spread_fast_hot``; the ``op`` margins of every corner and crossing in ``doc/crossings.md``
+   * - W4
+     - The chain peaks near 5.7 GHz, so the band's least is at 7.5 GHz and the WLAN band gets 2.8 to 3.0 dB more than it. 24 coil sets did not move the peak into the band.
+     - medium
+     - A tuned first-stage load took the spread under 1.4 dB and the WLAN excess to 0.2 dB, but it is not built (W1). The coil comment no longer calls the response flat.
+     - stretch row ``s21_high_wlan``; row ``s21_high_spread``
+   * - W5
+     - ``rf_in`` had no ESD device.
+     - medium
+     - ``umbar_esd`` puts the PDK's 2 kV diodes at ``rf_in`` and ``range``, a clamp from vdd to ``vss`` and a diode pair from ``vss`` to each later ground, in ``umbar`` and in every block wrapper. The gate coil is 1.6 nH. The datasheet has a table of the discharge paths and says that no discharge was simulated. The pad protection first took k to 1.03 over the package set (case P1 below).
+     - every row, with the ESD devices in every bench; the datasheet's protection table
+   * - W6
+     - A range toggle swings M6's current from 5.01 to 6.87 mA and down to 2.85 mA, with a 14 to 15 ns tail, and a 31.6 mV baseband pulse reaches ``rf_out``.
+     - medium
+     - Not changed here. Make-before-break steering and a stiffer feed for M6 belong with the next change of the gain stage and the driver. Case V5 now gives these figures.
+     - stretch row ``toggle``
+   * - W7
+     - At slow_hot R1, M2 and M3 give 41 % of the added noise, because the first stage gives only 9.9 dB from the source to ``load``.
+     - low
+     - Not changed. The tuned load of W1 raised the noise figure at slow_hot from 3.20 to 3.36 dB, so it is no cure for noise.
+     - row ``nf_high``
+   * - W8
+     - The datasheet and the linearity record came from uncommitted sources, and the gain stage's block runs of the record stopped. The design notes quoted old crossing figures, G4 and V5 were stale, the README's step and source column were wrong, the Makefile fell back to a machine path, and tests covered one order only.
+     - low
+     - The records are rerun on a commit. The gain stage's block runs stopped because of a 1 F series capacitor standing for a short (design notes), now 1 nF. The stage currents come from the ``startup`` bench. The Makefile requires ``PYTHON_EXE``. New tests cover the slower rising toggle, the least at every position and the boost of an ideal transconductor against a hand-computed value with both dot orders.
+     - ``doc/datasheet.md``, ``doc/linearity.md``, ``doc/crossings.md``; pytest
+
+Review of the pad protection and the supply damping
+---------------------------------------------------
+
+The pad protection, the new damping of the fill, gain and driver decaps, and a candidate tuned first-stage load were reviewed before they were built, by a reviewer who had no part in them and worked from the specification and the changed plan. It ran the start-up at slow_cold and at ff with 85 C, the leakage, the supply impedance, k and S11 over the package set and with 0.2 nH bonds, the tone bench and the tuned load at the worst corners. Four faults were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - P1
+     - The pad protection and the damping together leave ``s21_high_mismatch_package`` missed: 15.78 dB in sample 3 at slow_cold on the long bonds, 3 of 20 under 16 dB.
+     - high
+     - Listed as W1, open with its best figure.
+     - project row ``s21_high_mismatch_package``
+   * - P2
+     - The tuned load took ``model_gain`` to 1.39 to 1.55 dB at the four corners on the patched extraction (0.5 dB allowed). Adding the core's decaps to the input stage's block wrapper took it to 0.68 dB, so most of it is the supply network that the wrappers leave out.
+     - high
+     - The tuned load is not built. The loop is M3's signal current on vdd through the gain stage's decap, multiplied by the tank (design notes).
+     - row ``model_gain``
+   * - P3
+     - The new damping cannot land ahead of the layout: with the old extraction ``k_high_bond_double`` is 0.966 at fast_cold, and with the gain stage and driver from their schematics ``model_gain`` is 0.536 dB.
+     - medium
+     - The three resistors were redrawn and extracted before the rows were judged. DRC and LVS pass in ``umbar_gain``, ``umbar_driver`` and ``umbar_core``.
+     - ``signoff/umbar_gain.toml``, ``signoff/umbar_driver.toml``, ``signoff/umbar_core.toml``
+   * - P4
+     - The tuned load raised the noise figure from 3.20 to 3.36 dB at slow_hot, against W7's reason for it.
+     - low
+     - Recorded with W7. The tuned load is not built.
+     - row ``nf_high``
+
+Found sound: the start-up error stays under 1e-8 % at slow_cold, slow_hot and ff with 85 C. The clamp leaks 14.3 uA and each diode 1.3 pA at ff, 85 C and 1.32 V. The supply impedance peaks at 5.7 ohm near 0.88 GHz with a Q of 0.77 at fast_cold with 2 nH supply bonds (0.82 with the old damping). The tone bench gives 18.8 dB at slow_cold with the range pin's ESD capacitance, and the toggle settles in 14.9 ns.
