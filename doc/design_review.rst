@@ -125,7 +125,7 @@ The first circuit met every binding row on its schematic at the four corners. A 
    * - G4
      - At tt the input P1dB was about -26.6 dBm in high gain and -21.4 dBm in low gain on the schematic. In the low range M3 compresses ahead of the steering, so the low range buys only about 5 dB of compression for its step of about 13 dB.
      - medium
-     - Recorded, not fixed. On the extracted leaves the chain's P1dB at tt is -29.2 dBm in high gain and -20.6 dBm in low gain, 8.6 dB apart for a step of 13.1 dB. The model's cascade of the blocks' own compression points lies within 0.2 dB of the chain in high gain at tt, slow_hot and slow_cold, and reads 0.4 to 1.0 dB high in low gain. An attenuating third range, ahead of M3, is the fix for a later version.
+     - Recorded, not fixed. On the extracted leaves with the pad protection the chain's P1dB at tt is -28.1 dBm in high gain and -20.1 dBm in low gain, 8.0 dB apart for a step of 12.4 dB. The model's cascade of the blocks' own compression points lies within 0.03 dB of the chain in high gain and reads 0.7 dB high in low gain. An attenuating third range, ahead of M3, is the fix for a later version.
      - the linearity record (``make linearity``, ``doc/linearity.md``, outside CI) and the datasheet's linearity table
    * - G5
      - ``rf_in`` has no DC path and no ESD device. The pad and the gate coil float at DC on chip and sit at 0 V only through the testbench's source.
@@ -270,7 +270,7 @@ The drawn and extracted core, with the fill decap, was read and simulated by thr
    * - V7
      - At tt the input P1dB was -29.3 dBm in high gain and about -20.5 dBm in low gain, and the two-tone IIP3 in high gain -19.6 dBm.
      - record
-     - Recorded by the linearity record, rerun on the retuned circuit, and the datasheet. The model's cascade is missing at tt and slow_cold, where the gain stage's block runs stop (design notes). The attenuating third range is the later fix for the low range.
+     - Recorded by the linearity record, rerun at tt on the circuit with the pad protection, and the datasheet. The gain stage's block runs now finish (case W8), so the model's cascade is there in both ranges. The attenuating third range is the later fix for the low range.
      - ``make linearity`` (``doc/linearity.md``)
 
 Review of the pad plan and the retune

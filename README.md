@@ -1,6 +1,6 @@
 # UMBAR
 
-UMBAR is a two-range low-noise amplifier for the 6.0 to 7.5 GHz receive path of a UWB radar sensor, on IHP SG13G2. The input stage is a source-degenerated sg13_lv cascode with transformer-feedback gm-boosting: the cascode's drain current runs through the transformer primary, and the secondary, in M1's source, cancels part of the degeneration. A current-steering cascode gain stage takes about 13 dB out when the static `range` pin is low. A common-source driver feeds the mixer's switch gates, and a beta-multiplier bias with a static start-up sets every stage current through replicas. The amplifier has three ground pins, so that the gain stage and the driver return their signal currents apart from the input stage.
+UMBAR is a two-range low-noise amplifier for the 6.0 to 7.5 GHz receive path of a UWB radar sensor, on IHP SG13G2. The input stage is a source-degenerated sg13_lv cascode with transformer-feedback gm-boosting: the cascode's drain current runs through the transformer primary, and the secondary, in M1's source, cancels part of the degeneration. A current-steering cascode gain stage takes about 12 dB out when the static `range` pin is low. A common-source driver feeds the mixer's switch gates, and a beta-multiplier bias with a static start-up sets every stage current through replicas. The amplifier has three ground pins, so that the gain stage and the driver return their signal currents apart from the input stage, and the PDK's ESD devices protect every pin at its pad.
 
 ```
  50 ohm    pad     gate coil   +------------------------- umbar_core --------------------------+
@@ -18,53 +18,61 @@ The coils are lumped `L`, `K` and series `R` elements outside the drawn cells (`
 
 ## Results
 
-Every figure below comes from the extracted layout: `signoff/umbar.toml` simulates each of the four leaves from its own extraction (capacitance only), with the coils as lumped elements and the package model of the pad plan at its defaults. The fill decap sits in `umbar_core` itself and is simulated there from its schematic. The column "Core extraction" is the whole core's flat extraction with `umbar_coils`, from `signoff/umbar_core.toml`, which also counts the wiring between the leaves. The model's rows compare its cascade of the extracted blocks with the extracted chain in the same run. The figures were printed by `signoff run` on commit daa2531 (`make signoff`, eight cores, about 8 minutes); the later commits change documents and comments only. `doc/datasheet.md` gives every row with its spread and source, and the main curves.
+The figures below were printed by `signoff run` on commit b73dc2a (`make signoff` on a clean clone, eight cores). The commits after it change documents only. The source column says where each figure comes from:
+- extracted: `signoff/umbar.toml` simulates each of the four leaves from its own extraction (capacitance only), with the coils and the pad protection as schematic elements and the package model of the pad plan at its defaults. The fill decap sits in `umbar_core` itself and is simulated there from its schematic.
+- core: `signoff/umbar_core.toml` simulates the whole core's flat extraction with the same coils, which also counts the wiring between the leaves. Its worst figure is in the last column.
+- model: the Python model's cascade of the extracted blocks, compared with the extracted chain in the same run.
 
-| Row | Limit | tt | Worst corner | Core extraction, worst | Status |
-|---|---|---|---|---|---|
-| S21, high gain, least over 6.0 to 7.5 GHz | at least 16 dB | 21.42 dB | 17.14 dB at slow_cold | 17.08 dB | met |
-| S21, high gain, 20 mismatch samples at slow_cold | at least 16 dB | | 16.43 to 17.61 dB | | met |
-| S21 spread, high gain, over 6.0 to 7.5 GHz | at most 3 dB | 2.79 dB | 2.80 dB at slow_hot | 2.82 dB | met |
-| WLAN excess, high gain, greatest over 5.15 to 5.85 GHz minus least in band (stretch) | at most 0 dB | 2.90 dB | 3.01 dB at slow_hot | 3.04 dB | missed |
-| Noise figure, high gain, greatest over the band | at most 4.5 dB | 2.31 dB | 3.17 dB at slow_hot | 3.17 dB | met |
-| Noise figure at typical (stretch) | at most 3.5 dB | 2.31 dB | | | met |
-| S11, high gain, greatest over the band | at most -6 dB | -8.08 dB | -7.77 dB at slow_cold | -7.77 dB | met |
-| S11, low gain, greatest over the band | at most -6 dB | -8.65 dB | -7.90 dB at slow_cold | -7.90 dB | met |
-| Rollett k, high gain, least over 0.5 to 20 GHz | above 1 | 4.62 | 3.51 at fast_cold | 3.50 | met |
-| abs(delta), high gain, greatest over 0.5 to 20 GHz | below 1 | 0.646 | 0.674 at fast_cold | 0.674 | met |
-| Rollett k, low gain | above 1 | 18.5 | 14.1 at fast_cold | 14.1 | met |
-| abs(delta), low gain | below 1 | 0.652 | 0.683 at fast_cold | 0.683 | met |
-| Rollett k, high gain, every package case | above 1 | | 1.32 at fast_cold | | met |
-| S11, high gain, every package case | at most -6 dB | | -7.25 dB at fast_cold | | met |
-| Gain step at 6.75 GHz | 10 to 14 dB | 12.31 dB | 12.40 dB at slow_cold | 12.40 dB | met |
-| Gain step, 20 mismatch samples at tt | 10 to 14 dB | 12.20 to 12.48 dB | | | met |
-| Gain step at ff, bcs passives, 85 C, 1.08 and 1.32 V | 10 to 14 dB | | 11.58 dB at 1.08 V | | met |
-| Bias current error 5 us after a 10 us ramp | at most 10 % | 1.9e-9 % | 2.2e-9 % at slow_hot | | met |
-| Supply power, high gain, tt | at most 28 mW | 21.83 mW | | | met |
-| Tone gain at 6.75 GHz from power-up (transient), tt | at least 16 dB | 23.02 dB | | | met |
-| Tone gain at 6.75 GHz from power-up, every corner | at least 16 dB | | 18.75 dB at slow_cold | | met |
-| Settling within 1 dB after a range toggle (stretch) | at most 20 ns | 10.10 ns | 14.77 ns at slow_cold | | met |
-| Boost of the input stage (model) | 1 to 2 | 1.14 | 1.11 at slow_cold | | met |
-| Model against transistors, gain at 6.75 GHz | at most 0.5 dB | 0.12 dB | 0.25 dB at fast_cold | | met |
-| Model against transistors, noise figure at 6.75 GHz | at most 0.5 dB | 0.07 dB | 0.11 dB at slow_cold | | met |
+`doc/datasheet.md` gives every row with its spread and source, and the main curves.
 
-The package cases are ground bonds of 0.05 and 0.15 nH, supply bonds of 0.5 and 2 nH and a coupling of 0 and 0.3 between neighbouring bonds, every combination at every corner.
+| Row | Limit | Source | tt | Worst | Core, worst | Status |
+|---|---|---|---|---|---|---|
+| S21, high gain, least over 6.0 to 7.5 GHz | at least 16 dB | extracted | 21.45 dB | 17.11 dB at slow_cold | 17.04 dB | met |
+| S21, high gain, 20 mismatch samples at slow_cold | at least 16 dB | extracted | | 16.38 to 17.62 dB | | met |
+| S21, high gain, 20 mismatch samples at slow_cold on 0.15 nH ground and 2 nH supply bonds (project) | at least 16 dB | extracted | | 15.77 to 16.99 dB, 2 samples under | | missed, open |
+| S21 spread, high gain, over 6.0 to 7.5 GHz (project) | at most 3 dB | extracted | 2.77 dB | 2.81 dB at slow_cold | 2.84 dB | met |
+| S21 spread at ff, bcs passives, 85 C, 1.08 and 1.32 V (project) | at most 3 dB | extracted | | 2.97 dB at 1.32 V | 2.98 dB | met |
+| WLAN excess, high gain (project, stretch) | at most 0 dB | extracted | 2.84 dB | 2.95 dB at slow_hot | 2.97 dB | missed |
+| Noise figure, high gain, greatest over the band | at most 4.5 dB | extracted | 2.33 dB | 3.20 dB at slow_hot | 3.20 dB | met |
+| Noise figure at typical (stretch) | at most 3.5 dB | extracted | 2.33 dB | | | met |
+| S11, high gain, greatest over the band | at most -6 dB | extracted | -7.58 dB | -7.34 dB at fast_cold | -7.34 dB | met |
+| S11, low gain, greatest over the band | at most -6 dB | extracted | -8.29 dB | -7.73 dB at slow_cold | -7.72 dB | met |
+| Rollett k, high gain, least over 0.5 to 20 GHz | above 1 | extracted | 4.46 | 3.41 at fast_cold | 3.41 | met |
+| abs(delta), high gain, greatest over 0.5 to 20 GHz | below 1 | extracted | 0.645 | 0.673 at fast_cold | 0.673 | met |
+| Rollett k, low gain | above 1 | extracted | 15.8 | 12.9 at fast_cold | 12.8 | met |
+| abs(delta), low gain | below 1 | extracted | 0.651 | 0.682 at fast_cold | 0.682 | met |
+| Rollett k, high gain, every package case (project) | above 1 | extracted | | 1.22 at fast_cold | | met |
+| S11, high gain, every package case (project) | at most -6 dB | extracted | | -6.87 dB at slow_cold | | met |
+| Rollett k, high gain, 0.2 nH on every ground bond (project) | above 1 | extracted | | 1.10 at fast_cold | 1.09 | met |
+| Gain step at 6.75 GHz | 10 to 14 dB | extracted | 12.42 dB | 12.60 dB at slow_cold | 12.59 dB | met |
+| Gain step, 20 mismatch samples at tt | 10 to 14 dB | extracted | 12.28 to 12.62 dB | | | met |
+| Gain step at ff, bcs passives, 85 C, 1.08 and 1.32 V (project) | 10 to 14 dB | extracted | | 11.71 dB at 1.08 V | | met |
+| Bias current error 5 us after a 10 us ramp | at most 10 % | extracted | 1.1e-9 % | 3.2e-8 % at fast_cold | | met |
+| Supply power, high gain, tt | at most 28 mW | extracted | 21.83 mW | | | met |
+| Tone gain at 6.75 GHz from power-up (transient), tt | at least 16 dB | extracted | 23.12 dB | | | met |
+| Tone gain at 6.75 GHz from power-up, every corner | at least 16 dB | extracted | | 18.79 dB at slow_cold | | met |
+| Settling within 1 dB after a range toggle (stretch) | at most 20 ns | extracted | 10.15 ns | 14.94 ns at slow_cold | | met |
+| Boost of the input stage | 1 to 2 | model | 1.14 | 1.11 at slow_cold | | met |
+| Model against transistors, gain at 6.75 GHz | at most 0.5 dB | model | 0.13 dB | 0.34 dB at slow_hot | | met |
+| Model against transistors, noise figure at 6.75 GHz | at most 0.5 dB | model | 0.03 dB | 0.13 dB at slow_hot | | met |
 
-At tt the amplifier draws 18.19 mA (21.83 mW) in high gain: 5.93 mA in the input stage, 4.90 mA in the gain stage, 5.01 mA in the driver and 2.35 mA in the bias block (an operating point of the same extracted chain, with the bias as the remainder). The design target of 20 mW is not met (`doc/architecture.md`, Budgets).
+The package cases are ground bonds of 0.05 and 0.15 nH, supply bonds of 0.5 and 2 nH and a coupling of 0 and 0.3 between neighbouring bonds, every combination at every corner. Rows marked "project" go beyond the specification and gate once met.
 
-Every leaf and the core pass DRC and LVS in their own configurations, with one row of their own: the input stage's gain into the gain stage (at least 12 dB), the gain stage's step (10 to 14 dB), the driver's gain into the port (at least -4 dB) and the start-up with the bias drawn. Planted fault F1 (the start-up's injecting device cut, in the schematic and the layout) fails the row `startup`, F2 (the transformer secondary's dots reversed) takes the boost to 0.89 at tt and fails the row `boost`, and F3 (a dump-side drain strapped to `out` in the gain stage's layout script) fails LVS of `umbar_gain`, as they must. The crossing runs on the extracted leaves are in `doc/crossings.md`.
+At tt the amplifier draws 18.19 mA (21.83 mW) in high gain: 5.93 mA in the input stage, 4.90 mA in the gain stage, 5.01 mA in the driver and 2.34 mA in the bias block. The `startup` bench prints these at the end of its run (`input_ma`, `gain_ma`, `driver_ma` and `bias_ma`, the bias as the remainder). The design target of 20 mW is not met (`doc/architecture.md`, Budgets).
+
+Every leaf and the core pass DRC and LVS in their own configurations, with one row of their own: the input stage's gain into the gain stage (at least 12 dB), the gain stage's step (10 to 14 dB), the driver's gain into the port (at least -4 dB) and the start-up with the bias drawn. Planted fault F1 (the start-up's injecting device cut, in the schematic and the layout) fails the row `startup`, F2 (the transformer secondary's dots reversed) takes the boost to 0.88 to 0.91 and fails the row `boost`, and F3 (a dump-side drain strapped to `out` in the gain stage's layout script) fails LVS of `umbar_gain`, as they must. The runs at the corners and crossings with the saturation margins of the RF devices are in `doc/crossings.md`.
 
 ## Pins
 
 | Pin | Direction | Description |
 |---|---|---|
-| `rf_in` | input | 50 ohm antenna port, through the pad |
+| `rf_in` | input | 50 ohm antenna port, through the pad, with a 2 kV diode pair |
 | `rf_out` | output | to the mixer's switch gates on the same die (50 ohm in parallel with 100 fF in every testbench) |
-| `range` | input | static CMOS level: high selects the high-gain range |
-| `vdd` | supply | 1.2 V (1.08 to 1.32 V), two pads |
+| `range` | input | static CMOS level: high selects the high-gain range, with a 2 kV diode pair |
+| `vdd` | supply | 1.2 V (1.08 to 1.32 V), two pads, clamped to `vss` |
 | `vss` | ground | input stage, bias and substrate, two pads on both sides of `rf_in`; the only ground that taps the substrate |
-| `vss_gain` | ground | gain stage sources and decoupling |
-| `vss_driver` | ground | driver sources and decoupling |
+| `vss_gain` | ground | gain stage sources and decoupling, a diode each way to `vss` |
+| `vss_driver` | ground | driver sources and decoupling, a diode each way to `vss` |
 
 The pads sit in this order along the die edge, each with the bond inductance of the testbenches:
 
@@ -85,7 +93,7 @@ Every testbench takes each ground and supply bond from `benches/ground.sp` (`gro
 
 | Path | Contents |
 |---|---|
-| `spice/` | one hand-written subcircuit a block, `umbar_core.sp` and `umbar.sp` above them |
+| `spice/` | one hand-written subcircuit a block, the pad protection `umbar_esd.sp`, and `umbar_core.sp` and `umbar.sp` above them |
 | `layout/` | one Magic Tcl script for each drawn cell (the four leaves and `umbar_core`), the procedures that the input stage and the driver share (`stage.tcl`), the marker layers that Magic leaves out of the resistors (`markers.py`), and the generator of the layout picture (`render.py`) |
 | `benches/` | the ngspice testbenches `sp`, `noise`, `startup` and `tone`, the block benches of the drawn leaves, the model's block wrappers `blocks.sp`, the package model `ground.sp`, the `op` bench and configuration `crossings.toml` of the crossing runs, and the linearity benches with their configuration `linearity.toml` |
 | `umbar/` | measurement code (`measure.py`), the figures of each bench (`post.py`), the model (`model.py`, the command bench `model`), the coil reader (`coils.py`), the crossing runs (`crossings.py`), the linearity record (`linearity.py`) and the datasheet generator (`datasheet.py`) |
@@ -97,7 +105,7 @@ Every testbench takes each ground and supply bond from `benches/ground.sp` (`gro
 
 `make layout` builds the GDS of every drawn cell under `build/gds/` from its script. `make` builds the layout and runs the four testbenches at the typical corner on the extracted leaves and prints their table. `make check` runs what CI runs: the pytest cases, the layout, then `signoff run` on `signoff/umbar.toml` (every corner and the mismatch runs, on the extracted leaves) and on the configuration of each drawn cell (DRC, LVS, extraction and its own rows), side by side with each log printed whole when its run ends, then prints `signoff/pending`. Both create a virtual environment with numpy, scipy, scikit-rf, pytest and matplotlib on first use. `.ci/run` installs what is missing (make, patch, rsync and python3-venv from Debian), runs `make test layout signoff` and prints `signoff/pending` whatever the outcome.
 
-`make crossings` runs the `sp`, `noise`, `startup` and `op` benches once at each crossing that the four corners leave out (slow and cold, fast and hot at both supplies, passives against transistors, and 0.2 nH on every ground pin) and writes `doc/crossings.md`. It runs four ngspice jobs at a time (`python -m umbar.crossings N` sets another number), took six minutes on the extracted leaves on an eight-core machine (commit b727311), and is not part of CI.
+`make crossings` runs the `sp`, `noise`, `startup` and `op` benches once at each of the four corners and at each crossing that they leave out (fast and hot at both supplies, passives against transistors, and 0.2 nH on every ground pin) and writes `doc/crossings.md`. It runs four ngspice jobs at a time (`python -m umbar.crossings N` sets another number), took 13 minutes on the extracted leaves on an eight-core machine with the linearity record running beside it (commit b73dc2a), and is not part of CI.
 
 `make linearity` measures the input P1dB of the whole amplifier in both ranges, and a two-tone IIP3, at tt, slow_hot and slow_cold on the extracted leaves, with the model's cascade of each block's compression point beside it, and writes `doc/linearity.md` and `doc/linearity.csv`. Its last run took 48 minutes with three ngspice jobs at a time on an eight-core machine, and it is not part of CI. On the retuned circuit the gain stage's block runs stop at tt and slow_cold with a time step too small, so the model's cascade is missing there (`doc/notes.md`).
 
@@ -127,8 +135,11 @@ The field of 56 MIM units right of the bias block is the fill decap, about 75 pF
 
 ## Open items
 
-`signoff/pending` lists every row not met yet and every part of the specification that is not built yet, and it is empty. These are known and are not rows of the specification:
+`signoff/pending` lists every row not met yet and every part of the specification that is not built yet. It holds one project row:
+- `s21_high_mismatch_package`: 15.77 dB in the worst of 20 mismatch samples at slow_cold on 0.15 nH ground and 2 nH supply bonds, against 16 dB. Five attempts are recorded in `doc/notes.md`.
+
+These are known and are not rows:
 - The stretch row `s21_high_wlan` is missed (2.8 to 3.0 dB), because the peak sits near 5.7 GHz.
 - The spread across the band is 3.00 and 3.12 dB at the crossings of fast devices with wcs passives at 85 C (`doc/crossings.md`), over the 3 dB of the corners' row.
-- The power is 21.8 mW at tt against the design target of 20 mW.
-- The range toggle still half-opens both slot groups for a few nanoseconds (review case V5). The stretch row `toggle` is met.
+- The design targets of 18 dB of least in-band S21 at slow_cold (17.1 dB), 20 mW at tt (21.8 mW) and 50 mV of saturation margin for every RF device at the crossings (M2 is 36 mV under at ff, bcs passives, 85 C and 1.32 V) are not met.
+- The range toggle still half-opens both slot groups for a few nanoseconds and upsets M6's current (review cases V5 and W6). The stretch row `toggle` is met.

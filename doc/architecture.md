@@ -2,7 +2,7 @@
 
 UMBAR is a two-range low-noise amplifier for the 6.0 to 7.5 GHz receive path of a UWB radar sensor on IHP SG13G2. It runs from one 1.2 V supply (1.08 to 1.32 V, -40 to 85 C). A 50 ohm antenna port drives it through the pad, and it drives the mixer's switch gates, modelled as 50 ohm in parallel with 100 fF. The range pin is a static CMOS level. High selects the full gain, low takes about 12 dB out.
 
-The circuit follows the reviewed plan with three changes, the shunt-peaking coils, the three ground pins and the pad plan described below. The reviews of each are in `design_review.rst`.
+The circuit follows the reviewed plan with four changes, the shunt-peaking coils, the three ground pins, the pad plan and the pad protection described below. The reviews of each are in `design_review.rst`.
 
 ## Signal chain
 
@@ -76,7 +76,7 @@ UMBAR has eight pads. Seven sit in one row along the die edge with the input at 
 
 The two `vss` bonds on both sides of `rf_in` halve the inductance in M1's degeneration, which sets both the match and the feedback path, and the second vdd bond halves the supply bond. No two ground pads of different stages are neighbours, and neither later ground has a supply bond beside it, because a vdd bond next to `vss_gain` took S11 to -4.4 dB with 0.3 of coupling. A second supply net for the gain stage and driver was tried and not built, because it gave a new mode near 12 GHz (design notes).
 
-The rows `k_high_package` and `s11_high_package` hold k and S11 in high gain over ground bonds of 0.05 and 0.15 nH, supply bonds of 0.5 and 2 nH and a coupling of 0 and 0.3, at every corner. The least k is 1.32 (fast_cold, 0.05 nH, 2 nH, 0.3, near 0.6 GHz) and the worst S11 -7.25 dB (fast_cold, 0.15 nH, 2 nH, no coupling). With 0.2 nH on every ground bond k is 1.32 at tt (`doc/crossings.md`).
+The rows `k_high_package` and `s11_high_package` hold k and S11 in high gain over ground bonds of 0.05 and 0.15 nH, supply bonds of 0.5 and 2 nH and a coupling of 0 and 0.3, at every corner. With the pad protection in, the least k is 1.22 (fast_cold, 0.05 nH, 2 nH, 0.3, near 0.6 GHz) and the worst S11 -6.87 dB (slow_cold, 0.15 nH, 2 nH, no coupling). The row `k_high_bond_double` holds k with 0.2 nH on every ground bond at every corner (least 1.10 at fast_cold).
 
 ## Pad protection
 
@@ -100,19 +100,19 @@ The coils' series resistance carries DC, so the headroom sums count it. R1 was t
 
 ## Budgets
 
-Stage gains are from an AC rerun of the `sp` bench at tt and slow_cold on the extracted leaves with the package model at its defaults (source to `load` as 2 v(load)/Vs, then `load` to the gain stage's output, then to `rf_out`), so they add up to S21. Currents come from an operating point of the same deck at tt: M1's through Lp1, M3's through the `vss_gain` bond, M6's through the `vss_driver` bond, and the bias as the remainder of the supply current.
+Stage gains are from an AC rerun of the `sp` bench at tt and slow_cold on the extracted leaves with the package model at its defaults (source to `load` as 2 v(load)/Vs, then `load` to the gain stage's output, then to `rf_out`), before the pad protection, so they add up to S21 of that circuit. Currents are printed by the `startup` bench at the end of its run at tt: M1's through Lp1, M3's through the `vss_gain` bond, M6's through the `vss_driver` bond, and the bias as the remainder of the supply current.
 
 | Block | Current, tt | Gain at 6.75 GHz, tt / slow_cold | Gain at 7.5 GHz, tt / slow_cold |
 |---|---|---|---|
 | Input network and stage (Vs to `load`) | 5.93 mA | +15.9 / +14.4 dB | +14.7 / +13.2 dB |
 | Gain stage | 4.90 mA | +8.7 / +7.0 dB | +8.2 / +6.5 dB |
 | Driver, into the port | 5.01 mA | -1.4 / -2.5 dB | -1.5 / -2.6 dB |
-| Bias | 2.35 mA | | |
+| Bias | 2.34 mA | | |
 | Total | 18.19 mA, 21.8 mW | S21 23.2 / 18.9 dB | S21 21.4 / 17.1 dB |
 
-The least in-band S21 is 17.1 dB at slow_cold, under the first plan's design target of 18 dB, and 16.4 dB in the worst of 20 mismatch samples there. The power went from 24.8 to 21.8 mW at tt with the smaller replicas. The design target of 20 mW would need about 1.7 mA less in the stages, which the gain at slow_cold does not allow.
+The least in-band S21 is 17.1 dB at slow_cold, under the design target of 18 dB, and 16.4 dB in the worst of 20 mismatch samples there. With the longest bonds of the package set it is 15.8 dB in the worst sample, and the project row `s21_high_mismatch_package` is open (design notes). The power went from 24.8 to 21.8 mW at tt with the smaller replicas. The design target of 20 mW would need about 1.7 mA less in the stages, which the gain at slow_cold does not allow.
 
-The `op` bench of the crossing runs (on the schematic, `doc/crossings.md`) finds every RF device saturated at slow_cold, least M3 with 126 mV over the saturation voltage. With fast devices at 85 C, M2 is 13 and 36 mV under it at 1.08 and 1.32 V, and with slow devices, bcs passives and 85 C M3 is 6 mV under it. No row of the specification is missed there.
+The `op` bench of the crossing runs (on the schematic, both ranges, `doc/crossings.md`) finds every RF device at least 65 mV over its saturation voltage at the four corners (least M3 at slow_hot). The design target of 50 mV is missed at crossings: with fast devices, bcs passives and 85 C, M2 is 13 and 36 mV under it at 1.08 and 1.32 V and the load-side cascode keeps 35 mV at 1.32 V, and with slow devices, bcs passives and 85 C M3 is 6 mV under it. No row is missed there.
 
 ## Range control
 
@@ -132,7 +132,7 @@ The model is the command bench `model` of `signoff/umbar.toml` (`umbar/model.py`
 - `boost` is the primary current over the voltage on M1's gate, with the transformer as drawn over the same with k = 0, in the input stage's block testbench from 50 ohm.
 - The noise floor of each range is kT0 (-174 dBm/Hz) plus the NF plus 10 log of the 1.5 GHz band. The sensitivity adds 13.1 dB, the SNR that a single-pulse detector needs for a detection probability of 0.9 at a false-alarm probability of 1e-6 (Albersheim's estimate).
 
-The boost follows i_d/v_g = gm/(1 + j w L gm - w^2 L Cgs) with L = Ls + L_sec (1 - k/n). It reaches the ideal 1/(1 - k/n) = 1.67 only where the degeneration term dominates, and at 6.75 GHz it is 1.11 to 1.16 over the corners. The model reads the chain's gain up to 0.25 dB low (fast_cold). The difference is the chain's coupling through its shared supply and ground bonds, which a cascade of two-ports cannot hold (design notes).
+The boost follows i_d/v_g = gm/(1 + j w L gm - w^2 L Cgs) with L = Ls + L_sec (1 - k/n). It reaches the ideal 1/(1 - k/n) = 1.67 only where the degeneration term dominates, and at 6.75 GHz it is 1.11 to 1.16 over the corners. The model and the chain differ by up to 0.34 dB in gain (slow_hot). The difference is the chain's coupling through its shared supply and ground bonds, which a cascade of two-ports cannot hold (design notes).
 
 ## Layout
 
@@ -148,3 +148,6 @@ Each leaf is drawn by a short Magic script under `layout/` from the kit's device
 
 Every leaf and the core have a configuration of kind analog (`signoff/umbar_LEAF.toml`, `signoff/umbar_core.toml`) that checks DRC, LVS and extraction and holds one row of that block alone, or, for the core, the `sp` and `noise` rows on its flat extraction with `umbar_coils` and the ground model. `signoff/umbar.toml` simulates every leaf from its extraction. The spare area beside the bias block holds the fill decap: 56 MIM units of 30u in a field whose Metal5 bottom plates are one `vss` sheet, fed from the bias block's vdd rail through its rppd.
 
+## Stresses together
+
+The project rows `s21_high_mismatch_package`, `k_high_bond_double` and `s21_high_spread_fast_hot` hold the chain under two stresses at once: mismatch with the longest bonds of the package set at slow_cold, 0.2 nH on every ground bond at every corner, and fast devices with bcs passives and heat at both supplies. The last two are met after the supply damping (ground pin rules above). The first is open at 15.8 dB in the worst of 20 samples. A tuned first-stage load (R1 in series with Lp1 and a shunt resistor across them) met it and flattened the band, but the gain stage's signal current on vdd then reached the tank, and the model's gain error rose to 1.4 to 1.6 dB. The stages must stop sharing a signal path through vdd before the tank can be built (design notes, "Gain at slow_cold on the long bonds").

@@ -60,12 +60,13 @@ Figures are from a scratch operating-point deck built like the `sp` bench (its s
 
 ## Crossings
 
-Figures are from `make crossings` (`doc/crossings.md`, run again on commit b727311 with the fill decap): `sp`, `noise` and `startup` on the extracted leaves, and the saturation margins of the `op` bench on the schematic.
+Figures are from `make crossings` (`doc/crossings.md`, commit b73dc2a): `sp`, `noise` and `startup` on the extracted leaves at the four corners and at the crossings that they leave out, and the saturation margins of the `op` bench on the schematic in both ranges. The design target is 50 mV of Vds over the saturation voltage for every RF device, and these cases miss it.
 
-- **M2 out of saturation with fast devices and heat.** At ff, bcs passives and 85 C, M2's Vds is 43 mV under its saturation voltage at 1.08 V and 73 mV under it at 1.32 V, and the gain stage's load-side cascodes are 7 mV under it at 1.32 V. The constant-gm bias raises the supply current there, so R1's drop with Lp1 grows past M2's threshold. Every specified row still holds at those crossings (S21 19.5 and 21.8 dB, step 12.1 and 12.0 dB), so it is recorded, not mended.
-- **M3 at the edge with slow devices, bcs passives and heat.** M3 is 11 mV under its saturation voltage at ss, bcs passives, 85 C and 1.08 V. S21 is 19.3 dB and the step 12.8 dB there.
-- **Power with fast devices and heat.** The supply power is 29.7 mW at ff, bcs passives, 85 C and 1.08 V, 40.8 mW at 1.32 V, and 30.0 mW at ff, wcs passives, 85 C and 1.32 V. The specification sets power at typical only (24.8 mW), so the `power` row, which `signoff sim` judges at every crossing it is given, is missed there without a limit being broken.
-- **Bond of 0.2 nH a pin.** At tt k in high gain is 0.47 and S11 -7.4 dB on the extraction with the fill decap (0.42 and -6.5 dB before it; 1.01 on the schematic before the layout). This is the open item `crossing-ground-bond`.
+- **M2 with fast devices and heat.** M2's gate sits at vdd, and the constant-gm bias raises the current with temperature, so R1's drop with Lp1 grows past M2's threshold. M2 is 13 and 36 mV under its saturation voltage at ff, bcs passives and 85 C at 1.08 and 1.32 V, and 26 and 5 mV over it with wcs passives. The load-side cascode of slot 1 keeps 50 and 35 mV at the bcs crossings in high gain. Every row holds there (S21 19.8 and 22.3 dB, step 11.7 dB, spread 2.71 and 2.97 dB). The ranges give the same margins within 0.1 mV, except the gain stage's cascodes.
+- **M3 and M1 with slow devices, bcs passives and heat.** M3 is 6 mV under its saturation voltage in high gain and 1 mV under it in low gain at ss, bcs passives, 85 C and 1.08 V, and M1 keeps 29 mV. S21 is 19.2 dB and the step 12.1 dB there.
+- **Spread with fast devices, wcs passives and heat.** The spread across the band is 3.00 dB at 1.08 V and 3.12 dB at 1.32 V, over the 3 dB that the row holds at the corners and at the bcs crossing.
+- **Power with fast devices and heat.** The supply power is 26.1 mW at ff, bcs passives, 85 C and 1.08 V, 35.8 mW at 1.32 V, and 26.5 mW with wcs passives at 1.32 V. The specification sets power at typical only (21.8 mW), so the `power` row, which `signoff sim` judges at every crossing it is given, is missed there without a limit being broken.
+- **Bond of 0.2 nH a pin.** At tt k in high gain is 1.47 and S11 -7.6 dB. The project row `k_high_bond_double` holds k at every corner with 0.2 nH bonds (least 1.10, at fast_cold).
 
 ## Layout
 
@@ -101,7 +102,7 @@ Figures are from the `model` bench (`signoff sim signoff/umbar.toml model --corn
 
 Figures are from `make linearity` (`doc/linearity.md`) on the extracted leaves.
 
-- **Model's compression optimistic in low gain.** In the record of the circuit before the retune, the cascade of the blocks' own P1dB agreed with the chain within 0.2 dB in high gain, but read 0.4 to 1.0 dB high in low gain, most at slow_cold. On the retuned circuit it reads 0.38 dB high in low gain at slow_hot, the one corner with a cascade. The chain's bias shifts more under drive in low gain (0.73 dB of recovery at slow_cold, against at most 0.25 dB for a block alone), so the shared bias and supply are the likely cause. This was not confirmed, and the record gives both figures.
+- **Model's compression optimistic in low gain.** In the record of the circuit before the retune, the cascade of the blocks' own P1dB agreed with the chain within 0.2 dB in high gain, but read 0.4 to 1.0 dB high in low gain, most at slow_cold. On the retuned circuit it read 0.38 dB high in low gain at slow_hot, the one corner with a cascade then. With the pad protection and the gain stage's block runs mended it reads 0.69 dB high in low gain and 0.03 dB low in high gain at tt (commit b73dc2a). The chain's bias shifts more under drive in low gain (0.73 dB of recovery at slow_cold, against at most 0.25 dB for a block alone), so the shared bias and supply are the likely cause. This was not confirmed, and the record gives both figures.
 - **Tone from a B source sets no time step.** Without a cap on the step, ngspice took 11 ps steps and the P1dB read 0.5 dB high. The linearity benches cap the step at 5 ps, and a rerun at tt with 2.5 ps moved P1dB and IIP3 by 0.07 dB.
 - **Points after a rejected step.** ngspice writes bursts of points a few femtoseconds apart whose values scatter by about 1e-4 V, and a cubic spline through them swung by 0.18 V and showed a false 4 dB drift. Points closer than 0.1 ps are dropped, and a step that drifts by more than 0.1 dB is an error.
 - **A 2e-17 H source element.** The model realises a purely real source with a vanishing series inductor, which is harmless in AC but held a transient to 3 ps steps. The linearity benches write 0 H in its place.
