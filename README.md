@@ -107,7 +107,7 @@ Every testbench takes each ground and supply bond from `benches/ground.sp` (`gro
 
 `make crossings` runs the `sp`, `noise`, `startup` and `op` benches once at each of the four corners and at each crossing that they leave out (fast and hot at both supplies, passives against transistors, and 0.2 nH on every ground pin) and writes `doc/crossings.md`. It runs four ngspice jobs at a time (`python -m umbar.crossings N` sets another number), took 13 minutes on the extracted leaves on an eight-core machine with the linearity record running beside it (commit b73dc2a), and is not part of CI.
 
-`make linearity` measures the input P1dB of the whole amplifier in both ranges, and a two-tone IIP3, at tt, slow_hot and slow_cold on the extracted leaves, with the model's cascade of each block's compression point beside it, and writes `doc/linearity.md` and `doc/linearity.csv`. Its last run took 48 minutes with three ngspice jobs at a time on an eight-core machine, and it is not part of CI. On the retuned circuit the gain stage's block runs stop at tt and slow_cold with a time step too small, so the model's cascade is missing there (`doc/notes.md`).
+`make linearity` measures the input P1dB of the whole amplifier in both ranges, and a two-tone IIP3, on the extracted leaves, with the model's cascade of each block's compression point beside it, and writes `doc/linearity.md` and `doc/linearity.csv`. It runs at tt, slow_hot and slow_cold, or at the corners that `LINEARITY_CORNERS` names. The record of commit b73dc2a is at tt alone and took 26.5 minutes with three ngspice jobs at a time on an eight-core machine. It is not part of CI. At tt the chain's P1dB is -28.1 dBm in high gain and -20.1 dBm in low gain, and the high-gain IIP3 is -18.5 dBm.
 
 `make datasheet` writes `doc/datasheet.md` and its plots under `doc/plots/` from the template `doc/datasheet.in.md`, the runs that `signoff run` left under `build/signoff/` and the linearity record. It types in no figure by hand and stops when a run that it needs is missing.
 
