@@ -325,7 +325,7 @@ The retuned core, with the model and the datasheet, was read and simulated by re
    * - W1
      - At slow_cold the worst package of the package rows (0.15 nH ground bonds, 2 nH supply bonds) took 0.85 dB of the least in-band S21, and mismatch has a sigma of 0.29 dB. Together they failed: sample 3 of the fixed-seed run gave 15.59 dB.
      - high
-     - Not met. The supply damping of W2 and W5 took sample 3 from 15.44 dB (with the pad protection) to 15.77 dB, and 2 of 20 samples stay under 16 dB. A tuned first-stage load met the row but broke ``model_gain``, and larger coils or R_D met it but broke the hot fast spread or k with 0.2 nH bonds (design notes, five recorded attempts). The row stays open with its best figure.
+     - Not met. The supply damping of W2 and W5 took sample 3 from 15.44 dB (with the pad protection) to 15.77 dB, and 2 of 20 samples stay under 16 dB. A tuned first-stage load met the row on a hand-patched extraction but broke ``model_gain``, and larger coils or R_D lifted the worst sample over 16 dB but broke the spread at slow_cold or at the hot fast crossing (design notes, five recorded attempts). The row stays open with its best figure.
      - project row ``s21_high_mismatch_package`` (open in ``signoff/pending``)
    * - W2
      - With 0.2 nH on every ground bond, k in high gain was 0.930 at 8.11 GHz at fast_cold.

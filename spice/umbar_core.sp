@@ -10,10 +10,10 @@ Xdriver gain_out rf_out bias_driver vdd vss vss_driver umbar_driver
 Xbias bias_input bias_gain bias_driver vdd vss umbar_bias
 * FILL DECAP
 * The spare area beside the bias block holds 56 MIM units of 30u (about 75 pF)
-* from vdd to vss through 15 ohm. It is the damper of the supply resonance with
-* the bond wires (near 0.6 GHz with 2 nH bonds), where the rf_in vdd diode
-* carries vdd ripple into the input. With 52 ohm, k in high gain fell to 1.03 at
-* fast_cold with 2 nH supply bonds and 0.3 coupling.
+* from vdd to vss through 15 ohm. It damps the supply resonance with the bond
+* wires, whose vdd ripple the rf_in vdd diode carries into the input. With 52 ohm,
+* k in high gain fell to 1.03 near 0.58 GHz at fast_cold with 2 nH supply bonds
+* and 0.3 coupling.
 * Do not go much lower. A stiff vdd to vss tie carries the later stages' load
 * currents into M1's ground bond: with 5 ohm, k fell to 0.82 near 5.5 GHz at
 * fast_cold with 0.2 nH ground bonds.

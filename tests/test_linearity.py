@@ -281,3 +281,9 @@ def test_missing_figures_are_written_as_such(tmp_path):
     assert "| tt | high | -28.70 | -29.20 | -0.50 | rejected, IM3 slope 2.20 dB/dB |" in record
     assert "| tt | low | missing | missing | missing | missing |" in record
     assert "- tt, low range, chain: signoff sim exited with 1" in record
+
+
+@pytest.mark.parametrize("argv", [["fast_hot"], ["tt", "nokit"]])
+def test_unknown_corner_is_refused_before_any_run(argv, monkeypatch):
+    monkeypatch.setattr(linearity, "Runs", lambda workers: pytest.fail("a run was started"))
+    assert linearity.main(argv) == 2

@@ -679,7 +679,7 @@ def main(argv):
     if any(corner not in CORNERS for corner in argv):
         print(f"usage: python -m umbar.linearity [post chain|block] [{'|'.join(CORNERS)} ...]", file=sys.stderr)
         return 2
-    corners = tuple(argv) or CORNERS
+    corners = tuple(dict.fromkeys(argv)) or CORNERS
     began = time.monotonic()
     OUT.mkdir(parents=True, exist_ok=True)
     runs = Runs(WORKERS)

@@ -51,7 +51,7 @@ Every stage closes its signal current on its own ground. The rules that came out
 - M2's gate MIM returns to vdd, where the input stage's load current closes. On `vss` it carried M2's gate current into M1's source.
 - The driver's gate feed is split around its own MIM on `vss_driver`, so the gate signal does not return through the bias line's decap on `vss`.
 - The input stage's decap carries 33 ohm, so vdd ripple from the later stages does not become `vss` current.
-- The fill decap in the core's spare area carries 15 ohm. It is the damper of the supply resonance with the bonds (near 0.6 GHz with 2 nH supply bonds), where the vdd diode at `rf_in` carries vdd ripple into the input. At 52 ohm the pad protection took k in high gain to 1.03 at fast_cold over the package set. Much lower is a stiff vdd to `vss` tie, and at 5 ohm k fell to 0.82 near 5.5 GHz with 0.2 nH ground bonds.
+- The fill decap in the core's spare area carries 15 ohm. It damps the supply resonance with the bonds, whose vdd ripple the vdd diode at `rf_in` carries into the input. At 52 ohm the pad protection took k in high gain to 1.03 near 0.58 GHz at fast_cold over the package set. With 15 ohm the supply impedance peaks at 5.7 ohm near 0.88 GHz with a Q of 0.77 at fast_cold with 2 nH supply bonds (schematic, review of the pad protection). Much lower is a stiff vdd to `vss` tie, and at 5 ohm k fell to 0.82 near 5.5 GHz with 0.2 nH ground bonds.
 - The driver's decap carries 45 ohm. It couples the `vss_driver` bond, which carries the port's return current, into vdd, and at 30 ohm k fell to 0.92 near 7.9 GHz at fast_cold with 0.2 nH ground bonds. Above about 45 ohm the band tilts and the spread at ff, 85 C and 1.32 V passes 3 dB.
 - The gain stage's decap carries 4 ohm, so that vdd stays tied to `vss_gain` in band. At 30 ohm the high-gain S11 at 6 GHz was 0.8 dB worse at fast_cold with 0.15 nH ground and 2 nH supply bonds.
 

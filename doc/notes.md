@@ -145,6 +145,6 @@ The row `s21_high_mismatch_package` asks for 16 dB of least in-band S21 in every
 2. **Supply damping (landed).** With the fill decap at 15 ohm and the driver and gain decaps at 45 and 4 ohm, 15.77 dB, 2 of 20 under 16 dB. This is the best figure of the landed circuit.
 3. **Tuned first-stage load.** R1 cut to 10 ohm in series with Lp1 (1.3 nH), a 200 ohm rppd from vdd to `load` across them, gate coil 1.9 nH and Ldegen 90 pH. The row was met (16.83 dB least, extraction patched), the spread fell to 1.4 dB, and M2 kept 294 mV over its saturation voltage at ff, 85 C. It took the model's `model_gain` to 0.91 dB at slow_cold on the schematic leaf and 1.39 to 1.55 dB at the four corners on the patched extraction, against 0.5 dB. The cause is a loop through vdd: the gain stage ties vdd to `vss_gain` through its decap and bypass, so vdd carries M3's signal current, and the tank hangs from vdd and multiplies it at `load`. With an ideal vdd the chain and the cascade agreed within 0.02 dB. Feeding the tank from a supply node of its own overshot (-0.85 to -1.48 dB). The noise figure rose from 3.20 to 3.36 dB at slow_hot.
 4. **The same tank with R1 at 15 or 20 ohm.** At 15 ohm, with the fill decap added to every block wrapper, `model_gain` was 0.39 to 0.50 dB on the schematic leaf but 0.67 to 0.76 dB on the patched extraction, and the row was 16.16 dB. At 20 ohm `model_gain` was 0.43 dB but the row fell to 15.61 dB.
-5. **Coils and R_D on the landed circuit.** Lp1 1.6 nH gave 16.10 dB and Lp2 1.9 nH 16.09 dB, but the spread at slow_cold rose to 3.24 and 3.12 dB. R_D at 95 ohm gave 16.08 dB, but the spread at ff, 85 C and 1.32 V went to 3.04 dB and k with 0.2 nH ground bonds at fast_cold fell to 1.01 (0.97 at 105 ohm).
+5. **Coils and R_D on the landed circuit, sample 3 alone.** Lp1 1.6 nH gave 16.10 dB and Lp2 1.9 nH 16.09 dB, but the spread of the same run rose to 3.24 and 3.12 dB. R_D at 95 ohm gave 16.08 dB, but the spread at ff, 85 C and 1.32 V went to 3.04 dB and k with 0.2 nH ground bonds at fast_cold fell to 1.01 (0.97 at 105 ohm). The other 19 samples were not run with these changes.
 
 Each lever that raises the least in-band gain at slow_cold costs another row by about as much, because the band's least is at 7.5 GHz and the peak near 5.7 GHz. The tank removes that tilt, and it is the way on once the stages no longer share a signal path through vdd.
