@@ -8,24 +8,24 @@
 * INPUT STAGE
 * From the pad to load, with the pad capacitance, every coil and Lp1. Lp2 of
 * umbar_coils hangs from vdd with only its 10 fF wire load at the far end.
-.subckt block_input rf_in load supply
+.subckt block_input rf_in load attenuate supply
 Cpad rf_in 0 100f
 Xcoils rf_in gate source drain load peak_input peak_gain vdd vss umbar_coils
-Xinput gate source drain load peak_input bias_input vdd vss umbar_input
+Xinput rf_in gate source drain load peak_input bias_input attenuate vdd vss umbar_input
 Xbias bias_input bias_gain bias_driver vdd vss umbar_bias
 Xpackage supply vdd vss vss_gain vss_driver umbar_package
-Xesd rf_in vdd vdd vss vss_gain vss_driver umbar_esd
+Xesd rf_in vdd attenuate vdd vss vss_gain vss_driver umbar_esd
 .ends block_input
 
 * GAIN STAGE
 * From the coupling MIM to gain_out, with Lp2. The 10 fF wire load that
 * umbar_coils puts on peak_gain is left out.
-.subckt block_gain in out range supply
-Xpeak vdd peak umbar_peak_gain
-Xgain in out peak range bias_gain vdd vss vss_gain umbar_gain
+.subckt block_gain in out range attenuate supply
+Xpeak vdd out umbar_peak_gain
+Xgain in out range attenuate bias_gain vdd vss vss_gain umbar_gain
 Xbias bias_input bias_gain bias_driver vdd vss umbar_bias
 Xpackage supply vdd vss vss_gain vss_driver umbar_package
-Xesd vss range vdd vss vss_gain vss_driver umbar_esd
+Xesd vss range attenuate vdd vss vss_gain vss_driver umbar_esd
 .ends block_gain
 
 * DRIVER
@@ -34,6 +34,6 @@ Xesd vss range vdd vss vss_gain vss_driver umbar_esd
 Xdriver in rf_out bias_driver vdd vss vss_driver umbar_driver
 Xbias bias_input bias_gain bias_driver vdd vss umbar_bias
 Xpackage supply vdd vss vss_gain vss_driver umbar_package
-Xesd vss vdd vdd vss vss_gain vss_driver umbar_esd
+Xesd vss vdd vss vdd vss vss_gain vss_driver umbar_esd
 Cload rf_out 0 100f
 .ends block_driver

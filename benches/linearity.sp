@@ -15,6 +15,8 @@ Vsupply supply 0 {vdd}
 Xpackage supply vdd vss vss_gain vss_driver umbar_package
 Vrange drive 0 {high_gain*vdd}
 Rrange drive range 1k
+Vattenuate attenuate_drive 0 0
+Rattenuate attenuate_drive attenuate 1k
 
 * TWO TONES
 * 6.70 and 6.80 GHz at two levels, each tone's available power in dBm, ahead
@@ -31,7 +33,7 @@ Bsource source 0 V=v(single)*sin(6.283185307*6.75e9*time)
 + + v(pair)*(sin(6.283185307*6.7e9*time) + sin(6.283185307*6.8e9*time))
 Rsource source rf_in {source_ohms}
 Cpad rf_in 0 100f
-Xdut rf_in rf_out range vdd vss vss_gain vss_driver umbar
+Xdut rf_in rf_out range attenuate vdd vss vss_gain vss_driver umbar
 Cload rf_out 0 100f
 Rload rf_out 0 50
 

@@ -9,13 +9,15 @@ Vsupply supply 0 {vdd}
 Xpackage supply vdd vss vss_gain vss_driver umbar_package
 Vrange drive 0 {vrange}
 Rrange drive range 1k
+Vattenuate attenuate_drive 0 0
+Rattenuate attenuate_drive attenuate 1k
 
 * PORTS
 * Both port resistors are silent: the source's noise is added back at 290 K by the post.
 Vsource source 0 dc 0 ac 1
 Rsource source rf_in 50 noisy=0
 Cpad rf_in 0 100f
-Xdut rf_in rf_out range vdd vss vss_gain vss_driver umbar
+Xdut rf_in rf_out range attenuate vdd vss vss_gain vss_driver umbar
 Cload rf_out 0 100f
 Rload rf_out 0 50 noisy=0
 

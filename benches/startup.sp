@@ -8,11 +8,13 @@ Vsupply supply 0 PWL(0 0 10u {vdd})
 Xpackage supply vdd vss vss_gain vss_driver umbar_package
 Vrange drive 0 PWL(0 0 10u {vdd})
 Rrange drive range 1k
+Vattenuate attenuate_drive 0 0
+Rattenuate attenuate_drive attenuate 1k
 
 * PORTS
 Rsource rf_in 0 50
 Cpad rf_in 0 100f
-Xdut rf_in rf_out range vdd vss vss_gain vss_driver umbar
+Xdut rf_in rf_out range attenuate vdd vss vss_gain vss_driver umbar
 Cload rf_out 0 100f
 Rload rf_out 0 50
 

@@ -16,7 +16,7 @@ Rrange drive range 1k
 Vsource source 0 SIN(0 {amplitude} 6.75G 1.98u)
 Rsource source rf_in 50
 Cpad rf_in 0 100f
-Xdut rf_in rf_out range vdd vss vss_gain vss_driver umbar
+Xdut rf_in rf_out range attenuate vdd vss vss_gain vss_driver umbar
 Cload rf_out 0 100f
 Rload rf_out 0 50
 

@@ -20,8 +20,8 @@ Xcoil supply feed umbar_peak inductance=1.7n
 * the gate coil, 10 for the others.
 
 * GATE COIL
-Lgate pad gate_coil 1.6n   $ 1.5n before the pad's ESD diodes
-Rgate gate_coil gate 4.524
+Lgate pad gate_coil 1.7n   $ 1.6n before the attenuator's switches
+Rgate gate_coil gate 4.807
 
 * DEGENERATION AND SECONDARY
 * The secondary is written from its dotted end at vss. Reversing it turns the

@@ -1,4 +1,4 @@
-.subckt umbar_esd rf_in range vdd vss vss_gain vss_driver
+.subckt umbar_esd rf_in range attenuate vdd vss vss_gain vss_driver
 
 * The kit's 2 kV diodes and supply clamp, at the pads. Magic does not extract the
 * kit's ESD diodes, so these stay outside the drawn core.
@@ -8,9 +8,11 @@
 Xrf_in_up vdd rf_in vss diodevdd_2kv
 Xrf_in_down vdd rf_in vss diodevss_2kv
 
-* RANGE PIN
+* RANGE PINS
 Xrange_up vdd range vss diodevdd_2kv
 Xrange_down vdd range vss diodevss_2kv
+Xattenuate_up vdd attenuate vss diodevdd_2kv
+Xattenuate_down vdd attenuate vss diodevss_2kv
 
 * SUPPLY CLAMP
 Xclamp vdd vss nmoscl_2

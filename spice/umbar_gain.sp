@@ -1,4 +1,4 @@
-.subckt umbar_gain in out peak range bias vdd vss vss_gain
+.subckt umbar_gain in out range attenuate bias vdd vss vss_gain
 
 * INPUT COUPLING AND GATE FEED
 * The coupling MIM is two 22.5u units. Its bottom plate carries about 2 % of its
@@ -27,7 +27,7 @@ Xm3f cascode gate vss_gain vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 * 24u a device left M3 100 mV over saturation at slow_cold in the block bench, for
 * 0.16 dB of gain. Slot 1 is 20u, which sets the ideal step to 13.3 dB. Xdump1 is
 * always off and keeps its 16u.
-Xload1 out fixed cascode vss sg13_lv_nmos w=20u l=0.13u ng=5
+Xload1 out fixed cascode vss sg13_lv_nmos w=24u l=0.13u ng=6
 Xdump1 dump vss cascode vss sg13_lv_nmos w=16u l=0.13u ng=4
 Xload2 out high cascode vss sg13_lv_nmos w=24u l=0.13u ng=6
 Xdump2 dump low cascode vss sg13_lv_nmos w=24u l=0.13u ng=6
@@ -43,20 +43,36 @@ Xfixedr vdd fixed vss rppd w=1u l=4u b=0          ; 1.1 kohm
 Xfixedc fixed vss_gain cap_cmim w=30u l=30u            ; 1.35 pF
 Xlowr lowdrive low vss rppd w=1u l=4u b=0
 Xlowc low vss_gain cap_cmim w=30u l=30u
-* The range pin drives its line through 4 kohm, so the line's MIM never drags the
-* pin to mid-rail while the inverter is switching.
-Xhighr range high vss rppd w=1u l=15u b=0         ; 4 kohm
+Xhighr highdrive high vss rppd w=1u l=4u b=0
 Xhighc high vss_gain cap_cmim w=23u l=23u              ; 0.8 pF
 
-* RANGE INVERTER
-* Above minimum size. With the 4 kohm feed it took the block bench's toggle settling
-* from 21 ns to 13 to 18 ns.
-Xinvp lowdrive range vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-Xinvn lowdrive range vss_gain vss sg13_lv_nmos w=2u l=0.13u ng=1
+* DECODE
+* select is high in the high range only: range high and attenuate low.
+Xrange_p range_bar range vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xrange_n range_bar range vss_gain vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xnor_pa nor_mid range_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xnor_pb select attenuate nor_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xnor_na select range_bar vss_gain vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xnor_nb select attenuate vss_gain vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xselect_p deselect select vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xselect_n deselect select vss_gain vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* LINE DRIVERS
+* Make before break: each line rises through its 1.1 kohm alone and falls through
+* 3.3 kohm more in its driver's source, so the slot that takes the current turns on
+* before the one that gives it up turns off, and the cascode node does not dip.
+Xhigh_p highdrive deselect vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+Xhigh_n highdrive deselect high_off vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xhigh_off high_off vss_gain vss rppd w=1u l=12.4u b=0  ; 3.3 kohm
+Xlow_p lowdrive select vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+Xlow_n lowdrive select low_off vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xlow_off low_off vss_gain vss rppd w=1u l=12.4u b=0   ; 3.3 kohm
 
 * LOAD
-* R_L is fed from vdd through the peaking coil Lp2, whose 7.2 ohm adds 35 mV.
-Xload peak out vss rppd w=12.5u l=2.27u b=0       ; 53 ohm, 0.26 V at 4.90 mA
+* Lp2 feeds out from vdd and R_L sits beside it, so the DC drop is the coil's
+* 7.2 ohm alone (35 mV in high gain, 8 mV in low gain) and the driver's gate sees
+* no step when the range changes.
+Xload vdd out vss rppd w=12.5u l=7u b=0       ; about 150 ohm
 
 * DECOUPLING
 * Nearly undamped, so that vdd stays tied to vss_gain in band.

@@ -1,4 +1,4 @@
-.subckt umbar_input gate source drain load peak bias vdd vss
+.subckt umbar_input pad gate source drain load peak bias attenuate vdd vss
 
 * INPUT DEVICE
 * 2.4 pF, about 10x Cgs of M1, as two units of the 40u square's area
@@ -65,5 +65,17 @@ XRdamp_2 vdd decap_2 vss rppd w=10u l=1u b=0
 XCdecap_2_1 decap_2 vss cap_cmim w=26u l=26u
 XCdecap_2_2 decap_2 vss cap_cmim w=26u l=26u
 XCdecap_2_3 decap_2 vss cap_cmim w=26u l=26u
+
+* ATTENUATOR
+* With the gate coil as its series arm, the two switches make a resistive pi
+* that takes about 12 dB off M1's drive and keeps the match. Both drains sit at
+* the input's DC level of 0 V, so neither switch needs a coupling MIM, and off
+* they add about 8 and 10 fF to the input network.
+Xatt_pad_r pad pad_shunt vss rppd w=10u l=0.9u b=0
+Xatt_pad pad_shunt attenuate_line vss vss sg13_lv_nmos w=24u l=0.13u ng=6
+Xatt_gate_r gate gate_shunt vss rppd w=14u l=0.9u b=0
+Xatt_gate gate_shunt attenuate_line vss vss sg13_lv_nmos w=32u l=0.13u ng=8
+Xatt_r attenuate attenuate_line vss rppd w=1u l=4u b=0                  $ 1.1 kohm
+Xatt_c attenuate_line vss cap_cmim w=30u l=30u                          $ 1.35 pF
 
 .ends umbar_input

@@ -33,6 +33,14 @@ def sp(folder):
         figures[f"delta_{gain}_max"] = measure.greatest(frequency, delta, *STABILITY)
         figures[f"s21_{gain}_centre_db"] = measure.at(frequency, s21[gain], CENTRE)
     figures["step_db"] = figures["s21_high_centre_db"] - figures["s21_low_centre_db"]
+
+    network = measure.read_network([folder / f"sp_attenuate_{sweep}.dat" for sweep in ("low", "band", "wide")])
+    k, delta = measure.rollett(network)
+    figures["s11_attenuate_max_db"] = measure.greatest(network.f, measure.db20(network.s[:, 0, 0]), *BAND)
+    figures["k_attenuate_min"] = measure.least(network.f, k, *STABILITY)
+    figures["delta_attenuate_max"] = measure.greatest(network.f, delta, *STABILITY)
+    figures["s21_attenuate_centre_db"] = measure.at(network.f, measure.db20(network.s[:, 1, 0]), CENTRE)
+    figures["step_attenuate_db"] = figures["s21_low_centre_db"] - figures["s21_attenuate_centre_db"]
     return figures
 
 
