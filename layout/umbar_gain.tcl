@@ -109,7 +109,7 @@ set slots {
   Xload2 6 high
   Xdump3 6 low
   Xdump4 6 low
-  Xload1 5 fixed
+  Xload1 6 fixed
   Xload3 6 high
   Xload4 6 high
   Xdump2 6 low
@@ -186,36 +186,10 @@ stack 50.4 115.4 51.3 116.4 {metal2 metal3}
 stack 50.55 115.6 51.15 116.2 {via2 via3}
 rect metal4 50.25 0 51.75 116.4
 
-# RANGE INVERTER
-place Xinvn 102.275 110.55 sg13_lv_nmos Xinvn w 2 l 0.13 nf 1 guard 1 topc 1 botc 1
-place Xinvp 112.775 153.95 sg13_lv_pmos Xinvp w 4 l 0.13 nf 1 guard 1 topc 1 botc 1
-rect metal2 103.2 111.235 103.8 111.525
-rect via2 103.655 111.9 103.855 112.1
-rect metal3 99.5 111.7 103.955 112.3
-rect metal1 99.0 110.0 104.8 111.0
-rect via2 103.145 113.1 103.345 113.3
-rect metal3 103.045 112.9 111.7 113.5
-rect metal2 103.35 113.72 103.65 118.0
-rect via2 103.35 117.6 103.65 117.9
-rect via2 113.645 156.9 113.845 157.1
-rect metal3 111.3 156.7 113.845 157.3
-rect via2 114.155 157.9 114.355 158.1
-rect metal3 114.155 157.7 114.555 $top
-rect metal2 113.7 154.635 114.3 154.925
-rect via2 113.9 154.7 114.1 154.9
-rect metal2 113.7 159.075 114.3 159.365
-rect metal1 113.155 159.51 113.455 $top
-# Inverter output
-rect metal2 111.3 112.9 111.7 157.3
-rect via2 111.35 113.1 111.65 113.3
-rect via2 111.35 156.9 111.65 157.1
-rect via2 111.35 139.1 111.65 139.5
-rect metal3 111.3 139.0 128.3 139.6
-
 # GATE LINES
 place Xfixedr 123.5 133.0 rppd Xfixedr w 1 l 4 bar 0 guard 0
 place Xlowr 127.5 133.0 rppd Xlowr w 1 l 4 bar 0 guard 0
-place Xhighr 131.5 133.0 rppd Xhighr w 1 l 15 bar 0 guard 0
+place Xhighr 131.5 133.0 rppd Xhighr w 1 l 4 bar 0 guard 0
 rect metal2 123.7 $bus(fixed) 124.3 133.3
 rect via2 123.8 [expr {$bus(fixed)+0.1}] 124.2 [expr {$bus(fixed)+0.5}]
 # Fixed line climbs to vdd on Metal3 over the decap end of Xdampr
@@ -228,15 +202,162 @@ rect metal2 127.7 137.5 128.3 139.6
 rect via2 127.8 139.1 128.2 139.5
 rect metal2 131.7 $bus(high) 132.3 133.3
 rect via2 131.8 [expr {$bus(high)+0.1}] 132.2 [expr {$bus(high)+0.5}]
-rect metal2 131.7 148.4 132.3 148.9
-rect via2 131.8 148.5 132.2 148.85
+rect metal2 131.7 137.5 132.3 139.0
+rect via2 131.9 138.6 132.1 138.8
 # Range line
 rect metal4 138.0 0 139.0 118.0
 rect via3 138.1 117.55 138.9 117.95
-rect metal3 138.0 117.5 139.0 155.1
-rect metal3 103.3 117.5 139.0 118.0
-rect metal3 131.7 148.3 139.0 148.9
-rect metal3 113.8 154.5 139.0 155.1
+rect metal3 109.5 117.5 139.0 118.0
+
+
+# DECODE AND LINE DRIVERS
+# NMOS on a vss rail along the MIM field, PMOS under a vdd rail, gate inputs on
+# Metal3 tracks between the rows and outputs on Metal4. Sources reach their rings
+# through via1, so the gate contacts face the channel.
+proc logic {name kind w l x y} {
+  box 0 0 0 0
+  if {$kind eq "n"} {
+    magic::gencell sg13g2::sg13_lv_nmos $name w $w l $l nf 1 guard 1 topc 1 botc 0
+  } else {
+    magic::gencell sg13g2::sg13_lv_pmos $name w $w l $l nf 1 guard 1 topc 0 botc 1
+  }
+  select cell $name
+  move to ${x}um ${y}um
+  select clear
+}
+proc gx {x l} { return [expr {$x + 1.225 + ($l - 0.13)/2.0}] }
+proc dx {x} { return [expr {$x + 0.97}] }
+proc sx {x l} { return [expr {$x + 1.48 + ($l - 0.13)}] }
+proc via {layer x y} { rect $layer [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}] }
+# Source to the guard ring: down for NMOS, up for PMOS
+proc tie {x ring pad} {
+  rect metal2 [expr {$x-0.15}] [expr {min($ring, $pad)-0.16}] [expr {$x+0.15}] [expr {max($ring, $pad)+0.16}]
+  via via1 $x $ring
+}
+set ny 110.0
+set ptop 125.0
+# column: NMOS name w l, PMOS name w, x
+set columns {
+  Xrange_n 1 0.13 Xrange_p 2 109.8
+  Xatt_n 1 0.13 Xatt_p 2 112.6
+  Xhigh_na 1 1 Xhigh_pa 4 115.4
+  Xhigh_nb 1 1 Xhigh_pb 4 119.2
+  Xlow_na 1 0.5 Xlow_pa 4 123.0
+  Xlow_nb 1 0.5 Xlow_pb 4 126.3
+}
+foreach {nname nw nl pname pw x} $columns {
+  set g [gx $x $nl]
+  set px [expr {$g - 1.225}]
+  set py [expr {$ptop - $pw - 2.1}]
+  logic $nname n $nw $nl $x $ny
+  logic $pname p $pw 0.13 $px $py
+  set col($nname) [list $x $nl]
+  set col($pname) [list $px 0.13 $py $pw]
+  # Gate riser from the NMOS top contact to the PMOS bottom contact
+  rect metal2 [expr {$g-0.15}] [expr {$ny+2.125}] [expr {$g+0.15}] [expr {$py+0.975}]
+  set gatex($nname) $g
+}
+set nd [expr {$ny + 1.55}]
+set nring [expr {$ny + 0.46}]
+set pring [expr {$ptop - 0.46}]
+proc pd {pname} { global col; lassign $col($pname) px l py pw; return [list [dx $px] [expr {$py + 1.185}] [expr {$py + $pw + 0.915}]] }
+
+# Rails
+rect metal1 104.8 110.0 130.0 110.61
+rect metal1 109.8 124.39 137.0 125.0
+stack 136.1 124.45 136.8 124.95 {via1 via2}
+rect metal2 135.95 124.3 136.95 125.1
+rect metal3 135.8 124.3 137.0 $top
+
+# Sources to rails
+foreach n {Xrange_n Xatt_n Xhigh_na Xhigh_nb Xlow_nb} { lassign $col($n) x l; tie [sx $x $l] $nring [expr {$ny + 1.3}] }
+foreach p {Xrange_p Xatt_p Xhigh_pa Xlow_pa Xlow_pb} { lassign $col($p) px l py pw; tie [sx $px 0.13] $pring [expr {$py + $pw + 0.8}] }
+
+# Output risers on Metal4, from an NMOS drain to a PMOS drain
+proc riser {nname pname {jog 0}} {
+  global col nd
+  lassign $col($nname) x l
+  set xd [dx $x]
+  lassign [pd $pname] pxd pbottom ptopd
+  set y [expr {$ptopd - 0.3}]
+  via via2 $xd $nd
+  rect metal3 [expr {$xd-0.2}] [expr {$nd-0.25}] [expr {$xd+0.2}] [expr {$nd+0.25}]
+  via via3 $xd $nd
+  rect metal4 [expr {$xd-0.2}] [expr {$nd-0.25}] [expr {$xd+0.2}] [expr {$y+0.25}]
+  via via3 $xd $y
+  via via2 $pxd $y
+  rect metal3 [expr {min($xd,$pxd)-0.2}] [expr {$y-0.25}] [expr {max($xd,$pxd)+0.2}] [expr {$y+0.25}]
+  return [list $xd $y]
+}
+lassign [riser Xrange_n Xrange_p] range_bar_x
+lassign [riser Xatt_n Xatt_p] attenuate_bar_x
+lassign [riser Xhigh_nb Xhigh_pb] - high_y
+# NOR pull-downs share the drain net
+lassign $col(Xhigh_na) x l
+via via2 [dx $x] $nd
+rect metal3 [expr {[dx $x]-0.2}] [expr {$nd-0.25}] [expr {[dx 119.2]+0.2}] [expr {$nd+0.25}]
+# NOR series PMOS
+lassign $col(Xhigh_pa) px
+lassign [pd Xhigh_pa] xa
+set xb [sx [lindex $col(Xhigh_pb) 0] 0.13]
+via via2 $xa 121.2
+via via2 $xb 121.2
+rect metal3 [expr {$xa-0.2}] 120.95 [expr {$xb+0.2}] 121.45
+# NAND output: both PMOS drains and the upper NMOS drain
+lassign $col(Xlow_na) x l
+set xd [dx $x]
+via via2 $xd $nd
+rect metal3 [expr {$xd-0.2}] [expr {$nd-0.25}] [expr {$xd+0.2}] [expr {$nd+0.25}]
+via via3 $xd $nd
+rect metal4 [expr {$xd-0.2}] [expr {$nd-0.25}] [expr {$xd+0.2}] 120.75
+via via3 $xd 120.5
+lassign [pd Xlow_pa] xpa
+lassign [pd Xlow_pb] xpb
+via via2 $xpa 120.5
+via via2 $xpb 120.5
+rect metal3 [expr {$xd-0.2}] 120.25 130.2 120.75
+# NAND series node
+set xs [sx $x $l]
+lassign $col(Xlow_nb) x2
+via via2 $xs $nd
+via via2 [dx $x2] $nd
+rect metal3 [expr {$xs-0.2}] [expr {$nd-0.25}] [expr {[dx $x2]+0.2}] [expr {$nd+0.25}]
+
+# Input tracks
+set track(attenuate) 113.7
+set track(range_bar) 114.6
+set track(attenuate_bar) 115.5
+rect metal3 [expr {$gatex(Xatt_n)-0.25}] [expr {$track(attenuate)-0.2}] 134.95 [expr {$track(attenuate)+0.2}]
+via via2 $gatex(Xatt_n) $track(attenuate)
+via via2 $gatex(Xhigh_nb) $track(attenuate)
+rect metal3 [expr {$range_bar_x-0.2}] [expr {$track(range_bar)-0.2}] [expr {$gatex(Xhigh_na)+0.25}] [expr {$track(range_bar)+0.2}]
+via via3 $range_bar_x $track(range_bar)
+via via2 $gatex(Xhigh_na) $track(range_bar)
+rect metal3 [expr {$attenuate_bar_x-0.2}] [expr {$track(attenuate_bar)-0.2}] [expr {$gatex(Xlow_nb)+0.25}] [expr {$track(attenuate_bar)+0.2}]
+via via3 $attenuate_bar_x $track(attenuate_bar)
+via via2 $gatex(Xlow_nb) $track(attenuate_bar)
+via via2 $gatex(Xrange_n) 117.75
+via via2 $gatex(Xlow_na) 117.75
+
+# Line drives up to the gate line resistors
+lassign [pd Xhigh_pb] xpb
+rect metal3 [expr {[dx 119.2]-0.2}] [expr {$high_y-0.25}] 133.6 [expr {$high_y+0.25}]
+rect metal2 133.2 [expr {$high_y-0.25}] 133.6 139.0
+via via2 133.4 $high_y
+rect metal3 131.7 138.4 133.6 139.0
+via via2 133.4 138.7
+rect metal2 129.8 120.25 130.2 139.6
+via via2 130.0 120.5
+rect metal3 127.7 139.0 130.2 139.6
+via via2 130.0 139.3
+
+# Attenuate pin down to its track
+rect metal4 134.4 128.0 135.0 $top
+via via3 134.7 128.4
+rect metal3 134.4 128.0 135.0 128.8
+rect metal2 134.45 113.45 134.95 128.8
+via via2 134.7 128.4
+via via2 134.7 $track(attenuate)
 
 # STRAPS FROM THE MIM FIELD
 proc landing {x1 y1 x2 y2} {
@@ -290,12 +411,15 @@ rect metal2 117.0 156.5 166.0 158.8
 rect metal2 117.5 159.5 165.5 $top
 
 # LOAD
-place Xload 145.0 130.0 rppd Xload w 12.5 l 2.27 bar 0 guard 0
+# R_L from out up to vdd, beside Lp2
+place Xload 145.0 130.0 rppd Xload w 12.5 l 7 bar 0 guard 0
 stack 148.0 125.2 152.0 126.05 {metal2 metal3}
 stack 148.2 125.4 151.8 125.7 {via2 via3}
 rect metal2 148.0 125.2 152.0 130.3
-rect via2 146.5 132.84 153.5 133.04
-rect metal3 146.0 132.7 $width 133.3
+rect metal2 145.07 137.8 157.43 139.3
+rect via2 146.5 138.9 153.5 139.1
+rect metal3 146.0 138.7 153.6 139.4
+rect metal3 146.0 138.7 150.0 $top
 
 # SUPPLY AND GROUND STRIPES
 rect metal5 0 4 $width 10
@@ -309,12 +433,11 @@ stack 52.6 0.3 53.9 2.7 {via1 via2}
 
 # PORTS
 rect metal4 164.5 124.5 $width 126.7
-rect metal3 164.5 132.0 $width 135.0
 rect metal4 137.5 0 139.5 2.5
 rect metal4 50.0 0 52.0 2.5
 pin in metal6 0 135.5 3 140.5
 pin out metal4 164.5 124.5 $width 126.7
-pin peak metal3 164.5 132.0 $width 135.0
+pin attenuate metal4 134.4 [expr {$top-2}] 135.0 $top
 pin range metal4 137.5 0 139.5 2.5
 pin bias metal4 50.0 0 52.0 2.5
 pin vdd metal3 0 164 $width $top
@@ -322,5 +445,9 @@ pin vss metal3 0 0 $width 3
 pin vss_gain metal5 0 4 $width 10
 
 select top cell
+drc check
+drc catchup
+puts "DRC count: [drc list count total]"
+puts [drc listall why]
 gds write build/gds/umbar_gain.gds
 quit -noprompt

@@ -3,12 +3,16 @@ load umbar_input -force
 source layout/stage.tcl
 
 set width 123.0
-set height 117.5
+set height 141.5
 
 # SUPPLY STRIPES AND SHEETS
+# The attenuator band sits between the stage's own vdd stripe at 117.5 and the
+# cell's top stripe, joined at the right edge.
 rect metal5 0 0 $width 4
 rect metal5 33.5 0 118 61
-rect metal5 30 82.5 $width $height
+rect metal5 30 82.5 $width 117.5
+rect metal5 0 113.5 $width 117.5
+rect metal5 118.5 117.5 $width $height
 pin vss metal5 0 0 $width 4
 pin vdd metal5 0 [expr {$height-4}] $width $height
 
@@ -106,6 +110,66 @@ foreach name {xrdamp_1 xrdamp_2} {
 rect metal6 97.7 45.6 100.3 73.0
 rect metal6 97.7 76.3 121 78.3
 rect metal5 106.0 75.5 108.0 82.6
+
+# ATTENUATOR
+# Pad and gate shunts, each an rppd over its switch, with the switch sources on a
+# Metal3 bus that reaches vss through a strap from M2's guard ring.
+set sy 121.5
+mos xatt_pad 6 9 $sy
+mos xatt_gate 8 27 $sy
+foreach {name nf cx} {xatt_pad 6 9 xatt_gate 8 27} {
+  set left [expr {$cx - $nf*0.255}]
+  for {set k 0} {$k <= $nf} {incr k} {
+    set x [expr {$left + $k*0.51}]
+    if {$k % 2 == 0} {
+      rect via2 [expr {$x-0.1}] [expr {$sy+0.3}] [expr {$x+0.1}] [expr {$sy+1.7}]
+    } else {
+      rect via2 [expr {$x-0.1}] [expr {$sy-1.7}] [expr {$x+0.1}] [expr {$sy-0.3}]
+    }
+  }
+  rect metal3 [expr {$left-0.15}] [expr {$sy+0.15}] [expr {$left+$nf*0.51+0.15}] [expr {$sy+1.8}]
+  rect metal2 [expr {$left}] [expr {$sy+2.12}] [expr {$left+$nf*0.51}] [expr {$sy+2.9}]
+}
+# Source bus to vss
+rect metal3 6.0 [expr {$sy-1.8}] 50.5 [expr {$sy-0.15}]
+rect metal1 34.85 [expr {75.74+2.51}] 35.65 79.5
+rect metal1 34.0 79.5 36.5 [expr {$sy-0.2}]
+rect metal2 34.0 [expr {$sy-1.8}] 36.5 [expr {$sy-0.15}]
+rect via1 34.3 [expr {$sy-1.6}] 36.2 [expr {$sy-0.35}]
+rect via2 34.3 [expr {$sy-1.6}] 36.2 [expr {$sy-0.35}]
+# Shunt resistors, the pad's at left and the gate's beside it
+res rppd xatt_pad_r 10 0.9 4 127
+res rppd xatt_gate_r 14 0.9 20 127
+foreach {x1 x2 riser1 riser2} {4 14 6.5 11.5 20 34 24.0 30.0} {
+  rect metal2 [expr {$x1+0.07}] 125.6 [expr {$x2-0.07}] 127.1
+  rect metal3 $riser1 [expr {$sy+0.15}] $riser2 127.1
+  rect via2 [expr {$riser1+0.2}] 125.8 [expr {$riser2-0.2}] 126.9
+  rect metal2 [expr {$x1+0.07}] 128.7 [expr {$x2-0.07}] 130.2
+}
+# Pad pin
+rect metal3 0 128.9 13.9 130.0
+rect via2 4.5 129.1 13.5 129.8
+pin pad metal3 0 128.9 2 130.0
+# Gate net from the DC block's top plate
+rect metal6 0 52 3 134.2
+rect metal6 0 131.6 27 134.2
+rect metal2 24 128.7 26 133.5
+stack 24.3 132.0 25.7 133.2 2 6
+
+# ATTENUATE LINE
+# 1.1 kohm and 0.39 pF to vss, joined to the top gate bar of both switches
+rect metal2 7.4 [expr {$sy+2.5}] 45.4 [expr {$sy+2.9}]
+res rppd xatt_r 1 4 40 128
+rect metal2 40.07 [expr {$sy+2.5}] 40.93 128.1
+mim xatt_c 16 50 118.5
+rect metal5 46.5 119.3 50.6 121.9
+stack 47.0 [expr {$sy-1.6}] 49.6 [expr {$sy-0.35}] 3 5
+stack 44.0 [expr {$sy+2.5}] 45.4 [expr {$sy+3.9}] 2 6
+rect metal6 43.55 [expr {$sy+2.05}] 52.0 [expr {$sy+4.35}]
+rect metal2 40.07 132.8 40.93 136.5
+stack 40.0 135.2 41.0 136.2 2 4
+rect metal4 39.94 135.14 41.06 $height
+pin attenuate metal4 39.94 [expr {$height-2}] 41.06 $height
 
 select top cell
 drc check

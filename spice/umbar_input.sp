@@ -76,6 +76,6 @@ Xatt_pad pad_shunt attenuate_line vss vss sg13_lv_nmos w=24u l=0.13u ng=6
 Xatt_gate_r gate gate_shunt vss rppd w=14u l=0.9u b=0
 Xatt_gate gate_shunt attenuate_line vss vss sg13_lv_nmos w=32u l=0.13u ng=8
 Xatt_r attenuate attenuate_line vss rppd w=1u l=4u b=0                  $ 1.1 kohm
-Xatt_c attenuate_line vss cap_cmim w=30u l=30u                          $ 1.35 pF
+Xatt_c attenuate_line vss cap_cmim w=16u l=16u                          $ 0.39 pF
 
 .ends umbar_input

@@ -72,30 +72,45 @@ def startup(folder):
     return figures
 
 
-def tone(folder):
-    table = measure.read_table(folder / "tone.dat", ["source_volts", "output", "range_drive"])
-    time = table["scale"]
-    drive = table["range_drive"]
-    middle = (drive.max() + drive.min()) / 2
-    above = drive > middle
-    edges = time[1:][above[1:] != above[:-1]]
-    if len(edges) != 2 or not above[0]:
-        raise measure.MeasureError(f"the range drive should start high and toggle twice; it crossed {len(edges)} times")
-    end = time[-1]
+# The tone bench's ranges in order, each held until the next change
+TONE_RANGES = ("high", "low", "attenuate", "high", "attenuate", "low", "high")
+FINAL_SPAN = 8e-9  # the last span of a window gives its final amplitude
 
-    def gain(stop, span):
+
+def tone_ranges(range_drive, attenuate_drive):
+    """The range selected at each sample: attenuate wins, then the range pin."""
+    def level(drive):
+        return drive > (drive.max() + drive.min()) / 2
+    return np.where(level(attenuate_drive), "attenuate", np.where(level(range_drive), "high", "low"))
+
+
+def tone(folder):
+    table = measure.read_table(folder / "tone.dat", ["source_volts", "output", "range_drive", "attenuate_drive"])
+    time = table["scale"]
+    selected = tone_ranges(table["range_drive"], table["attenuate_drive"])
+    changes = np.nonzero(selected[1:] != selected[:-1])[0] + 1
+    order = tuple(selected[[0, *changes]])
+    if order != TONE_RANGES:
+        raise measure.MeasureError(f"the pins should select {' '.join(TONE_RANGES)}; they selected {' '.join(order)}")
+    events = [*time[changes], time[-1]]
+
+    def amplitude(stop, span):
         out = measure.tone_amplitude(time, table["output"], CENTRE, stop - span, stop)
         source = measure.tone_amplitude(time, table["source_volts"], CENTRE, stop - span, stop)
         return out, float(measure.db20(2 * out / source))
 
-    _, high = gain(edges[0], 15e-9)
-    low_final, low = gain(edges[1], 8e-9)
-    high_final, _ = gain(end, 8e-9)
-    settle = []
-    for event, final, stop in ((edges[0], low_final, edges[1]), (edges[1], high_final, end)):
+    figures = {"gain_high_db": amplitude(events[0], 15e-9)[1]}
+    settle, drift = [], []
+    for index, (event, stop) in enumerate(zip(events[:-1], events[1:])):
+        final, gain = amplitude(stop, FINAL_SPAN)
+        before, _ = amplitude(stop - FINAL_SPAN, FINAL_SPAN)
+        drift.append(abs(float(measure.db20(final / before))))
+        figures.setdefault(f"gain_{TONE_RANGES[index + 1]}_db", gain)
         centres, amplitudes = measure.envelope(time, table["output"], CENTRE, event - 2e-9, stop, 10e-12)
         settle.append(measure.settle_time(centres, amplitudes, event, final))
-    return {"gain_high_db": high, "gain_low_db": low, "settle_ns": max(settle) * 1e9}
+    figures["settle_ns"] = max(settle) * 1e9
+    figures["final_drift_db"] = max(drift)
+    return figures
 
 
 BENCHES = {"sp": sp, "noise": noise, "startup": startup, "tone": tone}
