@@ -179,6 +179,20 @@ foreach {port x1} [list input/vdd $band_left gain/vdd [start gain/vdd 2] driver/
 }
 rect metal7 $band_left $vdd_low $band_right $vdd_high
 
+# ATTENUATE
+# One Metal4 track over the stages, above the vdd band's stacks, joins the pin of
+# the input stage's switches and the gain stage's decode.
+set attenuate_low [expr {$top + 7.5}]
+set attenuate_high [expr {$attenuate_low + 0.6}]
+foreach port {input/attenuate gain/attenuate} {
+  lassign [locate $port] layer x1 y1 x2 y2
+  rect metal4 $x1 $y1 $x2 $attenuate_high
+}
+lassign [locate input/attenuate] - x1
+lassign [locate gain/attenuate] - - - x2
+rect metal4 $x1 $attenuate_low $x2 $attenuate_high
+pin attenuate metal4 $x1 $attenuate_low $x2 $attenuate_high
+
 # FILL DECAP
 # Beside the bias block, right of its vss strap and under the bias feed tracks.
 # The Metal5 bottom plates are one vss sheet. The rppd hangs from the bias
@@ -223,14 +237,14 @@ foreach {name port} {gate input/gate source input/source drain input/drain} {
   pin $name {*}[locate $port]
 }
 pin load {*}$load
-foreach {name port} {peak_input input/peak peak_gain gain/peak rf_out driver/out range gain/range} {
+foreach {name port} {pad input/pad peak_input input/peak rf_out driver/out range gain/range} {
   pin $name {*}[locate $port]
 }
+pin gain_out {*}$gain_out
 pin vdd metal7 $band_left $vdd_low $band_right $vdd_high
 pin vss metal7 $vss_left $vss_low $vss_right $vss_high
 pin vss_gain {*}[locate gain/vss_gain]
 pin vss_driver {*}[locate driver/vss_driver]
-tag gain_out {*}$gain_out
 
 select top cell
 drc check

@@ -203,7 +203,6 @@ rect via2 127.8 139.1 128.2 139.5
 rect metal2 131.7 $bus(high) 132.3 133.3
 rect via2 131.8 [expr {$bus(high)+0.1}] 132.2 [expr {$bus(high)+0.5}]
 rect metal2 131.7 137.5 132.3 139.0
-rect via2 131.9 138.6 132.1 138.8
 # Range line
 rect metal4 138.0 0 139.0 118.0
 rect via3 138.1 117.55 138.9 117.95
@@ -212,152 +211,196 @@ rect metal3 109.5 117.5 139.0 118.0
 
 # DECODE AND LINE DRIVERS
 # NMOS on a vss rail along the MIM field, PMOS under a vdd rail, gate inputs on
-# Metal3 tracks between the rows and outputs on Metal4. Sources reach their rings
-# through via1, so the gate contacts face the channel.
+# Metal3 tracks between the rows and outputs on Metal4 risers. Each source reaches
+# the right side of its ring through a Metal3 jog. The two delays of the line
+# drivers sit under the MIM field.
 proc logic {name kind w l x y} {
   box 0 0 0 0
-  if {$kind eq "n"} {
-    magic::gencell sg13g2::sg13_lv_nmos $name w $w l $l nf 1 guard 1 topc 1 botc 0
-  } else {
-    magic::gencell sg13g2::sg13_lv_pmos $name w $w l $l nf 1 guard 1 topc 0 botc 1
-  }
+  magic::gencell sg13g2::sg13_lv_$kind $name w $w l $l nf 1 guard 1 topc 1 botc 1
   select cell $name
   move to ${x}um ${y}um
   select clear
 }
+proc via {layer x y} { rect $layer [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}] }
+proc pad3 {x y} { rect metal3 [expr {$x-0.15}] [expr {$y-0.25}] [expr {$x+0.15}] [expr {$y+0.25}] }
+# Terminal x of a device placed at x with length l
 proc gx {x l} { return [expr {$x + 1.225 + ($l - 0.13)/2.0}] }
 proc dx {x} { return [expr {$x + 0.97}] }
 proc sx {x l} { return [expr {$x + 1.48 + ($l - 0.13)}] }
-proc via {layer x y} { rect $layer [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}] }
-# Source to the guard ring: down for NMOS, up for PMOS
-proc tie {x ring pad} {
-  rect metal2 [expr {$x-0.15}] [expr {min($ring, $pad)-0.16}] [expr {$x+0.15}] [expr {max($ring, $pad)+0.16}]
-  via via1 $x $ring
+proc ringx {x l} { return [expr {$x + 2.45 + ($l - 0.13) - 0.22}] }
+# Source to the right side of the ring, at the pad's lower end
+proc jog {x l y} {
+  set s [sx $x $l]
+  set r [ringx $x $l]
+  via via2 $s $y
+  rect metal3 [expr {$s-0.15}] [expr {$y-0.15}] [expr {$r+0.15}] [expr {$y+0.15}]
+  via via2 $r $y
+  rect metal2 [expr {$r-0.15}] [expr {$y-0.25}] [expr {$r+0.15}] [expr {$y+0.25}]
+  via via1 $r $y
+  # The ring's Metal1 is 0.16 wide, so it is widened outwards under the via
+  rect metal1 [expr {$r-0.32}] [expr {$y-0.25}] [expr {$r+0.32}] [expr {$y+0.25}]
 }
+# Unused gate contacts get enough Metal2 for the minimum area
+proc spare {g y} { rect metal2 [expr {$g-0.3}] [expr {$y-0.145}] [expr {$g+0.3}] [expr {$y+0.145}] }
+
 set ny 110.0
 set ptop 125.0
-# column: NMOS name w l, PMOS name w, x
-set columns {
-  Xrange_n 1 0.13 Xrange_p 2 109.8
-  Xatt_n 1 0.13 Xatt_p 2 112.6
-  Xhigh_na 1 1 Xhigh_pa 4 115.4
-  Xhigh_nb 1 1 Xhigh_pb 4 119.2
-  Xlow_na 1 0.5 Xlow_pa 4 123.0
-  Xlow_nb 1 0.5 Xlow_pb 4 126.3
-}
-foreach {nname nw nl pname pw x} $columns {
-  set g [gx $x $nl]
-  set px [expr {$g - 1.225}]
-  set py [expr {$ptop - $pw - 2.1}]
-  logic $nname n $nw $nl $x $ny
-  logic $pname p $pw 0.13 $px $py
-  set col($nname) [list $x $nl]
-  set col($pname) [list $px 0.13 $py $pw]
+set nlow [expr {$ny + 1.35}]
+set nmid [expr {$ny + 2.05}]
+set nhigh [expr {$ny + 2.75}]
+set ngate [expr {$ny + 2 + 1.27}]
+# name w x, NMOS row
+set nrow {Xrange_n 2 109.8 Xnor_na 2 112.9 Xnor_nb 2 116.0 Xselect_n 2 119.1 Xhigh_n 2 122.2 Xhigh_wait 2 125.3 Xlow_n 2 128.4 Xlow_wait 2 131.5}
+# name w x, PMOS row, each over the NMOS of the same column
+set prow {Xrange_p 2 109.8 Xnor_pa 4 112.9 Xnor_pb 4 116.0 Xselect_p 2 119.1 Xhigh_p 4 122.2 Xlow_p 4 128.4}
+foreach {name w x} $nrow { logic $name nmos $w 0.13 $x $ny; set at($name) $x }
+foreach {name w x} $prow {
+  set py [expr {$ptop - $w - 2.1}]
+  logic $name pmos $w 0.13 $x $py
+  set at($name) $x
+  set bottom($name) $py
+  set drain_top($name) [expr {$py + $w + 0.915}]
   # Gate riser from the NMOS top contact to the PMOS bottom contact
-  rect metal2 [expr {$g-0.15}] [expr {$ny+2.125}] [expr {$g+0.15}] [expr {$py+0.975}]
-  set gatex($nname) $g
+  set g [gx $x 0.13]
+  rect metal2 [expr {$g-0.15}] [expr {$ny+3.125}] [expr {$g+0.15}] [expr {$py+0.975}]
+  spare $g [expr {$py + $w + 1.27}]
+  spare $g [expr {$ny + 0.83}]
 }
-set nd [expr {$ny + 1.55}]
-set nring [expr {$ny + 0.46}]
-set pring [expr {$ptop - 0.46}]
-proc pd {pname} { global col; lassign $col($pname) px l py pw; return [list [dx $px] [expr {$py + 1.185}] [expr {$py + $pw + 0.915}]] }
+foreach n {Xhigh_wait Xlow_wait} { spare [gx $at($n) 0.13] [expr {$ny + 3.27}] }
 
-# Rails
-rect metal1 104.8 110.0 130.0 110.61
-rect metal1 109.8 124.39 137.0 125.0
-stack 136.1 124.45 136.8 124.95 {via1 via2}
-rect metal2 135.95 124.3 136.95 125.1
-rect metal3 135.8 124.3 137.0 $top
+# Rails and ring ties
+rect metal1 99.0 110.0 136.6 110.54
+rect metal1 109.8 124.46 137.2 125.1
+foreach n {Xrange_n Xnor_na Xnor_nb Xselect_n Xhigh_wait Xlow_wait} { jog $at($n) 0.13 $nlow }
+foreach p {Xrange_p Xnor_pa Xselect_p Xhigh_p Xlow_p} { jog $at($p) 0.13 [expr {$bottom($p) + 1.35}] }
 
-# Sources to rails
-foreach n {Xrange_n Xatt_n Xhigh_na Xhigh_nb Xlow_nb} { lassign $col($n) x l; tie [sx $x $l] $nring [expr {$ny + 1.3}] }
-foreach p {Xrange_p Xatt_p Xhigh_pa Xlow_pa Xlow_pb} { lassign $col($p) px l py pw; tie [sx $px 0.13] $pring [expr {$py + $pw + 0.8}] }
-
-# Output risers on Metal4, from an NMOS drain to a PMOS drain
-proc riser {nname pname {jog 0}} {
-  global col nd
-  lassign $col($nname) x l
-  set xd [dx $x]
-  lassign [pd $pname] pxd pbottom ptopd
-  set y [expr {$ptopd - 0.3}]
-  via via2 $xd $nd
-  rect metal3 [expr {$xd-0.2}] [expr {$nd-0.25}] [expr {$xd+0.2}] [expr {$nd+0.25}]
-  via via3 $xd $nd
-  rect metal4 [expr {$xd-0.2}] [expr {$nd-0.25}] [expr {$xd+0.2}] [expr {$y+0.25}]
-  via via3 $xd $y
-  via via2 $pxd $y
-  rect metal3 [expr {min($xd,$pxd)-0.2}] [expr {$y-0.25}] [expr {max($xd,$pxd)+0.2}] [expr {$y+0.25}]
-  return [list $xd $y]
+# Output risers on Metal4, NMOS drain at its upper end to PMOS drain at its upper end
+proc riser {n p {below 0}} {
+  global at ny nhigh drain_top
+  set x [dx $at($n)]
+  set yp [expr {$drain_top($p) - 0.3}]
+  via via2 $x $nhigh
+  pad3 $x $nhigh
+  via via3 $x $nhigh
+  set low [expr {$below ? $below - 0.2 : $nhigh - 0.25}]
+  rect metal4 [expr {$x-0.15}] $low [expr {$x+0.15}] [expr {$yp+0.25}]
+  via via3 $x $yp
+  via via2 [dx $at($p)] $yp
+  pad3 $x $yp
+  return $yp
 }
-lassign [riser Xrange_n Xrange_p] range_bar_x
-lassign [riser Xatt_n Xatt_p] attenuate_bar_x
-lassign [riser Xhigh_nb Xhigh_pb] - high_y
-# NOR pull-downs share the drain net
-lassign $col(Xhigh_na) x l
-via via2 [dx $x] $nd
-rect metal3 [expr {[dx $x]-0.2}] [expr {$nd-0.25}] [expr {[dx 119.2]+0.2}] [expr {$nd+0.25}]
+set range_bar_top [riser Xrange_n Xrange_p]
+set select_top [riser Xnor_nb Xnor_pb 96.0]
+set deselect_top [riser Xselect_n Xselect_p 96.0]
+set high_top [riser Xhigh_n Xhigh_p]
+set low_top [riser Xlow_n Xlow_p]
+# NOR pull-downs in parallel
+via via2 [dx $at(Xnor_na)] $nhigh
+rect metal3 [expr {[dx $at(Xnor_na)]-0.15}] [expr {$nhigh-0.15}] [expr {[dx $at(Xnor_nb)]+0.15}] [expr {$nhigh+0.15}]
 # NOR series PMOS
-lassign $col(Xhigh_pa) px
-lassign [pd Xhigh_pa] xa
-set xb [sx [lindex $col(Xhigh_pb) 0] 0.13]
-via via2 $xa 121.2
-via via2 $xb 121.2
-rect metal3 [expr {$xa-0.2}] 120.95 [expr {$xb+0.2}] 121.45
-# NAND output: both PMOS drains and the upper NMOS drain
-lassign $col(Xlow_na) x l
-set xd [dx $x]
-via via2 $xd $nd
-rect metal3 [expr {$xd-0.2}] [expr {$nd-0.25}] [expr {$xd+0.2}] [expr {$nd+0.25}]
-via via3 $xd $nd
-rect metal4 [expr {$xd-0.2}] [expr {$nd-0.25}] [expr {$xd+0.2}] 120.75
-via via3 $xd 120.5
-lassign [pd Xlow_pa] xpa
-lassign [pd Xlow_pb] xpb
-via via2 $xpa 120.5
-via via2 $xpb 120.5
-rect metal3 [expr {$xd-0.2}] 120.25 130.2 120.75
-# NAND series node
-set xs [sx $x $l]
-lassign $col(Xlow_nb) x2
-via via2 $xs $nd
-via via2 [dx $x2] $nd
-rect metal3 [expr {$xs-0.2}] [expr {$nd-0.25}] [expr {[dx $x2]+0.2}] [expr {$nd+0.25}]
+set y [expr {$bottom(Xnor_pa) + 2.05}]
+via via2 [dx $at(Xnor_pa)] $y
+via via2 [sx $at(Xnor_pb) 0.13] $y
+rect metal3 [expr {[dx $at(Xnor_pa)]-0.15}] [expr {$y-0.15}] [expr {[sx $at(Xnor_pb) 0.13]+0.15}] [expr {$y+0.15}]
+# Driver stacks
+foreach {upper lower} {Xhigh_n Xhigh_wait Xlow_n Xlow_wait} {
+  via via2 [sx $at($upper) 0.13] $nmid
+  via via2 [dx $at($lower)] $nmid
+  rect metal3 [expr {[sx $at($upper) 0.13]-0.15}] [expr {$nmid-0.15}] [expr {[dx $at($lower)]+0.15}] [expr {$nmid+0.15}]
+}
 
-# Input tracks
-set track(attenuate) 113.7
-set track(range_bar) 114.6
-set track(attenuate_bar) 115.5
-rect metal3 [expr {$gatex(Xatt_n)-0.25}] [expr {$track(attenuate)-0.2}] 134.95 [expr {$track(attenuate)+0.2}]
-via via2 $gatex(Xatt_n) $track(attenuate)
-via via2 $gatex(Xhigh_nb) $track(attenuate)
-rect metal3 [expr {$range_bar_x-0.2}] [expr {$track(range_bar)-0.2}] [expr {$gatex(Xhigh_na)+0.25}] [expr {$track(range_bar)+0.2}]
-via via3 $range_bar_x $track(range_bar)
-via via2 $gatex(Xhigh_na) $track(range_bar)
-rect metal3 [expr {$attenuate_bar_x-0.2}] [expr {$track(attenuate_bar)-0.2}] [expr {$gatex(Xlow_nb)+0.25}] [expr {$track(attenuate_bar)+0.2}]
-via via3 $attenuate_bar_x $track(attenuate_bar)
-via via2 $gatex(Xlow_nb) $track(attenuate_bar)
-via via2 $gatex(Xrange_n) 117.75
-via via2 $gatex(Xlow_na) 117.75
+# Input tracks between the rows
+proc track {y x1 x2} { rect metal3 [expr {$x1-0.15}] [expr {$y-0.2}] [expr {$x2+0.15}] [expr {$y+0.2}] }
+set g1 [gx $at(Xrange_n) 0.13]
+set g2 [gx $at(Xnor_na) 0.13]
+set g3 [gx $at(Xnor_nb) 0.13]
+set g4 [gx $at(Xselect_n) 0.13]
+set g5 [gx $at(Xhigh_n) 0.13]
+set g7 [gx $at(Xlow_n) 0.13]
+via via2 $g1 117.75
+track 114.7 [dx $at(Xrange_n)] $g2
+via via3 [dx $at(Xrange_n)] 114.7
+via via2 $g2 114.7
+track 115.5 $g3 139.85
+via via2 $g3 115.5
+track 116.3 [dx $at(Xnor_nb)] $g7
+via via3 [dx $at(Xnor_nb)] 116.3
+via via2 $g4 116.3
+via via2 $g7 116.3
+track 114.7 [dx $at(Xselect_n)] $g5
+via via3 [dx $at(Xselect_n)] 114.7
+via via2 $g5 114.7
 
 # Line drives up to the gate line resistors
-lassign [pd Xhigh_pb] xpb
-rect metal3 [expr {[dx 119.2]-0.2}] [expr {$high_y-0.25}] 133.6 [expr {$high_y+0.25}]
-rect metal2 133.2 [expr {$high_y-0.25}] 133.6 139.0
-via via2 133.4 $high_y
-rect metal3 131.7 138.4 133.6 139.0
-via via2 133.4 138.7
-rect metal2 129.8 120.25 130.2 139.6
-via via2 130.0 120.5
-rect metal3 127.7 139.0 130.2 139.6
-via via2 130.0 139.3
+set y [expr {$bottom(Xhigh_p) + 2.7}]
+via via2 [dx $at(Xhigh_p)] $y
+track $y [dx $at(Xhigh_p)] 140.5
+via via2 140.5 $y
+rect metal2 140.3 [expr {$y-0.2}] 140.7 138.6
+via via2 140.5 138.4
+rect metal3 131.7 138.2 140.7 138.6
+via via2 132.0 138.4
+set y [expr {$low_top - 1.0}]
+rect metal4 [expr {[dx $at(Xlow_n)]-0.15}] [expr {$y-0.15}] [expr {[dx $at(Xlow_n)]+0.15}] $low_top
+via via3 [dx $at(Xlow_n)] $y
+track $y [dx $at(Xlow_n)] 141.5
+via via2 141.5 $y
+rect metal2 141.3 [expr {$y-0.2}] 141.7 139.6
+via via2 141.5 139.4
+rect metal3 127.7 139.0 141.7 139.6
+
+# Delays under the MIM field: rhigh from the driver input to the wait gate, and a
+# MOS capacitor on the wait gate
+place Xlow_delay [expr {[dx $at(Xnor_nb)] - 0.25}] 78.0 rhigh Xlow_delay w 0.5 l 16 bar 0 guard 0
+place Xhigh_delay [expr {[dx $at(Xselect_n)] - 0.25}] 78.0 rhigh Xhigh_delay w 0.5 l 16 bar 0 guard 0
+foreach {delay x} [list Xlow_delay [dx $at(Xnor_nb)] Xhigh_delay [dx $at(Xselect_n)]] {
+  rect metal2 [expr {$x-0.18}] 94.4 [expr {$x+0.18}] 96.3
+  stack [expr {$x-0.1}] 95.9 [expr {$x+0.1}] 96.1 {via2 via3}
+  rect metal3 [expr {$x-0.15}] 95.75 [expr {$x+0.15}] 96.3
+  rect metal2 [expr {$x-0.18}] 77.0 [expr {$x+0.18}] 78.3
+}
+# Wait gates: rhigh bottom along Metal3, then up on Metal2 through the MOS capacitor
+foreach {x gate y} [list [dx $at(Xselect_n)] [gx $at(Xhigh_wait) 0.13] 76.4 [dx $at(Xnor_nb)] [gx $at(Xlow_wait) 0.13] 77.4] {
+  via via2 $x $y
+  rect metal3 [expr {$x-0.15}] [expr {$y-0.2}] [expr {$gate+0.15}] [expr {$y+0.2}]
+  via via2 $gate $y
+  rect metal2 [expr {$gate-0.15}] [expr {$y-0.2}] [expr {$gate+0.15}] [expr {$ny+0.975}]
+}
+rect metal2 [expr {[dx $at(Xselect_n)]-0.18}] 76.2 [expr {[dx $at(Xselect_n)]+0.18}] 78.3
+rect metal2 [expr {[dx $at(Xnor_nb)]-0.18}] 77.2 [expr {[dx $at(Xnor_nb)]+0.18}] 78.3
+foreach {name gate y side} [list Xhigh_hold [gx $at(Xhigh_wait) 0.13] 80.0 left Xlow_hold [gx $at(Xlow_wait) 0.13] 88.5 right] {
+  set x [expr {$gate - 1.225 - 2.435}]
+  place $name $x $y sg13_lv_nmos $name w 5 l 5 nf 1 guard 1 topc 1 botc 1
+  # Drain to the left side of the ring, source to the right, ring up to the vss rail
+  set d [dx $x]
+  set s [sx $x 5]
+  set left [expr {$x + 0.22}]
+  set right [ringx $x 5]
+  set yj [expr {$y + 3.5}]
+  via via2 $d $yj
+  rect metal3 [expr {$left-0.15}] [expr {$yj-0.15}] [expr {$d+0.15}] [expr {$yj+0.15}]
+  via via2 $left $yj
+  rect metal2 [expr {$left-0.15}] [expr {$yj-0.25}] [expr {$left+0.15}] [expr {$yj+0.25}]
+  via via1 $left $yj
+  rect metal1 [expr {$left-0.32}] [expr {$yj-0.25}] [expr {$left+0.32}] [expr {$yj+0.25}]
+  jog $x 5 $yj
+  set strap [set $side]
+  rect metal1 [expr {$strap-0.32}] [expr {$y+6.5}] [expr {$strap+0.32}] 110.3
+}
 
 # Attenuate pin down to its track
-rect metal4 134.4 128.0 135.0 $top
-via via3 134.7 128.4
-rect metal3 134.4 128.0 135.0 128.8
-rect metal2 134.45 113.45 134.95 128.8
-via via2 134.7 128.4
-via via2 134.7 $track(attenuate)
+rect metal4 139.4 128.0 140.0 $top
+via via3 139.7 128.4
+rect metal3 139.4 128.0 140.0 128.8
+via via2 139.7 128.4
+rect metal2 139.5 115.3 139.9 128.8
+via via2 139.7 115.5
+
+# Vdd rail up to the top stripe
+rect metal2 136.0 124.3 137.0 150.5
+stack 136.1 124.55 136.9 124.95 {via1}
+via via2 136.5 150.2
+rect metal3 136.0 149.9 137.0 $top
 
 # STRAPS FROM THE MIM FIELD
 proc landing {x1 y1 x2 y2} {
@@ -437,7 +480,7 @@ rect metal4 137.5 0 139.5 2.5
 rect metal4 50.0 0 52.0 2.5
 pin in metal6 0 135.5 3 140.5
 pin out metal4 164.5 124.5 $width 126.7
-pin attenuate metal4 134.4 [expr {$top-2}] 135.0 $top
+pin attenuate metal4 139.4 [expr {$top-2}] 140.0 $top
 pin range metal4 137.5 0 139.5 2.5
 pin bias metal4 50.0 0 52.0 2.5
 pin vdd metal3 0 164 $width $top

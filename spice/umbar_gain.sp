@@ -48,25 +48,29 @@ Xhighc high vss_gain cap_cmim w=23u l=23u              ; 0.8 pF
 
 * DECODE
 * select is high in the high range only: range high and attenuate low.
-Xrange_p range_bar range vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Xrange_n range_bar range vss_gain vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xnor_pa nor_mid range_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xnor_pb select attenuate nor_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xnor_na select range_bar vss_gain vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xnor_nb select attenuate vss_gain vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xselect_p deselect select vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Xselect_n deselect select vss_gain vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xrange_p range_bar range vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xrange_n range_bar range vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xnor_pa nor_mid range_bar vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+Xnor_pb select attenuate nor_mid vdd sg13_lv_pmos w=4u l=0.13u ng=1
+Xnor_na select range_bar vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xnor_nb select attenuate vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xselect_p deselect select vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xselect_n deselect select vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * LINE DRIVERS
-* Make before break: each line rises through its 1.1 kohm alone and falls through
-* 3.3 kohm more in its driver's source, so the slot that takes the current turns on
-* before the one that gives it up turns off, and the cascode node does not dip.
+* Make before break: each pull-down is a stack whose lower device waits for an
+* RC copy of the input, so the line that gives up the current starts to fall
+* only after the other line has risen.
 Xhigh_p highdrive deselect vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-Xhigh_n highdrive deselect high_off vss sg13_lv_nmos w=2u l=0.13u ng=1
-Xhigh_off high_off vss_gain vss rppd w=1u l=12.4u b=0  ; 3.3 kohm
+Xhigh_n highdrive deselect high_stack vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xhigh_wait high_stack deselect_late vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xhigh_delay deselect deselect_late vss rhigh w=0.5u l=16u b=0                  ; about 53 kohm
+Xhigh_hold vss deselect_late vss vss sg13_lv_nmos w=5u l=5u ng=1            ; gate area as the delay's capacitor
 Xlow_p lowdrive select vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-Xlow_n lowdrive select low_off vss sg13_lv_nmos w=2u l=0.13u ng=1
-Xlow_off low_off vss_gain vss rppd w=1u l=12.4u b=0   ; 3.3 kohm
+Xlow_n lowdrive select low_stack vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xlow_wait low_stack select_late vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xlow_delay select select_late vss rhigh w=0.5u l=16u b=0                  ; about 53 kohm
+Xlow_hold vss select_late vss vss sg13_lv_nmos w=5u l=5u ng=1            ; gate area as the delay's capacitor
 
 * LOAD
 * Lp2 feeds out from vdd and R_L sits beside it, so the DC drop is the coil's
