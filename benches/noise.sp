@@ -1,15 +1,15 @@
-* UMBAR noise figure in both ranges
+* UMBAR noise figure in the three ranges
 .include ../spice/umbar.sp
 .include ground.sp
 
-.param vrange={vdd}
+.param high_gain=1 attenuating=0
 
 * SUPPLY AND RANGE
 Vsupply supply 0 {vdd}
 Xpackage supply vdd vss vss_gain vss_driver umbar_package
-Vrange drive 0 {vrange}
+Vrange drive 0 {high_gain*vdd}
 Rrange drive range 1k
-Vattenuate attenuate_drive 0 0
+Vattenuate attenuate_drive 0 {attenuating*vdd}
 Rattenuate attenuate_drive attenuate 1k
 
 * PORTS
@@ -28,10 +28,18 @@ noise v(rf_out) Vsource lin 31 6e9 7.5e9
 setplot noise1
 wrdata noise_high.dat onoise_spectrum inoise_spectrum
 
-alterparam vrange=0
+alterparam high_gain=0
 reset
 noise v(rf_out) Vsource lin 31 6e9 7.5e9
 setplot noise3
 wrdata noise_low.dat onoise_spectrum inoise_spectrum
+
+* Attenuating with the range pin high, so the decode must override it
+alterparam high_gain=1
+alterparam attenuating=1
+reset
+noise v(rf_out) Vsource lin 31 6e9 7.5e9
+setplot noise5
+wrdata noise_attenuate.dat onoise_spectrum inoise_spectrum
 .endc
 .end

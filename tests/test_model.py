@@ -90,10 +90,12 @@ def test_friis_of_three_stages():
     assert model.friis([11.0, 3.0, 2.0], [1.0, 5.0, 10.0]) == pytest.approx(13.2)
 
 
-@pytest.mark.parametrize("chain, expected", [({"high": 1.0, "low": 1.3}, 0.3), ({"high": 1.3, "low": 1.0}, 0.3),
-                                             ({"high": 0.4, "low": 1.0}, 0.6), ({"high": 1.0, "low": 0.4}, 0.6)])
-def test_worst_error_in_both_orders(chain, expected):
-    assert model.worst_error({"high": 1.0, "low": 1.0}, chain) == pytest.approx(expected)
+@pytest.mark.parametrize("chain, expected", [
+    ({"high": 1.0, "low": 1.3, "attenuate": 1.1}, 0.3), ({"high": 1.3, "low": 1.0, "attenuate": 0.9}, 0.3),
+    ({"high": 0.4, "low": 1.0, "attenuate": 1.2}, 0.6), ({"high": 1.0, "low": 0.4, "attenuate": 1.2}, 0.6),
+    ({"high": 1.2, "low": 0.9, "attenuate": 1.7}, 0.7), ({"high": 0.8, "low": 1.1, "attenuate": 0.3}, 0.7)])
+def test_worst_error_in_every_range(chain, expected):
+    assert model.worst_error({"high": 1.0, "low": 1.0, "attenuate": 1.0}, chain) == pytest.approx(expected)
 
 
 def test_source_elements():
@@ -122,6 +124,10 @@ def test_refuses_what_it_cannot_use(tmp_path):
         model.source_elements(-5 + 10j)
     with pytest.raises(model.ModelError):
         model.worst_error({"high": 1.0}, {"high": 1.0, "low": 2.0})
+    with pytest.raises(model.ModelError):
+        model.worst_error({"high": 1.0, "low": 1.0}, {"high": 1.0, "low": 1.0, "attenuate": 1.0})
+    with pytest.raises(model.ModelError, match="no range"):
+        model.sp_control("wrong", ("high", "medium"))
     with pytest.raises(model.ModelError, match="no such file"):
         model.corner_preamble(tmp_path / "header.spice", tmp_path / "cells.spice")
 
@@ -132,6 +138,66 @@ def test_missing_or_garbled_results_fail(run):
     (run.folder / "garbled_high.dat").write_text("frequency inoise_spectrum\n6.75e9 oops\n")
     with pytest.raises(measure.MeasureError, match="not numeric"):
         run.noise_factor("garbled_high", 50)
+
+
+# RANGE DRIVES
+
+def test_ranges_alter_only_the_drives_that_change():
+    writes = lambda index, name: [f"wrdata {name}"]
+    assert model.in_ranges("op", writes, model.RANGES).splitlines() == [
+        "op", "wrdata high",
+        "alterparam high_gain=0", "reset", "op", "wrdata low",
+        "alterparam high_gain=1", "alterparam attenuating=1", "reset", "op", "wrdata attenuate"]
+
+    # A deck of the attenuating range alone starts from the high range's defaults.
+    assert model.in_ranges("op", writes, ("attenuate",)).splitlines() == [
+        "alterparam attenuating=1", "reset", "op", "wrdata attenuate"]
+    assert model.in_ranges("op", writes, ("high", "attenuate", "low")).splitlines()[-5:] == [
+        "alterparam high_gain=0", "alterparam attenuating=0", "reset", "op", "wrdata low"]
+    assert model.INPUT_STATES == tuple(dict.fromkeys(model.INPUT_STATE.values()))
+
+
+# A transconductance that reads both pins: 0.25 S with range alone high,
+# 0.15 S with both high and 0.05 S with range low.
+PIN_GAIN = """.param vdd=1.2
+.subckt block_gain in out range attenuate supply
+Rin in 0 50
+Bgm 0 out i = v(in) * (0.05 + 0.2 * v(range) / 1.2 * (1 - v(attenuate) / 1.2) + 0.1 * v(range) * v(attenuate) / 1.44)
+Rout out 0 50
+.ends"""
+
+# A through that a pin turns into the matched pad of loss 2. The switches are
+# silent conductances of 1 kS or 1 nS, because ngspice's own switch stayed open
+# in the sp analysis.
+SWITCHED_PAD = """.param vdd=1.2
+.subckt block_input in out attenuate supply
+Bthrough in out i = v(in, out) * (1e3 * (1 - v(attenuate) / 1.2) + 1e-9)
+Binto in pad_in i = v(in, pad_in) * (1e3 * v(attenuate) / 1.2 + 1e-9)
+Xpad pad_in pad_out attenuator
+Bout_of pad_out out i = v(pad_out, out) * (1e3 * v(attenuate) / 1.2 + 1e-9)
+.ends"""
+
+
+def test_supply_drives_both_pins_in_every_range(run):
+    # Matched input and 25 ohm at the output, so |S21| = 25 ohm * gm.
+    run.preamble += "\n" + PIN_GAIN
+    run.simulate("decode", f"{model.SUPPLY}\n{model.SP_PORTS}\n{model.BLOCKS['gain']}", model.sp_control("decode", model.RANGES))
+    expected = {"high": 6.25, "low": 1.25, "attenuate": 3.75}
+    for name in model.RANGES:
+        assert abs(run.network(f"decode_{name}")[1, 0]) == pytest.approx(expected[name], rel=1e-4), name
+
+
+def test_input_states_switch_the_pad_in_noise_and_sp(run):
+    run.preamble += "\n" + SWITCHED_PAD
+    circuit = f"{model.SUPPLY}\n{model.SP_PORTS}\n{model.BLOCKS['input']}"
+    run.simulate("switched", circuit, model.sp_control("switched", model.INPUT_STATES))
+    run.simulate("switched_noise", f"{model.SUPPLY}\n{model.noise_source(50 + 0j)}\n{model.BLOCKS['input']}",
+                 model.noise_control("switched_noise", "out", model.INPUT_STATES))
+    through, pad = (run.network(f"switched_{state}") for state in model.INPUT_STATES)
+    assert model.available_gain(through, 0) == pytest.approx(1, abs=1e-3)
+    assert model.available_gain(pad, 0) == pytest.approx(0.5, abs=1e-3)
+    assert run.noise_factor("switched_noise_high", 50) == pytest.approx(1, abs=1e-3)
+    assert run.noise_factor("switched_noise_attenuate", 50) == pytest.approx(2, abs=1e-3)
 
 
 def test_failed_simulation_fails(run):
@@ -163,7 +229,7 @@ Ktransformer Lprimary Lsecondary 0.8
 Rgate in gate_m1 1
 Rlink gate_m1 coils 1m
 .ends
-.subckt block_input in out vdd
+.subckt block_input in out attenuate vdd
 Xinput in coils stand_in_input
 Xcoils coils out stand_in_coils
 .ends"""
@@ -191,7 +257,7 @@ Lprimary load drain 0.25n
 Lsecondary {secondary} 1n
 Ktransformer Lprimary Lsecondary 0.8
 .ends
-.subckt block_input in out vdd
+.subckt block_input in out attenuate vdd
 Xinput in drain source stand_in_input
 Xcoils out drain source stand_in_coils
 .ends"""

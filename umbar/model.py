@@ -16,7 +16,20 @@ from . import measure
 ROOT = Path(__file__).resolve().parent.parent
 CENTRE = 6.75e9
 Z0 = 50.0
-RANGES = ("high", "low")
+RANGES = ("high", "low", "attenuate")
+
+# Pin drives of each range, as the benches' parameters. Every deck starts in
+# the high range. The attenuating range keeps range high, so that the gain
+# stage's decode must override it.
+DRIVES = {
+    "high": {"high_gain": 1, "attenuating": 0},
+    "low": {"high_gain": 0, "attenuating": 0},
+    "attenuate": {"high_gain": 1, "attenuating": 1},
+}
+
+# The input block has no range pin, so the low range reuses its high state.
+INPUT_STATE = {"high": "high", "low": "high", "attenuate": "attenuate"}
+INPUT_STATES = ("high", "attenuate")
 
 # Sensitivity: kT0 in 1 Hz, the 6.0 to 7.5 GHz channel, and the SNR that a
 # single-pulse detector needs for a detection probability of 0.9 at a false-alarm
@@ -95,7 +108,7 @@ def noise_floor_dbm(noise_figure_db, bandwidth=BANDWIDTH_HZ):
 
 
 def worst_error(model, chain):
-    """The larger absolute difference over the ranges, from {range: dB} of both."""
+    """The larger absolute difference over the ranges, from {range: dB} of each."""
     if set(model) != set(chain) or not model:
         raise ModelError(f"the model has ranges {sorted(model)} and the chain {sorted(chain)}")
     return max(abs(model[name] - chain[name]) for name in model)
@@ -180,9 +193,11 @@ class Run:
 
 
 SUPPLY = """Vsupply supply 0 {vdd}
-.param vrange={vdd}
-Vrange drive 0 {vrange}
-Rrange drive range 1k"""
+.param high_gain=1 attenuating=0
+Vrange drive 0 {high_gain*vdd}
+Rrange drive range 1k
+Vattenuate attenuate_drive 0 {attenuating*vdd}
+Rattenuate attenuate_drive attenuate 1k"""
 
 # The port's own 50 ohm would pull a biased output node to ground, so every
 # block output is reached through an ideal bias tee.
@@ -191,18 +206,25 @@ Cbias_tee out port 1u
 Vport2 port 0 dc 0 ac 0 portnum 2 z0 50"""
 
 BLOCKS = {
-    "input": "Xblock in out supply block_input",
-    "gain": "Xblock in out range supply block_gain",
+    "input": "Xblock in out attenuate supply block_input",
+    "gain": "Xblock in out range attenuate supply block_gain",
     "driver": "Xblock in out supply block_driver",
 }
 
 
 def in_ranges(analysis, writes, ranges):
-    """Control lines that run an analysis in each range, the high range first, and write its vectors."""
-    lines = []
+    """Control lines that run an analysis in each range and write its vectors.
+
+    The deck starts in the high range, and each pass alters only the drives that differ from the pass before.
+    """
+    lines, drive = [], DRIVES["high"]
     for index, name in enumerate(ranges):
-        if index:
-            lines += ["alterparam vrange=0", "reset"]
+        if name not in DRIVES:
+            raise ModelError(f"no range {name!r}, only {', '.join(DRIVES)}")
+        changes = [f"alterparam {parameter}={value}" for parameter, value in DRIVES[name].items() if drive[parameter] != value]
+        if changes:
+            lines += [*changes, "reset"]
+        drive = DRIVES[name]
         lines += [analysis, *writes(index, name)]
     return "\n".join(lines)
 
@@ -241,25 +263,29 @@ def characterise(run):
     chain_nf = {name: 10 * math.log10(run.noise_factor(f"chain_noise_{name}", Z0)) for name in RANGES}
 
     # BLOCK TWO-PORTS
-    run.simulate("input_sp", f"{SUPPLY}\n{SP_PORTS}\n{BLOCKS['input']}", sp_control("input_sp"))
+    run.simulate("input_sp", f"{SUPPLY}\n{SP_PORTS}\n{BLOCKS['input']}", sp_control("input_sp", INPUT_STATES))
     run.simulate("gain_sp", f"{SUPPLY}\n{SP_PORTS}\n{BLOCKS['gain']}", sp_control("gain_sp", RANGES))
     run.simulate("driver_sp", f"{SUPPLY}\n{SP_PORTS}\n{BLOCKS['driver']}", sp_control("driver_sp"))
-    s_input, s_driver = run.network("input_sp_high"), run.network("driver_sp_high")
+    s_input = {state: run.network(f"input_sp_{state}") for state in INPUT_STATES}
     s_gain = {name: run.network(f"gain_sp_{name}") for name in RANGES}
+    s_driver = run.network("driver_sp_high")
 
     # SOURCE IMPEDANCES IN THE CHAIN
     # The chain's source is 50 ohm, so each block sees the output reflection of
     # the cascade ahead of it.
-    gamma_input = output_reflection(s_input, 0)
-    gamma_gain = {name: output_reflection(cascade([s_input, s_gain[name]]), 0) for name in RANGES}
+    gamma_input = {state: output_reflection(s_input[state], 0) for state in INPUT_STATES}
+    gamma_gain = {name: output_reflection(cascade([s_input[INPUT_STATE[name]], s_gain[name]]), 0) for name in RANGES}
 
     # BLOCK NOISE FACTORS
-    run.simulate("input_noise", f"{SUPPLY}\n{noise_source(Z0 + 0j)}\n{BLOCKS['input']}", noise_control("input_noise", "out"))
-    source = impedance(gamma_input)
-    run.simulate("gain_noise", f"{SUPPLY}\n{noise_source(source)}\n{BLOCKS['gain']}", noise_control("gain_noise", "out", RANGES))
-    factor_input = run.noise_factor("input_noise_high", Z0)
-    factor_gain = {name: run.noise_factor(f"gain_noise_{name}", source.real) for name in RANGES}
-    factor_driver = {}
+    run.simulate("input_noise", f"{SUPPLY}\n{noise_source(Z0 + 0j)}\n{BLOCKS['input']}",
+                 noise_control("input_noise", "out", INPUT_STATES))
+    factor_input = {state: run.noise_factor(f"input_noise_{state}", Z0) for state in INPUT_STATES}
+    factor_gain, factor_driver = {}, {}
+    for name in RANGES:
+        source = impedance(gamma_input[INPUT_STATE[name]])
+        run.simulate(f"gain_noise_{name}", f"{SUPPLY}\n{noise_source(source)}\n{BLOCKS['gain']}",
+                     noise_control("gain_noise", "out", (name,)))
+        factor_gain[name] = run.noise_factor(f"gain_noise_{name}", source.real)
     for name in RANGES:
         source = impedance(gamma_gain[name])
         run.simulate(f"driver_noise_{name}", f"{SUPPLY}\n{noise_source(source)}\n{BLOCKS['driver']}",
@@ -269,20 +295,27 @@ def characterise(run):
     # CASCADE
     model_gain, model_nf = {}, {}
     for name in RANGES:
-        model_gain[name] = float(measure.db20(cascade([s_input, s_gain[name], s_driver])[1, 0]))
-        gains = [available_gain(s_input, 0), available_gain(s_gain[name], gamma_input), 1.0]
-        factor = friis([factor_input, factor_gain[name], factor_driver[name]], gains)
+        state = INPUT_STATE[name]
+        model_gain[name] = float(measure.db20(cascade([s_input[state], s_gain[name], s_driver])[1, 0]))
+        gains = [available_gain(s_input[state], 0), available_gain(s_gain[name], gamma_input[state]), 1.0]
+        factor = friis([factor_input[state], factor_gain[name], factor_driver[name]], gains)
         model_nf[name] = 10 * math.log10(factor)
         figures[f"gain_{name}_db"] = model_gain[name]
         figures[f"chain_gain_{name}_db"] = chain_gain[name]
         figures[f"nf_{name}_db"] = model_nf[name]
         figures[f"chain_nf_{name}_db"] = chain_nf[name]
+
+    # The attenuate-low entries are named "input" and "gain", as the linearity
+    # record reads them.
     run.record({
         "frequency_hz": CENTRE,
-        "s": {"input": s_input, "driver": s_driver, **{f"gain_{name}": s_gain[name] for name in RANGES}},
-        "source_ohms": {"input": Z0, "gain": impedance(gamma_input),
+        "s": {"input": s_input["high"], "input_attenuate": s_input["attenuate"], "driver": s_driver,
+              **{f"gain_{name}": s_gain[name] for name in RANGES}},
+        "source_ohms": {"input": Z0, "gain": impedance(gamma_input["high"]),
+                        "gain_attenuate": impedance(gamma_input["attenuate"]),
                         **{f"driver_{name}": impedance(gamma_gain[name]) for name in RANGES}},
-        "noise_factor": {"input": factor_input, **{f"gain_{name}": factor_gain[name] for name in RANGES},
+        "noise_factor": {"input": factor_input["high"], "input_attenuate": factor_input["attenuate"],
+                         **{f"gain_{name}": factor_gain[name] for name in RANGES},
                          **{f"driver_{name}": factor_driver[name] for name in RANGES}},
     })
     figures["gain_error_db"] = worst_error(model_gain, chain_gain)
