@@ -5,7 +5,7 @@
 
 * The bias has a static start-up, so the transient starts from the operating
 * point. The first 2 ns carry no tone and give the idle supply current.
-.param high_gain=1 source_ohms=50
+.param high_gain=1 attenuating=0 source_ohms=50
 .param pair_first=-50 pair_stride=6
 .param lead=2n pair_hold=14n
 .param single_start={lead+2*pair_hold}
@@ -15,7 +15,7 @@ Vsupply supply 0 {vdd}
 Xpackage supply vdd vss vss_gain vss_driver umbar_package
 Vrange drive 0 {high_gain*vdd}
 Rrange drive range 1k
-Vattenuate attenuate_drive 0 0
+Vattenuate attenuate_drive 0 {attenuating*vdd}
 Rattenuate attenuate_drive attenuate 1k
 
 * TWO TONES

@@ -8,13 +8,16 @@
 * 6.75 GHz, each a resistor with a series L or C. umbar/linearity.py sets the
 * unused element of each to 0 H or 1 nF, which is a short at the tone.
 .param source_ohms=50 source_henries=0 source_farads=1n
-.param load_ohms=50 load_henries=0 load_farads=1n high_gain=1
+.param load_ohms=50 load_henries=0 load_farads=1n
+.param high_gain=1 attenuating=0
 .param single_start=2n
 
 * SUPPLY AND RANGE
 Vsupply supply 0 {vdd}
 Vrange drive 0 {high_gain*vdd}
 Rrange drive range 1k
+Vattenuate attenuate_drive 0 {attenuating*vdd}
+Rattenuate attenuate_drive attenuate 1k
 
 * SOURCE
 * Behind a series C the input floats at DC, and ngspice's operating point then
@@ -25,7 +28,7 @@ Lsource source_r source_l {source_henries}
 Csource source_l in {source_farads}
 Rhold in 0 1G
 
-Xblock in out range supply block_gain
+Xblock in out range attenuate supply block_gain
 
 * LOAD
 * An ideal bias tee keeps the load off the biased output node.

@@ -9,10 +9,13 @@
 * unused element of each to 0 H or 1 nF, which is a short at the tone.
 .param source_ohms=50 source_henries=0 source_farads=1n
 .param load_ohms=50 load_henries=0 load_farads=1n
+.param attenuating=0
 .param single_start=2n
 
-* SUPPLY
+* SUPPLY AND ATTENUATOR
 Vsupply supply 0 {vdd}
+Vattenuate attenuate_drive 0 {attenuating*vdd}
+Rattenuate attenuate_drive attenuate 1k
 
 * SOURCE
 * Behind a series C the input floats at DC, and ngspice's operating point then
@@ -23,7 +26,7 @@ Lsource source_r source_l {source_henries}
 Csource source_l in {source_farads}
 Rhold in 0 1G
 
-Xblock in out supply block_input
+Xblock in out attenuate supply block_input
 
 * LOAD
 * An ideal bias tee keeps the load off the biased output node.

@@ -1,3 +1,5 @@
+import concurrent.futures
+import json
 import math
 import shutil
 import subprocess
@@ -174,13 +176,18 @@ def test_cascade_of_compression_points():
         linearity.cascade_p1db(1.0, 10.0, 0.0, 1.0, 1.0)
 
 
+def matched_model(gain=3.0):
+    through = np.array([[0, 0], [gain, 0]], dtype=complex)
+    return ({name: through for name in linearity.TWO_PORTS}, {name: 50 + 0j for name in linearity.SOURCES})
+
+
 def test_terminations_from_matched_blocks():
     # Matched blocks present 50 ohm to each other, and the transducer gain is |S21|^2.
-    through = np.array([[0, 0], [3, 0]], dtype=complex)
-    s = {"input": through, "gain_high": through, "gain_low": through, "driver": through}
-    sources = {"gain": 50 + 0j, "driver_high": 50 + 0j, "driver_low": 50 + 0j}
-    for z_source, z_load in linearity.block_terminations(s, sources, "high").values():
-        assert z_source == pytest.approx(50) and z_load == pytest.approx(50)
+    s, sources = matched_model()
+    through = s["input"]
+    for name in linearity.RANGES:
+        for z_source, z_load in linearity.block_terminations(s, sources, name).values():
+            assert z_source == pytest.approx(50) and z_load == pytest.approx(50)
     assert linearity.transducer_gain_db(through, 50, 50) == pytest.approx(20 * math.log10(3))
     capacitive = linearity.elements(100 - 50j, "source")
     assert capacitive["source_farads"] == pytest.approx(1 / (2 * np.pi * 6.75e9 * 50))
@@ -188,6 +195,46 @@ def test_terminations_from_matched_blocks():
     inductive = linearity.elements(100 + 50j, "load")
     assert inductive["load_henries"] == pytest.approx(50 / (2 * np.pi * 6.75e9)) and inductive["load_farads"] == 1e-9
     assert linearity.elements(50 + 0j, "load") == {"load_ohms": 50, "load_henries": 0, "load_farads": 1e-9}
+
+
+def test_attenuating_range_takes_its_own_two_ports():
+    s, sources = matched_model()
+    # An S22 of 1/3 is 100 ohm.
+    s["input_attenuate"] = np.array([[0, 0], [0.25, 1 / 3]], dtype=complex)
+    s["gain_attenuate"] = np.array([[0.5, 0], [2, 0]], dtype=complex)
+    sources["driver_attenuate"] = 80 + 20j
+    found = linearity.block_terminations(s, sources, "attenuate")
+    assert found["gain"][0] == pytest.approx(100)
+    assert found["input"][1] == pytest.approx(150)
+    assert found["driver"][0] == pytest.approx(80 + 20j)
+    assert linearity.block_terminations(s, sources, "low")["gain"][0] == pytest.approx(50)
+    g1, g2 = linearity.chain_gains(s, "attenuate")
+    # The mismatched output makes the available gain (1/4)^2 / (1 - 1/9), above the transducer gain into 50 ohm.
+    assert g1 == pytest.approx(0.0703125, rel=1e-9)
+    # 4 (1 - 1/9) / (1 - 0.5 / 3)^2, the gain stage fed from 100 ohm
+    assert g2 == pytest.approx(5.12, rel=1e-9)
+    assert linearity.two_port(s, "input", "high") is s["input"]
+    assert linearity.two_port(s, "driver", "attenuate") is s["driver"]
+
+
+@pytest.mark.parametrize("name, chain, blocks", [
+    ("high", {"high_gain": 1, "attenuating": 0}, [{"attenuating": 0}, {"high_gain": 1, "attenuating": 0}, {}]),
+    ("low", {"high_gain": 0, "attenuating": 0}, [{"attenuating": 0}, {"high_gain": 0, "attenuating": 0}, {}]),
+    ("attenuate", {"high_gain": 1, "attenuating": 1}, [{"attenuating": 1}, {"high_gain": 1, "attenuating": 1}, {}]),
+])
+def test_pin_drives_of_each_range(name, chain, blocks):
+    assert linearity.range_at(name) == chain
+    assert [linearity.range_at(name, linearity.BLOCK_PINS[block]) for block in ("input", "gain", "driver")] == blocks
+
+
+def test_every_range_has_its_staircases():
+    for name in linearity.RANGES:
+        reference, first, stride = linearity.STAIRCASES["chain", name]
+        pair_first, pair_stride = linearity.PAIRS[name]
+        assert first - reference >= 10 and pair_first + pair_stride <= first
+        for block in linearity.BLOCK_BENCHES:
+            reference, first, stride = linearity.STAIRCASES[block, name]
+            assert first - reference >= 10 and stride > 0
 
 
 # MISSING AND GARBLED INPUT
@@ -211,6 +258,22 @@ def test_post_log_without_a_figure_fails(tmp_path):
 def test_garbled_model_fails():
     with pytest.raises(linearity.LinearityError, match="garbled"):
         linearity.load_model(CASES / "linearity_garbled_model.json")
+
+
+def test_model_of_three_ranges_is_read(tmp_path):
+    matrix = [[[0.1, -0.2], [0.0, 0.01]], [[3.0, 1.0], [0.2, -0.1]]]
+    data = {"frequency_hz": 6.75e9, "s": {name: matrix for name in linearity.TWO_PORTS},
+            "source_ohms": {"input": 50.0, **{name: [60.0, -5.0] for name in linearity.SOURCES}}}
+    (tmp_path / "model.json").write_text(json.dumps(data))
+    s, sources = linearity.load_model(tmp_path / "model.json")
+    assert s["input_attenuate"][0, 0] == pytest.approx(0.1 - 0.2j) and s["gain_attenuate"][1, 0] == pytest.approx(3 + 1j)
+    assert sources["driver_attenuate"] == pytest.approx(60 - 5j)
+
+    # A model of the two older ranges alone has no attenuating two-ports.
+    del data["s"]["input_attenuate"], data["s"]["gain_attenuate"], data["source_ohms"]["driver_attenuate"]
+    (tmp_path / "model.json").write_text(json.dumps(data))
+    with pytest.raises(linearity.LinearityError, match="garbled.*input_attenuate"):
+        linearity.load_model(tmp_path / "model.json")
 
 
 def test_missing_record_fails(tmp_path, monkeypatch):
@@ -281,6 +344,29 @@ def test_missing_figures_are_written_as_such(tmp_path):
     assert "| tt | high | -28.70 | -29.20 | -0.50 | rejected, IM3 slope 2.20 dB/dB |" in record
     assert "| tt | low | missing | missing | missing | missing |" in record
     assert "- tt, low range, chain: signoff sim exited with 1" in record
+    assert "| tt | attenuate | missing | missing | missing | missing |" in record
+    assert values["slow_cold", "attenuate", "iip3_dbm"] is None
+
+
+def test_chain_runs_drive_both_pins(tmp_path):
+    class Failed:
+        def __init__(self):
+            self.calls = []
+
+        def submit(self, name, benches, corner, at=None):
+            self.calls.append((name, benches, corner, at or {}))
+            future = concurrent.futures.Future()
+            future.set_result((tmp_path / name, subprocess.CompletedProcess([], 1, "", "failed")))
+            return future
+
+    runs = Failed()
+    results, failures = linearity.characterise(runs, ("tt",))
+    chains = {name: at for name, benches, _, at in runs.calls if benches == ["linearity"]}
+    assert chains["chain_tt_attenuate"] == {"high_gain": 1, "attenuating": 1, "reference": -30, "first": -18, "stride": 2,
+                                            "pair_first": -30, "pair_stride": 6}
+    assert chains["chain_tt_low"]["high_gain"] == 0 and chains["chain_tt_low"]["attenuating"] == 0
+    assert set(results) == {("tt", name) for name in linearity.RANGES}
+    assert ("tt", "attenuate", "chain") in failures and ("tt", "attenuate", "model") in failures
 
 
 @pytest.mark.parametrize("argv", [["fast_hot"], ["tt", "nokit"]])

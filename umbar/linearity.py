@@ -23,7 +23,7 @@ OUT = Path("build/linearity")
 RECORD = Path("doc/linearity.md")
 TABLE = Path("doc/linearity.csv")
 CORNERS = ("tt", "slow_hot", "slow_cold")
-RANGES = ("high", "low")
+RANGES = ("high", "low", "attenuate")
 WORKERS = 3  # other jobs share the machine's eight cores
 
 CENTRE = 6.75e9
@@ -43,14 +43,18 @@ IDLE_TOLERANCE = 0.01  # idle current from the operating point against the start
 STAIRCASES = {
     ("chain", "high"): (-50, -40, 2),
     ("chain", "low"): (-42, -32, 2),
+    ("chain", "attenuate"): (-30, -18, 2),
     ("input", "high"): (-40, -22, 2),
     ("input", "low"): (-40, -22, 2),
+    ("input", "attenuate"): (-24, -12, 2),
     ("gain", "high"): (-40, -20, 2),
     ("gain", "low"): (-40, -20, 2),
+    ("gain", "attenuate"): (-40, -20, 2),
     ("driver", "high"): (-30, -18, 2),
     ("driver", "low"): (-30, -18, 2),
+    ("driver", "attenuate"): (-30, -18, 2),
 }
-PAIRS = {"high": (-50, 6), "low": (-40, 6)}  # two-tone levels, first and stride, dBm a tone
+PAIRS = {"high": (-50, 6), "low": (-40, 6), "attenuate": (-30, 6)}  # two-tone levels, first and stride, dBm a tone
 # An unused series element is 0 H or 1 nF (24 mohm at the tone). The series
 # inductor of a few fH that model.source_elements gives for a real impedance held
 # the input stage's transient to steps of about 3 ps. A 1 F capacitor behind the
@@ -359,6 +363,11 @@ def elements(z, side):
             f"{side}_farads": value if kind == "C" else NEUTRAL_FARADS}
 
 
+# Names in model.json
+TWO_PORTS = ("input", "input_attenuate", *(f"gain_{name}" for name in RANGES), "driver")
+SOURCES = ("gain", *(f"driver_{name}" for name in RANGES))
+
+
 def load_model(path):
     """The S-matrices and source impedances of model.json, as complex numbers."""
     path = Path(path)
@@ -366,9 +375,8 @@ def load_model(path):
         raise LinearityError(f"{path}: no such file; the model bench did not write it")
     try:
         data = json.loads(path.read_text())
-        s = {name: np.array([[complex(*entry) for entry in row] for row in data["s"][name]])
-             for name in ("input", "gain_high", "gain_low", "driver")}
-        sources = {name: complex(*data["source_ohms"][name]) for name in ("gain", "driver_high", "driver_low")}
+        s = {name: np.array([[complex(*entry) for entry in row] for row in data["s"][name]]) for name in TWO_PORTS}
+        sources = {name: complex(*data["source_ohms"][name]) for name in SOURCES}
     except (ValueError, KeyError, TypeError) as error:
         raise LinearityError(f"{path}: garbled ({error!r})") from None
     if any(matrix.shape != (2, 2) for matrix in s.values()):
@@ -376,12 +384,27 @@ def load_model(path):
     return s, sources
 
 
+def two_port(s, block, name):
+    """S-matrix of a block in range name: the input stage has its own with the attenuator on, the gain stage one a range."""
+    if block == "input":
+        return s["input_attenuate"] if name == "attenuate" else s["input"]
+    return s[f"gain_{name}"] if block == "gain" else s["driver"]
+
+
+def gain_source(s, sources, name):
+    """Source impedance of the gain stage. model.json gives it with the attenuator off, so with it on it comes
+    from the input stage's own two-port."""
+    if name == "attenuate":
+        return model.impedance(model.output_reflection(s["input_attenuate"], 0))
+    return sources["gain"]
+
+
 def block_terminations(s, sources, name):
     """Source and load impedance of each block in range name, from the blocks' S-matrices at 6.75 GHz."""
-    gain, driver = s[f"gain_{name}"], s["driver"]
+    gain, driver = two_port(s, "gain", name), two_port(s, "driver", name)
     return {
         "input": (complex(PORT_OHMS), model.impedance(model.cascade([gain, driver])[0, 0])),
-        "gain": (sources["gain"], model.impedance(driver[0, 0])),
+        "gain": (gain_source(s, sources, name), model.impedance(driver[0, 0])),
         "driver": (sources[f"driver_{name}"], complex(PORT_OHMS)),
     }
 
@@ -397,8 +420,8 @@ def transducer_gain_db(s, z_source, z_load):
 
 def chain_gains(s, name):
     """Available gains of the input stage from 50 ohm and of the gain stage behind it."""
-    gamma_input = model.output_reflection(s["input"], 0)
-    return [model.available_gain(s["input"], 0), model.available_gain(s[f"gain_{name}"], gamma_input)]
+    first = two_port(s, "input", name)
+    return [model.available_gain(first, 0), model.available_gain(two_port(s, "gain", name), model.output_reflection(first, 0))]
 
 
 # CHARACTERISATION
@@ -406,10 +429,14 @@ def chain_gains(s, name):
 CHAIN_FIGURES = ("idle_ma", "gain_db", "p1db_dbm", "recovery_db", "drift_db", "iip3_dbm", "iip3_next_dbm", "im3_slope")
 BLOCK_FIGURES = ("idle_ma", "gain_db", "p1db_dbm", "recovery_db", "drift_db")
 BLOCK_BENCHES = {"input": "linearity_input", "gain": "linearity_gain", "driver": "linearity_driver"}
+BLOCK_PINS = {"input": ("attenuate",), "gain": ("range", "attenuate"), "driver": ()}
 
 
-def range_at(name):
-    return {"high_gain": 1 if name == "high" else 0}
+def range_at(name, pins=("range", "attenuate")):
+    """Deck parameters of the named pins in range name. The attenuating range holds range high, so the decode must
+    override it."""
+    drives = {"range": ("high_gain", int(name != "low")), "attenuate": ("attenuating", int(name == "attenuate"))}
+    return dict(drives[pin] for pin in pins)
 
 
 def characterise(runs, corners=CORNERS):
@@ -442,8 +469,7 @@ def characterise(runs, corners=CORNERS):
             entry["ac_gain_db"] = printed[f"chain_gain_{name}_db"]
             for block, (z_source, z_load) in entry["terminations"].items():
                 at = {**elements(z_source, "source"), **elements(z_load, "load"), **staircase_at(block, name)}
-                if block == "gain":
-                    at.update(range_at(name))
+                at.update(range_at(name, BLOCK_PINS[block]))
                 blocks[corner, name, block] = runs.submit(f"{block}_{corner}_{name}", [BLOCK_BENCHES[block]], corner, at)
 
     # CHAIN
@@ -479,7 +505,7 @@ def characterise(runs, corners=CORNERS):
                 failures[corner, name, block] = str(error)
                 continue
             z_source, z_load = entry["terminations"][block]
-            matrix = entry["s"][f"gain_{name}" if block == "gain" else block]
+            matrix = two_port(entry["s"], block, name)
             entry["blocks"][block] = {**figures, "source_ohms": z_source, "load_ohms": z_load,
                                       "sparameter_gain_db": transducer_gain_db(matrix, z_source, z_load)}
         if len(entry["blocks"]) < len(BLOCK_BENCHES):
@@ -539,11 +565,15 @@ def write_record(path, results, failures, log, seconds, commit):
         "",
         "# Linearity",
         "",
-        "We measure the input 1 dB compression point (P1dB) of the whole amplifier in both ranges, as available "
-        "power from the 50 ohm source, with every transistor in transient on the extracted leaves of "
-        f"`signoff/umbar.toml`, at {' and '.join(corners_of(results))}. The same transient gives a two-tone IIP3 in both "
-        "ranges. A model of the compression is cascaded from each block's own P1dB, measured between the impedances "
-        "that the block sees in the chain at 6.75 GHz.",
+        "We measure the input 1 dB compression point (P1dB) of the whole amplifier in its three ranges, as available "
+        "power from the 50 ohm source, with every transistor in transient on the leaves of `signoff/umbar.toml` "
+        f"(each drawn leaf from its extraction), at {' and '.join(corners_of(results))}. The same transient gives a "
+        "two-tone IIP3. A model of the compression is cascaded from each block's own P1dB, measured between the "
+        "impedances that the block sees in the chain at 6.75 GHz.",
+        "",
+        "The range pins are driven as in the chain's S-parameter bench. The high range has range high and attenuate "
+        "low, the low range has both low, and the attenuating range has attenuate high with range left high, so the "
+        "decode must put the gain stage in its low steering.",
         "",
         f"The whole run took {seconds / 60:.1f} minutes with at most {WORKERS} ngspice processes at a time. "
         "It is not part of CI.",
@@ -602,7 +632,9 @@ def write_record(path, results, failures, log, seconds, commit):
         "S-matrices that the model bench writes (`model.json`), and each realised as a resistor with a series L "
         "or C. The block's gain in the transient is checked against the transducer gain that its S-matrix gives "
         "between the same terminations. The cascade takes the available gain of the input stage from 50 ohm "
-        "(G1) and of the gain stage behind the input stage (G2).",
+        "(G1) and of the gain stage behind the input stage (G2). In the attenuating range the input stage is "
+        "its two-port with the attenuator on (`input_attenuate`), and the gain stage's source impedance is taken "
+        "from that two-port.",
         "",
         "| Corner | Range | Block | Source (ohm) | Load (ohm) | Gain, transient (dB) | Gain, S-matrix (dB) | P1dB (dBm) | Recovery (dB) |",
         "|---|---|---|---|---|---|---|---|---|"]
