@@ -23,10 +23,12 @@ Xm3e cascode gate vss_gain vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 Xm3f cascode gate vss_gain vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 
 * CASCODE SLOTS
-* Slot 1 stays on the load side in both ranges. Slots 2 to 4 follow the range pin.
+* Slot 1 stays on the load side in every range. Slots 2 to 4 go to the load in
+* the high range and to the dump node in the other two.
 * 24u a device left M3 100 mV over saturation at slow_cold in the block bench, for
-* 0.16 dB of gain. Slot 1 is 20u, which sets the ideal step to 13.3 dB. Xdump1 is
-* always off and keeps its 16u.
+* 0.16 dB of gain. Slot 1 is 24u, which sets the ideal step to 12.0 dB. With 20u
+* and the parallel load the step was 13.6 dB on the schematic. Xdump1 is always
+* off and keeps its 16u.
 Xload1 out fixed cascode vss sg13_lv_nmos w=24u l=0.13u ng=6
 Xdump1 dump vss cascode vss sg13_lv_nmos w=16u l=0.13u ng=4
 Xload2 out high cascode vss sg13_lv_nmos w=24u l=0.13u ng=6

@@ -131,12 +131,34 @@ def test_pick_keeps_band_edges_and_refuses_an_empty_band():
 def test_sp_figures_step_and_sign(tmp_path, high, low, step):
     write_sweeps(tmp_path, "high", 0.2 + 0j, high + 0j, 0.001 + 0j, 0.3 + 0j)
     write_sweeps(tmp_path, "low", 0.25 + 0j, low + 0j, 0.001 + 0j, 0.3 + 0j)
+    write_sweeps(tmp_path, "attenuate", 0.1 + 0j, low / 4 + 0j, 0.001 + 0j, 0.3 + 0j)
     figures = post.sp(tmp_path)
     assert figures["step_db"] == pytest.approx(step, abs=0.01)
     assert figures["s21_high_min_db"] == pytest.approx(20 * math.log10(high), abs=1e-6)
     assert figures["s11_high_max_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-6)
     assert figures["s11_low_max_db"] == pytest.approx(20 * math.log10(0.25), abs=1e-6)
 
+
+
+def test_attenuating_figures(tmp_path):
+    # A reflection of 0.1 is -20 dB, and S21 a quarter of the low range's is 12.04 dB under it.
+    write_sweeps(tmp_path, "high", 0.2 + 0j, 10 + 0j, 0.001 + 0j, 0.3 + 0j)
+    write_sweeps(tmp_path, "low", 0.25 + 0j, 2.5 + 0j, 0.001 + 0j, 0.3 + 0j)
+    write_sweeps(tmp_path, "attenuate", 0.1 + 0j, 0.625 + 0j, 0.01 + 0j, 0.3 + 0j)
+    figures = post.sp(tmp_path)
+    assert figures["step_attenuate_db"] == pytest.approx(12.04, abs=0.01)
+    assert figures["s11_attenuate_max_db"] == pytest.approx(-20, abs=1e-6)
+    # |delta| = |0.1 * 0.3 - 0.01 * 0.625| and k = (1 - 0.01 - 0.09 + delta^2) / (2 * 0.00625)
+    delta = abs(0.1 * 0.3 - 0.01 * 0.625)
+    assert figures["delta_attenuate_max"] == pytest.approx(delta, abs=1e-9)
+    assert figures["k_attenuate_min"] == pytest.approx((1 - 0.01 - 0.09 + delta ** 2) / (2 * 0.00625), rel=1e-9)
+
+
+def test_attenuating_sweep_is_needed(tmp_path):
+    write_sweeps(tmp_path, "high", 0.2 + 0j, 10 + 0j, 0.001 + 0j, 0.3 + 0j)
+    write_sweeps(tmp_path, "low", 0.25 + 0j, 2.5 + 0j, 0.001 + 0j, 0.3 + 0j)
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        post.sp(tmp_path)
 
 
 def write_shaped(folder, gain, s21_db):
@@ -159,15 +181,18 @@ def write_shaped(folder, gain, s21_db):
 def test_band_spread_and_wlan_excess(tmp_path, shape, spread, wlan):
     write_shaped(tmp_path, "high", shape)
     write_shaped(tmp_path, "low", lambda f: shape(f) - 12)
+    write_shaped(tmp_path, "attenuate", lambda f: shape(f) - 24)
     figures = post.sp(tmp_path)
     assert figures["s21_high_spread_db"] == pytest.approx(spread, abs=1e-6)
     assert figures["s21_high_wlan_db"] == pytest.approx(wlan, abs=1e-6)
     assert figures["step_db"] == pytest.approx(12, abs=1e-6)
+    assert figures["step_attenuate_db"] == pytest.approx(12, abs=1e-6)
 
 
 def test_band_figures_need_the_wlan_sweep(tmp_path):
     write_shaped(tmp_path, "high", lambda f: 20 + 0 * f)
     write_shaped(tmp_path, "low", lambda f: 8 + 0 * f)
+    write_shaped(tmp_path, "attenuate", lambda f: -4 + 0 * f)
     (tmp_path / "sp_high_wlan.dat").unlink()
     with pytest.raises(measure.MeasureError):
         post.sp(tmp_path)
@@ -209,23 +234,37 @@ def test_startup_needs_every_stage_current(tmp_path):
 
 # TONES
 
-def tone_file(path, start_high=True, tau=2e-9, rising_tau=None):
-    """A 6.75 GHz source of 1 mV and an output of 3 mV in high gain and 0.75 mV in low gain, toggled at 2.05 and 2.10 us."""
-    rising_tau = rising_tau or tau
-    time = np.arange(1.99e-6, 2.15e-6, 1e-12)
-    first, second = 2.05e-6, 2.10e-6
-    amplitude = np.full(len(time), 3e-3)
-    after = time > first
-    amplitude[after] = 0.75e-3 + (3e-3 - 0.75e-3) * np.exp(-(time[after] - first) / tau)
-    after = time > second
-    amplitude[after] = 3e-3 + (0.75e-3 - 3e-3) * np.exp(-(time[after] - second) / rising_tau)
+# The tone bench's order of ranges, with the output's amplitude in each, mV
+TONE_AMPLITUDES = {"high": 3.0, "low": 0.75, "attenuate": 0.1875}
+TONE_START, TONE_FIRST, TONE_WINDOW = 1.99e-6, 2.02e-6, 40e-9
+
+
+def tone_file(path, tau=2e-9, order=post.TONE_RANGES, slow=None, slow_tau=None):
+    """A 1 mV source and an output that moves exponentially to each range's amplitude after each change."""
+    time = np.arange(TONE_START, TONE_FIRST + (len(order) - 1) * TONE_WINDOW, 2e-12)
+    amplitude = np.full(len(time), TONE_AMPLITUDES[order[0]] * 1e-3)
+    range_drive = np.zeros(len(time))
+    attenuate_drive = np.zeros(len(time))
+    pins = {"high": (1.2, 0.0), "low": (0.0, 0.0), "attenuate": (1.2, 1.2)}
+    for index, name in enumerate(order):
+        start = TONE_FIRST + (index - 1) * TONE_WINDOW if index else TONE_START
+        after = time >= start
+        if index:
+            before = TONE_AMPLITUDES[order[index - 1]] * 1e-3
+            constant = slow_tau if index == slow else tau
+            amplitude[after] = TONE_AMPLITUDES[name] * 1e-3 + (before - TONE_AMPLITUDES[name] * 1e-3) * np.exp(-(time[after] - start) / constant)
+        range_drive[after], attenuate_drive[after] = pins[name]
     phase = 2 * np.pi * 6.75e9 * (time - 2e-6)
     source = np.where(time >= 2e-6, 1e-3 * np.sin(phase), 0)
     output = np.where(time >= 2e-6, amplitude * np.sin(phase + 1.1), 0)
-    drive = np.where((time < first) | (time > second), 1.2, 0.0)
-    if not start_high:
-        drive = 1.2 - drive
-    write_table(path, "time", time, {"source_volts": source, "output": output, "range_drive": drive})
+    write_table(path, "time", time, {"source_volts": source, "output": output, "range_drive": range_drive,
+                                     "attenuate_drive": attenuate_drive})
+
+
+def settling(before, after, tau):
+    """Time for an exponential from before to after to come within 1 dB of after."""
+    bound = after * (10 ** (1 / 20) - 1) if before > after else after * (1 - 10 ** (-1 / 20))
+    return tau * math.log(abs(before - after) / bound)
 
 
 def test_tone_gains_and_settling(tmp_path):
@@ -233,27 +272,28 @@ def test_tone_gains_and_settling(tmp_path):
     figures = post.tone(tmp_path)
     assert figures["gain_high_db"] == pytest.approx(20 * math.log10(6), abs=0.02)
     assert figures["gain_low_db"] == pytest.approx(20 * math.log10(1.5), abs=0.05)
-    # Falling: 2.25/0.75 decays to 0.122 in tau ln(3/0.122); rising: 2.25/3 to 0.109 in tau ln(0.75/0.109).
-    falling = 2 * math.log(3 / (10 ** (1 / 20) - 1))
-    assert figures["settle_ns"] == pytest.approx(falling, abs=0.3)
+    assert figures["gain_attenuate_db"] == pytest.approx(20 * math.log10(0.375), abs=0.05)
+    # The slowest change is high to attenuating, 3 mV down to 0.1875 mV.
+    assert figures["settle_ns"] == pytest.approx(settling(3.0, 0.1875, 2), abs=0.3)
+    assert figures["final_drift_db"] < 0.01
 
 
-def test_tone_settling_scales_with_time_constant(tmp_path):
-    tone_file(tmp_path / "tone.dat", tau=4e-9)
-    assert post.tone(tmp_path)["settle_ns"] == pytest.approx(4 * math.log(3 / (10 ** (1 / 20) - 1)), abs=0.3)
+def test_tone_settling_takes_the_slowest_change(tmp_path):
+    # Low to high (the sixth change) with 5 ns must be picked over every 2 ns change.
+    tone_file(tmp_path / "tone.dat", slow=6, slow_tau=5e-9)
+    assert post.tone(tmp_path)["settle_ns"] == pytest.approx(settling(0.75, 3.0, 5), abs=0.3)
 
 
-def test_tone_settling_takes_the_slower_rising_toggle(tmp_path):
-    # Rising, 2.25 mV short of 3 mV decays to 0.326 mV in 3 ns ln(2.25/0.326),
-    # 5.8 ns. Falling with 1 ns takes 3.2 ns and must not be picked.
-    tone_file(tmp_path / "tone.dat", tau=1e-9, rising_tau=3e-9)
-    rising = 3 * math.log(2.25 / (3 * (1 - 10 ** (-1 / 20))))
-    assert post.tone(tmp_path)["settle_ns"] == pytest.approx(rising, abs=0.3)
+def test_tone_window_that_has_not_settled(tmp_path):
+    # With 8 ns the high-to-attenuating window still moves between its last two 8 ns spans.
+    tone_file(tmp_path / "tone.dat", slow=4, slow_tau=8e-9)
+    figures = post.tone(tmp_path)
+    assert figures["final_drift_db"] > 0.1
 
 
-def test_tone_refuses_a_drive_that_starts_low(tmp_path):
-    tone_file(tmp_path / "tone.dat", start_high=False)
-    with pytest.raises(measure.MeasureError):
+def test_tone_refuses_another_order_of_ranges(tmp_path):
+    tone_file(tmp_path / "tone.dat", order=("high", "attenuate", "low", "high", "attenuate", "low", "high"))
+    with pytest.raises(measure.MeasureError, match="should select"):
         post.tone(tmp_path)
 
 
@@ -299,11 +339,26 @@ def test_post_prints_figures(tmp_path, monkeypatch, capsys):
 
 
 def test_tone_drive_sample_on_the_threshold(tmp_path):
-    # A drive sample that lands exactly on mid-supply must not count as an extra toggle.
+    # A drive sample that lands exactly on mid-supply must not count as an extra change.
     tone_file(tmp_path / "tone.dat")
     lines = (tmp_path / "tone.dat").read_text().split("\n")
     header, rows = lines[0], [line.split() for line in lines[1:] if line]
-    index = next(i for i, row in enumerate(rows) if float(row[0]) > 2.05e-6)
-    rows[index][-1] = f"{0.6:.12e}"
+    index = next(i for i, row in enumerate(rows) if float(row[0]) > TONE_FIRST + 5e-9)
+    rows[index][-2] = f"{0.6:.12e}"
     (tmp_path / "tone.dat").write_text(header + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
     assert post.tone(tmp_path)["gain_high_db"] == pytest.approx(20 * math.log10(6), abs=0.02)
+
+
+# COMPRESSION
+
+def test_compression_of_a_known_record(tmp_path):
+    # Transducer gain 2 x out / source: 4 at the small level and 3 at the large one.
+    time = np.arange(0, 18.5e-9, 1e-12)
+    level = np.where(time < 10e-9, 0.02, 0.2)
+    phase = 2 * np.pi * 6.75e9 * time
+    gain = np.where(time < 10e-9, 2.0, 1.5)
+    write_table(tmp_path / "compression.dat", "time", time, {"source_volts": level * np.sin(phase),
+                "output": gain * level * np.sin(phase + 0.4)})
+    figures = post.compression(tmp_path)
+    assert figures["gain_small_db"] == pytest.approx(20 * math.log10(4), abs=1e-3)
+    assert figures["compression_db"] == pytest.approx(20 * math.log10(4 / 3), abs=1e-3)

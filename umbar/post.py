@@ -113,7 +113,23 @@ def tone(folder):
     return figures
 
 
-BENCHES = {"sp": sp, "noise": noise, "startup": startup, "tone": tone}
+# The compression bench's two levels, each read over the last 4 ns of its 8 ns
+COMPRESSION_WINDOWS = {"small": (6e-9, 10e-9), "large": (14e-9, 18e-9)}
+
+
+def compression(folder):
+    table = measure.read_table(folder / "compression.dat", ["source_volts", "output"])
+    time = table["scale"]
+    gains = {}
+    for name, (start, stop) in COMPRESSION_WINDOWS.items():
+        out = measure.tone_amplitude(time, table["output"], CENTRE, start, stop)
+        source = measure.tone_amplitude(time, table["source_volts"], CENTRE, start, stop)
+        gains[name] = float(measure.db20(2 * out / source))
+    return {"gain_small_db": gains["small"], "gain_large_db": gains["large"],
+            "compression_db": gains["small"] - gains["large"]}
+
+
+BENCHES = {"sp": sp, "noise": noise, "startup": startup, "tone": tone, "compression": compression}
 
 
 def main(argv):
