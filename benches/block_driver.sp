@@ -20,7 +20,7 @@ Rload rf_out 0 50
 
 .control
 ac lin 1 6.75e9 6.75e9
-let gain_db = db(mag(v(rf_out))/mag(v(xdut.xcore.gain_out)))
+let gain_db = db(mag(v(rf_out))/mag(v(xdut.gain_out)))
 print gain_db
 .endc
 .end

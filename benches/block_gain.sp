@@ -21,11 +21,11 @@ Vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 ac lin 1 6.75e9 6.75e9
-let high_db = db(v(xdut.xcore.gain_out)/v(xdut.load))
+let high_db = db(v(xdut.gain_out)/v(xdut.load))
 alterparam vrange=0
 reset
 ac lin 1 6.75e9 6.75e9
-let low_db = db(v(xdut.xcore.gain_out)/v(xdut.load))
+let low_db = db(v(xdut.gain_out)/v(xdut.load))
 let high_db = ac1.high_db
 let step_db = high_db - low_db
 print high_db low_db step_db

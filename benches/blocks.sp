@@ -10,7 +10,7 @@
 * umbar_coils hangs from vdd with only its 10 fF wire load at the far end.
 .subckt block_input rf_in load attenuate supply
 Cpad rf_in 0 100f
-Xcoils rf_in gate source drain load peak_input peak_gain vdd vss umbar_coils
+Xcoils rf_in gate source drain load peak_input gain_out vdd vss umbar_coils
 Xinput rf_in gate source drain load peak_input bias_input attenuate vdd vss umbar_input
 Xbias bias_input bias_gain bias_driver vdd vss umbar_bias
 Xpackage supply vdd vss vss_gain vss_driver umbar_package
@@ -19,10 +19,10 @@ Xesd rf_in vdd attenuate vdd vss vss_gain vss_driver umbar_esd
 
 * GAIN STAGE
 * From the coupling MIM to gain_out, with Lp2. The 10 fF wire load that
-* umbar_coils puts on peak_gain is left out.
+* umbar_coils puts on gain_out is left out.
 .subckt block_gain in out range attenuate supply
-Xpeak vdd peak umbar_peak_gain
-Xgain in out peak range attenuate bias_gain vdd vss vss_gain umbar_gain
+Xpeak vdd out umbar_peak_gain
+Xgain in out range attenuate bias_gain vdd vss vss_gain umbar_gain
 Xbias bias_input bias_gain bias_driver vdd vss umbar_bias
 Xpackage supply vdd vss vss_gain vss_driver umbar_package
 Xesd vss range attenuate vdd vss vss_gain vss_driver umbar_esd

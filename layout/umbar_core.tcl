@@ -237,10 +237,10 @@ foreach {name port} {gate input/gate source input/source drain input/drain} {
   pin $name {*}[locate $port]
 }
 pin load {*}$load
-foreach {name port} {pad input/pad peak_input input/peak peak_gain gain/peak rf_out driver/out range gain/range} {
+foreach {name port} {pad input/pad peak_input input/peak rf_out driver/out range gain/range} {
   pin $name {*}[locate $port]
 }
-tag gain_out {*}$gain_out
+pin gain_out {*}$gain_out
 pin vdd metal7 $band_left $vdd_low $band_right $vdd_high
 pin vss metal7 $vss_left $vss_low $vss_right $vss_high
 pin vss_gain {*}[locate gain/vss_gain]

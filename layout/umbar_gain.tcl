@@ -109,7 +109,7 @@ set slots {
   Xload2 6 high
   Xdump3 6 low
   Xdump4 6 low
-  Xload1 5 fixed
+  Xload1 6 fixed
   Xload3 6 high
   Xload4 6 high
   Xdump2 6 low
@@ -454,12 +454,15 @@ rect metal2 117.0 156.5 166.0 158.8
 rect metal2 117.5 159.5 165.5 $top
 
 # LOAD
-place Xload 145.0 130.0 rppd Xload w 12.5 l 2.27 bar 0 guard 0
+# R_L from out up to vdd, beside Lp2
+place Xload 145.0 130.0 rppd Xload w 12.5 l 7 bar 0 guard 0
 stack 148.0 125.2 152.0 126.05 {metal2 metal3}
 stack 148.2 125.4 151.8 125.7 {via2 via3}
 rect metal2 148.0 125.2 152.0 130.3
-rect via2 146.5 132.84 153.5 133.04
-rect metal3 146.0 132.7 $width 133.3
+rect metal2 145.07 137.8 157.43 139.3
+rect via2 146.5 138.9 153.5 139.1
+rect metal3 146.0 138.7 153.6 139.4
+rect metal3 146.0 138.7 150.0 $top
 
 # SUPPLY AND GROUND STRIPES
 rect metal5 0 4 $width 10
@@ -473,12 +476,10 @@ stack 52.6 0.3 53.9 2.7 {via1 via2}
 
 # PORTS
 rect metal4 164.5 124.5 $width 126.7
-rect metal3 164.5 132.0 $width 135.0
 rect metal4 137.5 0 139.5 2.5
 rect metal4 50.0 0 52.0 2.5
 pin in metal6 0 135.5 3 140.5
 pin out metal4 164.5 124.5 $width 126.7
-pin peak metal3 164.5 132.0 $width 135.0
 pin attenuate metal4 139.4 [expr {$top-2}] 140.0 $top
 pin range metal4 137.5 0 139.5 2.5
 pin bias metal4 50.0 0 52.0 2.5

@@ -11,10 +11,10 @@ Xcoil supply feed umbar_peak inductance=1.4n
 .ends umbar_peak_input
 
 .subckt umbar_peak_gain supply feed
-Xcoil supply feed umbar_peak inductance=1.7n
+Xcoil supply feed umbar_peak inductance=1.5n
 .ends umbar_peak_gain
 
-.subckt umbar_coils pad gate source drain load peak_input peak_gain vdd vss
+.subckt umbar_coils pad gate source drain load peak_input gain_out vdd vss
 
 * Series resistors give the coil Q at 6.75 GHz (R = 2 pi f L / Q): Q of 15 for
 * the gate coil, 10 for the others.
@@ -39,12 +39,12 @@ Rprimary primary_coil drain 0.212
 Ktransformer Lprimary Lsecondary 0.8
 
 * SHUNT PEAKING
-* In series with R1 and R_L on their supply side, sized with the gate coil for
-* a spread under 3 dB across 6.0 to 7.5 GHz. The peak still sits near 5.7 GHz.
-* Larger coils raise the least in-band gain but tilt the band further (2.1 and
-* 2.9 nH peaked at 4.9 GHz).
+* Lp1 is in series with R1 on its supply side. Lp2 feeds gain_out straight from
+* vdd beside R_L, so the gain stage's DC level is the coil's drop alone. Both
+* are sized with the gate coil for a spread under 3 dB across 6.0 to 7.5 GHz.
+* With the parallel load, 1.7 nH put the spread at 3.0 dB at fast_cold.
 Xpeak_input vdd peak_input umbar_peak_input
-Xpeak_gain vdd peak_gain umbar_peak_gain
+Xpeak_gain vdd gain_out umbar_peak_gain
 
 * WIRE LOADS
 XCwire_pad pad vss cparasitic c=10f
@@ -52,6 +52,6 @@ XCwire_gate gate vss cparasitic c=10f
 XCwire_source source vss cparasitic c=10f
 XCwire_drain drain vss cparasitic c=10f
 XCwire_peak_input peak_input vss cparasitic c=10f
-XCwire_peak_gain peak_gain vss cparasitic c=10f
+XCwire_gain_out gain_out vss cparasitic c=10f
 
 .ends umbar_coils

@@ -3,9 +3,9 @@
 .include umbar_driver.sp
 .include umbar_bias.sp
 
-.subckt umbar_core pad gate source drain load peak_input peak_gain rf_out range attenuate vdd vss vss_gain vss_driver
+.subckt umbar_core pad gate source drain load peak_input gain_out rf_out range attenuate vdd vss vss_gain vss_driver
 Xinput pad gate source drain load peak_input bias_input attenuate vdd vss umbar_input
-Xgain load gain_out peak_gain range attenuate bias_gain vdd vss vss_gain umbar_gain
+Xgain load gain_out range attenuate bias_gain vdd vss vss_gain umbar_gain
 Xdriver gain_out rf_out bias_driver vdd vss vss_driver umbar_driver
 Xbias bias_input bias_gain bias_driver vdd vss umbar_bias
 * FILL DECAP

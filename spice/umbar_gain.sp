@@ -1,4 +1,4 @@
-.subckt umbar_gain in out peak range attenuate bias vdd vss vss_gain
+.subckt umbar_gain in out range attenuate bias vdd vss vss_gain
 
 * INPUT COUPLING AND GATE FEED
 * The coupling MIM is two 22.5u units. Its bottom plate carries about 2 % of its
@@ -26,9 +26,10 @@ Xm3f cascode gate vss_gain vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 * Slot 1 stays on the load side in every range. Slots 2 to 4 go to the load in
 * the high range and to the dump node in the other two.
 * 24u a device left M3 100 mV over saturation at slow_cold in the block bench, for
-* 0.16 dB of gain. Slot 1 is 20u, which sets the ideal step to 13.3 dB. Xdump1 is
-* always off and keeps its 16u.
-Xload1 out fixed cascode vss sg13_lv_nmos w=20u l=0.13u ng=5
+* 0.16 dB of gain. Slot 1 is 24u, which sets the ideal step to 12.0 dB. With 20u
+* and the parallel load the step was 13.6 dB on the schematic. Xdump1 is always
+* off and keeps its 16u.
+Xload1 out fixed cascode vss sg13_lv_nmos w=24u l=0.13u ng=6
 Xdump1 dump vss cascode vss sg13_lv_nmos w=16u l=0.13u ng=4
 Xload2 out high cascode vss sg13_lv_nmos w=24u l=0.13u ng=6
 Xdump2 dump low cascode vss sg13_lv_nmos w=24u l=0.13u ng=6
@@ -74,8 +75,10 @@ Xlow_delay select select_late vss rhigh w=0.5u l=16u b=0                  ; abou
 Xlow_hold vss select_late vss vss sg13_lv_nmos w=5u l=5u ng=1            ; gate area as the delay's capacitor
 
 * LOAD
-* R_L is fed from vdd through the peaking coil Lp2, whose 7.2 ohm adds 35 mV.
-Xload peak out vss rppd w=12.5u l=2.27u b=0       ; 53 ohm, 0.26 V at 4.90 mA
+* Lp2 feeds out from vdd and R_L sits beside it, so the DC drop is the coil's
+* 7.2 ohm alone (35 mV in high gain, 8 mV in low gain) and the driver's gate sees
+* no step when the range changes.
+Xload vdd out vss rppd w=12.5u l=7u b=0       ; about 150 ohm
 
 * DECOUPLING
 * Nearly undamped, so that vdd stays tied to vss_gain in band.
