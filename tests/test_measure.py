@@ -362,3 +362,27 @@ def test_compression_of_a_known_record(tmp_path):
     figures = post.compression(tmp_path)
     assert figures["gain_small_db"] == pytest.approx(20 * math.log10(4), abs=1e-3)
     assert figures["compression_db"] == pytest.approx(20 * math.log10(4 / 3), abs=1e-3)
+
+
+# RANGE CHANGES FROM THE OPERATING POINT
+
+def test_steering_dip_and_move(tmp_path):
+    # M3's drain sits at 0.45 V and dips by 20 mV for 1 ns after the third change;
+    # gain_out moves by 30 mV between the high range and the others.
+    time = np.arange(0, 185e-9, 0.05e-9)
+    starts = [5.05e-9, 35.05e-9, 65.05e-9, 95.05e-9, 125.05e-9, 155.05e-9]
+    order = post.TONE_RANGES
+    pins = {"high": (1.2, 0.0), "low": (0.0, 0.0), "attenuate": (1.2, 1.2)}
+    range_drive, attenuate_drive = np.zeros(len(time)), np.zeros(len(time))
+    gain_out = np.zeros(len(time))
+    for index, name in enumerate(order):
+        after = time >= (starts[index - 1] if index else 0)
+        range_drive[after], attenuate_drive[after] = pins[name]
+        gain_out[after] = 1.17 if name == "high" else 1.2
+    cascode = np.full(len(time), 0.45)
+    cascode[(time >= starts[2]) & (time < starts[2] + 1e-9)] = 0.43
+    write_table(tmp_path / "steering.dat", "time", time, {"range_drive": range_drive, "attenuate_drive": attenuate_drive,
+                "cascode": cascode, "gain_out": gain_out})
+    figures = post.steering(tmp_path)
+    assert figures["cascode_dip_mv"] == pytest.approx(20, abs=1e-6)
+    assert figures["gain_out_move_mv"] == pytest.approx(30, abs=1e-6)

@@ -113,6 +113,27 @@ def tone(folder):
     return figures
 
 
+def steering(folder):
+    """Dip of M3's drain and the move of gain_out at each change of range, from the operating point."""
+    table = measure.read_table(folder / "steering.dat", ["range_drive", "attenuate_drive", "cascode", "gain_out"])
+    time = table["scale"]
+    selected = tone_ranges(table["range_drive"], table["attenuate_drive"])
+    changes = np.nonzero(selected[1:] != selected[:-1])[0] + 1
+    order = tuple(selected[[0, *changes]])
+    if order != TONE_RANGES:
+        raise measure.MeasureError(f"the pins should select {' '.join(TONE_RANGES)}; they selected {' '.join(order)}")
+    events = [*time[changes], time[-1]]
+    dips, steps = [], []
+    for event, stop in zip(events[:-1], events[1:]):
+        before = (time >= event - 2e-9) & (time < event)
+        after = (time >= event) & (time <= stop)
+        if np.count_nonzero(before) < 2 or np.count_nonzero(after) < 2:
+            raise measure.MeasureError(f"too few points around the change at {event:.4g} s")
+        dips.append(float(np.mean(table["cascode"][before]) - np.min(table["cascode"][after])))
+        steps.append(float(np.max(np.abs(table["gain_out"][after] - np.mean(table["gain_out"][before])))))
+    return {"cascode_dip_mv": max(dips) * 1e3, "gain_out_move_mv": max(steps) * 1e3}
+
+
 # The compression bench's two levels, each read over the last 4 ns of its 8 ns
 COMPRESSION_WINDOWS = {"small": (6e-9, 10e-9), "large": (14e-9, 18e-9)}
 
@@ -129,7 +150,7 @@ def compression(folder):
             "compression_db": gains["small"] - gains["large"]}
 
 
-BENCHES = {"sp": sp, "noise": noise, "startup": startup, "tone": tone, "compression": compression}
+BENCHES = {"sp": sp, "noise": noise, "startup": startup, "tone": tone, "compression": compression, "steering": steering}
 
 
 def main(argv):
