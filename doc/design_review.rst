@@ -399,3 +399,8 @@ The pad protection, the new damping of the fill, gain and driver decaps, and a c
      - row ``nf_high``
 
 Found sound: the start-up error stays under 1e-8 % at slow_cold, slow_hot and ff with 85 C. The clamp leaks 14.3 uA and each diode 1.3 pA at ff, 85 C and 1.32 V. The supply impedance peaks at 5.7 ohm near 0.88 GHz with a Q of 0.77 at fast_cold with 2 nH supply bonds (0.82 with the old damping). The tone bench gives 18.8 dB at slow_cold with the range pin's ESD capacitance, and the toggle settles in 14.9 ns.
+
+Review of the third-range plan
+------------------------------
+
+The plan for the attenuating range, the decode and the range changes (``architecture.md``, "Third range (planned)") was handed, with the specification and a schematic prototype of the plan, to a reviewer who had no part in it, before any cell was changed. It was asked to work the headroom, the steps and the decode's truth table, stability with the package cases, start-up and every range change, and the compression in the attenuating range at the worst corner, with the real port loads. Its report had not come back when this section was written, so no case of it is recorded here yet. Nothing of the plan is built, and ``signoff/pending`` holds each part.

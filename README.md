@@ -131,12 +131,14 @@ The picture is made by `layout/render.py` from `build/gds/umbar_core.gds`. The i
 | `umbar_bias` | 34,788 um2 |
 | `umbar_core` | 235,170 um2 (468 x 502.5 um) |
 
-The field of 56 MIM units right of the bias block is the fill decap, about 75 pF from vdd to `vss` through a 52 ohm rppd, on 264 x 230 um. The leaves and the fill field cover 68 % of the core's outline. The rest is wiring channels and the strip under the driver.
+The field of 56 MIM units right of the bias block is the fill decap, about 75 pF from vdd to `vss` through a 15 ohm rppd, on 264 x 230 um. The leaves and the fill field cover 68 % of the core's outline. The rest is wiring channels and the strip under the driver.
 
 ## Open items
 
 `signoff/pending` lists every row not met yet and every part of the specification that is not built yet. It holds one project row:
 - `s21_high_mismatch_package`: 15.77 dB in the worst of 20 mismatch samples at slow_cold on 0.15 nH ground and 2 nH supply bonds, against 16 dB. Five attempts are recorded in `doc/notes.md`.
+
+The attenuating third range and the range changes of review case W6 are not built yet, and `signoff/pending` lists each part under its own key (pin and cells, rows, model, fault F4, range changes, linearity). Their plan is in `doc/architecture.md` and the prototype's figures in `doc/notes.md`. UMBAR still has two ranges and the `range` pin only.
 
 These are known and are not rows:
 - The stretch row `s21_high_wlan` is missed (2.8 to 3.0 dB), because the peak sits near 5.7 GHz.

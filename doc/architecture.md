@@ -28,7 +28,7 @@ The circuit follows the reviewed plan with four changes, the shunt-peaking coils
 | `umbar_gain` | `in out peak range bias vdd vss vss_gain` | 1.5 pF coupling MIM and feed, M3 (6 RF cells, 96u, 4.90 mA), four cascode slots of one load-side and one dump-side device each, range inverter, low-passed gate lines, R_L (rppd, 53 ohm) from `peak` to `out`, dump node with its feed and decap, decap |
 | `umbar_driver` | `in out bias vdd vss vss_driver` | 1.45 pF coupling MIM, split gate feed around a MIM on `vss_driver`, M6 (6 RF cells, 96u, 5.01 mA), R_D (rppd, 75 ohm) from its own decoupled node `rd_top`, output MIM, damped decap |
 | `umbar_bias` | `bias_input bias_gain bias_driver vdd vss` | two-core beta multiplier with a three-part R_b, static start-up, PMOS mirrors of 12u fingers, one replica cell of each RF device (1/16 of M1 and 1/6 of M3, each cascoded, and a diode at 1/6 of M6), line filters |
-| `umbar_core` | `gate source drain load peak_input peak_gain rf_out range vdd vss vss_gain vss_driver` | the four blocks, and a fill decap of 56 MIM units (about 75 pF) from vdd to `vss` through 52 ohm |
+| `umbar_core` | `gate source drain load peak_input peak_gain rf_out range vdd vss vss_gain vss_driver` | the four blocks, and a fill decap of 56 MIM units (about 75 pF) from vdd to `vss` through 15 ohm |
 | `umbar_coils` | `pad gate source drain load peak_input peak_gain vdd vss` | Lg (1.5 nH), Ls (50 pH), transformer (200 and 50 pH, k = 0.8), Lp1 (1.4 nH) and Lp2 (1.7 nH) as `umbar_peak_input` and `umbar_peak_gain`, each an `L` with a series `R` for its Q at 6.75 GHz |
 | `umbar_esd` | `rf_in range vdd vss vss_gain vss_driver` | the PDK's ESD devices at the pads: a `diodevdd_2kv` and a `diodevss_2kv` at `rf_in` and at `range`, an `nmoscl_2` clamp from vdd to `vss`, and a diode each way between `vss` and each later ground |
 | `umbar` | `rf_in rf_out range vdd vss vss_gain vss_driver` | `umbar_core`, `umbar_coils` and `umbar_esd` |
@@ -151,3 +151,22 @@ Every leaf and the core have a configuration of kind analog (`signoff/umbar_LEAF
 ## Stresses together
 
 The project rows `s21_high_mismatch_package`, `k_high_bond_double` and `s21_high_spread_fast_hot` hold the chain under two stresses at once: mismatch with the longest bonds of the package set at slow_cold, 0.2 nH on every ground bond at every corner, and fast devices with bcs passives and heat at both supplies. The last two are met after the supply damping (ground pin rules above). The first is open at 15.8 dB in the worst of 20 samples. A tuned first-stage load (R1 in series with Lp1 and a shunt resistor across them) met it and flattened the band, but the gain stage's signal current on vdd then reached the tank, and the model's gain error rose to 1.4 to 1.6 dB. The stages must stop sharing a signal path through vdd before the tank can be built (design notes, "Gain at slow_cold on the long bonds").
+
+## Third range (planned)
+
+The attenuating range is not built yet. The plan below was worked out on a prototype in which the input and gain stages run from their schematics (design notes, "Third range, on the schematic"), and it was handed to a reviewer with no part in it before any cell was changed.
+
+| Pin state | Range |
+|---|---|
+| `attenuate` low, `range` high | high |
+| `attenuate` low, `range` low | low |
+| `attenuate` high, `range` either | attenuating, about 12 dB under the low range at 6.75 GHz |
+
+- **Pin.** `attenuate` is a static CMOS pin with the kit's diode pair like `range`. `umbar` becomes `rf_in rf_out range attenuate vdd vss vss_gain vss_driver`, and `umbar_core` gains `pad` and `attenuate`.
+- **Attenuator.** The input stage compresses on its output side (its P1dB rose from -10.6 to -3.9 dBm with its output shorted), so the attenuation must act ahead of it. Two shunts to `vss`, one at the pad and one at `gate`, make a resistive pi with the gate coil as its series arm, each an rppd (about 25 and 18 ohm) over an NMOS switch (24u and 32u). Both nodes sit at 0 V DC, so neither switch needs a coupling MIM. The switches are drawn in `umbar_input`, and the gate coil goes to 1.7 nH for their capacitance. A shunt on `load` was rejected, because its off capacitance took 1 dB of least in-band S21 at slow_cold.
+- **Decode.** In the attenuating range the gain stage keeps its low steering. In `umbar_gain`, `select` is NOR(NOT `range`, `attenuate`), high in the high range only, and one inverter each drives the `high` line from the complement of `select` and the `low` line from `select`. There is no logic block.
+- **Make before break.** Each line driver has a strong pull-up and 3.3 kohm of rppd in its pull-down, so each cascode gate line rises through its 1.1 kohm alone and falls through 4.4 kohm, and the slot that takes the current turns on before the one that gives it up turns off.
+- **Range-independent `gain_out`.** Lp2 feeds `out` straight from vdd and R_L (about 150 ohm) sits beside it, so the DC drop at `out` is the coil's alone (35 mV in high gain, 8 mV in low gain). Slot 1 goes to 24u for the step.
+- **Budgets.** No DC current in any range, and the supply current is unchanged.
+
+The open point is the model's agreement. The prototype's gain error in the attenuating range is 0.54 dB at tt against the locked 0.5 dB, from the stages' coupling through the shared vdd bond.

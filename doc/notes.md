@@ -148,3 +148,15 @@ The row `s21_high_mismatch_package` asks for 16 dB of least in-band S21 in every
 5. **Coils and R_D on the landed circuit, sample 3 alone.** Lp1 1.6 nH gave 16.10 dB and Lp2 1.9 nH 16.09 dB, but the spread of the same run rose to 3.24 and 3.12 dB. R_D at 95 ohm gave 16.08 dB, but the spread at ff, 85 C and 1.32 V went to 3.04 dB and k with 0.2 nH ground bonds at fast_cold fell to 1.01 (0.97 at 105 ohm). The other 19 samples were not run with these changes.
 
 Each lever that raises the least in-band gain at slow_cold costs another row by about as much, because the band's least is at 7.5 GHz and the peak near 5.7 GHz. The tank removes that tilt, and it is the way on once the stages no longer share a signal path through vdd.
+
+## Third range, on the schematic (not built)
+
+The attenuating range, the decode and the range changes of W6 were worked out with `signoff sim` runs at the package model's defaults, none of which is in the landed circuit yet. The first trials added the switches or ideal elements at the top of `umbar` around the extracted leaves. The rest ran on a prototype in which `umbar_input` and `umbar_gain` are simulated from their schematics and the driver and bias from their extractions, and each figure below is compared with a run of the same kind.
+
+- **A shunt on the input stage's load compresses well but costs the high range.** With its output shorted, the input stage's own P1dB at tt rose from -10.6 to -3.9 dBm (block linearity bench, 2 ohm load), so its compression is on the output side. A shunt from `load` to `vss` (a 32u switch and a 1 pF MIM, about 20 ohm on) gave a step of 10.8 dB below the low range, but off it added about 40 fF to `load` (21 fF of switch and an estimated 20 fF of the MIM's bottom plate) and took 1 dB of least in-band S21 at slow_cold (16.1 dB, was 17.1 dB). An ideal 30 fF on `load` alone put the spread at ff, 85 C and 1.32 V at 3.15 dB.
+- **A pi ahead of M1 costs almost nothing off.** A shunt from the pad to `vss` and one from `gate` to `vss`, with the gate coil as the series arm, takes about 12 dB off M1's drive with S11 better than -12 dB. Both nodes sit at 0 V DC, so the switches need no coupling MIM. Switches alone (12u and 16u) moved least in-band S21 at slow_cold by 0.08 dB on the extracted leaves, but on the prototype the step below the low range spread from 11.1 dB (slow_cold) to 14.3 dB (fast_cold), because the switches' on-resistance moves with process, supply and temperature. An rppd in series with each switch (about 25 and 18 ohm, switches 24u and 32u) narrowed it to 11.3 to 13.3 dB.
+- **The switches' capacitance detunes the match.** With them off, high-gain S11 at fast_cold went from -7.4 to -6.5 dB. A gate coil of 1.5 nH made it worse (-5.9 dB); 1.7 nH gave -7.1 dB and 1.8 nH -7.7 dB, but 1.8 nH took the attenuating step to 14.1 dB at fast_cold. The prototype keeps 1.7 nH.
+- **A parallel gain-stage load keeps `gain_out` still.** With Lp2 feeding `out` straight from vdd and R_L (about 150 ohm) beside it, the DC drop at `out` is the coil's 7.2 ohm alone, 35 mV in high gain and 8 mV in low gain, where the series load dropped 0.26 and 0.06 V. The band also flattened: the spread fell to 1.0 to 1.6 dB and the least in-band S21 at slow_cold rose by 0.3 dB on the schematic. The step between high and low gain then rose to 13.6 dB, and slot 1 at 24u brought it to 12.4 dB.
+- **Make before break.** With each cascode gate line raised through its 1.1 kohm alone and lowered through 3.3 kohm more, the tone bench through every ordered pair of ranges (high, low, attenuating, high, attenuating, low, high, 40 ns a window) settled within 1 dB in 10.0 ns at tt, and the final amplitude of each window moved 0.017 dB between its last two 8 ns spans.
+- **The attenuating range compresses late enough.** The chain's input P1dB at tt is -8.7 dBm in the attenuating range (linearity chain bench, range and attenuate both high), with a two-tone IIP3 of +0.1 dBm. The input block alone compresses at +1.7 dBm there, the gain stage at -8.7 dBm and the driver at -11.1 dBm at their own inputs.
+- **The model's gain error in the attenuating range.** At tt the model and the chain differ by 0.54 dB in the attenuating range (0.64 and 0.10 dB), 0.38 dB in low gain and 0.15 dB in high gain, against the locked 0.5 dB. With an ideal supply bond the errors fall to 0.04, 0.04 and 0.17 dB, so it is the coupling of the stages through the shared vdd bond, which the separate block wrappers do not see. Returning R_L to `vss_gain` through its own 5 pF instead of vdd made it 0.55 dB.
