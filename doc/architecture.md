@@ -112,7 +112,7 @@ Stage gains are from an AC rerun of the `sp` bench at tt and slow_cold on the ex
 
 The least in-band S21 is 17.1 dB at slow_cold, under the design target of 18 dB, and 16.4 dB in the worst of 20 mismatch samples there. With the longest bonds of the package set it is 15.8 dB in the worst sample, and the project row `s21_high_mismatch_package` is open (design notes). The power went from 24.8 to 21.8 mW at tt with the smaller replicas. The design target of 20 mW would need about 1.7 mA less in the stages, which the gain at slow_cold does not allow.
 
-The `op` bench of the crossing runs (on the schematic, both ranges, `doc/crossings.md`) finds every RF device at least 65 mV over its saturation voltage at the four corners (least M3 at slow_hot). The design target of 50 mV is missed at crossings: with fast devices, bcs passives and 85 C, M2 is 13 and 36 mV under it at 1.08 and 1.32 V and the load-side cascode keeps 35 mV at 1.32 V, and with slow devices, bcs passives and 85 C M3 is 6 mV under it. No row is missed there.
+The `op` bench of the crossing runs (on the schematic, both ranges, `doc/crossings.md`) finds every RF device at least 65 mV over its saturation voltage at the four corners (least M3 at slow_hot). The design target of 50 mV is missed at crossings: with fast devices, bcs passives and 85 C, M2 sits 13 and 36 mV under its saturation voltage at 1.08 and 1.32 V and the load-side cascode keeps 35 mV at 1.32 V, and with slow devices, bcs passives and 85 C M3 sits 6 mV under its saturation voltage. No row is missed there.
 
 ## Range control
 
@@ -154,7 +154,7 @@ The project rows `s21_high_mismatch_package`, `k_high_bond_double` and `s21_high
 
 ## Third range (planned)
 
-The attenuating range is not built yet. The plan below was worked out on a prototype in which the input and gain stages run from their schematics (design notes, "Third range, on the schematic"), and it was handed to a reviewer with no part in it before any cell was changed.
+The attenuating range is not built yet. The plan below was worked out on a prototype in which the input and gain stages run from their schematics (design notes, "Third range, on the schematic"), and it was handed to a reviewer with no part in it before any cell was changed. The review found two faults that must be fixed before it is built (`design_review.rst`, Q1 and Q2): the slower fall of the line drivers does not keep the cascode node up, and the range compresses by more than 1 dB at -10 dBm at slow_hot, slow_cold and the hot fast crossing at 1.08 V.
 
 | Pin state | Range |
 |---|---|

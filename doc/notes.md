@@ -157,6 +157,6 @@ The attenuating range, the decode and the range changes of W6 were worked out wi
 - **A pi ahead of M1 costs almost nothing off.** A shunt from the pad to `vss` and one from `gate` to `vss`, with the gate coil as the series arm, takes about 12 dB off M1's drive with S11 better than -12 dB. Both nodes sit at 0 V DC, so the switches need no coupling MIM. Switches alone (12u and 16u) moved least in-band S21 at slow_cold by 0.08 dB on the extracted leaves, but on the prototype the step below the low range spread from 11.1 dB (slow_cold) to 14.3 dB (fast_cold), because the switches' on-resistance moves with process, supply and temperature. An rppd in series with each switch (about 25 and 18 ohm, switches 24u and 32u) narrowed it to 11.3 to 13.3 dB.
 - **The switches' capacitance detunes the match.** With them off, high-gain S11 at fast_cold went from -7.4 to -6.5 dB. A gate coil of 1.5 nH made it worse (-5.9 dB); 1.7 nH gave -7.1 dB and 1.8 nH -7.7 dB, but 1.8 nH took the attenuating step to 14.1 dB at fast_cold. The prototype keeps 1.7 nH.
 - **A parallel gain-stage load keeps `gain_out` still.** With Lp2 feeding `out` straight from vdd and R_L (about 150 ohm) beside it, the DC drop at `out` is the coil's 7.2 ohm alone, 35 mV in high gain and 8 mV in low gain, where the series load dropped 0.26 and 0.06 V. The band also flattened: the spread fell to 1.0 to 1.6 dB and the least in-band S21 at slow_cold rose by 0.3 dB on the schematic. The step between high and low gain then rose to 13.6 dB, and slot 1 at 24u brought it to 12.4 dB.
-- **Make before break.** With each cascode gate line raised through its 1.1 kohm alone and lowered through 3.3 kohm more, the tone bench through every ordered pair of ranges (high, low, attenuating, high, attenuating, low, high, 40 ns a window) settled within 1 dB in 10.0 ns at tt, and the final amplitude of each window moved 0.017 dB between its last two 8 ns spans.
-- **The attenuating range compresses late enough.** The chain's input P1dB at tt is -8.7 dBm in the attenuating range (linearity chain bench, range and attenuate both high), with a two-tone IIP3 of +0.1 dBm. The input block alone compresses at +1.7 dBm there, the gain stage at -8.7 dBm and the driver at -11.1 dBm at their own inputs.
+- **Make before break.** With each cascode gate line raised through its 1.1 kohm alone and lowered through 3.3 kohm more, the tone bench through every ordered pair of ranges (high, low, attenuating, high, attenuating, low, high, 40 ns a window) settled within 1 dB in 10.0 ns at tt, and the final amplitude of each window moved 0.017 dB between its last two 8 ns spans. The cascode node still dips by up to 157 mV at tt (review case Q1), so the slower fall alone is not a make before break.
+- **The attenuating range compresses late enough at tt only.** The chain's input P1dB at tt is -8.7 dBm in the attenuating range (linearity chain bench, range and attenuate both high), with a two-tone IIP3 of +0.1 dBm. The input block alone compresses at +1.7 dBm there, the gain stage at -8.7 dBm and the driver at -11.1 dBm at their own inputs. At slow_hot, slow_cold and ff with bcs passives, 85 C and 1.08 V the chain compresses by 1.0 to 1.3 dB at -10 dBm (review case Q2), mostly in the gain stage.
 - **The model's gain error in the attenuating range.** At tt the model and the chain differ by 0.54 dB in the attenuating range (0.64 and 0.10 dB), 0.38 dB in low gain and 0.15 dB in high gain, against the locked 0.5 dB. With an ideal supply bond the errors fall to 0.04, 0.04 and 0.17 dB, so it is the coupling of the stages through the shared vdd bond, which the separate block wrappers do not see. Returning R_L to `vss_gain` through its own 5 pF instead of vdd made it 0.55 dB.
