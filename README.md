@@ -1,17 +1,18 @@
 # UMBAR
 
-UMBAR is a two-range low-noise amplifier for the 6.0 to 7.5 GHz receive path of a UWB radar sensor, on IHP SG13G2. The input stage is a source-degenerated sg13_lv cascode with transformer-feedback gm-boosting: the cascode's drain current runs through the transformer primary, and the secondary, in M1's source, cancels part of the degeneration. A current-steering cascode gain stage takes about 12 dB out when the static `range` pin is low. A common-source driver feeds the mixer's switch gates, and a beta-multiplier bias with a static start-up sets every stage current through replicas. The amplifier has three ground pins, so that the gain stage and the driver return their signal currents apart from the input stage, and the PDK's ESD devices protect every pin at its pad.
+UMBAR is a three-range low-noise amplifier for the 6.0 to 7.5 GHz receive path of a UWB radar sensor, on IHP SG13G2. The input stage is a source-degenerated sg13_lv cascode with transformer-feedback gm-boosting: the cascode's drain current runs through the transformer primary, and the secondary, in M1's source, cancels part of the degeneration. A current-steering cascode gain stage takes about 12 dB out when the static `range` pin is low, and a switched resistive pi ahead of M1 takes about 12 dB more when the static `attenuate` pin is high, so that close reflectors do not compress the chain. A common-source driver feeds the mixer's switch gates, and a beta-multiplier bias with a static start-up sets every stage current through replicas. The amplifier has three ground pins, so that the gain stage and the driver return their signal currents apart from the input stage, and the PDK's ESD devices protect every pin at its pad.
 
 ```
  50 ohm    pad     gate coil   +------------------------- umbar_core --------------------------+
  source --+--[Lg]-------------> | umbar_input          umbar_gain              umbar_driver     | --> rf_out
           |                     | M1/M2 cascode  --->  M3 + 4 steered    --->  M6 common source | 50 ohm || 100 fF
-        C_pad                   | + R1                 cascode slots + R_L     + R_D            |
-        100 fF                  |   ^ peak_input         ^ peak_gain  ^ range                   |
+        C_pad                   | + R1, pad and gate   cascode slots, decode,  + R_D            |
+        100 fF                  |   shunts              R_L beside Lp2                          |
+                                |   ^ peak_input, attenuate    ^ gain_out, range, attenuate     |
                                 | umbar_bias: beta multiplier, start-up, cascoded replicas      |
                                 +---------------------------------------------------------------+
    umbar_coils: Lg, Ls, transformer (primary in M2's drain path, secondary in M1's source),
-                Lp1 (vdd to peak_input), Lp2 (vdd to peak_gain)
+                Lp1 (vdd to peak_input), Lp2 (vdd to gain_out)
 ```
 
 The coils are lumped `L`, `K` and series `R` elements outside the drawn cells (`spice/umbar_coils.sp`). Their Q at 6.75 GHz is 15 for the gate coil and 10 for the others. The two shunt-peaking coils were added to the first plan after the stages fell short of their gain budget, and the ground was split into three pins after the benches gained a ground model (`doc/architecture.md`, `doc/design_review.rst`).
@@ -69,10 +70,20 @@ Every leaf and the core pass DRC and LVS in their own configurations, with one r
 | `rf_in` | input | 50 ohm antenna port, through the pad, with a 2 kV diode pair |
 | `rf_out` | output | to the mixer's switch gates on the same die (50 ohm in parallel with 100 fF in every testbench) |
 | `range` | input | static CMOS level: high selects the high-gain range, with a 2 kV diode pair |
+| `attenuate` | input | static CMOS level: high selects the attenuating range whatever `range` is, with a 2 kV diode pair |
 | `vdd` | supply | 1.2 V (1.08 to 1.32 V), two pads, clamped to `vss` |
 | `vss` | ground | input stage, bias and substrate, two pads on both sides of `rf_in`; the only ground that taps the substrate |
 | `vss_gain` | ground | gain stage sources and decoupling, a diode each way to `vss` |
 | `vss_driver` | ground | driver sources and decoupling, a diode each way to `vss` |
+
+| `attenuate` | `range` | Range | S21 at 6.75 GHz, tt |
+|---|---|---|---|
+| low | high | high | RANGE_HIGH |
+| low | low | low | RANGE_LOW |
+| high | low | attenuating | RANGE_ATT |
+| high | high | attenuating | RANGE_ATT |
+
+A change of either pin makes before it breaks in the gain stage, so M3's drain stays up, and `gain_out` moves by under 50 mV (rows `range_change_dip` and `range_change_gain_out`).
 
 The pads sit in this order along the die edge, each with the bond inductance of the testbenches:
 
@@ -84,8 +95,9 @@ The pads sit in this order along the die edge, each with the bond inductance of 
 | 4 | `vdd` | 1 nH |
 | 5 | `vdd` | 1 nH |
 | 6 | `range` | static |
-| 7 | `vss_gain` | 0.1 nH |
-| 8 | `vss_driver` | 0.1 nH, on the next edge |
+| 7 | `attenuate` | static |
+| 8 | `vss_gain` | 0.1 nH |
+| 9 | `vss_driver` | 0.1 nH, on the next edge |
 
 Every testbench takes each ground and supply bond from `benches/ground.sp` (`ground_inductance`, `supply_inductance` and `bond_coupling`, the coupling between neighbouring bonds), each with 0.1 ohm, and the board supply with 0.4 ohm. Both ports return to the board ground directly.
 
@@ -95,9 +107,9 @@ Every testbench takes each ground and supply bond from `benches/ground.sp` (`gro
 |---|---|
 | `spice/` | one hand-written subcircuit a block, the pad protection `umbar_esd.sp`, and `umbar_core.sp` and `umbar.sp` above them |
 | `layout/` | one Magic Tcl script for each drawn cell (the four leaves and `umbar_core`), the procedures that the input stage and the driver share (`stage.tcl`), the marker layers that Magic leaves out of the resistors (`markers.py`), and the generator of the layout picture (`render.py`) |
-| `benches/` | the ngspice testbenches `sp`, `noise`, `startup` and `tone`, the block benches of the drawn leaves, the model's block wrappers `blocks.sp`, the package model `ground.sp`, the `op` bench and configuration `crossings.toml` of the crossing runs, and the linearity benches with their configuration `linearity.toml` |
+| `benches/` | the ngspice testbenches `sp`, `noise`, `startup`, `tone`, `steering` and `compression`, the block benches of the drawn leaves, the model's block wrappers `blocks.sp`, the package model `ground.sp`, the `op` bench and configuration `crossings.toml` of the crossing runs, and the linearity benches with their configuration `linearity.toml` |
 | `umbar/` | measurement code (`measure.py`), the figures of each bench (`post.py`), the model (`model.py`, the command bench `model`), the coil reader (`coils.py`), the crossing runs (`crossings.py`), the linearity record (`linearity.py`) and the datasheet generator (`datasheet.py`) |
-| `tests/` | pytest cases with known answers, inputs in `tests/cases/`, planted faults F1 (start-up), F2 (transformer dots) and F3 (layout) in `tests/faults/` |
+| `tests/` | pytest cases with known answers, inputs in `tests/cases/`, planted faults F1 (start-up), F2 (transformer dots), F3 (layout) and F4 (decode) in `tests/faults/` |
 | `signoff/` | the models configuration `umbar.toml` with the locked limits, one configuration of kind analog for each drawn cell with the corners they share (`corners.toml`), and the list of open items |
 | `doc/` | the datasheet (`datasheet.md` with its plots, written by `make datasheet` from `datasheet.in.md`), architecture, design review, design notes, and the records of the crossing runs (`crossings.md`, written by `make crossings`) and of the linearity runs (`linearity.md` and `linearity.csv`, written by `make linearity`) |
 
@@ -107,7 +119,7 @@ Every testbench takes each ground and supply bond from `benches/ground.sp` (`gro
 
 `make crossings` runs the `sp`, `noise`, `startup` and `op` benches once at each of the four corners and at each crossing that they leave out (fast and hot at both supplies, passives against transistors, and 0.2 nH on every ground pin) and writes `doc/crossings.md`. It runs four ngspice jobs at a time (`python -m umbar.crossings N` sets another number), took 13 minutes on the extracted leaves on an eight-core machine with the linearity record running beside it (commit b73dc2a), and is not part of CI.
 
-`make linearity` measures the input P1dB of the whole amplifier in both ranges, and a two-tone IIP3, on the extracted leaves, with the model's cascade of each block's compression point beside it, and writes `doc/linearity.md` and `doc/linearity.csv`. It runs at tt, slow_hot and slow_cold, or at the corners that `LINEARITY_CORNERS` names. The record of commit b73dc2a is at tt alone and took 26.5 minutes with three ngspice jobs at a time on an eight-core machine. It is not part of CI. At tt the chain's P1dB is -28.1 dBm in high gain and -20.1 dBm in low gain, and the high-gain IIP3 is -18.5 dBm.
+`make linearity` measures the input P1dB of the whole amplifier in the three ranges, and a two-tone IIP3, on the extracted leaves, with the model's cascade of each block's compression point beside it, and writes `doc/linearity.md` and `doc/linearity.csv`. It runs at tt, slow_hot and slow_cold, or at the corners that `LINEARITY_CORNERS` names. The record of commit b73dc2a is at tt alone and took 26.5 minutes with three ngspice jobs at a time on an eight-core machine. It is not part of CI. At tt the chain's P1dB is -28.1 dBm in high gain and -20.1 dBm in low gain, and the high-gain IIP3 is -18.5 dBm.
 
 `make datasheet` writes `doc/datasheet.md` and its plots under `doc/plots/` from the template `doc/datasheet.in.md`, the runs that `signoff run` left under `build/signoff/` and the linearity record. It types in no figure by hand and stops when a run that it needs is missing.
 

@@ -1,8 +1,8 @@
 # UMBAR architecture
 
-UMBAR is a two-range low-noise amplifier for the 6.0 to 7.5 GHz receive path of a UWB radar sensor on IHP SG13G2. It runs from one 1.2 V supply (1.08 to 1.32 V, -40 to 85 C). A 50 ohm antenna port drives it through the pad, and it drives the mixer's switch gates, modelled as 50 ohm in parallel with 100 fF. The range pin is a static CMOS level. High selects the full gain, low takes about 12 dB out.
+UMBAR is a three-range low-noise amplifier for the 6.0 to 7.5 GHz receive path of a UWB radar sensor on IHP SG13G2. It runs from one 1.2 V supply (1.08 to 1.32 V, -40 to 85 C). A 50 ohm antenna port drives it through the pad, and it drives the mixer's switch gates, modelled as 50 ohm in parallel with 100 fF. Two static CMOS pins pick the range. With `attenuate` low, `range` high selects the full gain and `range` low takes about 12 dB out. With `attenuate` high the attenuating range takes about 12 dB more, whatever `range` is.
 
-The circuit follows the reviewed plan with four changes, the shunt-peaking coils, the three ground pins, the pad plan and the pad protection described below. The reviews of each are in `design_review.rst`.
+The circuit follows the reviewed plan with five changes, the shunt-peaking coils, the three ground pins, the pad plan, the pad protection and the attenuating range described below. The reviews of each are in `design_review.rst`.
 
 ## Signal chain
 
@@ -10,12 +10,13 @@ The circuit follows the reviewed plan with four changes, the shunt-peaking coils
  50 ohm    pad     gate coil   +------------------------- umbar_core --------------------------+
  source --+--[Lg]-------------> | umbar_input          umbar_gain              umbar_driver     | --> rf_out
           |                     | M1/M2 cascode  --->  M3 + 4 steered    --->  M6 common source | 50 ohm || 100 fF
-        C_pad                   | + R1                 cascode slots + R_L     + R_D            |
-        100 fF                  |   ^ peak_input         ^ peak_gain  ^ range                   |
+        C_pad                   | + R1, pad and gate   cascode slots, decode,  + R_D            |
+        100 fF                  |   shunts              R_L beside Lp2                          |
+                                |   ^ peak_input, attenuate    ^ gain_out, range, attenuate     |
                                 | umbar_bias: beta multiplier, start-up, cascoded replicas      |
                                 +---------------------------------------------------------------+
    umbar_coils: Lg, Ls, transformer (primary in M2's drain path, secondary in M1's source),
-                Lp1 (vdd to peak_input), Lp2 (vdd to peak_gain)
+                Lp1 (vdd to peak_input), Lp2 (vdd to gain_out)
 ```
 
 `umbar` is the delivered amplifier, `umbar_core` with `umbar_coils` and the pad protection `umbar_esd`. The coils and the ESD devices sit outside every drawn cell.
@@ -24,14 +25,14 @@ The circuit follows the reviewed plan with four changes, the shunt-peaking coils
 
 | Cell | Ports | Contents |
 |---|---|---|
-| `umbar_input` | `gate source drain load peak bias vdd vss` | DC-block MIM, M1 (16 RF cells, 192u), M2 cascode (8 RF cells, 128u) with its gate low-passed from vdd, R1 (rppd, 51 ohm) from `peak` to `load`, M1's gate feed (rhigh, 16.5 kohm) from `bias`, damped decap |
-| `umbar_gain` | `in out peak range bias vdd vss vss_gain` | 1.5 pF coupling MIM and feed, M3 (6 RF cells, 96u, 4.90 mA), four cascode slots of one load-side and one dump-side device each, range inverter, low-passed gate lines, R_L (rppd, 53 ohm) from `peak` to `out`, dump node with its feed and decap, decap |
+| `umbar_input` | `pad gate source drain load peak bias attenuate vdd vss` | DC-block MIM, M1 (16 RF cells, 192u), M2 cascode (8 RF cells, 128u) with its gate low-passed from vdd, R1 (rppd, 51 ohm) from `peak` to `load`, M1's gate feed (rhigh, 16.5 kohm) from `bias`, damped decap, the attenuator's shunts from `pad` and `gate` to `vss` (rppd over a 24u and a 32u switch) with their gate line from `attenuate` |
+| `umbar_gain` | `in out range attenuate bias vdd vss vss_gain` | 1.5 pF coupling MIM and feed, M3 (6 RF cells, 96u, 4.90 mA), four cascode slots of one load-side and one dump-side device each, the decode and two line drivers with delayed pull-downs, low-passed gate lines, R_L (rppd, about 150 ohm) from vdd to `out`, dump node with its feed and decap, decap |
 | `umbar_driver` | `in out bias vdd vss vss_driver` | 1.45 pF coupling MIM, split gate feed around a MIM on `vss_driver`, M6 (6 RF cells, 96u, 5.01 mA), R_D (rppd, 75 ohm) from its own decoupled node `rd_top`, output MIM, damped decap |
 | `umbar_bias` | `bias_input bias_gain bias_driver vdd vss` | two-core beta multiplier with a three-part R_b, static start-up, PMOS mirrors of 12u fingers, one replica cell of each RF device (1/16 of M1 and 1/6 of M3, each cascoded, and a diode at 1/6 of M6), line filters |
-| `umbar_core` | `gate source drain load peak_input peak_gain rf_out range vdd vss vss_gain vss_driver` | the four blocks, and a fill decap of 56 MIM units (about 75 pF) from vdd to `vss` through 15 ohm |
-| `umbar_coils` | `pad gate source drain load peak_input peak_gain vdd vss` | Lg (1.5 nH), Ls (50 pH), transformer (200 and 50 pH, k = 0.8), Lp1 (1.4 nH) and Lp2 (1.7 nH) as `umbar_peak_input` and `umbar_peak_gain`, each an `L` with a series `R` for its Q at 6.75 GHz |
-| `umbar_esd` | `rf_in range vdd vss vss_gain vss_driver` | the PDK's ESD devices at the pads: a `diodevdd_2kv` and a `diodevss_2kv` at `rf_in` and at `range`, an `nmoscl_2` clamp from vdd to `vss`, and a diode each way between `vss` and each later ground |
-| `umbar` | `rf_in rf_out range vdd vss vss_gain vss_driver` | `umbar_core`, `umbar_coils` and `umbar_esd` |
+| `umbar_core` | `pad gate source drain load peak_input gain_out rf_out range attenuate vdd vss vss_gain vss_driver` | the four blocks, and a fill decap of 56 MIM units (about 75 pF) from vdd to `vss` through 15 ohm |
+| `umbar_coils` | `pad gate source drain load peak_input gain_out vdd vss` | Lg (1.8 nH), Ls (50 pH), transformer (200 and 50 pH, k = 0.8), Lp1 (1.4 nH) and Lp2 (1.5 nH) as `umbar_peak_input` and `umbar_peak_gain`, each an `L` with a series `R` for its Q at 6.75 GHz |
+| `umbar_esd` | `rf_in range attenuate vdd vss vss_gain vss_driver` | the PDK's ESD devices at the pads: a `diodevdd_2kv` and a `diodevss_2kv` at `rf_in`, `range` and `attenuate`, an `nmoscl_2` clamp from vdd to `vss`, and a diode each way between `vss` and each later ground |
+| `umbar` | `rf_in rf_out range attenuate vdd vss vss_gain vss_driver` | `umbar_core`, `umbar_coils` and `umbar_esd` |
 
 ## Ground pins
 
@@ -59,7 +60,7 @@ These rules kept the chain stable with the specified 0.1 nH bonds, but one bond 
 
 ## Pads and bonds
 
-UMBAR has eight pads. Seven sit in one row along the die edge with the input at one end, and `vss_driver` sits on the next edge:
+UMBAR has nine pads. Eight sit in one row along the die edge with the input at one end, and `vss_driver` sits on the next edge:
 
 | Order | Pad | Bond in the testbenches | Coupled to |
 |---|---|---|---|
@@ -69,8 +70,9 @@ UMBAR has eight pads. Seven sit in one row along the die edge with the input at 
 | 4 | `vdd` | `supply_inductance`, 1 nH | pads 3 and 5 |
 | 5 | `vdd` | `supply_inductance`, 1 nH | pad 4 |
 | 6 | `range` | static, not modelled | |
-| 7 | `vss_gain` | `ground_inductance`, 0.1 nH | |
-| 8 | `vss_driver` | `ground_inductance`, 0.1 nH, on the next edge | |
+| 7 | `attenuate` | static, not modelled | |
+| 8 | `vss_gain` | `ground_inductance`, 0.1 nH | |
+| 9 | `vss_driver` | `ground_inductance`, 0.1 nH, on the next edge | |
 
 `rf_out` drives the mixer on the same die and has no pad. Every testbench takes the bonds from `umbar_package` in `benches/ground.sp`: each bond is its own inductor and 0.1 ohm from the pad to the board, and the board supply reaches the vdd bonds through 0.4 ohm. `bond_coupling` (0 by default) is the coupling coefficient of every pair of modelled bonds that are neighbours, written pad to board. The ports return to the board ground directly.
 
@@ -80,9 +82,9 @@ The rows `k_high_package` and `s11_high_package` hold k and S11 in high gain ove
 
 ## Pad protection
 
-Every pad carries the PDK's ESD devices (`spice/umbar_esd.sp`), instantiated in `umbar` beside the coils, so that every testbench and every block wrapper of the model simulates them. `rf_in` and `range` each have a `diodevdd_2kv` to vdd and a `diodevss_2kv` from `vss`. An `nmoscl_2` clamps vdd to `vss`. Each later ground has a `diodevss_2kv` from `vss` (the substrate) and a `diodevdd_2kv` to vdd, whose path back to `vss` is the clamp. With that diode's well on `vss` its junction put another 30 fF between the grounds. Every pair of pins thus has a discharge path (the datasheet's table). The devices are not drawn, because Magic does not extract the PDK's ESD diodes.
+Every pad carries the PDK's ESD devices (`spice/umbar_esd.sp`), instantiated in `umbar` beside the coils, so that every testbench and every block wrapper of the model simulates them. `rf_in`, `range` and `attenuate` each have a `diodevdd_2kv` to vdd and a `diodevss_2kv` from `vss`. An `nmoscl_2` clamps vdd to `vss`. Each later ground has a `diodevss_2kv` from `vss` (the substrate) and a `diodevdd_2kv` to vdd, whose path back to `vss` is the clamp. With that diode's well on `vss` its junction put another 30 fF between the grounds. Every pair of pins thus has a discharge path (the datasheet's table). The devices are not drawn, because Magic does not extract the PDK's ESD diodes.
 
-At 6.75 GHz the pair at `rf_in` adds about 22 and 33 fF. The gate coil went from 1.5 to 1.6 nH to take S11 back (-8.24 dB at tt, was -8.08 dB). The vdd diode at `rf_in` also ties the input to vdd, so the supply resonance with the bonds reaches `rf_in`, and the fill decap now damps it (ground pin rules above).
+At 6.75 GHz the pair at `rf_in` adds about 22 and 33 fF. The gate coil went from 1.5 to 1.6 nH to take S11 back (-8.24 dB at tt, was -8.08 dB), and to 1.8 nH for the attenuator's switches (attenuating range below). The vdd diode at `rf_in` also ties the input to vdd, so the supply resonance with the bonds reaches `rf_in`, and the fill decap now damps it (ground pin rules above).
 
 ## Shunt-peaking coils
 
@@ -90,7 +92,7 @@ The resistive stages cannot give the budgeted gain on this kit. The first cut me
 
 We add two coils in series with the stage loads, on the supply side:
 - Lp1 of 1.4 nH from vdd to `peak_input`, in series with R1 (51 ohm).
-- Lp2 of 1.7 nH from vdd to `peak_gain`, in series with R_L (53 ohm).
+- Lp2 of 1.7 nH from vdd to `peak_gain`, in series with R_L (53 ohm). With the attenuating range it became 1.5 nH from vdd straight to `gain_out`, with R_L of about 150 ohm beside it (range control below).
 
 Each coil has Q = 10 at 6.75 GHz (5.9 and 7.2 ohm of series resistance), like the other coils. Each is an instance of its own subcircuit (`umbar_peak_input`, `umbar_peak_gain`) inside `umbar_coils`, so that the model's block testbench of the input stage or the gain stage takes its coil along. The driver keeps its plain R_D, because the 50 ohm port sets most of its load.
 
@@ -116,7 +118,21 @@ The `op` bench of the crossing runs (on the schematic, both ranges, `doc/crossin
 
 ## Range control
 
-M3's drain feeds four cascode slots. Each slot has a load-side device to `out` and a dump-side device to the dump node, and exactly one of the pair is on. High gain puts all four slots on the load side, low gain leaves slot 1. M3 sees the same cascode node in both ranges, so its bias, its input impedance and the supply current do not change, and the step is set by geometry. Slot 1 is 20u and slots 2 to 4 are 24u, so the ideal step is 13.3 dB. In high gain the cascodes' output conductance against the peaked load takes up to 1.7 dB of it, most with fast devices at 85 C, and the step is 12.2 to 12.4 dB at the four corners on the extraction and 11.6 dB at ff, bcs passives and 85 C. Slot 1 was 16u, for an ideal step of 14.8 dB, until the flatter loads left less of that loss and took the step to 13.8 dB at slow_cold. The driver is AC-coupled with a time constant under 4 ns.
+M3's drain feeds four cascode slots. Each slot has a load-side device to `out` and a dump-side device to the dump node, and exactly one of the pair is on. The high range puts all four slots on the load side, the low and attenuating ranges leave slot 1. M3 sees the same cascode node in every range, so its bias, its input impedance and the supply current do not change, and the step is set by geometry. Slot 1 and slots 2 to 4 are 24u, so the ideal step is 12.0 dB, and it is STEP_RANGE at the four corners on the extraction.
+
+The gain stage's load is parallel: Lp2 feeds `out` straight from vdd and R_L sits beside it, so the DC drop at `out` is the coil's 7.2 ohm alone (35 mV in high gain, 8 mV in the other ranges). The series load dropped 0.26 V in high gain and 0.06 V in low gain, and that step reached M6's gate through the driver's coupling at every range change.
+
+The decode sits in the gain stage: `select` is NOR(NOT `range`, `attenuate`) and drives the `high` and `low` gate lines through one inverter each. Each driver's pull-down is a stack whose lower device waits for an RC copy of its input (rhigh of about 53 kohm on the gate of a 5u by 5u NMOS), so the line that gives up the current falls only after the other line has risen. A slot carries its share only while its gate is within a few tens of mV of vdd, so a slower fall alone did not keep M3's drain up (review case Q1).
+
+## Attenuating range
+
+The input stage compresses on its output side, so the attenuation acts ahead of it. Two shunts to `vss`, one at the pad and one at `gate`, make a resistive pi with the gate coil as its series arm. Each is an rppd over an NMOS switch (about 25 ohm over 24u at the pad, 18 ohm over 32u at the gate), and the rppd sets most of each shunt, so the switches' on-resistance spreads the step less. The pad and `gate` sit at 0 V DC, so neither switch needs a coupling MIM. The switch gates share one line from `attenuate` through 1.1 kohm with 0.39 pF to `vss`. In the attenuating range the gain stage stays in its low steering, and the pi takes about 12 dB off M1's drive. Off, the switches add capacitance to the input network, and the gate coil went to 1.8 nH for it.
+
+| Row | Limit | Figure |
+|---|---|---|
+| `gain_step_attenuate` | 10 to 14 dB | ATT_STEP |
+| `s11_attenuate` | at most -6 dB | ATT_S11 |
+| `compression_attenuate` | -1 to 1 dB at -10 dBm | ATT_COMPRESSION |
 
 ## Bias
 
@@ -126,13 +142,13 @@ A beta multiplier sets I_ref, and PMOS mirrors feed three replicas, each at its 
 
 The model is the command bench `model` of `signoff/umbar.toml` (`umbar/model.py`). At the corner of the run it simulates the extracted leaves that signoff hands it, block by block and as a whole chain, all at 6.75 GHz.
 
-- Each block is a two-port between bare ports, with a bias block of its own, the package model, the bench's supply and nothing of the next stage (`benches/blocks.sp`). The input stage runs from `rf_in` to `load` with the pad capacitance, every coil and Lp1. The gain stage runs from its coupling MIM to `gain_out` with Lp2, in both ranges. The driver runs from its coupling MIM into the port's 100 fF. A biased output is reached through an ideal bias tee.
+- Each block is a two-port between bare ports, with a bias block of its own, the package model, the bench's supply and nothing of the next stage (`benches/blocks.sp`). The input stage runs from `rf_in` to `load` with the pad capacitance, every coil and Lp1. The gain stage runs from its coupling MIM to `gain_out` with Lp2, in the three ranges. The input stage runs with `attenuate` low and high. The driver runs from its coupling MIM into the port's 100 fF. A biased output is reached through an ideal bias tee.
 - The S-parameters (50 ohm) are cascaded with scikit-rf, so each stage's loading counts once. Each block's noise factor comes from `.noise` at the source impedance that it sees in the chain, the output impedance of the cascade ahead of it, realised as a silent resistor with a series L or C. Friis' formula in available gain cascades them.
-- The whole chain is the `sp` and `noise` benches' own circuit, run at 6.75 GHz in the same command. `gain_error_db` and `nf_error_db` are the larger difference of the two ranges.
+- The whole chain is the `sp` and `noise` benches' own circuit, run at 6.75 GHz in the same command. `gain_error_db` and `nf_error_db` are the largest difference of the three ranges.
 - `boost` is the primary current over the voltage on M1's gate, with the transformer as drawn over the same with k = 0, in the input stage's block testbench from 50 ohm.
 - The noise floor of each range is kT0 (-174 dBm/Hz) plus the NF plus 10 log of the 1.5 GHz band. The sensitivity adds 13.1 dB, the SNR that a single-pulse detector needs for a detection probability of 0.9 at a false-alarm probability of 1e-6 (Albersheim's estimate).
 
-The boost follows i_d/v_g = gm/(1 + j w L gm - w^2 L Cgs) with L = Ls + L_sec (1 - k/n). It reaches the ideal 1/(1 - k/n) = 1.67 only where the degeneration term dominates, and at 6.75 GHz it is 1.11 to 1.16 over the corners. The model and the chain differ by up to 0.34 dB in gain (slow_hot). The difference is the chain's coupling through its shared supply and ground bonds, which a cascade of two-ports cannot hold (design notes).
+The boost follows i_d/v_g = gm/(1 + j w L gm - w^2 L Cgs) with L = Ls + L_sec (1 - k/n). It reaches the ideal 1/(1 - k/n) = 1.67 only where the degeneration term dominates, and at 6.75 GHz it is 1.11 to 1.16 over the corners. The model and the chain differ by up to MODEL_WORST in gain (slow_hot, low range), against the 0.5 dB of row `model_gain`, which is open. The difference is the chain's coupling through its shared supply and ground bonds, which a cascade of two-ports cannot hold. With `gain_out` hung from vdd through both Lp2 and R_L it grew from 0.34 dB (design notes, "Model agreement with the parallel gain load").
 
 ## Layout
 
@@ -151,22 +167,3 @@ Every leaf and the core have a configuration of kind analog (`signoff/umbar_LEAF
 ## Stresses together
 
 The project rows `s21_high_mismatch_package`, `k_high_bond_double` and `s21_high_spread_fast_hot` hold the chain under two stresses at once: mismatch with the longest bonds of the package set at slow_cold, 0.2 nH on every ground bond at every corner, and fast devices with bcs passives and heat at both supplies. The last two are met after the supply damping (ground pin rules above). The first is open at 15.8 dB in the worst of 20 samples. A tuned first-stage load (R1 in series with Lp1 and a shunt resistor across them) met it and flattened the band, but the gain stage's signal current on vdd then reached the tank, and the model's gain error rose to 1.4 to 1.6 dB. The stages must stop sharing a signal path through vdd before the tank can be built (design notes, "Gain at slow_cold on the long bonds").
-
-## Third range (planned)
-
-The attenuating range is not built yet. The plan below was worked out on a prototype in which the input and gain stages run from their schematics (design notes, "Third range, on the schematic"), and it was handed to a reviewer with no part in it before any cell was changed. The review found two faults that must be fixed before it is built (`design_review.rst`, Q1 and Q2): the slower fall of the line drivers does not keep the cascode node up, and the range compresses by more than 1 dB at -10 dBm at slow_hot, slow_cold and the hot fast crossing at 1.08 V.
-
-| Pin state | Range |
-|---|---|
-| `attenuate` low, `range` high | high |
-| `attenuate` low, `range` low | low |
-| `attenuate` high, `range` either | attenuating, about 12 dB under the low range at 6.75 GHz |
-
-- **Pin.** `attenuate` is a static CMOS pin with the kit's diode pair like `range`. `umbar` becomes `rf_in rf_out range attenuate vdd vss vss_gain vss_driver`, and `umbar_core` gains `pad` and `attenuate`.
-- **Attenuator.** The input stage compresses on its output side (its P1dB rose from -10.6 to -3.9 dBm with its output shorted), so the attenuation must act ahead of it. Two shunts to `vss`, one at the pad and one at `gate`, make a resistive pi with the gate coil as its series arm, each an rppd (about 25 and 18 ohm) over an NMOS switch (24u and 32u). Both nodes sit at 0 V DC, so neither switch needs a coupling MIM. The switches are drawn in `umbar_input`, and the gate coil goes to 1.7 nH for their capacitance. A shunt on `load` was rejected, because its off capacitance took 1 dB of least in-band S21 at slow_cold.
-- **Decode.** In the attenuating range the gain stage keeps its low steering. In `umbar_gain`, `select` is NOR(NOT `range`, `attenuate`), high in the high range only, and one inverter each drives the `high` line from the complement of `select` and the `low` line from `select`. There is no logic block.
-- **Make before break.** Each line driver has a strong pull-up and 3.3 kohm of rppd in its pull-down, so each cascode gate line rises through its 1.1 kohm alone and falls through 4.4 kohm, and the slot that takes the current turns on before the one that gives it up turns off.
-- **Range-independent `gain_out`.** Lp2 feeds `out` straight from vdd and R_L (about 150 ohm) sits beside it, so the DC drop at `out` is the coil's alone (35 mV in high gain, 8 mV in low gain). Slot 1 goes to 24u for the step.
-- **Budgets.** No DC current in any range, and the supply current is unchanged.
-
-The open point is the model's agreement. The prototype's gain error in the attenuating range is 0.54 dB at tt against the locked 0.5 dB, from the stages' coupling through the shared vdd bond.

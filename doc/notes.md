@@ -149,14 +149,25 @@ The row `s21_high_mismatch_package` asks for 16 dB of least in-band S21 in every
 
 Each lever that raises the least in-band gain at slow_cold costs another row by about as much, because the band's least is at 7.5 GHz and the peak near 5.7 GHz. The tank removes that tilt, and it is the way on once the stages no longer share a signal path through vdd.
 
-## Third range, on the schematic (not built)
+## Third range
 
-The attenuating range, the decode and the range changes of W6 were worked out with `signoff sim` runs at the package model's defaults, none of which is in the landed circuit yet. The first trials added the switches or ideal elements at the top of `umbar` around the extracted leaves. The rest ran on a prototype in which `umbar_input` and `umbar_gain` are simulated from their schematics and the driver and bias from their extractions, and each figure below is compared with a run of the same kind.
+The attenuating range, the decode and the range changes of W6 were first worked out with `signoff sim` runs at the package model's defaults: trials with the switches or ideal elements added at the top of `umbar` around the extracted leaves, then a prototype with `umbar_input` and `umbar_gain` from their schematics. The built circuit was then tuned on the extracted leaves. Each figure below is compared with a run of the same kind.
 
 - **A shunt on the input stage's load compresses well but costs the high range.** With its output shorted, the input stage's own P1dB at tt rose from -10.6 to -3.9 dBm (block linearity bench, 2 ohm load), so its compression is on the output side. A shunt from `load` to `vss` (a 32u switch and a 1 pF MIM, about 20 ohm on) gave a step of 10.8 dB below the low range, but off it added about 40 fF to `load` (21 fF of switch and an estimated 20 fF of the MIM's bottom plate) and took 1 dB of least in-band S21 at slow_cold (16.1 dB, was 17.1 dB). An ideal 30 fF on `load` alone put the spread at ff, 85 C and 1.32 V at 3.15 dB.
-- **A pi ahead of M1 costs almost nothing off.** A shunt from the pad to `vss` and one from `gate` to `vss`, with the gate coil as the series arm, takes about 12 dB off M1's drive with S11 better than -12 dB. Both nodes sit at 0 V DC, so the switches need no coupling MIM. Switches alone (12u and 16u) moved least in-band S21 at slow_cold by 0.08 dB on the extracted leaves, but on the prototype the step below the low range spread from 11.1 dB (slow_cold) to 14.3 dB (fast_cold), because the switches' on-resistance moves with process, supply and temperature. An rppd in series with each switch (about 25 and 18 ohm, switches 24u and 32u) narrowed it to 11.3 to 13.3 dB.
-- **The switches' capacitance detunes the match.** With them off, high-gain S11 at fast_cold went from -7.4 to -6.5 dB. A gate coil of 1.5 nH made it worse (-5.9 dB); 1.7 nH gave -7.1 dB and 1.8 nH -7.7 dB, but 1.8 nH took the attenuating step to 14.1 dB at fast_cold. The prototype keeps 1.7 nH.
-- **A parallel gain-stage load keeps `gain_out` still.** With Lp2 feeding `out` straight from vdd and R_L (about 150 ohm) beside it, the DC drop at `out` is the coil's 7.2 ohm alone, 35 mV in high gain and 8 mV in low gain, where the series load dropped 0.26 and 0.06 V. The band also flattened: the spread fell to 1.0 to 1.6 dB and the least in-band S21 at slow_cold rose by 0.3 dB on the schematic. The step between high and low gain then rose to 13.6 dB, and slot 1 at 24u brought it to 12.4 dB.
-- **Make before break.** With each cascode gate line raised through its 1.1 kohm alone and lowered through 3.3 kohm more, the tone bench through every ordered pair of ranges (high, low, attenuating, high, attenuating, low, high, 40 ns a window) settled within 1 dB in 10.0 ns at tt, and the final amplitude of each window moved 0.017 dB between its last two 8 ns spans. The cascode node still dips by up to 157 mV at tt (review case Q1), so the slower fall alone is not a make before break.
-- **The attenuating range compresses late enough at tt only.** The chain's input P1dB at tt is -8.7 dBm in the attenuating range (linearity chain bench, range and attenuate both high), with a two-tone IIP3 of +0.1 dBm. The input block alone compresses at +1.7 dBm there, the gain stage at -8.7 dBm and the driver at -11.1 dBm at their own inputs. At slow_hot, slow_cold and ff with bcs passives, 85 C and 1.08 V the chain compresses by 1.0 to 1.3 dB at -10 dBm (review case Q2), mostly in the gain stage.
-- **The model's gain error in the attenuating range.** At tt the model and the chain differ by 0.54 dB in the attenuating range (0.64 and 0.10 dB), 0.38 dB in low gain and 0.15 dB in high gain, against the locked 0.5 dB. With an ideal supply bond the errors fall to 0.04, 0.04 and 0.17 dB, so it is the coupling of the stages through the shared vdd bond, which the separate block wrappers do not see. Returning R_L to `vss_gain` through its own 5 pF instead of vdd made it 0.55 dB.
+- **A pi ahead of M1 costs little off.** A shunt from the pad to `vss` and one from `gate` to `vss`, with the gate coil as the series arm, takes about 12 dB off M1's drive with S11 better than -12 dB. Switches alone (12u and 16u) moved least in-band S21 at slow_cold by 0.08 dB on the extracted leaves, but on the prototype the step below the low range spread from 11.1 dB (slow_cold) to 14.3 dB (fast_cold), because the switches' on-resistance moves with process, supply and temperature. An rppd in series with each switch (about 25 and 18 ohm, switches 24u and 32u) narrowed it to 11.3 to 13.3 dB.
+- **The switches' capacitance detunes the match and tilts the band.** On the extraction with the gate coil at 1.7 nH, high-gain S11 at fast_cold was -6.4 dB (it was -7.3 dB before the switches) and the least in-band S21 at slow_cold 16.9 dB. The worst S11 sits at 6.0 GHz. 1.8 nH gave -6.8 dB, but with Lp2 at 1.7 nH the spread at fast_cold reached 3.0 dB. Lp2 at 1.5 nH brought it to 2.4 dB at 1.8 nH, for 16.7 dB at slow_cold and -6.6 dB of S11 at fast_cold.
+- **A parallel gain-stage load keeps `gain_out` still.** With Lp2 feeding `out` straight from vdd and R_L (about 150 ohm) beside it, the DC drop at `out` is the coil's 7.2 ohm alone, 35 mV in high gain and 8 mV in the other ranges, where the series load dropped 0.26 and 0.06 V. On the schematic the band also flattened (spread 1.0 to 1.6 dB) and the least in-band S21 at slow_cold rose by 0.3 dB. The step between high and low gain then rose to 13.6 dB, and slot 1 at 24u brought it to 12.4 dB.
+- **The series load with the switches does not hold the band.** Back on the series load (R_L of 53 ohm under Lp2 of 1.7 nH, slot 1 at 20u) with the switches in, the extraction gave 16.4 dB of least S21 and a spread of 3.16 dB at slow_cold with a 1.7 nH gate coil, and 3.18 dB at ff, 85 C and 1.32 V. A 1.6 nH coil gave 2.94 dB and 16.6 dB there, but left the attenuating step at 10.10 dB at slow_cold. The parallel load stays.
+- **Make before break needs a delay, not a slow fall.** With each cascode gate line raised through its 1.1 kohm alone and lowered through 3.3 kohm more, M3's drain still dipped by 157 mV at tt (review case Q1). A stack in each driver's pull-down whose lower device waits for an RC copy of the input (rhigh of 0.5u by 8u and a 5u by 5u gate) left 41 mV at tt and 38 mV at slow_hot, and 16u of rhigh 9 mV and under on the schematic. On the extraction at tt the `steering` bench prints a dip of 9.1 mV and a move of `gain_out` of 22.8 mV.
+- **The attenuating range compresses under 1 dB at -10 dBm on the extraction.** The review found 1.0 to 1.3 dB at slow_hot, slow_cold and ff with bcs passives, 85 C and 1.08 V on the prototype (case Q2). On the built circuit the `compression` bench gives 0.57 dB at tt, 0.93 dB at slow_hot, 0.67 dB at slow_cold and 0.36 dB at fast_cold.
+
+## Model agreement with the parallel gain load
+
+The row `model_gain` holds the model within 0.5 dB of the chain at 6.75 GHz in the worst range. With the parallel gain-stage load it is missed at slow_hot, in the low range. These are its recorded attempts. Figures are from the `model` bench.
+
+1. **R_L to vdd beside Lp2 (landed).** 0.60 dB at slow_hot (model 7.57 dB, chain 6.97 dB, low range), 0.42 dB at tt, 0.47 dB at slow_cold and 0.33 dB at fast_cold on the extraction. With Lp2 at 1.7 nH it was 0.58 dB at slow_hot. With an ideal supply bond the prototype's errors fell to 0.04 to 0.17 dB, so the cause is the stages' coupling through the shared vdd bond, which the model's separate block wrappers do not see. `gain_out` hangs from vdd through both Lp2 and R_L, so the driver's ripple on vdd reaches it more directly than through the series load.
+2. **R_L to `vss_gain` through its own 5 pF.** 0.55 dB at tt on the prototype's schematic gain stage, against 0.54 dB with R_L to vdd.
+3. **Lp2 and R_L fed from the gain stage's damped decap node.** 0.73 dB at slow_hot on the schematic gain stage, against 0.48 dB with both on vdd in the same kind of run.
+4. **The series load.** 0.20 dB at slow_hot on the schematic gain stage, but with the switches in it misses the band (above).
+
+The way on is the quiet supply of the architecture's next step, so that the stages no longer share a signal path through vdd.
