@@ -1,4 +1,4 @@
-* UMBAR 6.75 GHz tone from power-up, through every change between the three ranges
+* UMBAR 6.75 GHz tone from power-up, through a change between every pair of ranges
 .include ../spice/umbar.sp
 .include ground.sp
 
@@ -6,14 +6,15 @@
 
 * SUPPLY AND RANGE PINS
 * The tone is steady 2 ns after it starts, so high gain lasts 25 ns of tone.
-* Then each range holds 40 ns: low, attenuating, high (both pins at once),
-* attenuating, low (both pins at once), high. Every ordered pair of ranges is
-* crossed once.
+* Then each range holds 45 ns: attenuating (attenuate rises), low (both pins
+* fall at once), high (range rises). Every pair of ranges is changed once; the
+* steering bench runs the other three directions. Leaving high gain takes
+* longest, about 40 ns at slow_cold to settle within 0.1 dB.
 Vsupply supply 0 PWL(0 0 1u {vdd})
 Xpackage supply vdd vss vss_gain vss_driver umbar_package
-Vrange drive 0 PWL(0 0 1u {vdd} 2.005u {vdd} 2.0051u 0 2.085u 0 2.0851u {vdd} 2.165u {vdd} 2.1651u 0 2.205u 0 2.2051u {vdd})
+Vrange drive 0 PWL(0 0 1u {vdd} 2.05u {vdd} 2.0501u 0 2.095u 0 2.0951u {vdd})
 Rrange drive range 1k
-Vattenuate attenuate_drive 0 PWL(0 0 2.045u 0 2.0451u {vdd} 2.085u {vdd} 2.0851u 0 2.125u 0 2.1251u {vdd} 2.165u {vdd} 2.1651u 0)
+Vattenuate attenuate_drive 0 PWL(0 0 2.005u 0 2.0051u {vdd} 2.05u {vdd} 2.0501u 0)
 Rattenuate attenuate_drive attenuate 1k
 
 * PORTS
@@ -32,7 +33,7 @@ save source rf_out drive attenuate_drive
 * steps that its own control takes (0.6 dB low on the extraction at tt), and
 * steps forced small enough for gear made the run three times longer.
 option method=trap
-tran 1n 2.245u 1.98u
+tran 1n 2.14u 1.98u
 let source_volts = v(source)
 let output = v(rf_out)
 let range_drive = v(drive)

@@ -236,7 +236,7 @@ def test_startup_needs_every_stage_current(tmp_path):
 
 # The tone bench's order of ranges, with the output's amplitude in each, mV
 TONE_AMPLITUDES = {"high": 3.0, "low": 0.75, "attenuate": 0.1875}
-TONE_START, TONE_FIRST, TONE_WINDOW = 1.99e-6, 2.02e-6, 40e-9
+TONE_START, TONE_FIRST, TONE_WINDOW = 1.99e-6, 2.02e-6, 45e-9
 
 
 def tone_file(path, tau=2e-9, order=post.TONE_RANGES, slow=None, slow_tau=None):
@@ -275,24 +275,25 @@ def test_tone_gains_and_settling(tmp_path):
     assert figures["gain_attenuate_db"] == pytest.approx(20 * math.log10(0.375), abs=0.05)
     # The slowest change is high to attenuating, 3 mV down to 0.1875 mV.
     assert figures["settle_ns"] == pytest.approx(settling(3.0, 0.1875, 2), abs=0.3)
+    assert set(figures) == {"gain_high_db", "gain_attenuate_db", "gain_low_db", "settle_ns", "final_drift_db"}
     assert figures["final_drift_db"] < 0.01
 
 
 def test_tone_settling_takes_the_slowest_change(tmp_path):
-    # Low to high (the sixth change) with 5 ns must be picked over every 2 ns change.
-    tone_file(tmp_path / "tone.dat", slow=6, slow_tau=5e-9)
+    # Low to high (the third change) with 5 ns must be picked over every 2 ns change.
+    tone_file(tmp_path / "tone.dat", slow=3, slow_tau=5e-9)
     assert post.tone(tmp_path)["settle_ns"] == pytest.approx(settling(0.75, 3.0, 5), abs=0.3)
 
 
 def test_tone_window_that_has_not_settled(tmp_path):
-    # With 8 ns the high-to-attenuating window still moves between its last two 8 ns spans.
-    tone_file(tmp_path / "tone.dat", slow=4, slow_tau=8e-9)
+    # With 9 ns the high-to-attenuating window still moves between its last two 8 ns spans.
+    tone_file(tmp_path / "tone.dat", slow=1, slow_tau=9e-9)
     figures = post.tone(tmp_path)
     assert figures["final_drift_db"] > 0.1
 
 
 def test_tone_refuses_another_order_of_ranges(tmp_path):
-    tone_file(tmp_path / "tone.dat", order=("high", "attenuate", "low", "high", "attenuate", "low", "high"))
+    tone_file(tmp_path / "tone.dat", order=("high", "low", "attenuate", "high"))
     with pytest.raises(measure.MeasureError, match="should select"):
         post.tone(tmp_path)
 
@@ -371,7 +372,7 @@ def test_steering_dip_and_move(tmp_path):
     # gain_out moves by 30 mV between the high range and the others.
     time = np.arange(0, 185e-9, 0.05e-9)
     starts = [5.05e-9, 35.05e-9, 65.05e-9, 95.05e-9, 125.05e-9, 155.05e-9]
-    order = post.TONE_RANGES
+    order = post.STEERING_RANGES
     pins = {"high": (1.2, 0.0), "low": (0.0, 0.0), "attenuate": (1.2, 1.2)}
     range_drive, attenuate_drive = np.zeros(len(time)), np.zeros(len(time))
     gain_out = np.zeros(len(time))

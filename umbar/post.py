@@ -72,9 +72,14 @@ def startup(folder):
     return figures
 
 
-# The tone bench's ranges in order, each held until the next change
-TONE_RANGES = ("high", "low", "attenuate", "high", "attenuate", "low", "high")
+# The tone bench's ranges in order, each held until the next change, and the
+# steering bench's, which crosses every ordered pair
+TONE_RANGES = ("high", "attenuate", "low", "high")
+STEERING_RANGES = ("high", "low", "attenuate", "high", "attenuate", "low", "high")
 FINAL_SPAN = 8e-9  # the last span of a window gives its final amplitude
+# The next change's pin edge reaches rf_out as a short pulse, which is large
+# against the attenuating range's small tone, so each window ends 1 ns early.
+EDGE_GUARD = 1e-9
 
 
 def tone_ranges(range_drive, attenuate_drive):
@@ -99,9 +104,10 @@ def tone(folder):
         source = measure.tone_amplitude(time, table["source_volts"], CENTRE, stop - span, stop)
         return out, float(measure.db20(2 * out / source))
 
-    figures = {"gain_high_db": amplitude(events[0], 15e-9)[1]}
+    figures = {"gain_high_db": amplitude(events[0] - EDGE_GUARD, 15e-9)[1]}
     settle, drift = [], []
     for index, (event, stop) in enumerate(zip(events[:-1], events[1:])):
+        stop -= EDGE_GUARD
         final, gain = amplitude(stop, FINAL_SPAN)
         before, _ = amplitude(stop - FINAL_SPAN, FINAL_SPAN)
         drift.append(abs(float(measure.db20(final / before))))
@@ -120,8 +126,8 @@ def steering(folder):
     selected = tone_ranges(table["range_drive"], table["attenuate_drive"])
     changes = np.nonzero(selected[1:] != selected[:-1])[0] + 1
     order = tuple(selected[[0, *changes]])
-    if order != TONE_RANGES:
-        raise measure.MeasureError(f"the pins should select {' '.join(TONE_RANGES)}; they selected {' '.join(order)}")
+    if order != STEERING_RANGES:
+        raise measure.MeasureError(f"the pins should select {' '.join(STEERING_RANGES)}; they selected {' '.join(order)}")
     events = [*time[changes], time[-1]]
     dips, steps = [], []
     for event, stop in zip(events[:-1], events[1:]):
