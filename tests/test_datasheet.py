@@ -1,9 +1,10 @@
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from umbar import datasheet
+from umbar import datasheet, measure, post
 from umbar.datasheet import Configuration, DatasheetError, Run
 
 ROOT = Path(__file__).parent.parent
@@ -240,3 +241,122 @@ def test_run_with_changed_sources_is_not_of_the_commit():
 def test_run_with_unchanged_sources_is_of_the_commit():
     run = Run(Named(), Path("build/signoff/umbar"), report={"verdict": "PASS"})
     assert run.describe("abc1234") == "signoff run of signoff/umbar.toml on the sources of commit abc1234, verdict PASS"
+
+
+# THREE RANGES
+
+def test_pin_states_follow_the_decode():
+    assert datasheet.pin_states() == [("low", "high", "high"), ("low", "low", "low"),
+                                      ("high", "high", "attenuate"), ("high", "low", "attenuate")]
+    lines = datasheet.pin_table().splitlines()
+    assert lines[0] == "| `attenuate` | `range` | Range |"
+    assert lines[2:] == ["| low | high | high |", "| low | low | low |",
+                         "| high | high | attenuating |", "| high | low | attenuating |"]
+
+
+def test_template_lists_every_pin_of_umbar():
+    header = next(line for line in (ROOT / "spice/umbar.sp").read_text().splitlines() if line.startswith(".subckt umbar "))
+    pins = header.split()[2:]
+    assert "attenuate" in pins
+    template = (ROOT / datasheet.TEMPLATE).read_text()
+    for pin in pins:
+        assert f"| `{pin}` |" in template, pin
+    assert "both ranges" not in template and "two-range" not in template
+
+
+def test_range_changes_from_both_drives():
+    time = np.arange(16) * 1e-9
+    # The range pin also falls at 11 ns under attenuate, which changes nothing
+    range_drive = np.array([1.2, 1.2, 0, 0, 0, 0, 1.2, 1.2, 1.2, 1.2, 1.2, 0, 0, 0, 1.2, 1.2])
+    attenuate_drive = np.array([0, 0, 0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2, 1.2, 1.2, 0, 0, 0, 0])
+    first, changes = datasheet.range_changes(time, range_drive, attenuate_drive)
+    assert first == "high"
+    assert [name for _, name in changes] == ["low", "attenuate", "high", "attenuate", "low", "high"]
+    assert [moment for moment, _ in changes] == pytest.approx([2e-9, 4e-9, 6e-9, 8e-9, 12e-9, 14e-9])
+    assert tuple([first, *(name for _, name in changes)]) == post.TONE_RANGES
+
+
+def test_changes_text():
+    assert datasheet.changes_text("high", [(40e-9, "low"), (80e-9, "attenuate"), (120.04e-9, "high")]) == (
+        "The range starts high and changes to low at 40.0 ns, to attenuating at 80.0 ns and to high at 120.0 ns")
+    assert datasheet.changes_text("low", [(5e-9, "attenuate")]) == "The range starts low and changes to attenuating at 5.0 ns"
+    assert datasheet.changes_text("high", []) == "The range stays high"
+
+
+def test_attenuating_range_has_no_wlan_sweep():
+    assert datasheet.sweeps("attenuate") == ("low", "band", "wide")
+    assert datasheet.sweeps("high") == datasheet.sweeps("low") == post.SWEEPS
+
+
+def model_run(root, lines):
+    configuration = Configuration("signoff/case.toml", {"corner": [{"name": "tt"}, {"name": "slow_cold"}]})
+    log = root / "spec/model/tt/command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("\n".join(lines) + "\n")
+    return Run(configuration, Path("."))
+
+
+MODEL_LOG = [f"{figure.format(name)} = {value + offset}" for name, offset in (("high", 0), ("low", 100), ("attenuate", 200))
+             for figure, value in zip(datasheet.MODEL_FIGURES, (1, 2, 3, 4, 5, 6))]
+
+
+def test_sensitivity_section_has_the_attenuating_range(tmp_path):
+    lines = datasheet.sensitivity_section(model_run(tmp_path, MODEL_LOG), tmp_path).splitlines()
+    assert lines[0].startswith("| Corner | Range | Gain, model (dB) | Gain, chain .sp (dB) | Noise figure, model (dB) |")
+    assert lines[2:] == ["| tt | high | 1.00 | 2.00 | 3.00 | 4.00 | 5.00 | 6.00 |",
+                         "| tt | low | 101.00 | 102.00 | 103.00 | 104.00 | 105.00 | 106.00 |",
+                         "| tt | attenuating | 201.00 | 202.00 | 203.00 | 204.00 | 205.00 | 206.00 |"]
+
+
+def test_sensitivity_section_needs_every_attenuating_figure(tmp_path):
+    lines = [line for line in MODEL_LOG if not line.startswith("floor_attenuate_dbm")]
+    with pytest.raises(DatasheetError, match="no floor_attenuate_dbm"):
+        datasheet.sensitivity_section(model_run(tmp_path, lines), tmp_path)
+
+
+def test_attenuating_step_from_its_row():
+    row = {"name": "gain_step_attenuate", "figure": "sp.step_attenuate_db", "min": 10, "max": 14, "unit": "dB"}
+    configuration = Configuration("signoff/case.toml", {"spec": [row]})
+    run = Run(configuration, Path("."), values={"gain_step_attenuate": [("slow_cold", 13.2), ("tt", 12.05)]})
+    assert datasheet.step_text(run) == "10 to 14 dB under the low range (row `gain_step_attenuate`), 12.05 dB at tt in the run below"
+    run.values = {}
+    assert datasheet.step_text(run) == "10 to 14 dB under the low range (row `gain_step_attenuate`)"
+    with pytest.raises(DatasheetError, match="no row gain_step_attenuate"):
+        datasheet.step_text(Run(Configuration("signoff/case.toml", {}), Path("."), values={}))
+
+
+def test_linearity_of_the_attenuating_range(tmp_path):
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "doc/linearity.csv").write_text((CASES / "datasheet_linearity.csv").read_text())
+    assert datasheet.linearity_section(tmp_path).endswith("The record holds no figure of the attenuating range, so none is given here.")
+    (tmp_path / "doc/linearity.csv").write_text(
+        (CASES / "datasheet_linearity.csv").read_text() + "tt,attenuate,p1db_dbm,-8.7,dBm,extracted layout\n")
+    text = datasheet.linearity_section(tmp_path)
+    assert "| tt | attenuating | 1 dB compression point (`p1db_dbm`) | -8.700 dBm | extracted layout |" in text
+    assert "holds no figure" not in text
+    (tmp_path / "doc/linearity.csv").write_text("# x\ncorner,range,figure,value,unit,source\ntt,medium,p1db_dbm,1,dBm,model\n")
+    with pytest.raises(DatasheetError, match="unknown range"):
+        datasheet.read_linearity(tmp_path / "doc/linearity.csv")
+
+
+def write_sweep(path, frequencies, s21):
+    names = " ".join(f"{name} {name}" for name in measure.SPARAMETERS)
+    rows = [f"{frequency:e} 0.1 0 {s21} 0 0.001 0 0.2 0" for frequency in frequencies]
+    path.write_text(f"frequency {names}\n" + "\n".join(rows) + "\n")
+
+
+def test_sparameter_and_stability_plots_read_three_ranges(tmp_path):
+    configuration = Configuration("signoff/case.toml", {
+        "corner": [{"name": "tt"}],
+        "spec": [{"name": "s21_high", "min": 16}, {"name": "k_high", "min": 1}]})
+    run = Run(configuration, Path("."), values={})
+    folder = tmp_path / "spec/sp/tt"
+    folder.mkdir(parents=True)
+    spans = {"low": (0.5e9, 2e9), "wlan": (5.1e9, 5.9e9), "band": (5.9e9, 7.6e9), "wide": (2e9, 20e9)}
+    for name, s21 in (("high", 10), ("low", 3), ("attenuate", 0.8)):
+        for sweep in datasheet.sweeps(name):
+            write_sweep(folder / f"sp_{name}_{sweep}.dat", np.linspace(*spans[sweep], 11), s21)
+    assert datasheet.plot_sparameters(run, Path("s.png"), tmp_path) == [("tt", "-")]
+    assert datasheet.plot_stability(run, Path("k.png"), tmp_path) == [("tt", "-")]
+    assert (tmp_path / "s.png").stat().st_size > 0 and (tmp_path / "k.png").stat().st_size > 0
+    assert not (folder / "sp_attenuate_wlan.dat").exists()

@@ -34,6 +34,12 @@ PLOT_SPAN = (2e9, 12e9)  # S-parameter view around the band
 ENVELOPE_STEP = 20e-12
 STABILITY_TICKS = (0.5, 1, 2, 5, 10, 20)  # GHz
 
+RANGES = ("high", "low", "attenuate")
+RANGE_NAMES = {"high": "high", "low": "low", "attenuate": "attenuating"}
+RANGE_COLOURS = {"high": "C0", "low": "C1", "attenuate": "C2"}
+NOISE_RANGES = ("high", "low")  # the two that the noise bench's post reads
+STEP_ROW = "gain_step_attenuate"
+
 # The model's detection SNR is checked against Albersheim's estimate at these.
 DETECTION_PROBABILITY = 0.9
 FALSE_ALARM_PROBABILITY = 1e-6
@@ -501,9 +507,14 @@ def view_text(corners, name):
     return f"at {names[0]} (solid) and at {names[1]}, the worst corner of the row `{name}` (dashed)"
 
 
-def network(run, corner, gain, root=ROOT):
+def sweeps(name):
+    """The sp bench writes no WLAN sweep in the attenuating range."""
+    return tuple(sweep for sweep in post.SWEEPS if not (name == "attenuate" and sweep == "wlan"))
+
+
+def network(run, corner, name, root=ROOT):
     folder = run.bench("sp", corner)
-    paths = [need(folder / f"sp_{gain}_{sweep}.dat", root) for sweep in post.SWEEPS]
+    paths = [need(folder / f"sp_{name}_{sweep}.dat", root) for sweep in sweeps(name)]
     return measure.read_network(paths)
 
 
@@ -516,13 +527,13 @@ def plot_sparameters(run, path, root=ROOT):
     corners = corners_for(run, "s21_high")
     figure, axes = plt.subplots(1, 3, figsize=(9, 2.6))
     for corner, style in corners:
-        for gain, colour in (("high", "C0"), ("low", "C1")):
-            found = network(run, corner, gain, root)
+        for name in RANGES:
+            found = network(run, corner, name, root)
             chosen = (found.f >= PLOT_SPAN[0]) & (found.f <= PLOT_SPAN[1])
             frequency = found.f[chosen] / 1e9
             for index, (row, column) in enumerate(((1, 0), (0, 0), (1, 1))):
-                axes[index].plot(frequency, measure.db20(found.s[chosen, row, column]), style, color=colour,
-                                 label=f"{gain} gain, {corner}")
+                axes[index].plot(frequency, measure.db20(found.s[chosen, row, column]), style, color=RANGE_COLOURS[name],
+                                 label=f"{RANGE_NAMES[name]}, {corner}")
     for index, title in enumerate(("S21", "S11", "S22")):
         shade_band(axes[index])
         axes[index].set_title(title)
@@ -538,10 +549,10 @@ def plot_noise(run, path, root=ROOT):
     corners = corners_for(run, "nf_high")
     figure, axes = plt.subplots(figsize=(4.5, 2.6))
     for corner, style in corners:
-        for gain, colour in (("high", "C0"), ("low", "C1")):
-            found = measure.read_table(need(run.bench("noise", corner) / f"noise_{gain}.dat", root), ["inoise_spectrum"])
+        for name in NOISE_RANGES:
+            found = measure.read_table(need(run.bench("noise", corner) / f"noise_{name}.dat", root), ["inoise_spectrum"])
             axes.plot(found["scale"] / 1e9, measure.noise_figure_db(found["inoise_spectrum"], post.SOURCE_OHMS), style,
-                      color=colour, label=f"{gain} gain, {corner}")
+                      color=RANGE_COLOURS[name], label=f"{RANGE_NAMES[name]}, {corner}")
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("noise figure (dB)")
     axes.legend(fontsize=6)
@@ -554,13 +565,13 @@ def plot_stability(run, path, root=ROOT):
     corners = corners_for(run, "k_high")
     figure, axes = plt.subplots(1, 2, figsize=(9, 2.6))
     for corner, style in corners:
-        for gain, colour in (("high", "C0"), ("low", "C1")):
-            found = network(run, corner, gain, root)
+        for name in RANGES:
+            found = network(run, corner, name, root)
             k, delta = measure.rollett(found)
             chosen = (found.f >= post.STABILITY[0]) & (found.f <= post.STABILITY[1])
             frequency = found.f[chosen] / 1e9
-            axes[0].plot(frequency, k[chosen], style, color=colour, label=f"{gain} gain, {corner}")
-            axes[1].plot(frequency, delta[chosen], style, color=colour)
+            axes[0].plot(frequency, k[chosen], style, color=RANGE_COLOURS[name], label=f"{RANGE_NAMES[name]}, {corner}")
+            axes[1].plot(frequency, delta[chosen], style, color=RANGE_COLOURS[name])
     for one, title in zip(axes, ("Rollett k", "|delta|")):
         one.axhline(1, color="0.4", linewidth=0.8)
         one.set_xscale("log")
@@ -587,30 +598,52 @@ def plot_startup(run, path, root=ROOT):
     return corners
 
 
-def toggles(time, drive):
-    middle = (drive.max() + drive.min()) / 2
-    above = drive > middle
-    return time[1:][above[1:] != above[:-1]]
+def range_changes(time, range_drive, attenuate_drive):
+    """(first range, [(time, range entered)]) as the two drives select the range, by the decode of umbar.post."""
+    selected = post.tone_ranges(np.asarray(range_drive), np.asarray(attenuate_drive))
+    changes = np.nonzero(selected[1:] != selected[:-1])[0] + 1
+    return str(selected[0]), [(float(time[index]), str(selected[index])) for index in changes]
 
 
 def plot_toggle(run, path, root=ROOT):
     plt = pyplot()
     corners = corners_for(run, "toggle")
     figure, axes = plt.subplots(figsize=(9, 2.6))
-    edges = []
+    sequence = None
     for (corner, style), colour in zip(corners, ("C0", "C3")):
-        found = measure.read_table(need(run.bench("tone", corner) / "tone.dat", root), ["source_volts", "output", "range_drive"])
+        found = measure.read_table(need(run.bench("tone", corner) / "tone.dat", root),
+                                   ["source_volts", "output", "range_drive", "attenuate_drive"])
         time = found["scale"]
         centres, amplitudes = measure.envelope(time, found["output"], post.CENTRE, time[0], time[-1], ENVELOPE_STEP)
         axes.plot((centres - time[0]) * 1e9, amplitudes * 1e3, style, color=colour, label=corner)
-        edges = toggles(time, found["range_drive"]) - time[0]
-    for edge in edges:
-        axes.axvline(edge * 1e9, color="0.4", linewidth=0.8, linestyle=":")
+        if sequence is None:
+            first, changes = range_changes(time - time[0], found["range_drive"], found["attenuate_drive"])
+            sequence = (first, changes, time[-1] - time[0])
+
+    # RANGE MARKS
+    first, changes, length = sequence
+    starts = [0.0, *(moment for moment, _ in changes)]
+    stops = [*(moment for moment, _ in changes), length]
+    names = [first, *(name for _, name in changes)]
+    top = axes.get_xaxis_transform()
+    for moment, _ in changes:
+        axes.axvline(moment * 1e9, color="0.4", linewidth=0.8, linestyle=":")
+    for start, stop, name in zip(starts, stops, names):
+        axes.text((start + stop) / 2 * 1e9, 0.97, RANGE_NAMES[name], transform=top, ha="center", va="top", fontsize=6)
+
     axes.set_xlabel("time after the tone starts (ns)")
     axes.set_ylabel("output amplitude (mV)")
-    axes.legend(fontsize=6)
+    axes.legend(fontsize=6, loc="lower right")
     save(figure, path, root)
-    return corners, edges
+    return corners, first, changes
+
+
+def changes_text(first, changes):
+    if not changes:
+        return f"The range stays {RANGE_NAMES[first]}"
+    words = [f"to {RANGE_NAMES[name]} at {moment * 1e9:.1f} ns" for moment, name in changes]
+    joined = words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+    return f"The range starts {RANGE_NAMES[first]} and changes {joined}"
 
 
 def plots_section(run, commit_text, root=ROOT):
@@ -620,27 +653,27 @@ def plots_section(run, commit_text, root=ROOT):
 
     corners = plot_sparameters(run, PLOTS / "s_parameters.png", root)
     parts.append(("s_parameters.png", "S-parameters",
-                  f"S21, S11 and S22 of both ranges from {PLOT_SPAN[0] / 1e9:g} to {PLOT_SPAN[1] / 1e9:g} GHz, "
+                  f"S21, S11 and S22 of the three ranges from {PLOT_SPAN[0] / 1e9:g} to {PLOT_SPAN[1] / 1e9:g} GHz, "
                   f"{view_text(corners, 's21_high')}, with the band shaded. Bench `sp`"))
 
     corners = plot_noise(run, PLOTS / "noise_figure.png", root)
     parts.append(("noise_figure.png", "Noise figure",
-                  f"Noise figure of both ranges over the band from .noise, {view_text(corners, 'nf_high')}. Bench `noise`"))
+                  f"Noise figure of the {' and '.join(RANGE_NAMES[name] for name in NOISE_RANGES)} ranges over the band "
+                  f"from .noise, {view_text(corners, 'nf_high')}. Bench `noise`"))
 
     corners = plot_stability(run, PLOTS / "stability.png", root)
     parts.append(("stability.png", "Stability",
-                  f"Rollett k and |delta| of both ranges from {post.STABILITY[0] / 1e9:g} to {post.STABILITY[1] / 1e9:g} GHz, "
+                  f"Rollett k and |delta| of the three ranges from {post.STABILITY[0] / 1e9:g} to {post.STABILITY[1] / 1e9:g} GHz, "
                   f"{view_text(corners, 'k_high')}. Bench `sp`"))
 
     corners = plot_startup(run, PLOTS / "startup.png", root)
     parts.append(("startup.png", "Start-up",
                   f"Supply current through the supply ramp in high gain, {view_text(corners, 'startup')}. Bench `startup`"))
 
-    corners, edges = plot_toggle(run, PLOTS / "toggle.png", root)
-    moments = " and ".join(f"{edge * 1e9:.1f}" for edge in edges)
-    parts.append(("toggle.png", "Range toggle",
-                  f"Envelope of the {post.CENTRE / 1e9:g} GHz output tone, one period wide, as the range goes to low gain "
-                  f"and back (dotted, {moments} ns), {view_text(corners, 'toggle')}. Bench `tone`"))
+    corners, first, changes = plot_toggle(run, PLOTS / "toggle.png", root)
+    parts.append(("toggle.png", "Range changes",
+                  f"Envelope of the {post.CENTRE / 1e9:g} GHz output tone, one period wide, {view_text(corners, 'toggle')}. "
+                  f"{changes_text(first, changes)}, as the `range` and `attenuate` drives select it (dotted). Bench `tone`"))
 
     lines = []
     for index, (name, alternative, caption) in enumerate(parts, start=1):
@@ -649,6 +682,9 @@ def plots_section(run, commit_text, root=ROOT):
 
 
 # MODEL BENCH
+
+MODEL_FIGURES = ("gain_{}_db", "chain_gain_{}_db", "nf_{}_db", "chain_nf_{}_db", "floor_{}_dbm", "sensitivity_{}_dbm")
+
 
 def sensitivity_section(run, root=ROOT):
     lines = []
@@ -659,14 +695,14 @@ def sensitivity_section(run, root=ROOT):
                 raise DatasheetError(f"{log}: no such file")
             continue
         figures = crossings.figures(root / log)
-        for gain in ("high", "low"):
-            names = [f"nf_{gain}_db", f"chain_nf_{gain}_db", f"floor_{gain}_dbm", f"sensitivity_{gain}_dbm"]
-            absent = [name for name in names if name not in figures]
+        for name in RANGES:
+            names = [figure.format(name) for figure in MODEL_FIGURES]
+            absent = [figure for figure in names if figure not in figures]
             if absent:
                 raise DatasheetError(f"{log}: no {', '.join(absent)}")
-            lines.append([corner, gain, *(f"{figures[name]:.2f}" for name in names)])
-    return table(["Corner", "Range", "Noise figure, model (dB)", "Noise figure, chain .noise (dB)",
-                  "Noise floor (dBm)", "Sensitivity (dBm)"], lines)
+            lines.append([corner, RANGE_NAMES[name], *(f"{figures[figure]:.2f}" for figure in names)])
+    return table(["Corner", "Range", "Gain, model (dB)", "Gain, chain .sp (dB)", "Noise figure, model (dB)",
+                  "Noise figure, chain .noise (dB)", "Noise floor (dBm)", "Sensitivity (dBm)"], lines)
 
 
 # LINEARITY
@@ -692,6 +728,8 @@ def read_linearity(path):
         entry = dict(zip(LINEARITY_COLUMNS, record))
         if entry["figure"] not in LINEARITY_FIGURES:
             raise DatasheetError(f"{path}, line {line}: unknown figure {entry['figure']!r}")
+        if entry["range"] not in RANGES:
+            raise DatasheetError(f"{path}, line {line}: unknown range {entry['range']!r}")
         if entry["value"] == "missing":
             entry["value"] = None
             rows.append(entry)
@@ -708,17 +746,28 @@ def read_linearity(path):
     return lines[0].lstrip("#").strip(), rows
 
 
+def absent_ranges(rows):
+    held = {row["range"] for row in rows}
+    return [name for name in RANGES if name not in held]
+
+
 def linearity_section(root=ROOT):
     found = read_linearity(root / LINEARITY)
     if found is None:
         return (f"The linearity record is missing: `{LINEARITY}` has not been written. "
                 "It is made by `make linearity`, outside CI, and no linearity figure is given here.")
     note, rows = found
-    lines = [[row["corner"], row["range"], f"{LINEARITY_FIGURES[row['figure']]} (`{row['figure']}`)",
+    lines = [[row["corner"], RANGE_NAMES[row["range"]], f"{LINEARITY_FIGURES[row['figure']]} (`{row['figure']}`)",
               "missing (see `doc/linearity.md`)" if row["value"] is None else with_unit(row["value"], row["unit"]),
               row["source"]] for row in rows]
-    return "\n".join([f"From `{LINEARITY}`, written by `make linearity` outside CI. Its own note: {note}", "",
-                      table(["Corner", "Range", "Figure", "Value", "Source"], lines)])
+    parts = [f"From `{LINEARITY}`, written by `make linearity` outside CI. Its own note: {note}", "",
+             table(["Corner", "Range", "Figure", "Value", "Source"], lines)]
+    absent = absent_ranges(rows)
+    if absent:
+        names = " and ".join(RANGE_NAMES[name] for name in absent)
+        parts += ["", f"The record holds no figure of the {names} range{'s' if len(absent) > 1 else ''}, "
+                      "so none is given here."]
+    return "\n".join(parts)
 
 
 # AREA
@@ -797,6 +846,34 @@ def coils_section(root=ROOT):
         lines.append([f"`{name}`", COIL_ROLES.get(name, name), f"`{start}` to `{end}`", f"{henries * 1e9:.3g} nH",
                       f"{ohms:.3g} ohm", f"{quality:.1f}"])
     return table(["Element", "Coil", "Between", "Inductance", "Series R", f"Q at {post.CENTRE / 1e9:g} GHz"], lines)
+
+
+# PINS
+
+def pin_states():
+    """The four states of attenuate and range with the range each selects, by the decode that the benches check."""
+    range_levels = np.array([1.0, 0.0, 1.0, 0.0])
+    attenuate_levels = np.array([0.0, 0.0, 1.0, 1.0])
+    selected = post.tone_ranges(range_levels, attenuate_levels)
+    level = {0.0: "low", 1.0: "high"}
+    return [(level[attenuate], level[range_level], str(name))
+            for attenuate, range_level, name in zip(attenuate_levels, range_levels, selected)]
+
+
+def pin_table():
+    return table(["`attenuate`", "`range`", "Range"],
+                 [[attenuate, range_level, RANGE_NAMES[name]] for attenuate, range_level, name in pin_states()])
+
+
+def step_text(run):
+    row = next((row for row in run.configuration.rows if row["name"] == STEP_ROW), None)
+    if row is None:
+        raise DatasheetError(f"{run.configuration.path}: no row {STEP_ROW}")
+    text = f"{limit_text(row)} under the low range (row `{STEP_ROW}`)"
+    value = typical(run.rows(STEP_ROW))
+    if value is not None:
+        text += f", {with_unit(value, row.get('unit', ''))} at {TYPICAL} in the run below"
+    return text
 
 
 # CONDITIONS
@@ -883,14 +960,19 @@ def generate(folders, root=ROOT):
     rows, missing = rows_section(runs, commit_text)
     areas, missing_areas = areas_section(runs, root)
     linearity = linearity_section(root)
-    if read_linearity(root / LINEARITY) is None:
+    record = read_linearity(root / LINEARITY)
+    if record is None:
         missing.append(str(LINEARITY))
+    else:
+        missing += [f"{LINEARITY}: range {name}" for name in absent_ranges(record[1])]
     sources = ", ".join(f"`{run.folder}`" for run in runs if run.present)
     values = {
         "generated": (f"*Generated by `make datasheet` (`umbar/datasheet.py`) from `{TEMPLATE}` on commit {commit_text}, "
                       f"with the runs in {sources}.{state} Edit the template, not this file.*"),
         "band": f"{post.BAND[0] / 1e9:.1f} to {post.BAND[1] / 1e9:.1f} GHz",
         "centre": f"{post.CENTRE / 1e9:g} GHz",
+        "pin_states": pin_table(),
+        "attenuate_step": step_text(main_run),
         "runs": runs_section(runs, commit_text),
         "rows": rows,
         "plots": plots_section(main_run, commit_text, root),

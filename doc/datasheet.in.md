@@ -2,7 +2,9 @@
 
 # UMBAR datasheet
 
-UMBAR is a two-range low-noise amplifier for the {{band}} receive path of a UWB radar sensor, on IHP SG13G2. The input stage is a source-degenerated sg13_lv cascode with transformer-feedback gm-boosting: the cascode's drain current runs through the transformer primary, and the secondary, in the input device's source, feeds signal current back in phase. A current-steering cascode gain stage sets the range from the static `range` pin, a common-source driver feeds the mixer's switch gates, and a beta-multiplier bias with a static start-up sets every stage current through replicas.
+UMBAR is a low-noise amplifier with three gain ranges for the {{band}} receive path of a UWB radar sensor, on IHP SG13G2. The input stage is a source-degenerated sg13_lv cascode with transformer-feedback gm-boosting: the cascode's drain current runs through the transformer primary, and the secondary, in the input device's source, feeds signal current back in phase. A current-steering cascode gain stage sets the high or the low gain, a common-source driver feeds the mixer's switch gates, and a beta-multiplier bias with a static start-up sets every stage current through replicas.
+
+The attenuating range acts ahead of the input stage, because that stage compresses on its output side. Two switched rppd shunts to `vss`, one at the pad and one at the gate, form a resistive pi with the gate coil as its series arm, and the gain stage keeps its low-gain steering. The static pins `range` and `attenuate` are decoded inside the gain stage, which needs no logic block.
 
 The delivered amplifier is `umbar`, the drawn `umbar_core` and the coils of `umbar_coils`. The gate coil, the degeneration coil, the transformer and the two shunt-peaking coils are not drawn, and their values below are the interface to the coils built outside the layout.
 
@@ -12,11 +14,18 @@ The delivered amplifier is `umbar`, the drawn `umbar_core` and the coils of `umb
 |---|---|---|
 | `rf_in` | input | {{source_ohms}} ohm antenna port, through the pad |
 | `rf_out` | output | to the mixer's switch gates on the same die, no pad ({{load_ohms}} ohm in parallel with {{load_ff}} fF in every testbench) |
-| `range` | input | static CMOS level: high selects the high-gain range |
+| `range` | input | static CMOS level: with `attenuate` low, high selects the high range and low the low range |
+| `attenuate` | input | static CMOS level: high selects the attenuating range, whatever `range` is |
 | `vdd` | supply | {{vdd_typical}} V ({{vdd_min}} to {{vdd_max}} V), two pads |
 | `vss` | ground | input stage, bias and substrate, two pads on both sides of `rf_in`; the only ground that taps the substrate |
 | `vss_gain` | ground | gain stage sources and decoupling |
 | `vss_driver` | ground | driver sources and decoupling |
+
+The two pins select the range as follows:
+
+{{pin_states}}
+
+In the attenuating range S21 at {{centre}} lies {{attenuate_step}}.
 
 ## Operating conditions
 
@@ -51,7 +60,7 @@ We read these runs:
 
 ## Protection
 
-Every pad carries the PDK's ESD devices, in `spice/umbar_esd.sp`, and every testbench and every block wrapper of the model simulates them. `rf_in` and `range` each have a `diodevdd_2kv` to `vdd` and a `diodevss_2kv` from `vss`. A `nmoscl_2` clamps `vdd` to `vss`, and each later ground has a diode each way to `vss`. The devices are not drawn, because Magic does not extract the PDK's ESD diodes, so they sit at the pads outside `umbar_core`.
+Every pad carries the PDK's ESD devices, in `spice/umbar_esd.sp`, and every testbench and every block wrapper of the model simulates them. `rf_in`, `range` and `attenuate` each have a `diodevdd_2kv` to `vdd` and a `diodevss_2kv` from `vss`. A `nmoscl_2` clamps `vdd` to `vss`, and each later ground has a diode each way to `vss`. The devices are not drawn, because Magic does not extract the PDK's ESD diodes, so they sit at the pads outside `umbar_core`.
 
 The rating is the PDK's device class (2 kV HBM for the diodes). No discharge was simulated, because the diode models carry several hundred ohms of series resistance and are not meant for one. The table gives the path for each pin pair, for a positive zap on the first pin.
 
@@ -60,8 +69,9 @@ The rating is the PDK's device class (2 kV HBM for the diodes). No discharge was
 | `rf_in`, `vdd` | `diodevdd_2kv` at `rf_in` | clamp, then `diodevss_2kv` at `rf_in` |
 | `rf_in`, `vss` | `diodevdd_2kv` at `rf_in`, then the clamp | `diodevss_2kv` at `rf_in` |
 | `rf_in`, `vss_gain` or `vss_driver` | `diodevdd_2kv` at `rf_in`, the clamp, then the ground diode to that pin | the ground diode to `vss`, then `diodevss_2kv` at `rf_in` |
-| `rf_in`, `range` | `diodevdd_2kv` at `rf_in`, the clamp, then `diodevss_2kv` at `range` | the same with the pins exchanged |
-| `range`, `vdd`, `vss` or a later ground | as for `rf_in`, through the diodes at `range` | as for `rf_in` |
+| `rf_in`, `range` or `attenuate` | `diodevdd_2kv` at `rf_in`, the clamp, then `diodevss_2kv` at the other pin | the same with the pins exchanged |
+| `range`, `attenuate` | `diodevdd_2kv` at `range`, the clamp, then `diodevss_2kv` at `attenuate` | the same with the pins exchanged |
+| `range` or `attenuate`, and `vdd`, `vss` or a later ground | as for `rf_in`, through the diodes at that pin | as for `rf_in` |
 | `vdd`, `vss` | clamp | the clamp's drain junction and the diodes' well junctions |
 | `vdd`, `vss_gain` or `vss_driver` | clamp, then the ground diode to that pin | the ground diode to `vss`, then the clamp's drain junction |
 | `vss`, `vss_gain` or `vss_driver` | ground diode | ground diode |
@@ -75,7 +85,7 @@ Every curve is at tt. Where another corner is worse in the row that the curve be
 
 ## Noise floor and sensitivity
 
-The model bench gives the noise figure of each range at {{centre}}. The noise floor is kT0 ({{kt0}} dBm/Hz) over the {{bandwidth}} channel, raised by that noise figure. The sensitivity is the floor plus the SNR that a single-pulse detector needs for a detection probability of {{detection_probability}} at a false-alarm probability of {{false_alarm_probability}}, which is {{detection_snr}} dB by Albersheim's estimate. These are model figures, from the block noise factors of the extracted leaves cascaded by Friis' formula. The chain's own noise figure from .noise at the same frequency is printed beside them.
+The model bench gives the gain and the noise figure of each of the three ranges at {{centre}}. The noise floor is kT0 ({{kt0}} dBm/Hz) over the {{bandwidth}} channel, raised by that noise figure. The sensitivity is the floor plus the SNR that a single-pulse detector needs for a detection probability of {{detection_probability}} at a false-alarm probability of {{false_alarm_probability}}, which is {{detection_snr}} dB by Albersheim's estimate. These are model figures, from the block noise factors of the extracted leaves cascaded by Friis' formula. The chain's own gain from .sp and noise figure from .noise at the same frequency are printed beside them. The noise bench does not run the attenuating range, so its noise figure, floor and sensitivity are given here only.
 
 {{sensitivity}}
 
