@@ -76,6 +76,14 @@ def test_summary_of_a_mismatch_row():
     assert datasheet.summarise(row, [], "extracted layout", "").status == "not run"
 
 
+def test_row_that_ran_without_a_value_keeps_its_status():
+    row = {"name": "toggle", "figure": "tone.settle_ns", "max": 20, "unit": "ns", "stretch": True}
+    summary = datasheet.summarise(row, [], "extracted layout", "not measured (stretch)")
+    assert summary.status == "not measured (stretch)"
+    assert datasheet.row_line(summary)[2] == "no value"
+    assert datasheet.row_line(datasheet.summarise(row, [], "extracted layout", ""))[2] == "not run"
+
+
 def test_worst_corner_for_a_plot_skips_samples_and_conditions():
     configuration = Configuration("signoff/case.toml", {
         "corner": [{"name": "tt"}, {"name": "slow_cold"}, {"name": "fast_cold"}],

@@ -388,7 +388,7 @@ class Summary:
 def summarise(row, entries, source, status):
     low, high = row.get("min"), row.get("max")
     if not entries:
-        return Summary(row, source, "not run")
+        return Summary(row, source, status or "not run")
     summary = Summary(row, source, status or "not judged", typical(entries), worst(entries, low, high))
     samples = [value for where, value in entries if is_sample(where)]
     if len(samples) > 1:
@@ -404,7 +404,8 @@ def row_line(summary):
     if row.get("stretch"):
         about += ", stretch"
     if summary.worst is None:
-        return [about, limit_text(row), "not run", "", "", "", "", summary.status, summary.source]
+        found = "not run" if summary.status == "not run" else "no value"
+        return [about, limit_text(row), found, "", "", "", "", summary.status, summary.source]
     samples, sigma = "", ""
     if summary.spread is not None:
         found = summary.spread

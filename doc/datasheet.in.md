@@ -50,7 +50,7 @@ Each figure carries its source:
 - model: the Python model (`umbar/model.py`) cascades the two-ports and noise factors of the extracted blocks at {{centre}}. Its rows compare it with the extracted transistors of the same run.
 - schematic: a row simulated from the hand-written netlists.
 
-Typical is the value at tt. Worst is the value with the least margin to the limit over every corner and condition of the row: the least for a lower limit, the greatest for an upper limit, and the one nearest a bound for a window. For a row with mismatch samples, sigma is the standard deviation of the samples and the margin is the distance from their mean to the nearer bound, in sigmas. The status is the one that signoff printed. A row that a run did not produce is listed as not run.
+Typical is the value at tt. Worst is the value with the least margin to the limit over every corner and condition of the row: the least for a lower limit, the greatest for an upper limit, and the one nearest a bound for a window. For a row with mismatch samples, sigma is the standard deviation of the samples and the margin is the distance from their mean to the nearer bound, in sigmas. The status is the one that signoff printed. A row that a run did not produce is listed as not run, and a row that ran without a value keeps the status that signoff gave it.
 
 We read these runs:
 
