@@ -422,7 +422,7 @@ The plan for the attenuating range, the decode and the range changes (``architec
    * - Q2
      - The attenuating range compresses by more than 1 dB at -10 dBm of available input at three of six corners: 1.30 dB at slow_hot (P1dB about -11.2 dBm), 1.32 dB at ff with bcs passives, 85 C and 1.08 V, and 1.01 dB at slow_cold. At tt it is 0.79 dB (P1dB about -9.0 dBm, where the plan estimated -7 dBm). The compression is behind the input stage: 0.13 dB at the gain stage's input and 1.03 dB at ``gain_out`` at slow_hot. M3's gate swing does not depend on the steering (0.19 V peak at slow_hot), and the compression grows as M3's saturation margin shrinks (76 mV at slow_hot).
      - high
-     - Not fixed at M3. The gate coil (1.8 nH) and Lp2 (1.5 nH) retuned for the switches on the extraction, and the compression at -10 dBm is 0.57 dB at tt and 0.93 dB at slow_hot, the worst corner. The crossing of ff with bcs passives, 85 C and 1.08 V was not run on the built circuit.
+     - Not fixed at M3. The gate coil (1.8 nH) and Lp2 (1.5 nH) retuned for the switches on the extraction, and the compression at -10 dBm is 0.57 dB at tt and 0.93 dB at slow_hot, the worst corner. At the crossing of ff with bcs passives, 85 C and 1.08 V, which the row's four corners leave out, it is 1.03 dB (bench ``compression``, one run outside CI).
      - row ``compression_attenuate`` (bench ``compression``) at every corner
 
 Found sound on the prototype: every RF device saturated in all four pin states at the four corners (least M3 76 mV at slow_hot, M6 55 mV at ff, bcs passives, 85 C and 1.08 V), with M2 at -13 and -37 mV at the ff and bcs crossings, about as on the landed circuit (``doc/crossings.md``). ``gain_out`` sits 22 to 51 mV under vdd in high gain and 6 to 13 mV in the other ranges. The decode gives every range of the truth table. The step from high to low is 12.0 to 12.9 dB over the corners, crossings, package cases and 20 mismatch samples at slow_hot, and the step to the attenuating range 10.4 to 13.8 dB. k stays at least 1.26 in high gain, 5.19 in low gain and 22.7 in the attenuating range over the package set and with 0.2 nH ground bonds, S11 is at most -6.45, -8.14 and -13.14 dB, and the bias starts with attenuate high at slow_cold and fast_cold. Not run: the extracted input and gain stages, the crossings of slow devices with bcs passives and of fast devices with wcs passives, mismatch at other corners, and the planned tone bench.
