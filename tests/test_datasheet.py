@@ -281,7 +281,7 @@ def test_range_changes_from_both_drives():
     assert first == "high"
     assert [name for _, name in changes] == ["low", "attenuate", "high", "attenuate", "low", "high"]
     assert [moment for moment, _ in changes] == pytest.approx([2e-9, 4e-9, 6e-9, 8e-9, 12e-9, 14e-9])
-    assert tuple([first, *(name for _, name in changes)]) == post.TONE_RANGES
+    assert tuple([first, *(name for _, name in changes)]) == post.STEERING_RANGES
 
 
 def test_changes_text():

@@ -147,13 +147,16 @@ The field of 56 MIM units right of the bias block is the fill decap, about 75 pF
 
 ## Open items
 
-`signoff/pending` lists every row not met yet and every part of the specification that is not built yet. It holds one project row:
-- `s21_high_mismatch_package`: 15.77 dB in the worst of 20 mismatch samples at slow_cold on 0.15 nH ground and 2 nH supply bonds, against 16 dB. Five attempts are recorded in `doc/notes.md`.
-
-The attenuating third range and the range changes of review case W6 are not built yet, and `signoff/pending` lists each part under its own key (pin and cells, rows, model, fault F4, range changes, linearity). Their plan is in `doc/architecture.md` and the prototype's figures in `doc/notes.md`. UMBAR still has two ranges and the `range` pin only.
+`signoff/pending` lists every row not met yet and every part of the specification that is not built yet. It holds three rows, each missed after the attempts recorded in `doc/notes.md`:
+- `model_gain`: the model and the chain differ by 0.60 dB at slow_hot in the low range, against 0.5 dB. With `gain_out` hung from vdd through both Lp2 and R_L, the stages' coupling through the shared vdd bond reaches it, and the model's separate block wrappers do not see that. The series load met the row but missed the band with the attenuator's switches in.
+- `s11_high_package`: -5.46 dB at fast_cold on 0.15 nH ground and 2 nH supply bonds, against -6 dB (it was -6.87 dB before the attenuator's switches).
+- `s21_high_mismatch_package`: 15.43 dB in the worst of 20 mismatch samples at slow_cold on 0.15 nH ground and 2 nH supply bonds, against 16 dB (15.77 dB before the switches).
 
 These are known and are not rows:
-- The stretch row `s21_high_wlan` is missed (2.8 to 3.0 dB), because the peak sits near 5.7 GHz.
-- The spread across the band is 3.00 and 3.12 dB at the crossings of fast devices with wcs passives at 85 C (`doc/crossings.md`), over the 3 dB of the corners' row.
-- The design targets of 18 dB of least in-band S21 at slow_cold (17.1 dB), 20 mW at tt (21.8 mW) and 50 mV of saturation margin for every RF device at the crossings (M2 is 36 mV under at ff, bcs passives, 85 C and 1.32 V) are not met.
-- The range toggle still half-opens both slot groups for a few nanoseconds and upsets M6's current (review cases V5 and W6). The stretch row `toggle` is met.
+- The stretch row `s21_high_wlan` is missed, because the gain still rises below the band.
+- The attenuating step is 10.09 dB at slow_hot, 0.09 dB inside its row, because the switches' on-resistance rises there.
+- At ff with bcs passives, 85 C and 1.08 V, a crossing that the rows leave out, the attenuating range compresses by 1.03 dB at -10 dBm.
+- The tone bench changes each pair of ranges once (high to attenuating, attenuating to low, low to high); the steering bench runs all six directions from the operating point.
+- The crossing record `doc/crossings.md` and its saturation margins are of commit b73dc2a, before the attenuating range.
+- The design targets of 18 dB of least in-band S21 at slow_cold, 20 mW at tt and 50 mV of saturation margin for every RF device at the crossings are not met.
+
