@@ -19,7 +19,7 @@ The coils are lumped `L`, `K` and series `R` elements outside the drawn cells (`
 
 ## Results
 
-The figures below were printed by `signoff run` on commit b73dc2a (`make signoff` on a clean clone, eight cores). The commits after it change documents, comments, tests and the corner arguments of the linearity command, and no circuit or bench. The source column says where each figure comes from:
+The figures below were printed by `signoff run` on commit c03de58 (`make signoff` on a clean clone, eight cores, with the linearity record running beside it). The commits after it change documents, records, tests, the datasheet generator and `signoff/pending`, and no circuit or bench. The source column says where each figure comes from:
 - extracted: `signoff/umbar.toml` simulates each of the four leaves from its own extraction (capacitance only), with the coils and the pad protection as schematic elements and the package model of the pad plan at its defaults. The fill decap sits in `umbar_core` itself and is simulated there from its schematic.
 - core: `signoff/umbar_core.toml` simulates the whole core's flat extraction with the same coils, which also counts the wiring between the leaves. Its worst figure is in the last column.
 - model: the Python model's cascade of the extracted blocks, compared with the extracted chain in the same run.
@@ -28,40 +28,48 @@ The figures below were printed by `signoff run` on commit b73dc2a (`make signoff
 
 | Row | Limit | Source | tt | Worst | Core, worst | Status |
 |---|---|---|---|---|---|---|
-| S21, high gain, least over 6.0 to 7.5 GHz | at least 16 dB | extracted | 21.45 dB | 17.11 dB at slow_cold | 17.04 dB | met |
-| S21, high gain, 20 mismatch samples at slow_cold | at least 16 dB | extracted | | 16.38 to 17.62 dB | | met |
-| S21, high gain, 20 mismatch samples at slow_cold on 0.15 nH ground and 2 nH supply bonds (project) | at least 16 dB | extracted | | 15.77 to 16.99 dB, 2 samples under | | missed, open |
-| S21 spread, high gain, over 6.0 to 7.5 GHz (project) | at most 3 dB | extracted | 2.77 dB | 2.81 dB at slow_cold | 2.84 dB | met |
-| S21 spread at ff, bcs passives, 85 C, 1.08 and 1.32 V (project) | at most 3 dB | extracted | | 2.97 dB at 1.32 V | 2.98 dB | met |
-| WLAN excess, high gain (project, stretch) | at most 0 dB | extracted | 2.84 dB | 2.95 dB at slow_hot | 2.97 dB | missed |
-| Noise figure, high gain, greatest over the band | at most 4.5 dB | extracted | 2.33 dB | 3.20 dB at slow_hot | 3.20 dB | met |
-| Noise figure at typical (stretch) | at most 3.5 dB | extracted | 2.33 dB | | | met |
-| S11, high gain, greatest over the band | at most -6 dB | extracted | -7.58 dB | -7.34 dB at fast_cold | -7.34 dB | met |
-| S11, low gain, greatest over the band | at most -6 dB | extracted | -8.29 dB | -7.73 dB at slow_cold | -7.72 dB | met |
-| Rollett k, high gain, least over 0.5 to 20 GHz | above 1 | extracted | 4.46 | 3.41 at fast_cold | 3.41 | met |
-| abs(delta), high gain, greatest over 0.5 to 20 GHz | below 1 | extracted | 0.645 | 0.673 at fast_cold | 0.673 | met |
-| Rollett k, low gain | above 1 | extracted | 15.8 | 12.9 at fast_cold | 12.8 | met |
-| abs(delta), low gain | below 1 | extracted | 0.651 | 0.682 at fast_cold | 0.682 | met |
-| Rollett k, high gain, every package case (project) | above 1 | extracted | | 1.22 at fast_cold | | met |
-| S11, high gain, every package case (project) | at most -6 dB | extracted | | -6.87 dB at slow_cold | | met |
-| Rollett k, high gain, 0.2 nH on every ground bond (project) | above 1 | extracted | | 1.10 at fast_cold | 1.09 | met |
-| Gain step at 6.75 GHz | 10 to 14 dB | extracted | 12.42 dB | 12.60 dB at slow_cold | 12.59 dB | met |
-| Gain step, 20 mismatch samples at tt | 10 to 14 dB | extracted | 12.28 to 12.62 dB | | | met |
-| Gain step at ff, bcs passives, 85 C, 1.08 and 1.32 V (project) | 10 to 14 dB | extracted | | 11.71 dB at 1.08 V | | met |
-| Bias current error 5 us after a 10 us ramp | at most 10 % | extracted | 1.1e-9 % | 3.2e-8 % at fast_cold | | met |
-| Supply power, high gain, tt | at most 28 mW | extracted | 21.83 mW | | | met |
-| Tone gain at 6.75 GHz from power-up (transient), tt | at least 16 dB | extracted | 23.12 dB | | | met |
-| Tone gain at 6.75 GHz from power-up, every corner | at least 16 dB | extracted | | 18.79 dB at slow_cold | | met |
-| Settling within 1 dB after a range toggle (stretch) | at most 20 ns | extracted | 10.15 ns | 14.94 ns at slow_cold | | met |
+| S21, high gain, least over 6.0 to 7.5 GHz | at least 16 dB | extracted | 20.73 dB | 16.71 dB at slow_cold | 16.65 dB | met |
+| S21, high gain, 20 mismatch samples at slow_cold | at least 16 dB | extracted | | 16.29 to 17.19 dB | | met |
+| S21, high gain, 20 mismatch samples at slow_cold on 0.15 nH ground and 2 nH supply bonds (project) | at least 16 dB | extracted | | 15.43 to 16.31 dB, 15 samples under | | missed, open |
+| S21 spread, high gain, over 6.0 to 7.5 GHz (project) | at most 3 dB | extracted | 2.17 dB | 2.36 dB at fast_cold | 2.38 dB | met |
+| S21 spread at ff, bcs passives, 85 C, 1.08 and 1.32 V (project) | at most 3 dB | extracted | | 2.27 dB at 1.32 V | 2.28 dB | met |
+| WLAN excess, high gain (project, stretch) | at most 0 dB | extracted | 1.89 dB | | | missed |
+| Noise figure, high gain, greatest over the band | at most 4.5 dB | extracted | 2.83 dB | 3.82 dB at slow_hot | 3.83 dB | met |
+| Noise figure at typical (stretch) | at most 3.5 dB | extracted | 2.83 dB | | | met |
+| S11, high gain, greatest over the band | at most -6 dB | extracted | -7.23 dB | -6.61 dB at fast_cold | -6.61 dB | met |
+| S11, low gain, greatest over the band | at most -6 dB | extracted | -8.20 dB | -7.31 dB at slow_cold | -7.28 dB | met |
+| Rollett k, high gain, least over 0.5 to 20 GHz | above 1 | extracted | 4.41 | 3.72 at fast_cold | 3.71 | met |
+| abs(delta), high gain, greatest over 0.5 to 20 GHz | below 1 | extracted | 0.647 | 0.678 at fast_cold | 0.678 | met |
+| Rollett k, low gain | above 1 | extracted | 18.4 | 15.6 at fast_cold | 15.5 | met |
+| abs(delta), low gain | below 1 | extracted | 0.648 | 0.680 at fast_cold | 0.680 | met |
+| Rollett k, high gain, every package case (project) | above 1 | extracted | | 1.82 at fast_cold | | met |
+| S11, high gain, every package case (project) | at most -6 dB | extracted | | -5.46 dB at fast_cold | | missed, open |
+| Rollett k, high gain, 0.2 nH on every ground bond (project) | above 1 | extracted | | 1.24 at fast_cold | 1.24 | met |
+| Gain step at 6.75 GHz | 10 to 14 dB | extracted | 12.14 dB | 12.11 to 12.15 dB | 12.14 dB | met |
+| Gain step, 20 mismatch samples at tt | 10 to 14 dB | extracted | 12.03 to 12.26 dB | | | met |
+| Gain step at ff, bcs passives, 85 C, 1.08 and 1.32 V (project) | 10 to 14 dB | extracted | | 11.98 dB at 1.08 V | | met |
+| Attenuating step below the low range at 6.75 GHz (project) | 10 to 14 dB | extracted | 11.81 dB | 10.09 dB at slow_hot | 10.09 dB | met |
+| Attenuating step, 20 mismatch samples at tt (project) | 10 to 14 dB | extracted | 11.76 to 11.83 dB | | 11.74 dB | met |
+| S11, attenuating range (project) | at most -6 dB | extracted | -14.79 dB | -13.71 dB at fast_cold | -13.71 dB | met |
+| Rollett k and abs(delta), attenuating range (project) | above 1, below 1 | extracted | 80.2, 0.247 | 75.1 and 0.293 | 75.1 and 0.293 | met |
+| Compression at -10 dBm, attenuating range (project) | -1 to 1 dB | extracted | 0.57 dB | 0.93 dB at slow_hot | | met |
+| Dip of M3's drain at a range change (project) | at most 50 mV | extracted | 9.1 mV | 9.4 mV at fast_cold | | met |
+| Move of gain_out at a range change (project) | at most 50 mV | extracted | 22.8 mV | 23.8 mV at fast_cold | | met |
+| Bias current error 5 us after a 10 us ramp | at most 10 % | extracted | 6.2e-9 % | 1.3e-8 % at slow_hot | | met |
+| Supply power, high gain, tt | at most 28 mW | extracted | 21.87 mW | | | met |
+| Tone gain at 6.75 GHz from power-up (transient), tt | at least 16 dB | extracted | 22.36 dB | | | met |
+| Tone gain at 6.75 GHz from power-up, every corner | at least 16 dB | extracted | | 18.26 dB at slow_cold | | met |
+| Settling within 1 dB after a range change (stretch) | at most 20 ns | extracted | 12.87 ns | 21.42 ns at slow_cold | | missed |
+| Tone windows settled, last two 8 ns spans (project) | at most 0.1 dB | extracted | 0.013 dB | 0.047 dB at slow_cold | | met |
 | Boost of the input stage | 1 to 2 | model | 1.14 | 1.11 at slow_cold | | met |
-| Model against transistors, gain at 6.75 GHz | at most 0.5 dB | model | 0.13 dB | 0.34 dB at slow_hot | | met |
-| Model against transistors, noise figure at 6.75 GHz | at most 0.5 dB | model | 0.03 dB | 0.13 dB at slow_hot | | met |
+| Model against transistors, gain at 6.75 GHz, worst range | at most 0.5 dB | model | 0.42 dB | 0.60 dB at slow_hot | | missed, open |
+| Model against transistors, noise figure at 6.75 GHz, worst range | at most 0.5 dB | model | 0.13 dB | 0.25 dB at slow_hot | | met |
 
 The package cases are ground bonds of 0.05 and 0.15 nH, supply bonds of 0.5 and 2 nH and a coupling of 0 and 0.3 between neighbouring bonds, every combination at every corner. Rows marked "project" go beyond the specification and gate once met.
 
-At tt the amplifier draws 18.19 mA (21.83 mW) in high gain: 5.93 mA in the input stage, 4.90 mA in the gain stage, 5.01 mA in the driver and 2.34 mA in the bias block. The `startup` bench prints these at the end of its run (`input_ma`, `gain_ma`, `driver_ma` and `bias_ma`, the bias as the remainder). The design target of 20 mW is not met (`doc/architecture.md`, Budgets).
+At tt the amplifier draws 18.22 mA (21.87 mW) in high gain: 5.93 mA in the input stage, 4.93 mA in the gain stage, 5.01 mA in the driver and 2.34 mA in the bias block. The `startup` bench prints these at the end of its run (`input_ma`, `gain_ma`, `driver_ma` and `bias_ma`, the bias as the remainder). The design target of 20 mW is not met (`doc/architecture.md`, Budgets).
 
-Every leaf and the core pass DRC and LVS in their own configurations, with one row of their own: the input stage's gain into the gain stage (at least 12 dB), the gain stage's step (10 to 14 dB), the driver's gain into the port (at least -4 dB) and the start-up with the bias drawn. Planted fault F1 (the start-up's injecting device cut, in the schematic and the layout) fails the row `startup`, F2 (the transformer secondary's dots reversed) takes the boost to 0.88 to 0.91 and fails the row `boost`, and F3 (a dump-side drain strapped to `out` in the gain stage's layout script) fails LVS of `umbar_gain`, as they must. The runs at the corners and crossings with the saturation margins of the RF devices are in `doc/crossings.md`.
+Every leaf and the core pass DRC and LVS in their own configurations, with one row of their own: the input stage's gain into the gain stage (at least 12 dB), the gain stage's step (10 to 14 dB), the driver's gain into the port (at least -4 dB) and the start-up with the bias drawn. Planted fault F1 (the start-up's injecting device cut, in the schematic and the layout) fails the row `startup`, F2 (the transformer secondary's dots reversed) takes the boost to 0.88 to 0.91 and fails the row `boost`, F3 (a dump-side drain strapped to `out` in the gain stage's layout script) fails LVS of `umbar_gain`, and F4 (the decode's NOR wired to the range inverter where it should take `attenuate`) takes the attenuating step to -2.07 to 0.92 dB and fails the row `gain_step_attenuate`, as they must. The runs at the corners and crossings with the saturation margins of the RF devices are in `doc/crossings.md`, of commit b73dc2a.
 
 ## Pins
 
@@ -78,10 +86,10 @@ Every leaf and the core pass DRC and LVS in their own configurations, with one r
 
 | `attenuate` | `range` | Range | S21 at 6.75 GHz, tt |
 |---|---|---|---|
-| low | high | high | RANGE_HIGH |
-| low | low | low | RANGE_LOW |
-| high | low | attenuating | RANGE_ATT |
-| high | high | attenuating | RANGE_ATT |
+| low | high | high | 22.52 dB |
+| low | low | low | 10.39 dB |
+| high | low | attenuating | -1.42 dB |
+| high | high | attenuating | -1.42 dB (the benches run this state) |
 
 A change of either pin makes before it breaks in the gain stage, so M3's drain stays up, and `gain_out` moves by under 50 mV (rows `range_change_dip` and `range_change_gain_out`).
 
@@ -119,7 +127,7 @@ Every testbench takes each ground and supply bond from `benches/ground.sp` (`gro
 
 `make crossings` runs the `sp`, `noise`, `startup` and `op` benches once at each of the four corners and at each crossing that they leave out (fast and hot at both supplies, passives against transistors, and 0.2 nH on every ground pin) and writes `doc/crossings.md`. It runs four ngspice jobs at a time (`python -m umbar.crossings N` sets another number), took 13 minutes on the extracted leaves on an eight-core machine with the linearity record running beside it (commit b73dc2a), and is not part of CI.
 
-`make linearity` measures the input P1dB of the whole amplifier in the three ranges, and a two-tone IIP3, on the extracted leaves, with the model's cascade of each block's compression point beside it, and writes `doc/linearity.md` and `doc/linearity.csv`. It runs at tt, slow_hot and slow_cold, or at the corners that `LINEARITY_CORNERS` names. The record of commit b73dc2a is at tt alone and took 26.5 minutes with three ngspice jobs at a time on an eight-core machine. It is not part of CI. At tt the chain's P1dB is -28.1 dBm in high gain and -20.1 dBm in low gain, and the high-gain IIP3 is -18.5 dBm.
+`make linearity` measures the input P1dB of the whole amplifier in the three ranges, and a two-tone IIP3, on the extracted leaves, with the model's cascade of each block's compression point beside it, and writes `doc/linearity.md` and `doc/linearity.csv`. It runs at tt, slow_hot and slow_cold, or at the corners that `LINEARITY_CORNERS` names. The record of commit 7246bd2 (the circuit of c03de58) is at tt alone and took 72.7 minutes with three ngspice jobs at a time beside a whole `make signoff`. It is not part of CI. At tt the chain's P1dB is -27.3 dBm in high gain, -19.3 dBm in low gain and -7.3 dBm in the attenuating range, and the IIP3 is -17.5, -10.5 and +1.4 dBm. Two block runs of the gain stage did not finish within their 30 minutes, so the model cascade is missing in the low and attenuating ranges.
 
 `make datasheet` writes `doc/datasheet.md` and its plots under `doc/plots/` from the template `doc/datasheet.in.md`, the runs that `signoff run` left under `build/signoff/` and the linearity record. It types in no figure by hand and stops when a run that it needs is missing.
 

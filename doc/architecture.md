@@ -112,13 +112,13 @@ Stage gains are from an AC rerun of the `sp` bench at tt and slow_cold on the ex
 | Bias | 2.34 mA | | |
 | Total | 18.19 mA, 21.8 mW | S21 23.2 / 18.9 dB | S21 21.4 / 17.1 dB |
 
-The least in-band S21 is 17.1 dB at slow_cold, under the design target of 18 dB, and 16.4 dB in the worst of 20 mismatch samples there. With the longest bonds of the package set it is 15.8 dB in the worst sample, and the project row `s21_high_mismatch_package` is open (design notes). The power went from 24.8 to 21.8 mW at tt with the smaller replicas. The design target of 20 mW would need about 1.7 mA less in the stages, which the gain at slow_cold does not allow.
+The least in-band S21 was 17.1 dB at slow_cold before the attenuator's switches and is 16.7 dB with them (commit c03de58), under the design target of 18 dB, and 16.3 dB in the worst of 20 mismatch samples there. With the longest bonds of the package set it is 15.4 dB in the worst sample, and the project row `s21_high_mismatch_package` is open (design notes). The power went from 24.8 to 21.8 mW at tt with the smaller replicas. The design target of 20 mW would need about 1.7 mA less in the stages, which the gain at slow_cold does not allow.
 
 The `op` bench of the crossing runs (on the schematic, both ranges, `doc/crossings.md`) finds every RF device at least 65 mV over its saturation voltage at the four corners (least M3 at slow_hot). The design target of 50 mV is missed at crossings: with fast devices, bcs passives and 85 C, M2 sits 13 and 36 mV under its saturation voltage at 1.08 and 1.32 V and the load-side cascode keeps 35 mV at 1.32 V, and with slow devices, bcs passives and 85 C M3 sits 6 mV under its saturation voltage. No row is missed there.
 
 ## Range control
 
-M3's drain feeds four cascode slots. Each slot has a load-side device to `out` and a dump-side device to the dump node, and exactly one of the pair is on. The high range puts all four slots on the load side, the low and attenuating ranges leave slot 1. M3 sees the same cascode node in every range, so its bias, its input impedance and the supply current do not change, and the step is set by geometry. Slot 1 and slots 2 to 4 are 24u, so the ideal step is 12.0 dB, and it is STEP_RANGE at the four corners on the extraction.
+M3's drain feeds four cascode slots. Each slot has a load-side device to `out` and a dump-side device to the dump node, and exactly one of the pair is on. The high range puts all four slots on the load side, the low and attenuating ranges leave slot 1. M3 sees the same cascode node in every range, so its bias, its input impedance and the supply current do not change, and the step is set by geometry. Slot 1 and slots 2 to 4 are 24u, so the ideal step is 12.0 dB, and it is 12.11 to 12.15 dB at the four corners on the extraction (11.98 dB at ff, bcs passives and 85 C).
 
 The gain stage's load is parallel: Lp2 feeds `out` straight from vdd and R_L sits beside it, so the DC drop at `out` is the coil's 7.2 ohm alone (35 mV in high gain, 8 mV in the other ranges). The series load dropped 0.26 V in high gain and 0.06 V in low gain, and that step reached M6's gate through the driver's coupling at every range change.
 
@@ -130,9 +130,9 @@ The input stage compresses on its output side, so the attenuation acts ahead of 
 
 | Row | Limit | Figure |
 |---|---|---|
-| `gain_step_attenuate` | 10 to 14 dB | ATT_STEP |
-| `s11_attenuate` | at most -6 dB | ATT_S11 |
-| `compression_attenuate` | -1 to 1 dB at -10 dBm | ATT_COMPRESSION |
+| `gain_step_attenuate` | 10 to 14 dB | 11.81 dB at tt, 10.09 dB at slow_hot, 13.07 dB at fast_cold |
+| `s11_attenuate` | at most -6 dB | -14.79 dB at tt, -13.71 dB at fast_cold |
+| `compression_attenuate` | -1 to 1 dB at -10 dBm | 0.57 dB at tt, 0.93 dB at slow_hot |
 
 ## Bias
 
@@ -148,7 +148,7 @@ The model is the command bench `model` of `signoff/umbar.toml` (`umbar/model.py`
 - `boost` is the primary current over the voltage on M1's gate, with the transformer as drawn over the same with k = 0, in the input stage's block testbench from 50 ohm.
 - The noise floor of each range is kT0 (-174 dBm/Hz) plus the NF plus 10 log of the 1.5 GHz band. The sensitivity adds 13.1 dB, the SNR that a single-pulse detector needs for a detection probability of 0.9 at a false-alarm probability of 1e-6 (Albersheim's estimate).
 
-The boost follows i_d/v_g = gm/(1 + j w L gm - w^2 L Cgs) with L = Ls + L_sec (1 - k/n). It reaches the ideal 1/(1 - k/n) = 1.67 only where the degeneration term dominates, and at 6.75 GHz it is 1.11 to 1.16 over the corners. The model and the chain differ by up to MODEL_WORST in gain (slow_hot, low range), against the 0.5 dB of row `model_gain`, which is open. The difference is the chain's coupling through its shared supply and ground bonds, which a cascade of two-ports cannot hold. With `gain_out` hung from vdd through both Lp2 and R_L it grew from 0.34 dB (design notes, "Model agreement with the parallel gain load").
+The boost follows i_d/v_g = gm/(1 + j w L gm - w^2 L Cgs) with L = Ls + L_sec (1 - k/n). It reaches the ideal 1/(1 - k/n) = 1.67 only where the degeneration term dominates, and at 6.75 GHz it is 1.11 to 1.16 over the corners. The model and the chain differ by up to 0.60 dB in gain (slow_hot, low range), against the 0.5 dB of row `model_gain`, which is open. The difference is the chain's coupling through its shared supply and ground bonds, which a cascade of two-ports cannot hold. With `gain_out` hung from vdd through both Lp2 and R_L it grew from 0.34 dB (design notes, "Model agreement with the parallel gain load").
 
 ## Layout
 
@@ -166,4 +166,4 @@ Every leaf and the core have a configuration of kind analog (`signoff/umbar_LEAF
 
 ## Stresses together
 
-The project rows `s21_high_mismatch_package`, `k_high_bond_double` and `s21_high_spread_fast_hot` hold the chain under two stresses at once: mismatch with the longest bonds of the package set at slow_cold, 0.2 nH on every ground bond at every corner, and fast devices with bcs passives and heat at both supplies. The last two are met after the supply damping (ground pin rules above). The first is open at 15.8 dB in the worst of 20 samples. A tuned first-stage load (R1 in series with Lp1 and a shunt resistor across them) met it and flattened the band, but the gain stage's signal current on vdd then reached the tank, and the model's gain error rose to 1.4 to 1.6 dB. The stages must stop sharing a signal path through vdd before the tank can be built (design notes, "Gain at slow_cold on the long bonds").
+The project rows `s21_high_mismatch_package`, `k_high_bond_double` and `s21_high_spread_fast_hot` hold the chain under two stresses at once: mismatch with the longest bonds of the package set at slow_cold, 0.2 nH on every ground bond at every corner, and fast devices with bcs passives and heat at both supplies. The last two are met after the supply damping (ground pin rules above). The first is open at 15.4 dB in the worst of 20 samples (15.8 dB before the attenuator's switches). A tuned first-stage load (R1 in series with Lp1 and a shunt resistor across them) met it and flattened the band, but the gain stage's signal current on vdd then reached the tank, and the model's gain error rose to 1.4 to 1.6 dB. The stages must stop sharing a signal path through vdd before the tank can be built (design notes, "Gain at slow_cold on the long bonds").
