@@ -69,8 +69,9 @@ XCdecap_2_3 decap_2 vss cap_cmim w=26u l=26u
 * ATTENUATOR
 * With the gate coil as its series arm, the two switches make a resistive pi
 * that takes about 12 dB off M1's drive and keeps the match. Both drains sit at
-* the input's DC level of 0 V, so neither switch needs a coupling MIM, and off
-* they add about 8 and 10 fF to the input network.
+* the input's DC level of 0 V, so neither switch needs a coupling MIM. Each rppd
+* sets most of its shunt, so the switches' on-resistance spreads the step less.
+* Off, the switches detune the match, and the gate coil is 1.8 nH for them.
 Xatt_pad_r pad pad_shunt vss rppd w=10u l=0.9u b=0
 Xatt_pad pad_shunt attenuate_line vss vss sg13_lv_nmos w=24u l=0.13u ng=6
 Xatt_gate_r gate gate_shunt vss rppd w=14u l=0.9u b=0

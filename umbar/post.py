@@ -89,15 +89,20 @@ def tone_ranges(range_drive, attenuate_drive):
     return np.where(level(attenuate_drive), "attenuate", np.where(level(range_drive), "high", "low"))
 
 
-def tone(folder):
-    table = measure.read_table(folder / "tone.dat", ["source_volts", "output", "range_drive", "attenuate_drive"])
-    time = table["scale"]
+def range_events(table, expected):
+    """Times of the range changes and the end of the run, once the pins are seen to select the expected ranges."""
     selected = tone_ranges(table["range_drive"], table["attenuate_drive"])
     changes = np.nonzero(selected[1:] != selected[:-1])[0] + 1
     order = tuple(selected[[0, *changes]])
-    if order != TONE_RANGES:
-        raise measure.MeasureError(f"the pins should select {' '.join(TONE_RANGES)}; they selected {' '.join(order)}")
-    events = [*time[changes], time[-1]]
+    if order != expected:
+        raise measure.MeasureError(f"the pins should select {' '.join(expected)}; they selected {' '.join(order)}")
+    return [*table["scale"][changes], table["scale"][-1]]
+
+
+def tone(folder):
+    table = measure.read_table(folder / "tone.dat", ["source_volts", "output", "range_drive", "attenuate_drive"])
+    time = table["scale"]
+    events = range_events(table, TONE_RANGES)
 
     def amplitude(stop, span):
         out = measure.tone_amplitude(time, table["output"], CENTRE, stop - span, stop)
@@ -123,12 +128,7 @@ def steering(folder):
     """Dip of M3's drain and the move of gain_out at each change of range, from the operating point."""
     table = measure.read_table(folder / "steering.dat", ["range_drive", "attenuate_drive", "cascode", "gain_out"])
     time = table["scale"]
-    selected = tone_ranges(table["range_drive"], table["attenuate_drive"])
-    changes = np.nonzero(selected[1:] != selected[:-1])[0] + 1
-    order = tuple(selected[[0, *changes]])
-    if order != STEERING_RANGES:
-        raise measure.MeasureError(f"the pins should select {' '.join(STEERING_RANGES)}; they selected {' '.join(order)}")
-    events = [*time[changes], time[-1]]
+    events = range_events(table, STEERING_RANGES)
     dips, steps = [], []
     for event, stop in zip(events[:-1], events[1:]):
         before = (time >= event - 2e-9) & (time < event)
