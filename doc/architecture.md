@@ -40,8 +40,8 @@ The first circuit had one ground, and with a common 50 pH and 0.1 ohm its k fell
 
 | Pin | Carries | Taps the substrate |
 |---|---|---|
-| `vss` | the input stage (M1's source return through Ls and the secondary, its decap), the bias block, every bulk, the substrate terminal of every resistor, wire loads | yes, the only one |
-| `vss_gain` | the sources of M3 and of the range inverter's NMOS, the MIMs of the cascode gate lines and of the dump node, the gain stage's decap and bypass | no |
+| `vss` | the input stage (M1's source return through Ls and the secondary, its decap, the attenuator's shunts), the bias block, the gain stage's decode and line drivers, every bulk, the substrate terminal of every resistor, wire loads | yes, the only one |
+| `vss_gain` | the sources of M3, the MIMs of the cascode gate lines and of the dump node, the gain stage's decap and bypass | no |
 | `vss_driver` | the sources of M6, the MIMs of `rd_top` and of the driver's gate feed, the driver's decap | no |
 
 The input stage shares the substrate ground because M1's bulk must sit on it. With the input stage on a pin of its own and the gain stage on the substrate, M1's bulk bounced with M3's current and S11 was -4.7 dB. `vss_gain` and `vss_driver` reach only sources and MIM plates.
