@@ -4,7 +4,8 @@
 
 * SUPPLY AND RANGE PINS
 * From the operating point, 30 ns a range: high, low, attenuating, high (both
-* pins at once), attenuating, low (both pins at once), high, as the tone bench.
+* pins at once), attenuating, low (both pins at once), high, which crosses every
+* ordered pair of ranges.
 Vsupply supply 0 {vdd}
 Xpackage supply vdd vss vss_gain vss_driver umbar_package
 Vrange drive 0 PWL(0 {vdd} 5n {vdd} 5.1n 0 65n 0 65.1n {vdd} 125n {vdd} 125.1n 0 155n 0 155.1n {vdd})

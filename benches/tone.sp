@@ -7,9 +7,9 @@
 * SUPPLY AND RANGE PINS
 * The tone is steady 2 ns after it starts, so high gain lasts 25 ns of tone.
 * Then each range holds 45 ns: attenuating (attenuate rises), low (both pins
-* fall at once), high (range rises). Every pair of ranges is changed once; the
-* steering bench runs the other three directions. Leaving high gain takes
-* longest, about 40 ns at slow_cold to settle within 0.1 dB.
+* fall at once), high (range rises). Every pair of ranges is changed once, and
+* the steering bench runs all six directions without a tone. Leaving high gain
+* settles slowest: in 40 ns windows it still moved 0.12 dB at slow_cold.
 Vsupply supply 0 PWL(0 0 1u {vdd})
 Xpackage supply vdd vss vss_gain vss_driver umbar_package
 Vrange drive 0 PWL(0 0 1u {vdd} 2.05u {vdd} 2.0501u 0 2.095u 0 2.0951u {vdd})

@@ -228,18 +228,18 @@ proc gx {x l} { return [expr {$x + 1.225 + ($l - 0.13)/2.0}] }
 proc dx {x} { return [expr {$x + 0.97}] }
 proc sx {x l} { return [expr {$x + 1.48 + ($l - 0.13)}] }
 proc ringx {x l} { return [expr {$x + 2.45 + ($l - 0.13) - 0.22}] }
-# Source to the right side of the ring, at the pad's lower end
-proc jog {x l y} {
-  set s [sx $x $l]
-  set r [ringx $x $l]
-  via via2 $s $y
-  rect metal3 [expr {$s-0.15}] [expr {$y-0.15}] [expr {$r+0.15}] [expr {$y+0.15}]
+# A terminal pad at x to the ring side at r, along Metal3
+proc tie {x r y} {
+  via via2 $x $y
+  rect metal3 [expr {min($x, $r)-0.15}] [expr {$y-0.15}] [expr {max($x, $r)+0.15}] [expr {$y+0.15}]
   via via2 $r $y
   rect metal2 [expr {$r-0.15}] [expr {$y-0.25}] [expr {$r+0.15}] [expr {$y+0.25}]
   via via1 $r $y
   # The ring's Metal1 is 0.16 wide, so it is widened outwards under the via
   rect metal1 [expr {$r-0.32}] [expr {$y-0.25}] [expr {$r+0.32}] [expr {$y+0.25}]
 }
+# Source to the right side of the ring, at the pad's lower end
+proc jog {x l y} { tie [sx $x $l] [ringx $x $l] $y }
 # Unused gate contacts get enough Metal2 for the minimum area
 proc spare {g y} { rect metal2 [expr {$g-0.3}] [expr {$y-0.145}] [expr {$g+0.3}] [expr {$y+0.145}] }
 
@@ -373,16 +373,10 @@ foreach {name gate y side} [list Xhigh_hold [gx $at(Xhigh_wait) 0.13] 80.0 left 
   place $name $x $y sg13_lv_nmos $name w 5 l 5 nf 1 guard 1 topc 1 botc 1
   # Drain to the left side of the ring, source to the right, ring up to the vss rail
   set d [dx $x]
-  set s [sx $x 5]
   set left [expr {$x + 0.22}]
   set right [ringx $x 5]
   set yj [expr {$y + 3.5}]
-  via via2 $d $yj
-  rect metal3 [expr {$left-0.15}] [expr {$yj-0.15}] [expr {$d+0.15}] [expr {$yj+0.15}]
-  via via2 $left $yj
-  rect metal2 [expr {$left-0.15}] [expr {$yj-0.25}] [expr {$left+0.15}] [expr {$yj+0.25}]
-  via via1 $left $yj
-  rect metal1 [expr {$left-0.32}] [expr {$yj-0.25}] [expr {$left+0.32}] [expr {$yj+0.25}]
+  tie $d $left $yj
   jog $x 5 $yj
   set strap [set $side]
   rect metal1 [expr {$strap-0.32}] [expr {$y+6.5}] [expr {$strap+0.32}] 110.3

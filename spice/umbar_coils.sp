@@ -42,7 +42,8 @@ Ktransformer Lprimary Lsecondary 0.8
 * Lp1 is in series with R1 on its supply side. Lp2 feeds gain_out straight from
 * vdd beside R_L, so the gain stage's DC level is the coil's drop alone. Both
 * are sized with the gate coil for a spread under 3 dB across 6.0 to 7.5 GHz.
-* With the parallel load, 1.7 nH put the spread at 3.0 dB at fast_cold.
+* With the parallel load and the 1.8 nH gate coil, 1.7 nH put the spread at
+* 3.0 dB at fast_cold.
 Xpeak_input vdd peak_input umbar_peak_input
 Xpeak_gain vdd gain_out umbar_peak_gain
 

@@ -45,7 +45,7 @@ Xfixedr vdd fixed vss rppd w=1u l=4u b=0          ; 1.1 kohm
 Xfixedc fixed vss_gain cap_cmim w=30u l=30u            ; 1.35 pF
 Xlowr lowdrive low vss rppd w=1u l=4u b=0
 Xlowc low vss_gain cap_cmim w=30u l=30u
-Xhighr highdrive high vss rppd w=1u l=4u b=0
+Xhighr highdrive high vss rppd w=1u l=4u b=0       ; 1.1 kohm, as the low line
 Xhighc high vss_gain cap_cmim w=23u l=23u              ; 0.8 pF
 
 * DECODE

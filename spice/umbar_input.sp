@@ -70,12 +70,13 @@ XCdecap_2_3 decap_2 vss cap_cmim w=26u l=26u
 * With the gate coil as its series arm, the two switches make a resistive pi
 * that takes about 12 dB off M1's drive and keeps the match. Both drains sit at
 * the input's DC level of 0 V, so neither switch needs a coupling MIM. Each rppd
-* sets most of its shunt, so the switches' on-resistance spreads the step less.
+* carries about half of its shunt, which halves the step's spread from the
+* switches' on-resistance (11.1 to 14.3 dB over the corners with switches alone).
 * Off, the switches detune the match, and the gate coil is 1.8 nH for them.
-Xatt_pad_r pad pad_shunt vss rppd w=10u l=0.9u b=0
-Xatt_pad pad_shunt attenuate_line vss vss sg13_lv_nmos w=24u l=0.13u ng=6
-Xatt_gate_r gate gate_shunt vss rppd w=14u l=0.9u b=0
-Xatt_gate gate_shunt attenuate_line vss vss sg13_lv_nmos w=32u l=0.13u ng=8
+Xatt_pad_r pad pad_shunt vss rppd w=10u l=0.9u b=0                      $ 30 ohm at tt
+Xatt_pad pad_shunt attenuate_line vss vss sg13_lv_nmos w=24u l=0.13u ng=6  $ 26 ohm on at tt
+Xatt_gate_r gate gate_shunt vss rppd w=14u l=0.9u b=0                   $ 22 ohm at tt
+Xatt_gate gate_shunt attenuate_line vss vss sg13_lv_nmos w=32u l=0.13u ng=8 $ 20 ohm on at tt
 Xatt_r attenuate attenuate_line vss rppd w=1u l=4u b=0                  $ 1.1 kohm
 Xatt_c attenuate_line vss cap_cmim w=16u l=16u                          $ 0.39 pF
 

@@ -387,3 +387,14 @@ def test_steering_dip_and_move(tmp_path):
     figures = post.steering(tmp_path)
     assert figures["cascode_dip_mv"] == pytest.approx(20, abs=1e-6)
     assert figures["gain_out_move_mv"] == pytest.approx(30, abs=1e-6)
+
+
+def test_compression_refuses_another_level(tmp_path):
+    # A large tone of 0.1 V is -16 dBm available, not the row's -10 dBm.
+    time = np.arange(0, 18.5e-9, 1e-12)
+    level = np.where(time < 10e-9, 0.02, 0.1)
+    phase = 2 * np.pi * 6.75e9 * time
+    write_table(tmp_path / "compression.dat", "time", time, {"source_volts": level * np.sin(phase),
+                "output": 2 * level * np.sin(phase)})
+    with pytest.raises(measure.MeasureError, match="EMF"):
+        post.compression(tmp_path)

@@ -140,8 +140,10 @@ def steering(folder):
     return {"cascode_dip_mv": max(dips) * 1e3, "gain_out_move_mv": max(steps) * 1e3}
 
 
-# The compression bench's two levels, each read over the last 4 ns of its 8 ns
+# The compression bench's two levels, each read over the last 4 ns of its 8 ns,
+# with the peak EMF of -30 and -10 dBm available from 50 ohm
 COMPRESSION_WINDOWS = {"small": (6e-9, 10e-9), "large": (14e-9, 18e-9)}
+COMPRESSION_EMF = {"small": 0.02, "large": 0.2}
 
 
 def compression(folder):
@@ -151,6 +153,8 @@ def compression(folder):
     for name, (start, stop) in COMPRESSION_WINDOWS.items():
         out = measure.tone_amplitude(time, table["output"], CENTRE, start, stop)
         source = measure.tone_amplitude(time, table["source_volts"], CENTRE, start, stop)
+        if abs(source / COMPRESSION_EMF[name] - 1) > 0.01:
+            raise measure.MeasureError(f"the {name} tone's EMF is {source:.4g} V where the row needs {COMPRESSION_EMF[name]:g} V")
         gains[name] = float(measure.db20(2 * out / source))
     return {"gain_small_db": gains["small"], "gain_large_db": gains["large"],
             "compression_db": gains["small"] - gains["large"]}

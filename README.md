@@ -19,7 +19,7 @@ The coils are lumped `L`, `K` and series `R` elements outside the drawn cells (`
 
 ## Results
 
-The figures below were printed by `signoff run` on commit c03de58 (`make signoff` on a clean clone, eight cores, with the linearity record running beside it). The commits after it change documents, records, tests, the datasheet generator, the post's reading of the range changes (no figure moved) and `signoff/pending`, a comment in `spice/umbar_input.sp`, and no device, node or bench. The source column says where each figure comes from:
+The figures below were printed by `signoff run` on commit c03de58 (`make signoff` on a clean clone, eight cores, with the linearity record running beside it). The commits after it change documents, records, tests, the datasheet generator, the posts' reading of the range changes and a check of the compression bench's source levels (no figure moved), `signoff/pending`, and comments in netlists and benches, and no device, node or simulation. One layout procedure was shared, with the same geometry. The source column says where each figure comes from:
 - extracted: `signoff/umbar.toml` simulates each of the four leaves from its own extraction (capacitance only), with the coils and the pad protection as schematic elements and the package model of the pad plan at its defaults. The fill decap sits in `umbar_core` itself and is simulated there from its schematic.
 - core: `signoff/umbar_core.toml` simulates the whole core's flat extraction with the same coils, which also counts the wiring between the leaves. Its worst figure is in the last column.
 - model: the Python model's cascade of the extracted blocks, compared with the extracted chain in the same run.

@@ -126,7 +126,7 @@ The decode sits in the gain stage: `select` is NOR(NOT `range`, `attenuate`) and
 
 ## Attenuating range
 
-The input stage compresses on its output side, so the attenuation acts ahead of it. Two shunts to `vss`, one at the pad and one at `gate`, make a resistive pi with the gate coil as its series arm. Each is an rppd over an NMOS switch (about 25 ohm over 24u at the pad, 18 ohm over 32u at the gate), and the rppd sets most of each shunt, so the switches' on-resistance spreads the step less. The pad and `gate` sit at 0 V DC, so neither switch needs a coupling MIM. The switch gates share one line from `attenuate` through 1.1 kohm with 0.39 pF to `vss`. In the attenuating range the gain stage stays in its low steering, and the pi takes about 12 dB off M1's drive. Off, the switches add capacitance to the input network, and the gate coil went to 1.8 nH for it.
+The input stage compresses on its output side, so the attenuation acts ahead of it. Two shunts to `vss`, one at the pad and one at `gate`, make a resistive pi with the gate coil as its series arm. Each is an rppd over an NMOS switch (at tt, 30 ohm over 26 ohm of a 24u switch at the pad, 22 ohm over 20 ohm of a 32u switch at the gate), so the rppd carries about half of each shunt and the switches' on-resistance spreads the step less. The pad and `gate` sit at 0 V DC, so neither switch needs a coupling MIM. The switch gates share one line from `attenuate` through 1.1 kohm with 0.39 pF to `vss`. In the attenuating range the gain stage stays in its low steering, and the pi takes about 12 dB off M1's drive. Off, the switches add capacitance to the input network, and the gate coil went to 1.8 nH for it.
 
 | Row | Limit | Figure |
 |---|---|---|

@@ -154,7 +154,7 @@ Each lever that raises the least in-band gain at slow_cold costs another row by 
 The attenuating range, the decode and the range changes of W6 were first worked out with `signoff sim` runs at the package model's defaults: trials with the switches or ideal elements added at the top of `umbar` around the extracted leaves, then a prototype with `umbar_input` and `umbar_gain` from their schematics. The built circuit was then tuned on the extracted leaves. Each figure below is compared with a run of the same kind.
 
 - **A shunt on the input stage's load compresses well but costs the high range.** With its output shorted, the input stage's own P1dB at tt rose from -10.6 to -3.9 dBm (block linearity bench, 2 ohm load), so its compression is on the output side. A shunt from `load` to `vss` (a 32u switch and a 1 pF MIM, about 20 ohm on) gave a step of 10.8 dB below the low range, but off it added about 40 fF to `load` (21 fF of switch and an estimated 20 fF of the MIM's bottom plate) and took 1 dB of least in-band S21 at slow_cold (16.1 dB, was 17.1 dB). An ideal 30 fF on `load` alone put the spread at ff, 85 C and 1.32 V at 3.15 dB.
-- **A pi ahead of M1 costs little off.** A shunt from the pad to `vss` and one from `gate` to `vss`, with the gate coil as the series arm, takes about 12 dB off M1's drive with S11 better than -12 dB. Switches alone (12u and 16u) moved least in-band S21 at slow_cold by 0.08 dB on the extracted leaves, but on the prototype the step below the low range spread from 11.1 dB (slow_cold) to 14.3 dB (fast_cold), because the switches' on-resistance moves with process, supply and temperature. An rppd in series with each switch (about 25 and 18 ohm, switches 24u and 32u) narrowed it to 11.3 to 13.3 dB.
+- **A pi ahead of M1 costs little off.** A shunt from the pad to `vss` and one from `gate` to `vss`, with the gate coil as the series arm, takes about 12 dB off M1's drive with S11 better than -12 dB. Switches alone (12u and 16u) moved least in-band S21 at slow_cold by 0.08 dB on the extracted leaves, but on the prototype the step below the low range spread from 11.1 dB (slow_cold) to 14.3 dB (fast_cold), because the switches' on-resistance moves with process, supply and temperature. An rppd in series with each switch (30 and 22 ohm at tt, over 24u and 32u switches of 26 and 20 ohm) narrowed it to 11.3 to 13.3 dB on the prototype.
 - **The switches' capacitance detunes the match and tilts the band.** On the extraction with the gate coil at 1.7 nH, high-gain S11 at fast_cold was -6.4 dB (it was -7.3 dB before the switches) and the least in-band S21 at slow_cold 16.9 dB. The worst S11 sits at 6.0 GHz. 1.8 nH gave -6.8 dB, but with Lp2 at 1.7 nH the spread at fast_cold reached 3.0 dB. Lp2 at 1.5 nH brought it to 2.4 dB at 1.8 nH, for 16.7 dB at slow_cold and -6.6 dB of S11 at fast_cold.
 - **The package set's S11 is missed.** With the switches, the 1.8 nH gate coil and Lp2 at 1.5 nH, high-gain S11 over the package set is -5.46 dB at fast_cold on 0.15 nH ground and 2 nH supply bonds, where it was -6.87 dB before the switches. The gate coils of 1.7 and 1.9 nH (with Lp2 at 1.7 nH) gave -6.37 and -6.52 dB at fast_cold on the nominal package, against -6.61 dB with 1.8 nH, and were not run over the package set. Smaller switches would help the match but widen the attenuating step's spread, which is already 10.09 dB at slow_hot.
 - **A parallel gain-stage load keeps `gain_out` still.** With Lp2 feeding `out` straight from vdd and R_L (about 150 ohm) beside it, the DC drop at `out` is the coil's 7.2 ohm alone, 35 mV in high gain and 8 mV in the other ranges, where the series load dropped 0.26 and 0.06 V. On the schematic the band also flattened (spread 1.0 to 1.6 dB) and the least in-band S21 at slow_cold rose by 0.3 dB. The step between high and low gain then rose to 13.6 dB, and slot 1 at 24u brought it to 12.4 dB.
