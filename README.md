@@ -81,8 +81,8 @@ Every leaf and the core pass DRC and LVS in their own configurations, with one r
 | `attenuate` | input | static CMOS level: high selects the attenuating range whatever `range` is, with a 2 kV diode pair |
 | `vdd` | supply | 1.2 V (1.08 to 1.32 V), two pads, clamped to `vss` |
 | `vss` | ground | input stage, bias and substrate, two pads on both sides of `rf_in`; the only ground that taps the substrate |
-| `vss_gain` | ground | gain stage sources and decoupling, a diode each way to `vss` |
-| `vss_driver` | ground | driver sources and decoupling, a diode each way to `vss` |
+| `vss_gain` | ground | gain stage sources and decoupling, a `diodevss_2kv` from `vss` and a `diodevdd_2kv` to `vdd` |
+| `vss_driver` | ground | driver sources and decoupling, a `diodevss_2kv` from `vss` and a `diodevdd_2kv` to `vdd` |
 
 | `attenuate` | `range` | Range | S21 at 6.75 GHz, tt |
 |---|---|---|---|
@@ -91,7 +91,7 @@ Every leaf and the core pass DRC and LVS in their own configurations, with one r
 | high | low | attenuating | -1.42 dB |
 | high | high | attenuating | -1.42 dB (the benches run this state) |
 
-A change of either pin makes before it breaks in the gain stage, so M3's drain stays up, and `gain_out` moves by under 50 mV (rows `range_change_dip` and `range_change_gain_out`).
+A change of either pin makes before it breaks in the gain stage, so M3's drain stays up, and `gain_out` moves by under 50 mV (rows `range_change_dip` and `range_change_gain_out`). This holds for pin edges of 0.1 ns, as the steering bench drives them. With edges of about a microsecond, the change from high to attenuating breaks before it makes, and M3's drain dips by more than 50 mV.
 
 The pads sit in this order along the die edge, each with the bond inductance of the testbenches:
 

@@ -60,7 +60,7 @@ We read these runs:
 
 ## Protection
 
-Every pad carries the PDK's ESD devices, in `spice/umbar_esd.sp`, and every testbench and every block wrapper of the model simulates them. `rf_in`, `range` and `attenuate` each have a `diodevdd_2kv` to `vdd` and a `diodevss_2kv` from `vss`. A `nmoscl_2` clamps `vdd` to `vss`, and each later ground has a diode each way to `vss`. The devices are not drawn, because Magic does not extract the PDK's ESD diodes, so they sit at the pads outside `umbar_core`.
+Every pad carries the PDK's ESD devices, in `spice/umbar_esd.sp`, and every testbench and every block wrapper of the model simulates them. `rf_in`, `range` and `attenuate` each have a `diodevdd_2kv` to `vdd` and a `diodevss_2kv` from `vss`. A `nmoscl_2` clamps `vdd` to `vss`. Each later ground has a `diodevss_2kv` from `vss` and a `diodevdd_2kv` to `vdd`, whose return to `vss` is the clamp. The devices are not drawn, because Magic does not extract the PDK's ESD diodes, so they sit at the pads outside `umbar_core`.
 
 The rating is the PDK's device class (2 kV HBM for the diodes). No discharge was simulated, because the diode models carry several hundred ohms of series resistance and are not meant for one. The table gives the path for each pin pair, for a positive zap on the first pin.
 
@@ -68,14 +68,14 @@ The rating is the PDK's device class (2 kV HBM for the diodes). No discharge was
 |---|---|---|
 | `rf_in`, `vdd` | `diodevdd_2kv` at `rf_in` | clamp, then `diodevss_2kv` at `rf_in` |
 | `rf_in`, `vss` | `diodevdd_2kv` at `rf_in`, then the clamp | `diodevss_2kv` at `rf_in` |
-| `rf_in`, `vss_gain` or `vss_driver` | `diodevdd_2kv` at `rf_in`, the clamp, then the ground diode to that pin | the ground diode to `vss`, then `diodevss_2kv` at `rf_in` |
+| `rf_in`, `vss_gain` or `vss_driver` | `diodevdd_2kv` at `rf_in`, the clamp, then `diodevss_2kv` at the later ground | `diodevdd_2kv` at the later ground, the clamp, then `diodevss_2kv` at `rf_in` |
 | `rf_in`, `range` or `attenuate` | `diodevdd_2kv` at `rf_in`, the clamp, then `diodevss_2kv` at the other pin | the same with the pins exchanged |
 | `range`, `attenuate` | `diodevdd_2kv` at `range`, the clamp, then `diodevss_2kv` at `attenuate` | the same with the pins exchanged |
 | `range` or `attenuate`, and `vdd`, `vss` or a later ground | as for `rf_in`, through the diodes at that pin | as for `rf_in` |
 | `vdd`, `vss` | clamp | the clamp's drain junction and the diodes' well junctions |
-| `vdd`, `vss_gain` or `vss_driver` | clamp, then the ground diode to that pin | the ground diode to `vss`, then the clamp's drain junction |
-| `vss`, `vss_gain` or `vss_driver` | ground diode | ground diode |
-| `vss_gain`, `vss_driver` | two ground diodes in series through `vss` | the same |
+| `vdd`, `vss_gain` or `vss_driver` | clamp, then `diodevss_2kv` at the later ground | `diodevdd_2kv` at the later ground |
+| `vss`, `vss_gain` or `vss_driver` | `diodevss_2kv` at the later ground | `diodevdd_2kv` at the later ground, then the clamp |
+| `vss_gain`, `vss_driver` | `diodevdd_2kv` at `vss_gain`, the clamp, then `diodevss_2kv` at `vss_driver` | the same with the pins exchanged |
 
 ## Curves
 
