@@ -428,7 +428,7 @@ The plan for the attenuating range, the decode and the range changes (``architec
      - With a 1 us edge on ``attenuate``, high to attenuating breaks before it makes: M3's drain dips 63.1 mV at tt on the extracted leaves.
      - low
      - Not changed. The documents name the 0.1 ns edges.
-     - one run outside CI
+     - runs outside CI (design notes)
 
 Found sound on the prototype: every RF device saturated in all four pin states at the four corners (least M3 76 mV at slow_hot, M6 55 mV at ff, bcs passives, 85 C and 1.08 V), with M2 at -13 and -37 mV at the ff and bcs crossings, about as on the landed circuit (``doc/crossings.md``). ``gain_out`` sits 22 to 51 mV under vdd in high gain and 6 to 13 mV in the other ranges. The decode gives every range of the truth table. The step from high to low is 12.0 to 12.9 dB over the corners, crossings, package cases and 20 mismatch samples at slow_hot, and the step to the attenuating range 10.4 to 13.8 dB. k stays at least 1.26 in high gain, 5.19 in low gain and 22.7 in the attenuating range over the package set and with 0.2 nH ground bonds, S11 is at most -6.45, -8.14 and -13.14 dB, and the bias starts with attenuate high at slow_cold and fast_cold. Not run: the extracted input and gain stages, the crossings of slow devices with bcs passives and of fast devices with wcs passives, mismatch at other corners, and the planned tone bench.
 

@@ -62,8 +62,9 @@ Xselect_n deselect select vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * LINE DRIVERS
 * Make before break: each pull-down is a stack whose lower device waits for an
 * RC copy of the input, so the line that gives up the current starts to fall
-* only after the other line has risen. The delay orders nothing against a pin
-* edge of about a microsecond, and high to attenuating then breaks first.
+* only after the other line has risen. The delay is fixed, so with a pin edge of
+* about a microsecond the rising line is the slower one, and high to attenuating
+* breaks first.
 Xhigh_p highdrive deselect vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 Xhigh_n highdrive deselect high_stack vss sg13_lv_nmos w=2u l=0.13u ng=1
 Xhigh_wait high_stack deselect_late vss vss sg13_lv_nmos w=2u l=0.13u ng=1

@@ -19,7 +19,7 @@ The coils are lumped `L`, `K` and series `R` elements outside the drawn cells (`
 
 ## Results
 
-The figures below were printed by `signoff run` on commit c03de58 (`make signoff` on a clean clone, eight cores, with the linearity record running beside it). The commits after it change documents, records, tests, the datasheet generator, the posts' reading of the range changes and a check of the compression bench's source levels (no figure moved), `signoff/pending`, and comments in netlists and benches, and no device, node or simulation. One layout procedure was shared, with the same geometry. The source column says where each figure comes from:
+The figures below were printed by `signoff run` on commit c03de58 (`make signoff` on a clean clone, eight cores, with the linearity record running beside it). The commits after it change documents, records, tests, the datasheet generator, the posts' reading of the range changes and a check of the compression bench's source levels (no figure moved), `signoff/pending`, the descriptions of two rows, and comments in netlists and benches, and no device, node or simulation. The signoff run of 0949784 gave the same figure in every row of the datasheet. One layout procedure was shared, with the same geometry. The source column says where each figure comes from:
 - extracted: `signoff/umbar.toml` simulates each of the four leaves from its own extraction (capacitance only), with the coils and the pad protection as schematic elements and the package model of the pad plan at its defaults. The fill decap sits in `umbar_core` itself and is simulated there from its schematic.
 - core: `signoff/umbar_core.toml` simulates the whole core's flat extraction with the same coils, which also counts the wiring between the leaves. Its worst figure is in the last column.
 - model: the Python model's cascade of the extracted blocks, compared with the extracted chain in the same run.
@@ -91,7 +91,7 @@ Every leaf and the core pass DRC and LVS in their own configurations, with one r
 | high | low | attenuating | -1.42 dB |
 | high | high | attenuating | -1.42 dB (the benches run this state) |
 
-A change of either pin makes before it breaks in the gain stage, so M3's drain stays up, and `gain_out` moves by under 50 mV (rows `range_change_dip` and `range_change_gain_out`). This holds for pin edges of 0.1 ns, as the steering bench drives them. With edges of about a microsecond, the change from high to attenuating breaks before it makes, and M3's drain dips by more than 50 mV.
+A change of either pin makes before it breaks in the gain stage, so M3's drain stays up, and `gain_out` moves by under 50 mV (rows `range_change_dip` and `range_change_gain_out`). This holds for the steering bench's drive, 0.1 ns edges through 1 kohm. With edges of about a microsecond, the change from high to attenuating breaks before it makes, and M3's drain dips by more than 50 mV.
 
 The pads sit in this order along the die edge, each with the bond inductance of the testbenches:
 

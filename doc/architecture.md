@@ -78,7 +78,7 @@ UMBAR has nine pads. Eight sit in one row along the die edge with the input at o
 
 The two `vss` bonds on both sides of `rf_in` halve the inductance in M1's degeneration, which sets both the match and the feedback path, and the second vdd bond halves the supply bond. No two ground pads of different stages are neighbours, and neither later ground has a supply bond beside it, because a vdd bond next to `vss_gain` took S11 to -4.4 dB with 0.3 of coupling. A second supply net for the gain stage and driver was tried and not built, because it gave a new mode near 12 GHz (design notes).
 
-The rows `k_high_package` and `s11_high_package` hold k and S11 in high gain over ground bonds of 0.05 and 0.15 nH, supply bonds of 0.5 and 2 nH and a coupling of 0 and 0.3, at every corner. In the signoff run of c03de58 the least k is 1.82 and the worst S11 -5.46 dB, both at fast_cold with 0.15 nH ground and 2 nH supply bonds and no coupling, so `s11_high_package` is missed and stands in the pending list. The row `k_high_bond_double` holds k with 0.2 nH on every ground bond at every corner (least 1.24 at fast_cold with a coupling of 0.3).
+The rows `k_high_package` and `s11_high_package` hold k and S11 in high gain over ground bonds of 0.05 and 0.15 nH, supply bonds of 0.5 and 2 nH and a coupling of 0 and 0.3, at every corner. In the signoff run of 0949784, which the datasheet reads, the least k is 1.82 and the worst S11 -5.46 dB, both at fast_cold with 0.15 nH ground and 2 nH supply bonds and no coupling, so `s11_high_package` is missed and stands in the pending list. The row `k_high_bond_double` holds k with 0.2 nH on every ground bond at every corner (least 1.24 at fast_cold with a coupling of 0.3).
 
 ## Pad protection
 
@@ -122,7 +122,7 @@ M3's drain feeds four cascode slots. Each slot has a load-side device to `out` a
 
 The gain stage's load is parallel: Lp2 feeds `out` straight from vdd and R_L sits beside it, so the DC drop at `out` is the coil's 7.2 ohm alone (35 mV in high gain, 8 mV in the other ranges). The series load dropped 0.26 V in high gain and 0.06 V in low gain, and that step reached M6's gate through the driver's coupling at every range change.
 
-The decode sits in the gain stage: `select` is NOR(NOT `range`, `attenuate`) and drives the `high` and `low` gate lines through one inverter each. Each driver's pull-down is a stack whose lower device waits for an RC copy of its input (rhigh of about 53 kohm on the gate of a 5u by 5u NMOS), so the line that gives up the current falls only after the other line has risen. This holds for pin edges of 0.1 ns, as the steering bench drives them. With edges of about a microsecond, the change from high to attenuating breaks before it makes, and M3's drain dips by more than 50 mV. A slot carries its share only while its gate is within a few tens of mV of vdd, so a slower fall alone did not keep M3's drain up (review case Q1).
+The decode sits in the gain stage: `select` is NOR(NOT `range`, `attenuate`) and drives the `high` and `low` gate lines through one inverter each. Each driver's pull-down is a stack whose lower device waits for an RC copy of its input (rhigh of about 53 kohm on the gate of a 5u by 5u NMOS), so the line that gives up the current falls only after the other line has risen. This holds for the steering bench's drive, 0.1 ns edges through 1 kohm. With edges of about a microsecond, the change from high to attenuating breaks before it makes, and M3's drain dips by more than 50 mV. A slot carries its share only while its gate is within a few tens of mV of vdd, so a slower fall alone did not keep M3's drain up (review case Q1).
 
 ## Attenuating range
 

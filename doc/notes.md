@@ -160,7 +160,7 @@ The attenuating range, the decode and the range changes of W6 were first worked 
 - **A parallel gain-stage load keeps `gain_out` still.** With Lp2 feeding `out` straight from vdd and R_L (about 150 ohm) beside it, the DC drop at `out` is the coil's 7.2 ohm alone, 35 mV in high gain and 8 mV in the other ranges, where the series load dropped 0.26 and 0.06 V. On the schematic the band also flattened (spread 1.0 to 1.6 dB) and the least in-band S21 at slow_cold rose by 0.3 dB. The step between high and low gain then rose to 13.6 dB, and slot 1 at 24u brought it to 12.4 dB.
 - **The series load with the switches does not hold the band.** Back on the series load (R_L of 53 ohm under Lp2 of 1.7 nH, slot 1 at 20u) with the switches in, the extraction gave 16.4 dB of least S21 and a spread of 3.16 dB at slow_cold with a 1.7 nH gate coil, and 3.18 dB at ff, 85 C and 1.32 V. A 1.6 nH coil gave 2.94 dB and 16.6 dB there, but left the attenuating step at 10.10 dB at slow_cold. The parallel load stays.
 - **Make before break needs a delay, not a slow fall.** With each cascode gate line raised through its 1.1 kohm alone and lowered through 3.3 kohm more, M3's drain still dipped by 157 mV at tt (review case Q1). A stack in each driver's pull-down whose lower device waits for an RC copy of the input (rhigh of 0.5u by 8u and a 5u by 5u gate) left 41 mV at tt and 38 mV at slow_hot, and 16u of rhigh 9 mV and under on the schematic. On the extraction at tt the `steering` bench prints a dip of 9.1 mV and a move of `gain_out` of 22.8 mV.
-- **The delay orders only fast pin edges.** The RC copy (53 kohm on a 5u by 5u gate) waits about 10 ns, and a slower pin edge outruns it. With `range` high and `attenuate` ramped over 1 us through 200 ohm, M3's drain dipped 63.1 mV at tt on the extracted leaves, and `gain_out` moved 22.4 mV (one `steering` run outside CI, on the sources of 4d1c547). Only that change was run with a slow edge. The circuit stays as it is, and the README and the architecture say that the rows hold for 0.1 ns edges (review case Q3).
+- **The delay orders only fast pin edges.** The RC copy alone reaches half the supply 7.5 ns after a step at tt. With `range` high and `attenuate` ramped over 1 us through 200 ohm, the NOR's output `select` fell from 1.12 to 0.20 V in about 80 ns, so the low line took about 25 ns to rise, and the high line began to fall (20 mV down) while the low line was at 0.70 V. M3's drain dipped 63.1 mV at tt on the extracted leaves, and `gain_out` moved 22.4 mV (`steering` runs outside CI on the sources of 4d1c547, with the pin drives replaced). Only that change was run with a slow edge. The circuit stays as it is (review case Q3).
 - **The tone bench read the next pin edge.** With six changes in 40 ns windows, the toggle's settling came out infinite at slow_cold and fast_cold: the edge of the next change reaches `rf_out` as a short pulse, which is large against the attenuating range's tone, and it fell inside the last envelope window. Each window now ends 1 ns before the next edge. Leaving high gain also took about 40 ns to settle within 0.1 dB at slow_cold (0.12 dB between the last two 8 ns spans of a 40 ns window), so the windows are 45 ns. To keep CI short, the tone bench changes each pair of ranges once, and the steering bench runs all six directions.
 - **The attenuating range compresses under 1 dB at -10 dBm on the extraction.** The review found 1.0 to 1.3 dB at slow_hot, slow_cold and ff with bcs passives, 85 C and 1.08 V on the prototype (case Q2). On the built circuit the `compression` bench gives 0.57 dB at tt, 0.93 dB at slow_hot, 0.67 dB at slow_cold and 0.36 dB at fast_cold.
 
